@@ -1,0 +1,83 @@
+# ---------------------------------------------------------------
+# Makefile  kombuf sizing, benches and sign-off
+# ---------------------------------------------------------------
+
+PYTHON  ?= python3
+CONFIG  := signoff/kombuf.toml
+CORNER  ?= typ
+BENCHES := follow hold offset step thd psrr noise sum det cmx out
+
+CORNER_typ  := tt_1p20V_27C
+CORNER_slow := ss_1p08V_0C
+CORNER_fast := ff_1p32V_70C
+CORNERS     := $(CORNER_typ) $(CORNER_slow) $(CORNER_fast)
+CORNER_NAME  = $(or $(CORNER_$(CORNER)),$(filter $(CORNER),$(CORNERS)))
+
+NETLISTS := $(addprefix spice/,kombuf_sum.spice kombuf_det.spice kombuf_cmx.spice kombuf_out.spice kombuf.spice)
+
+.PHONY: all netlist sim table test pytest rebuild-check signoff pending \
+        layout drc lvs pex budget datasheet thd-sweep clean
+
+all: sim table
+
+include mk/tables.mk
+
+# ---------------------------------------------------------------
+# Sizing
+# ---------------------------------------------------------------
+
+netlist: $(TABLES_FILES)
+	$(PYTHON) sizing/size.py
+
+build/spice/kombuf.spice: $(TABLES_FILES) sizing/size.py sizing/netlist.py
+	$(PYTHON) sizing/size.py --out build/spice
+
+# ---------------------------------------------------------------
+# Benches at one corner
+# ---------------------------------------------------------------
+
+sim: $(TABLES_FILES)
+	@if [ -z "$(CORNER_NAME)" ]; then \
+	  echo "make sim: unknown corner '$(CORNER)'; corners are typ slow fast" \
+	       "($(CORNERS))" >&2; exit 2; fi
+	@mkdir -p build/sim
+	@status=0; for bench in $(BENCHES); do \
+	  signoff sim $(CONFIG) $$bench --corner $(CORNER_NAME) \
+	    > build/sim/$$bench.$(CORNER_NAME).log 2>&1 || status=1; \
+	  grep -E "^$$bench |^row " build/sim/$$bench.$(CORNER_NAME).log; \
+	done; exit $$status
+
+table:
+	@cat build/signoff/kombuf.sim.*/spec/table.md 2>/dev/null || \
+	  { echo "make table: no bench has run yet" >&2; exit 1; }
+
+# ---------------------------------------------------------------
+# Tests and sign-off
+# ---------------------------------------------------------------
+
+test: pytest rebuild-check signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+rebuild-check: build/spice/kombuf.spice
+	@for file in $(NETLISTS); do \
+	  cmp -s $$file build/$$file || \
+	    { echo "$$file differs from the rebuilt netlist: run make netlist" >&2; exit 1; }; \
+	done; echo "netlists equal the rebuilt ones"
+
+signoff: build/spice/kombuf.spice pending
+	signoff run $(CONFIG)
+
+pending:
+	@echo "signoff/pending:"; cat signoff/pending
+
+# ---------------------------------------------------------------
+# Not built yet
+# ---------------------------------------------------------------
+
+layout drc lvs pex budget datasheet thd-sweep:
+	@echo "make $@: not built yet; it is listed in signoff/pending" >&2; exit 2
+
+clean:
+	rm -rf build

@@ -1,0 +1,81 @@
+kombuf_cmx bench
+* ---------------------------------------------------------------
+* cmx.sp  Common-mode extractor current onto CMC
+* ---------------------------------------------------------------
+
+.include $ROOT/spice/kombuf_sum.spice
+.include $ROOT/spice/kombuf_det.spice
+.include $ROOT/spice/kombuf_cmx.spice
+.include $ROOT/spice/kombuf_out.spice
+
+* state 0 drives IN and FB to ground (DP, DN low, pull-up),
+* state 1 to the supply (DP, DN high, pull-down)
+.param state = 0
+
+* ---------------------------------------------------------------
+* Sources and blocks
+* ---------------------------------------------------------------
+
+vdd   vdd  0  {vdd}
+vin   in   0  {state*vdd}
+vfb   fb   0  {state*vdd}
+vcmc  cmc  0  0.475
+
+xsum  in fb cmc sp sn 0 kombuf_sum
+xdet  sp sn dp dpb dn dnb vdd 0 kombuf_det
+xcmx  dp dn cmc vdd 0 kombuf_cmx
+xout  dpb dn dnb dp fb vdd 0 kombuf_out
+
+.save v(vdd) v(dp) v(dn) i(vin) i(vfb) i(vcmc)
+
+.control
+
+* The sum draws its own current from CMC, and all of it returns
+* through IN and FB, so it is added back to leave the cmx current.
+* The output stage is off in both states and adds only leakage to FB.
+
+* ---------------------------------------------------------------
+* Pull-up
+* ---------------------------------------------------------------
+
+dc vcmc 0.3 0.65 0.175
+let rail = 0.05 * v(vdd)[0]
+if vecmax(v(dp)) > rail or vecmax(v(dn)) > rail
+  echo "Error: DP or DN not low in the pull-up state"
+end
+let icmx_up = 1e6 * (i(vcmc) + i(vin) + i(vfb))
+let up_min = vecmin(icmx_up)
+set up = ( $&icmx_up )
+set up_min = "$&up_min"
+
+* ---------------------------------------------------------------
+* Pull-down
+* ---------------------------------------------------------------
+
+alterparam state = 1
+reset
+dc vcmc 0.3 0.65 0.175
+let rail = 0.95 * v(vdd)[0]
+if vecmin(v(dp)) < rail or vecmin(v(dn)) < rail
+  echo "Error: DP or DN not high in the pull-down state"
+end
+let icmx_dn = -1e6 * (i(vcmc) + i(vin) + i(vfb))
+set dn = ( $&icmx_dn )
+
+* ---------------------------------------------------------------
+* Figures
+* ---------------------------------------------------------------
+
+let icmx_min_ua = vecmin(icmx_dn)
+if $up_min < icmx_min_ua
+  let icmx_min_ua = $up_min
+end
+foreach i $up
+  echo "icmx_up_ua = $i"
+end
+foreach i $dn
+  echo "icmx_dn_ua = $i"
+end
+echo "icmx_min_ua = $&icmx_min_ua"
+.endc
+.end

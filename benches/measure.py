@@ -1,0 +1,355 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------
+# measure.py  Figures from raw ngspice transient points
+# ---------------------------------------------------------------
+
+import argparse
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+# ---------------------------------------------------------------
+# wrdata reader
+# ---------------------------------------------------------------
+
+def _is_number(token):
+    try:
+        float(token)
+    except ValueError:
+        return False
+    return True
+
+
+def read_wrdata(path):
+    """Columns of an ngspice wrdata file, keyed by the header names.
+
+    The file must be written with wr_singlescale and wr_vecnames, so the
+    first column is time. Of two rows with exactly equal time the earlier
+    is dropped, because ngspice repeats the time point at a source corner.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    try:
+        lines = path.read_text().splitlines()
+    except UnicodeDecodeError:
+        raise MeasureError(f"{path}: not a text file") from None
+    rows = [(number, line.split()) for number, line in enumerate(lines, 1)
+            if line.strip()]
+    if not rows:
+        raise MeasureError(f"{path}: empty file")
+
+    # header
+    header_line, names = rows[0]
+    if any(_is_number(name) for name in names):
+        raise MeasureError(f"{path}:{header_line}: header holds a number, "
+                           "set wr_vecnames before wrdata")
+    if names[0] != "time":
+        raise MeasureError(f"{path}:{header_line}: first column is "
+                           f"'{names[0]}', expected 'time'")
+    if len(set(names)) != len(names):
+        raise MeasureError(f"{path}:{header_line}: repeated column name")
+
+    # data rows
+    values = []
+    for number, tokens in rows[1:]:
+        if len(tokens) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(tokens)} values, "
+                               f"header names {len(names)} columns")
+        try:
+            row = [float(token) for token in tokens]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number in "
+                               f"'{' '.join(tokens)}'") from None
+        if not all(math.isfinite(value) for value in row):
+            raise MeasureError(f"{path}:{number}: non-finite value")
+        values.append(row)
+    if len(values) < 2:
+        raise MeasureError(f"{path}: fewer than 2 time points")
+    data = np.array(values, dtype=float)
+
+    # time order
+    time = data[:, 0]
+    step = np.diff(time)
+    if np.any(step < 0):
+        first = int(np.argmax(step < 0))
+        raise MeasureError(f"{path}:{rows[first + 2][0]}: time decreases")
+    keep = np.append(step > 0, True)
+    data = data[keep]
+    if len(data) < 2:
+        raise MeasureError(f"{path}: fewer than 2 time points")
+
+    return {name: data[:, index].copy() for index, name in enumerate(names)}
+
+
+def column(data, name):
+    if name not in data:
+        raise MeasureError(f"no column '{name}', the file holds "
+                           f"{', '.join(data)}")
+    return data[name]
+
+
+# ---------------------------------------------------------------
+# Windows on piecewise-linear data
+# ---------------------------------------------------------------
+
+def window(time, values, start, stop, what="window"):
+    """Raw points inside [start, stop], both ends interpolated."""
+    if not stop > start:
+        raise MeasureError(f"{what} [{start:g}, {stop:g}] s is empty")
+
+    # Ends within a few ulps of the data are taken as inside, to avoid
+    # rejecting a window that was set to the exact end time of the run.
+    slack = 1e-9 * (stop - start)
+    if start < time[0] - slack or stop > time[-1] + slack:
+        raise MeasureError(f"{what} [{start:g}, {stop:g}] s is not covered "
+                           f"by the data [{time[0]:g}, {time[-1]:g}] s")
+    start = max(start, time[0])
+    stop = min(stop, time[-1])
+
+    inside = (time > start) & (time < stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"{what} [{start:g}, {stop:g}] s holds fewer "
+                           "than 2 raw time points")
+    ends = np.interp([start, stop], time, values)
+    window_time = np.concatenate(([start], time[inside], [stop]))
+    window_values = np.concatenate(([ends[0]], values[inside], [ends[1]]))
+    return window_time, window_values
+
+
+def mean(time, values):
+    """Time-weighted mean of the piecewise-linear signal."""
+    area = np.sum(np.diff(time) * (values[:-1] + values[1:]) / 2)
+    return area / (time[-1] - time[0])
+
+
+# ---------------------------------------------------------------
+# Fourier integral
+# ---------------------------------------------------------------
+
+def _segment_weights(x):
+    """Integrals of (1 - s) exp(x s) and s exp(x s) over s in [0, 1]."""
+    first = np.empty_like(x)
+    second = np.empty_like(x)
+
+    # Small steps take the Taylor series, because the closed form
+    # cancels badly there and nearly every ngspice step is small.
+    small = np.abs(x) < 0.5
+    xs = x[small]
+    sum_first = np.zeros_like(xs)
+    sum_second = np.zeros_like(xs)
+    for n in range(14, -1, -1):
+        scale = 1 / math.factorial(n + 2)
+        sum_first = sum_first * xs + scale
+        sum_second = sum_second * xs + (n + 1) * scale
+    first[small] = sum_first
+    second[small] = sum_second
+
+    xl = x[~small]
+    first[~small] = (np.exp(xl) - 1 - xl) / xl**2
+    second[~small] = (np.exp(xl) * (xl - 1) + 1) / xl**2
+    return first, second
+
+
+def harmonics(time, values, f0, start, count):
+    """Complex amplitudes of harmonics 1..count over one period from start.
+
+    The integral is exact for the straight lines between raw points, so the
+    dither between points is neither resampled nor aliased.
+    """
+    if not f0 > 0:
+        raise MeasureError(f"f0 must be positive, got {f0:g}")
+    period = 1 / f0
+    window_time, window_values = window(time, values, start, start + period,
+                                        "Fourier window")
+
+    # resolution
+    largest_step = np.max(np.diff(window_time))
+    if largest_step > period / (4 * count):
+        raise MeasureError(f"time step {largest_step:g} s in the Fourier "
+                           f"window is too coarse for harmonic {count}")
+
+    offset = window_time[:-1] - window_time[0]
+    step = np.diff(window_time)
+    left = window_values[:-1]
+    right = window_values[1:]
+    result = np.empty(count, dtype=complex)
+    for k in range(1, count + 1):
+        omega = 2 * np.pi * k * f0
+        first, second = _segment_weights(-1j * omega * step)
+        phase = np.exp(-1j * omega * offset)
+        integral = np.sum(step * phase * (left * first + right * second))
+        result[k - 1] = 2 * integral / period
+    return result
+
+
+# ---------------------------------------------------------------
+# Figures
+# ---------------------------------------------------------------
+
+def measure_thd(data, signal, f0, start, count=10):
+    if count < 2:
+        raise MeasureError("THD needs at least harmonic 2")
+    amplitudes = np.abs(harmonics(data["time"], column(data, signal),
+                                  f0, start, count))
+    if not amplitudes[0] > 0:
+        raise MeasureError(f"no fundamental on '{signal}'")
+    thd = 100 * np.sqrt(np.sum(amplitudes[1:] ** 2)) / amplitudes[0]
+    return {"thd_pct": thd, "fund_mvpk": 1e3 * amplitudes[0]}
+
+
+def measure_psrr(data, supply, signal, f0, start):
+    time = data["time"]
+    supply_tone = abs(harmonics(time, column(data, supply), f0, start, 1)[0])
+    output_tone = abs(harmonics(time, column(data, signal), f0, start, 1)[0])
+    if not supply_tone > 0:
+        raise MeasureError(f"no {f0:g} Hz tone on '{supply}'")
+    if not output_tone > 0:
+        raise MeasureError(f"no {f0:g} Hz tone on '{signal}'")
+    return {"psrr_db": 20 * np.log10(supply_tone / output_tone)}
+
+
+def measure_hold(data, signal, settle_from, settle_to, check_from,
+                 ripple_from, ripple_to):
+    time = data["time"]
+    values = column(data, signal)
+
+    settled = mean(*window(time, values, settle_from, settle_to,
+                           "settle window"))
+    _, checked = window(time, values, check_from, settle_to, "check window")
+    _, ripple = window(time, values, ripple_from, ripple_to, "ripple window")
+
+    return {"startup_mv": 1e3 * np.max(np.abs(checked - settled)),
+            "ripple_mvpp": 1e3 * (np.max(ripple) - np.min(ripple))}
+
+
+def measure_band(data, signal, start, stop, segments=10):
+    if segments < 1:
+        raise MeasureError("at least one segment is needed")
+    time = data["time"]
+    values = column(data, signal)
+    window(time, values, start, stop, "band window")
+
+    edges = np.linspace(start, stop, segments + 1)
+    bands = []
+    for index in range(segments):
+        _, part = window(time, values, edges[index], edges[index + 1],
+                         f"band segment {index + 1}")
+        bands.append(np.max(part) - np.min(part))
+    band = np.median(bands)
+    return {"band_mvpp": 1e3 * band,
+            "band_max_mvpp": 1e3 * np.max(bands),
+            "dither_us": 1e6 * dither_period(time, values, start, stop, band)}
+
+
+def dither_period(time, values, start, stop, band):
+    """Mean period of the dither, from rising crossings of the mean.
+
+    A crossing counts only after the signal has been a quarter band below
+    the mean, so that small wiggles near the mean are not counted twice.
+    """
+    part_time, part = window(time, values, start, stop, "dither window")
+    level = mean(part_time, part)
+    armed = False
+    crossings = []
+    for index in range(1, len(part)):
+        if part[index] < level - band / 4:
+            armed = True
+        elif armed and part[index - 1] < level <= part[index]:
+            fraction = (level - part[index - 1]) / (part[index] - part[index - 1])
+            crossings.append(part_time[index - 1]
+                             + fraction * (part_time[index] - part_time[index - 1]))
+            armed = False
+    if len(crossings) < 3:
+        raise MeasureError(f"dither window [{start:g}, {stop:g}] s holds fewer "
+                           "than 3 dither cycles")
+    return (crossings[-1] - crossings[0]) / (len(crossings) - 1)
+
+
+# ---------------------------------------------------------------
+# Command line
+# ---------------------------------------------------------------
+
+def parse_arguments(argv):
+    parser = argparse.ArgumentParser(
+        prog="measure.py",
+        description="Figures from an ngspice wrdata transient file.")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    thd = commands.add_parser("thd", help="THD over one period")
+    thd.add_argument("file")
+    thd.add_argument("--signal", default="v(out)")
+    thd.add_argument("--f0", type=float, default=1000.0)
+    thd.add_argument("--start", type=float, required=True)
+    thd.add_argument("--harmonics", type=int, default=10)
+
+    psrr = commands.add_parser("psrr", help="supply tone over output tone")
+    psrr.add_argument("file")
+    psrr.add_argument("--supply", default="v(vdd)")
+    psrr.add_argument("--signal", default="v(out)")
+    psrr.add_argument("--f0", type=float, default=1000.0)
+    psrr.add_argument("--start", type=float, required=True)
+
+    hold = commands.add_parser("hold", help="startup error and ripple")
+    hold.add_argument("file")
+    hold.add_argument("--signal", default="v(out)")
+    hold.add_argument("--settle-from", type=float, default=600e-6)
+    hold.add_argument("--settle-to", type=float, default=700e-6)
+    hold.add_argument("--check-from", type=float, default=500e-6)
+    hold.add_argument("--ripple-from", type=float, default=600e-6)
+    hold.add_argument("--ripple-to", type=float, default=700e-6)
+
+    band = commands.add_parser("band", help="band at the summing node")
+    band.add_argument("file")
+    band.add_argument("--signal", default="v(sp)")
+    band.add_argument("--from", dest="start", type=float, required=True)
+    band.add_argument("--to", dest="stop", type=float, required=True)
+    band.add_argument("--segments", type=int, default=10)
+
+    return parser.parse_args(argv)
+
+
+def run(arguments):
+    data = read_wrdata(arguments.file)
+    if arguments.command == "thd":
+        return measure_thd(data, arguments.signal, arguments.f0,
+                           arguments.start, arguments.harmonics)
+    if arguments.command == "psrr":
+        return measure_psrr(data, arguments.supply, arguments.signal,
+                            arguments.f0, arguments.start)
+    if arguments.command == "hold":
+        return measure_hold(data, arguments.signal, arguments.settle_from,
+                            arguments.settle_to, arguments.check_from,
+                            arguments.ripple_from, arguments.ripple_to)
+    return measure_band(data, arguments.signal, arguments.start,
+                        arguments.stop, arguments.segments)
+
+
+def main(argv=None):
+    arguments = parse_arguments(argv)
+
+    # Every figure is checked before the first is printed, so a failed
+    # measurement never leaves a partial set on stdout.
+    try:
+        figures = run(arguments)
+        for name, value in figures.items():
+            if not math.isfinite(value):
+                raise MeasureError(f"{name} is not finite")
+    except MeasureError as error:
+        print(f"measure.py: error: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,31 @@
+kombuf thd: 300 mVpk 1 kHz about 0.6 V
+* ---------------------------------------------------------------
+* thd.sp  Distortion over one period after 0.5 ms
+* ---------------------------------------------------------------
+.include $ROOT/spice/kombuf.spice
+
+* ---------------------------------------------------------------
+* Stimulus and load
+* ---------------------------------------------------------------
+vdd  vdd 0 pwl(0 0 10u {vdd})
+vsrc src 0 sin(0.6 0.3 1k)
+rsrc src in 100k
+xdut in out vdd 0 kombuf
+cload out 0 50p
+
+* OUT and CMC start discharged
+.ic v(out)=0 v(xdut.CMC)=0
+
+* Points before 0.49 ms are not kept; the period from 0.5 to 1.5 ms is
+* integrated from the raw points.
+.save v(out)
+.tran 10n 1.5m 0.49m
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata thd.txt v(out)
+.endc
+
+.end

@@ -1,0 +1,318 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------
+# size.py  Sizes the kombuf blocks and writes their SPICE
+# ---------------------------------------------------------------
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import tables  # noqa: E402
+from netlist import Subckt  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+
+TYPICAL = "tt_1p20V_27C"
+SLOW = "ss_1p08V_0C"
+FAST = "ff_1p32V_70C"
+CORNERS = (TYPICAL, SLOW, FAST)
+
+
+# ---------------------------------------------------------------
+# Summing network
+# ---------------------------------------------------------------
+
+RHIGH_SHEET = 1360.0          # ohm/sq, typical
+RHIGH_W = 0.5                 # um, minimum width
+RHIGH_DW = 0.08               # um, width loss of the cell plus the model
+RHIGH_HEAD = 80e-6 / 0.5e-6   # ohm, each contact head at 0.5 um
+UNIT_OHM = 0.4e6              # one interdigitated segment
+R1_UNITS = 5                  # 2.0 MOhm, CMC to SP and SN
+R3_UNITS = 9                  # 3.6 MOhm, IN to SP and FB to SN
+
+
+def unit_length_um():
+    return (UNIT_OHM - 2 * RHIGH_HEAD) * (RHIGH_W - RHIGH_DW) / RHIGH_SHEET
+
+
+def size_sum():
+    cell = Subckt("kombuf_sum", "rhigh summing network", ["IN", "FB", "CMC", "SP", "SN", "VSS"])
+    length = round(unit_length_um(), 2)
+    ratio = R1_UNITS / (R1_UNITS + R3_UNITS)
+    why_r3 = f"{R3_UNITS} units, 3.6 MOhm signal arm, a = {ratio:.3f}"
+    why_r1 = f"{R1_UNITS} units, 2.0 MOhm CMC arm"
+
+    for arm, start, end, units, why in (
+            ("R3", "IN", "SP", R3_UNITS, why_r3),
+            ("R4", "FB", "SN", R3_UNITS, why_r3),
+            ("R1", "CMC", "SP", R1_UNITS, why_r1),
+            ("R2", "CMC", "SN", R1_UNITS, why_r1)):
+        cell.section(f"{arm} {start} to {end}")
+        nodes = [start] + [f"{arm.lower()}_{k}" for k in range(1, units)] + [end]
+        for k in range(units):
+            cell.rhigh(f"{arm}_{k}", nodes[k], nodes[k + 1], "VSS", RHIGH_W, length,
+                       why if k == 0 else "unit segment")
+    return cell
+
+
+# ---------------------------------------------------------------
+# Sign detector
+# ---------------------------------------------------------------
+
+# First stage: both devices inside the offset area budget, and the
+# largest crowbar (the fastest decision) within its power share.
+FIRST_AREA_UM2 = (2.0, 4.0)
+FIRST_CROWBAR_A = 1.2e-6
+
+# Second stage: the least gate load on the first stage. Its crowbar
+# flows only while the first stage slews.
+SECOND_CROWBAR_A = 2.0e-6
+
+# Late stages: half of the 5 ns skew budget each, at ss, into the gates
+# of the output stage and the extractor.
+LATE_DELAY_NS = 2.5
+LATE_LOAD_FF = 25.0
+
+
+def rows(table, prefix):
+    for k, name in enumerate(table["name"]):
+        if name.startswith(prefix):
+            yield {column: values[k] for column, values in table.items()}
+
+
+def choose_first(inv):
+    best = None
+    for row in rows(inv[TYPICAL], "first_"):
+        areas = (row["wn_um"] * row["ln_um"], row["wp_um"] * row["lp_um"])
+        if not all(FIRST_AREA_UM2[0] - 1e-9 <= area <= FIRST_AREA_UM2[1] + 1e-9 for area in areas):
+            continue
+        if row["icrowbar_a"] > FIRST_CROWBAR_A:
+            continue
+        if best is None or row["icrowbar_a"] > best["icrowbar_a"]:
+            best = row
+    if best is None:
+        raise SystemExit("size.py: no first stage meets the area and crowbar budgets")
+    return best
+
+
+def choose_second(inv):
+    best = None
+    for row in rows(inv[TYPICAL], "later_"):
+        if row["icrowbar_a"] > SECOND_CROWBAR_A:
+            continue
+        row["area"] = row["wn_um"] * row["ln_um"] + row["wp_um"] * row["lp_um"]
+        if best is None or row["area"] < best["area"]:
+            best = row
+    if best is None:
+        raise SystemExit("size.py: no second stage meets the crowbar budget")
+    return best
+
+
+def choose_late(inv):
+    fast_crowbar = dict(zip(inv[FAST]["name"], inv[FAST]["icrowbar_a"]))
+    best = None
+    for row in rows(inv[SLOW], "later_"):
+        row["delay"] = row["tpd_ns"] * LATE_LOAD_FF / row["load_ff"]
+        row["crowbar_fast"] = fast_crowbar[row["name"]]
+        if row["delay"] > LATE_DELAY_NS:
+            continue
+        if best is None or row["crowbar_fast"] < best["crowbar_fast"]:
+            best = row
+    if best is None:
+        raise SystemExit("size.py: no late stage meets the skew budget")
+    return best
+
+
+def inverter(cell, name, a, y, row, why):
+    cell.mos(f"{name}n", "n", y, a, "VSS", "VSS", row["wn_um"], row["ln_um"], why)
+    cell.mos(f"{name}p", "p", y, a, "VDD", "VDD", row["wp_um"], row["lp_um"], why)
+
+
+def size_det(inv):
+    first, second, late = choose_first(inv), choose_second(inv), choose_late(inv)
+    why_first = (f"area budget, crowbar {first['icrowbar_a'] * 1e9:.0f} nA, "
+                 f"VT {first['vt_v']:.3f} V, gain {first['gain']:.0f} at tt")
+    why_second = f"least load on stage 1, crowbar {second['icrowbar_a'] * 1e6:.2f} uA at tt"
+    why_late = f"{late['delay']:.2f} ns at ss into {LATE_LOAD_FF:g} fF"
+
+    cell = Subckt("kombuf_det", "two-chain sign detector", ["SP", "SN", "DP", "DPB", "DN", "DNB", "VDD", "VSS"])
+    for chain, start, late_bar, late_out in (("P", "SP", "DPB", "DP"), ("N", "SN", "DNB", "DN")):
+        tag = chain.lower()
+        nodes = [start, f"{tag}1", f"{tag}2", late_bar, late_out]
+        cell.section(f"chain {chain}")
+        inverter(cell, f"{chain}1", nodes[0], nodes[1], first, why_first)
+        inverter(cell, f"{chain}2", nodes[1], nodes[2], second, why_second)
+        inverter(cell, f"{chain}3", nodes[2], nodes[3], late, why_late)
+        inverter(cell, f"{chain}4", nodes[3], nodes[4], late, why_late)
+
+    cell.section("wire loads")
+    for net in ("p1", "p2", "n1", "n2"):
+        cell.wire(net, "VSS", 1e-15)
+    return cell
+
+
+# ---------------------------------------------------------------
+# Stacks from the tables
+# ---------------------------------------------------------------
+
+def stack_current(stack, kind, width, length, volts):
+    mask = (stack["kind"] == kind) & np.isclose(stack["w_um"], width) & np.isclose(stack["l_um"], length)
+    if not mask.any():
+        raise SystemExit(f"size.py: stack table has no {kind} {width}/{length}")
+    return np.interp(volts, stack["vnode_v"][mask], stack["i_a"][mask])
+
+
+def stack_sizes(stack, kind):
+    mask = stack["kind"] == kind
+    return sorted({(float(w), float(l)) for w, l in zip(stack["w_um"][mask], stack["l_um"][mask])})
+
+
+# ---------------------------------------------------------------
+# Common-mode extractor
+# ---------------------------------------------------------------
+
+CMX_RANGE_V = (0.3, 0.65)
+CMX_MIN_SS_A = 0.6e-6
+CMX_MAX_FF_A = 2.0e-6
+CCM_SIDE = 115.0              # um, 20 pF at 1.5 fF/um2
+
+
+def choose_cmx(stk, kind):
+    points = np.linspace(*CMX_RANGE_V, 8)
+    best = None
+    for width, length in stack_sizes(stk[SLOW], kind):
+        low = stack_current(stk[SLOW], kind, width, length, points).min()
+        high = stack_current(stk[FAST], kind, width, length, points).max()
+        if low < CMX_MIN_SS_A or high > CMX_MAX_FF_A:
+            continue
+        if best is None or high < best["high"]:
+            best = dict(size=(width, length), low=low, high=high)
+    if best is None:
+        raise SystemExit(f"size.py: no {kind} extractor stack meets I_cmx")
+    return best
+
+
+def size_cmx(stk):
+    up, down = choose_cmx(stk, "pmos"), choose_cmx(stk, "nmos")
+    why_up = f"I_cmx {up['low'] * 1e9:.0f} nA least at ss, {up['high'] * 1e9:.0f} nA most at ff"
+    why_down = f"I_cmx {down['low'] * 1e9:.0f} nA least at ss, {down['high'] * 1e9:.0f} nA most at ff"
+
+    cell = Subckt("kombuf_cmx", "AND/NOR common-mode extractor", ["DP", "DN", "CMC", "VDD", "VSS"])
+    cell.section("NOR pull-up")
+    cell.mos("PU1", "p", "cmc_p", "DP", "VDD", "VDD", *up["size"], why_up)
+    cell.mos("PU2", "p", "CMC", "DN", "cmc_p", "VDD", *up["size"], why_up)
+    cell.section("AND pull-down")
+    cell.mos("PD2", "n", "CMC", "DP", "cmc_n", "VSS", *down["size"], why_down)
+    cell.mos("PD1", "n", "cmc_n", "DN", "VSS", "VSS", *down["size"], why_down)
+    cell.section("Ccm")
+    cell.cmim("CCM", "CMC", "VSS", CCM_SIDE, CCM_SIDE, "20 pF, sets band A")
+    cell.section("wire loads")
+    for net in ("cmc_p", "cmc_n"):
+        cell.wire(net, "VSS", 0.5e-15)
+    return cell
+
+
+# ---------------------------------------------------------------
+# Output stage
+# ---------------------------------------------------------------
+
+# The step row sets the current: the push still on after a decision,
+# S*t_dec, must stay near 12 mV with t_dec about 0.45 us.
+OUT_TYPICAL_A = (0.7e-6, 1.1e-6)
+OUT_BALANCE = 0.2
+
+
+def choose_out(stk):
+    best = None
+    for pw, pl in stack_sizes(stk[TYPICAL], "pmos"):
+        up = stack_current(stk[TYPICAL], "pmos", pw, pl, 0.6)
+        if not OUT_TYPICAL_A[0] <= up <= OUT_TYPICAL_A[1]:
+            continue
+        for nw, nl in stack_sizes(stk[TYPICAL], "nmos"):
+            down = stack_current(stk[TYPICAL], "nmos", nw, nl, 0.6)
+            if not OUT_TYPICAL_A[0] <= down <= OUT_TYPICAL_A[1]:
+                continue
+            if abs(up - down) / max(up, down) > OUT_BALANCE:
+                continue
+            worst = min(stack_current(stk[SLOW], "pmos", pw, pl, 0.9),
+                        stack_current(stk[SLOW], "nmos", nw, nl, 0.3))
+            if best is None or worst > best["worst"]:
+                best = dict(up_size=(pw, pl), down_size=(nw, nl), up=up, down=down, worst=worst)
+    if best is None:
+        raise SystemExit("size.py: no output stack meets the typical current and balance")
+    return best
+
+
+def size_out(stk):
+    best = choose_out(stk)
+    why_up = f"{best['up'] * 1e9:.0f} nA at 0.6 V, tt; worst edge {best['worst'] * 1e9:.0f} nA at ss"
+    why_down = f"{best['down'] * 1e9:.0f} nA at 0.6 V, tt"
+    why_dummy = "dummy, matches the gate load"
+
+    cell = Subckt("kombuf_out", "tri-state push-pull output stage", ["DPB", "DN", "DNB", "DP", "OUT", "VDD", "VSS"])
+    for label, gate_a, gate_b, node, tag, why_p, why_n in (
+            ("push-pull", "DPB", "DN", "OUT", "", why_up, why_down),
+            ("dummy on DNB and DP", "DNB", "DP", "outd", "d", why_dummy, why_dummy)):
+        cell.section(label)
+        cell.mos(f"UP1{tag}", "p", f"pstack{tag}", gate_a, "VDD", "VDD", *best["up_size"], why_p)
+        cell.mos(f"UP2{tag}", "p", node, gate_b, f"pstack{tag}", "VDD", *best["up_size"], why_p)
+        cell.mos(f"DN2{tag}", "n", node, gate_b, f"nstack{tag}", "VSS", *best["down_size"], why_n)
+        cell.mos(f"DN1{tag}", "n", f"nstack{tag}", gate_a, "VSS", "VSS", *best["down_size"], why_n)
+
+    cell.section("wire loads")
+    for net in ("pstack", "nstack", "outd"):
+        cell.wire(net, "VSS", 0.5e-15)
+    return cell
+
+
+# ---------------------------------------------------------------
+# Top level
+# ---------------------------------------------------------------
+
+def size_top():
+    cell = Subckt("kombuf", "digital-based unity-gain buffer", ["IN", "OUT", "VDD", "VSS"])
+    cell.section("blocks")
+    cell.inst("SUM", ["IN", "OUT", "CMC", "SP", "SN", "VSS"], "kombuf_sum")
+    cell.inst("DET", ["SP", "SN", "DP", "DPB", "DN", "DNB", "VDD", "VSS"], "kombuf_det")
+    cell.inst("CMX", ["DP", "DN", "CMC", "VDD", "VSS"], "kombuf_cmx")
+    cell.inst("OUT", ["DPB", "DN", "DNB", "DP", "OUT", "VDD", "VSS"], "kombuf_out")
+
+    cell.section("wire loads")
+    for net, farads in (("SP", 3e-15), ("SN", 3e-15), ("DP", 2e-15), ("DN", 2e-15),
+                        ("DPB", 2e-15), ("DNB", 2e-15), ("CMC", 5e-15), ("OUT", 10e-15)):
+        cell.wire(net, "VSS", farads)
+    return cell
+
+
+# ---------------------------------------------------------------
+# Command line
+# ---------------------------------------------------------------
+
+def main():
+    parser = argparse.ArgumentParser(description="Size kombuf and write spice/")
+    parser.add_argument("--tables", default=str(ROOT / "build" / "tables"))
+    parser.add_argument("--out", default=str(ROOT / "spice"))
+    args = parser.parse_args()
+
+    # Every table is read and every block sized before a file is written
+    try:
+        loaded = {corner: tables.load(corner, root=args.tables) for corner in CORNERS}
+    except (FileNotFoundError, ValueError) as error:
+        raise SystemExit(f"size.py: {error}")
+    inv = {corner: loaded[corner]["inverter"] for corner in CORNERS}
+    stk = {corner: loaded[corner]["stack"] for corner in CORNERS}
+    cells = (size_sum(), size_det(inv), size_cmx(stk), size_out(stk), size_top())
+
+    folder = Path(args.out)
+    folder.mkdir(parents=True, exist_ok=True)
+    for cell in cells:
+        cell.write(folder)
+        print(f"wrote {folder / cell.name}.spice")
+
+
+if __name__ == "__main__":
+    main()
