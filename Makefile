@@ -5,7 +5,8 @@
 PYTHON  ?= python3
 CONFIG  := signoff/kombuf.toml
 CORNER  ?= typ
-BENCHES := follow hold offset step thd psrr noise sum det cmx out
+BLOCKS  := sum det cmx out
+BENCHES := follow hold offset step thd psrr noise $(BLOCKS)
 
 CORNER_typ  := tt_1p20V_27C
 CORNER_slow := ss_1p08V_0C
@@ -15,10 +16,13 @@ CORNER_NAME  = $(or $(CORNER_$(CORNER)),$(filter $(CORNER),$(CORNERS)))
 
 NETLISTS := $(addprefix spice/,kombuf_sum.spice kombuf_det.spice kombuf_cmx.spice kombuf_out.spice kombuf.spice)
 
-.PHONY: all netlist sim table test pytest rebuild-check signoff pending \
+.PHONY: all setup netlist sim table test pytest rebuild-check blocks signoff pending \
         layout drc lvs pex budget datasheet thd-sweep clean
 
-all: sim table
+all: setup sim table
+
+setup:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
 include mk/tables.mk
 
@@ -55,9 +59,9 @@ table:
 # Tests and sign-off
 # ---------------------------------------------------------------
 
-test: pytest rebuild-check signoff
+test: setup pytest rebuild-check blocks signoff
 
-pytest:
+pytest: $(TABLES_FILES)
 	$(PYTHON) -m pytest -q tests
 
 rebuild-check: build/spice/kombuf.spice
@@ -65,6 +69,15 @@ rebuild-check: build/spice/kombuf.spice
 	  cmp -s $$file build/$$file || \
 	    { echo "$$file differs from the rebuilt netlist: run make netlist" >&2; exit 1; }; \
 	done; echo "netlists equal the rebuilt ones"
+
+# Block benches carry no row of their own, so signoff run leaves them
+# out; they run here at every corner and their figures go to the log.
+blocks:
+	@status=0; for bench in $(BLOCKS); do for corner in $(CORNERS); do \
+	  signoff sim $(CONFIG) $$bench --corner $$corner --out build/blocks/$$bench.$$corner \
+	    > build/blocks.$$bench.$$corner.log 2>&1 || status=1; \
+	  head -n 1 build/blocks.$$bench.$$corner.log; \
+	done; done; exit $$status
 
 signoff: build/spice/kombuf.spice pending
 	signoff run $(CONFIG)

@@ -114,8 +114,7 @@ def test_inverter_trip_crowbar_delay(work):
 # Built tables, when present
 # ---------------------------------------------------------------
 def test_built_tables_load():
-    if not (tables.OUT_ROOT / TT.name / "stack.csv").exists():
-        pytest.skip("make tables has not run")
+    # make pytest builds the tables first, so a missing one is a failure
     for name in tables.CORNERS:
         loaded = tables.load(name)
         assert set(loaded) == set(tables.KINDS)

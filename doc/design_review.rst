@@ -1,0 +1,120 @@
+.. ---------------------------------------------------------------
+.. design_review.rst  Review findings and what covers each
+.. ---------------------------------------------------------------
+
+kombuf design review
+====================
+
+1. Findings
+-----------
+
+The plan was reviewed before any design work, against the requirements
+alone, by working concrete cases through it by hand. No circuit was
+simulated in the review. The table below keeps each finding with the
+test or run that now covers it in this project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - The offset row read a figure from the hold bench, which never
+       printed it, so the row would fail as missing at every landing.
+     - serious
+     - The row reads offset.offset_mv from a 0.4 ms offset bench.
+     - benches/offset.sp, the offset row over 30 samples in
+       ``signoff run``
+   * - 2
+     - At ss with 300 mVpk at 1 kHz the output needs 0.71 of the loop's
+       time and the extractor 0.37, so the loop slews and THD exceeds
+       1 %.
+     - serious
+     - The two shares are budgeted together at 0.7 or less, with
+       I_out of 0.5 uA or more at 0.3 and 0.9 V and I_cmx of 0.6 uA or
+       more at ss.
+     - benches/out.sp and benches/cmx.sp print the currents;
+       benches/hold.sp prints share_out and share_cmx; the thd row at ss
+   * - 3
+     - The decision time left out the summing-node pole and the first
+       stage's Miller charge, so a detector bench fed by an ideal ramp
+       would never see the ripple at ff.
+     - serious
+     - t_dec = tau_S + t_m + t_d, measured through the real kombuf_sum.
+     - benches/det.sp (t_dec_ns, tau through kombuf_sum), the ripple
+       row at ff
+   * - 4
+     - The common-mode dither makes the differential loop
+       proportional, so the rise time and THD at ss depend on band A,
+       which the plan had not budgeted.
+     - serious
+     - Band A is budgeted (20 mV or less at ss, twice the differential
+       loop's own band everywhere), with Ccm of 15 to 25 pF.
+     - band_mvpp and dither_us in benches/hold.sp, the rise and thd
+       rows at ss
+   * - 5
+     - 46 long transients at 5 CPU-minutes a run came to 29 minutes on
+       8 cores before any other step.
+     - serious
+     - Fixed bench lengths, about 30 ms of simulated time a landing, at
+       most 5 CPU-minutes a simulated millisecond at ff.
+     - One hold run at ff, timed (section 2), and the duration of each
+       CI run
+   * - 6
+     - An operating point at VDD = 0 puts OUT and CMC near IN through
+       the well diodes, so start-up would time a 0.1 V move.
+     - minor
+     - Every bench sets OUT and CMC to 0 V by .ic, without uic, and
+       ramps the supply in 10 us.
+     - the startup row at every corner
+   * - 7
+     - DPB comes from stage 3 and DN from stage 4, so every sweep of the
+       common-mode loop opens a push one stage wide.
+     - minor
+     - The late stages are sized to switch within 2.5 ns each at ss.
+     - skew_ns in benches/det.sp
+   * - 8
+     - The extractor current was specified at CMC = 0.9 V at ss, where
+       it is not needed, which forces about 1.9 uA at ff.
+     - minor
+     - I_cmx is specified over CMC = 0.3 to 0.65 V at ss, with 2 uA at
+       most at ff.
+     - icmx_up_ua and icmx_dn_ua in benches/cmx.sp
+   * - 9
+     - The step bench prints one figure for each edge while a row
+       reads one figure.
+     - minor
+     - Not taken: every value printed under a name is judged, so both
+       edges are held by one row.
+     - the rise and overshoot rows
+   * - 10
+     - The rows run on leaf blocks extracted one by one and joined by a
+       schematic top level, so coupling between leaves (1 fF from DP to
+       SN moves SN by 8.6 mV) is never simulated.
+     - serious
+     - The core is to be drawn and extracted whole, with the routing
+       between leaves and Ccm over the resistors, and the binding rows
+       run on that netlist, with the core's own DRC and LVS.
+     - not built yet, listed in signoff/pending
+   * - 11
+     - The overshoot depends on the phase of the common-mode dither at
+       the edge, and a bench with one edge for each direction can miss
+       the worst phase.
+     - serious
+     - benches/step.sp makes seven edges in each direction, 50.37 us
+       apart, so that each meets the dither at another phase, and
+       prints the overshoot of each.
+     - the overshoot row at every corner
+
+2. Measurements behind the findings
+-----------------------------------
+
+The CPU cost of finding 5 was measured on one hold run (0.7 ms) at
+ff_1p32V_70C, ``signoff sim signoff/kombuf.toml hold --corner
+ff_1p32V_70C`` on the first-cut netlists before commit d8e8451: 99 s of
+CPU, which is 2.4 CPU-minutes a simulated millisecond, against the
+ceiling of 5.
