@@ -73,9 +73,11 @@ FIRST_CROWBAR_A = 1.2e-6
 SECOND_CROWBAR_A = 2.0e-6
 
 # Late stages: half of the 5 ns skew budget each, at ss, into the gates
-# of the output stage and the extractor.
+# of the output stage and the extractor. The table delay is into 5 fF
+# and is scaled with the load, which overstates it.
 LATE_DELAY_NS = 2.5
-LATE_LOAD_FF = 25.0
+COX_FF_UM2 = 15.4             # thin oxide, 2.24 nm
+LATE_WIRE_FF = 2.0
 
 
 def rows(table, prefix):
@@ -112,11 +114,12 @@ def choose_second(inv):
     return best
 
 
-def choose_late(inv):
+def choose_late(inv, load_ff):
     fast_crowbar = dict(zip(inv[FAST]["name"], inv[FAST]["icrowbar_a"]))
     best = None
     for row in rows(inv[SLOW], "later_"):
-        row["delay"] = row["tpd_ns"] * LATE_LOAD_FF / row["load_ff"]
+        row["load"] = load_ff
+        row["delay"] = row["tpd_ns"] * load_ff / row["load_ff"]
         row["crowbar_fast"] = fast_crowbar[row["name"]]
         if row["delay"] > LATE_DELAY_NS:
             continue
@@ -132,12 +135,12 @@ def inverter(cell, name, a, y, row, why):
     cell.mos(f"{name}p", "p", y, a, "VDD", "VDD", row["wp_um"], row["lp_um"], why)
 
 
-def size_det(inv):
-    first, second, late = choose_first(inv), choose_second(inv), choose_late(inv)
+def size_det(inv, late_load_ff):
+    first, second, late = choose_first(inv), choose_second(inv), choose_late(inv, late_load_ff)
     why_first = (f"area budget, crowbar {first['icrowbar_a'] * 1e9:.0f} nA, "
                  f"VT {first['vt_v']:.3f} V, gain {first['gain']:.0f} at tt")
     why_second = f"least load on stage 1, crowbar {second['icrowbar_a'] * 1e6:.2f} uA at tt"
-    why_late = f"{late['delay']:.2f} ns at ss into {LATE_LOAD_FF:g} fF"
+    why_late = f"{late['delay']:.2f} ns at ss into {late['load']:.0f} fF of gates"
 
     cell = Subckt("kombuf_det", "two-chain sign detector", ["SP", "SN", "DP", "DPB", "DN", "DNB", "VDD", "VSS"])
     for chain, start, late_bar, late_out in (("P", "SP", "DPB", "DP"), ("N", "SN", "DNB", "DN")):
@@ -175,6 +178,8 @@ def stack_sizes(stack, kind):
 # Common-mode extractor
 # ---------------------------------------------------------------
 
+# Extractor: the least gate load on DP and DN that gives I_cmx over the
+# CMC range that the loop needs, within the limit at ff.
 CMX_RANGE_V = (0.3, 0.65)
 CMX_MIN_SS_A = 0.6e-6
 CMX_MAX_FF_A = 2.0e-6
@@ -189,15 +194,15 @@ def choose_cmx(stk, kind):
         high = stack_current(stk[FAST], kind, width, length, points).max()
         if low < CMX_MIN_SS_A or high > CMX_MAX_FF_A:
             continue
-        if best is None or high < best["high"]:
-            best = dict(size=(width, length), low=low, high=high)
+        key = (width * length, high)
+        if best is None or key < best["key"]:
+            best = dict(size=(width, length), low=low, high=high, key=key)
     if best is None:
         raise SystemExit(f"size.py: no {kind} extractor stack meets I_cmx")
     return best
 
 
-def size_cmx(stk):
-    up, down = choose_cmx(stk, "pmos"), choose_cmx(stk, "nmos")
+def size_cmx(up, down):
     why_up = f"I_cmx {up['low'] * 1e9:.0f} nA least at ss, {up['high'] * 1e9:.0f} nA most at ff"
     why_down = f"I_cmx {down['low'] * 1e9:.0f} nA least at ss, {down['high'] * 1e9:.0f} nA most at ff"
 
@@ -221,7 +226,8 @@ def size_cmx(stk):
 # ---------------------------------------------------------------
 
 # The step row sets the current: the push still on after a decision,
-# S*t_dec, must stay near 12 mV with t_dec about 0.45 us.
+# S*t_dec, must stay near 12 mV with t_dec about 0.45 us. Of the stacks
+# in range, the least gate area keeps the late stages fast.
 OUT_TYPICAL_A = (0.7e-6, 1.1e-6)
 OUT_BALANCE = 0.2
 
@@ -240,15 +246,16 @@ def choose_out(stk):
                 continue
             worst = min(stack_current(stk[SLOW], "pmos", pw, pl, 0.9),
                         stack_current(stk[SLOW], "nmos", nw, nl, 0.3))
-            if best is None or worst > best["worst"]:
-                best = dict(up_size=(pw, pl), down_size=(nw, nl), up=up, down=down, worst=worst)
+            key = (pw * pl + nw * nl, -worst)
+            if best is None or key < best["key"]:
+                best = dict(up_size=(pw, pl), down_size=(nw, nl), up=up, down=down,
+                            worst=worst, key=key)
     if best is None:
         raise SystemExit("size.py: no output stack meets the typical current and balance")
     return best
 
 
-def size_out(stk):
-    best = choose_out(stk)
+def size_out(best):
     why_up = f"{best['up'] * 1e9:.0f} nA at 0.6 V, tt; worst edge {best['worst'] * 1e9:.0f} nA at ss"
     why_down = f"{best['down'] * 1e9:.0f} nA at 0.6 V, tt"
     why_dummy = "dummy, matches the gate load"
@@ -305,7 +312,15 @@ def main():
         raise SystemExit(f"size.py: {error}")
     inv = {corner: loaded[corner]["inverter"] for corner in CORNERS}
     stk = {corner: loaded[corner]["stack"] for corner in CORNERS}
-    cells = (size_sum(), size_det(inv), size_cmx(stk), size_out(stk), size_top())
+    cmx_up, cmx_down = choose_cmx(stk, "pmos"), choose_cmx(stk, "nmos")
+    out = choose_out(stk)
+
+    # DN drives one device of each stack in kombuf_out and kombuf_cmx
+    gate_um2 = (out["key"][0] + cmx_up["key"][0] + cmx_down["key"][0])
+    late_load_ff = COX_FF_UM2 * gate_um2 + LATE_WIRE_FF
+
+    cells = (size_sum(), size_det(inv, late_load_ff), size_cmx(cmx_up, cmx_down),
+             size_out(out), size_top())
 
     folder = Path(args.out)
     folder.mkdir(parents=True, exist_ok=True)
