@@ -16,7 +16,7 @@ CORNER_NAME  = $(or $(CORNER_$(CORNER)),$(filter $(CORNER),$(CORNERS)))
 
 NETLISTS := $(addprefix spice/,kombuf_sum.spice kombuf_det.spice kombuf_cmx.spice kombuf_out.spice kombuf.spice)
 
-.PHONY: all setup netlist sim table test pytest rebuild-check blocks signoff pending \
+.PHONY: all setup netlist sim table test pytest rebuild-check blocks signoff pending plots results \
         layout drc lvs pex budget datasheet thd-sweep clean
 
 all: setup sim table
@@ -84,6 +84,16 @@ signoff: build/spice/kombuf.spice pending
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
+
+# ---------------------------------------------------------------
+# Documents from the last run
+# ---------------------------------------------------------------
+
+plots:
+	$(PYTHON) doc/plots.py
+
+results:
+	$(PYTHON) doc/results.py
 
 # ---------------------------------------------------------------
 # Not built yet

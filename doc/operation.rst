@@ -1,0 +1,141 @@
+.. ---------------------------------------------------------------
+.. operation.rst  Loop quantities measured on the first cut
+.. ---------------------------------------------------------------
+
+kombuf loop quantities
+======================
+
+1. Operating regime
+-------------------
+
+The common-mode loop is a relay with delay, so SP and SN sweep together
+through the trip point VT in a triangle of band A. The differential
+loop then pushes the output for the fraction \|SP - SN\|/A of each
+sweep, which makes it proportional. This dither regime holds while A
+exceeds 2*a*S*t_dec, the band in which the differential loop would
+limit-cycle by itself with a ripple of 2*S*t_dec.
+
+The hold bench shows the dither regime at every corner. The output
+ripple is 0.26 to 0.46 mV peak to peak, where a limit cycle would give
+about 14 mV, and band A is near twice the differential loop's own band.
+In hold only state 10 (push up) and the two common-mode states occur:
+the output needs a net push up because R4 draws OUT towards SN, which
+sits at VT below 0.6 V.
+
+2. Figures at the typical corner
+--------------------------------
+
+The table below holds the quantities of the sizing budgets at
+tt_1p20V_27C. The block figures come from
+``signoff sim signoff/kombuf.toml BENCH --corner tt_1p20V_27C`` on
+commit 923bf1c, the hold figures from ``signoff run
+signoff/kombuf.toml`` on the same commit. All are schematic figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 22 20 18
+
+   * - Quantity
+     - Figure
+     - Budget
+     - Bench
+   * - band A at SP, peak to peak
+     - 10.1 mV
+     - 20 mV or less at ss
+     - hold (band_mvpp)
+   * - dither period
+     - 0.97 us
+     -
+     - hold (dither_us)
+   * - 2*a*S*t_dec (S from I_out up at 0.6 V)
+     - 4.9 mV
+     - A / 2 or less
+     - out, det
+   * - t_dec at SP ramps of 1.8, 5.4, 19 mV/us
+     - 431, 405, 378 ns
+     - 0.5 us or less at ss
+     - det (t_dec_ns)
+   * - summing-node time constant
+     - 288 ns
+     -
+     - sum (tau_sp_ns)
+   * - detector delay from the SP crossing
+     - 163, 134, 109 ns
+     -
+     - det (t_det_ns)
+   * - skew of DPB against DN, rising and falling
+     - 2.5, 2.1 ns
+     - 5 ns or less
+     - det (skew_ns)
+   * - I_out up at OUT = 0.3, 0.6, 0.9 V
+     - 0.90, 0.86, 0.57 uA
+     - 0.5 uA or more at ss
+     - out (iout_up_ua)
+   * - I_out down at OUT = 0.3, 0.6, 0.9 V
+     - 0.65, 1.06, 1.19 uA
+     - 0.5 uA or more at ss
+     - out (iout_dn_ua)
+   * - I_out flatness, up and down
+     - 36 %, 45 %
+     - 30 %
+     - out (iout_flat_pct)
+   * - I_out balance at 0.6 V
+     - 19 %
+     - 20 %
+     - out (iout_balance_pct)
+   * - I_cmx up at CMC = 0.3, 0.475, 0.65 V
+     - 1.42, 1.41, 1.32 uA
+     - 0.6 uA or more at ss
+     - cmx (icmx_up_ua)
+   * - I_cmx down at CMC = 0.3, 0.475, 0.65 V
+     - 1.07, 1.52, 1.81 uA
+     - 2 uA or less at ff
+     - cmx (icmx_dn_ua)
+   * - output share in hold
+     - 0.030
+     -
+     - hold (share_out)
+   * - extractor share in hold
+     - 0.009
+     -
+     - hold (share_cmx)
+   * - trip point VT, both chains
+     - 507.9 mV
+     -
+     - det (vt_p_mv)
+   * - first-stage crowbar, both chains
+     - 1.20 uA
+     - 2.4 uA
+     - det (icrowbar_ua)
+
+The shares in hold are DC figures: the output share is \|t10 - t01\|
+over the window and the extractor share \|t00 - t11\|. The shares of a
+300 mVpk sine are not measured yet, so the budget of 0.7 at the locked
+corners is judged through the thd row alone.
+
+3. Decision time and overshoot
+------------------------------
+
+The push that is still on after a decision, S*t_dec, sets the
+overshoot of a large step. From the block benches it is 8 to 9 mV at
+the typical corner, about 10 mV at ss and about 7 mV at ff, which is
+within 12 mV at every corner. The step bench repeats each direction
+seven times at other phases of the dither and holds every overshoot. At
+ss the overshoot spread from 0.2 to 7.95 mV over the fourteen edges, so
+the phase of the dither at the edge does matter there.
+
+4. Noise
+--------
+
+The noise figure is an estimate. ngspice has no periodic noise
+analysis and its devices make no noise in a transient, so the noise
+bench runs .noise on kombuf_sum and kombuf_det with CMC set so that SP
+sits at the first stage's trip point, and refers the noise at the
+difference of the two first-stage outputs to the source. It gives 90
+uVrms from 0.5 to 150 Hz at the typical corner. In one run outside the
+benches, with every rhigh unit replaced by a plain 0.4 MOhm resistor
+(thermal noise only), the figure did not move, so the detector's MOS
+noise dominates, which in this band is the first stages' flicker
+noise. A lone 0.4 MOhm rhigh unit
+gives 0.96 uVrms over the band, against 1.0 uVrms of thermal noise
+expected, so the kit's rhigh does make noise in .noise.

@@ -1,0 +1,128 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------
+# plots.py  Datasheet curves from the last signoff run
+# ---------------------------------------------------------------
+
+import argparse
+import subprocess
+import sys
+from pathlib import Path
+
+import matplotlib
+import numpy as np
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+from measure import read_wrdata  # noqa: E402
+
+SPEC = ROOT / "build" / "signoff" / "kombuf" / "spec"
+BLOCKS = ROOT / "build" / "blocks"
+CORNERS = ("tt_1p20V_27C", "ss_1p08V_0C", "ff_1p32V_70C")
+
+
+def commit():
+    result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
+                            capture_output=True, text=True, check=True)
+    return result.stdout.strip()
+
+
+def figures(log):
+    values = {}
+    for line in Path(log).read_text().splitlines():
+        parts = line.split()
+        if len(parts) >= 3 and parts[1] == "=":
+            values.setdefault(parts[0], []).append(float(parts[2]))
+    return values
+
+
+# ---------------------------------------------------------------
+# One period of the thd bench
+# ---------------------------------------------------------------
+
+def plot_thd(corner, label, path):
+    data = read_wrdata(SPEC / "thd" / corner / "thd.txt")
+    time, out = data["time"], data["v(out)"]
+    keep = (time >= 0.5e-3) & (time <= 1.5e-3)
+    time, out = time[keep], out[keep]
+
+    # Least-squares fundamental on the raw points, for the residue only
+    phase = 2 * np.pi * 1e3 * time
+    basis = np.column_stack((np.ones_like(time), np.sin(phase), np.cos(phase)))
+    coefficients, *_ = np.linalg.lstsq(basis, out, rcond=None)
+    residue = out - basis @ coefficients
+
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.2), sharex=True)
+    top.plot(1e3 * time, out, linewidth=0.8)
+    top.set_ylabel("OUT (V)")
+    top.grid(alpha=0.3)
+    bottom.plot(1e3 * time, 1e3 * residue, linewidth=0.5)
+    bottom.set_ylabel("OUT less fundamental (mV)")
+    bottom.set_xlabel("time (ms)")
+    bottom.grid(alpha=0.3)
+    figure.suptitle(f"300 mVpk at 1 kHz, {corner}, schematic ({label})", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+    plt.close(figure)
+
+
+# ---------------------------------------------------------------
+# Dither at the summing node in hold
+# ---------------------------------------------------------------
+
+def plot_hold(corner, label, path):
+    data = read_wrdata(SPEC / "hold" / corner / "hold.txt")
+    time = data["time"]
+    keep = (time >= 650e-6) & (time <= 660e-6)
+
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.2), sharex=True)
+    top.plot(1e6 * time[keep], 1e3 * data["v(xdut.SP)"][keep], linewidth=0.8)
+    top.set_ylabel("SP (mV)")
+    top.grid(alpha=0.3)
+    bottom.plot(1e6 * time[keep], 1e3 * data["v(out)"][keep], linewidth=0.8)
+    bottom.set_ylabel("OUT (mV)")
+    bottom.set_xlabel("time (us)")
+    bottom.grid(alpha=0.3)
+    figure.suptitle(f"hold at 0.6 V, {corner}, schematic ({label})", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+    plt.close(figure)
+
+
+# ---------------------------------------------------------------
+# Output current of the out block bench
+# ---------------------------------------------------------------
+
+def plot_iout(label, path):
+    volts = (0.3, 0.6, 0.9)
+    figure, axis = plt.subplots(figsize=(6.4, 3.4))
+    for corner, style in zip(CORNERS, ("-", "--", ":")):
+        values = figures(BLOCKS / f"out.{corner}" / "spec" / "out" / corner / "run.log")
+        axis.plot(volts, values["iout_up_ua"], "o" + style, color="C0", label=f"up, {corner}")
+        axis.plot(volts, values["iout_dn_ua"], "s" + style, color="C3", label=f"down, {corner}")
+    axis.set_xlabel("OUT (V)")
+    axis.set_ylabel("I_out (uA)")
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=7, ncol=2)
+    figure.suptitle(f"output stage current, out bench, schematic ({label})", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+    plt.close(figure)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Plot the datasheet curves")
+    parser.add_argument("--label", default=None,
+                        help="run named on each plot (default: make test at the current commit)")
+    args = parser.parse_args()
+    label = args.label or f"make test, commit {commit()}"
+    plot_thd("tt_1p20V_27C", label, ROOT / "doc" / "thd_tt.png")
+    plot_hold("tt_1p20V_27C", label, ROOT / "doc" / "hold_tt.png")
+    plot_iout(label, ROOT / "doc" / "iout.png")
+
+
+if __name__ == "__main__":
+    main()
