@@ -75,7 +75,8 @@ test or run that now covers it in this project.
      - DPB comes from stage 3 and DN from stage 4, so every sweep of the
        common-mode loop opens a push one stage wide.
      - minor
-     - The late stages are sized to switch within 2.5 ns each at ss.
+     - The late stages are sized for their real gate load, to switch
+       within 2.5 ns each at ss (skew 2.1 to 4.4 ns measured).
      - skew_ns in benches/det.sp
    * - 8
      - The extractor current was specified at CMC = 0.9 V at ss, where
@@ -107,7 +108,9 @@ test or run that now covers it in this project.
      - serious
      - benches/step.sp makes seven edges in each direction, 50.37 us
        apart, so that each meets the dither at another phase, and
-       prints the overshoot of each.
+       prints the overshoot of each. The case held: at ss the overshoot
+       spread from 0.2 to 7.95 mV over the edges. S*t_dec from the block
+       benches is 7 to 10 mV, within 12 mV, at the three corners.
      - the overshoot row at every corner
 
 2. Measurements behind the findings

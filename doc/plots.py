@@ -39,6 +39,19 @@ def figures(log):
     return values
 
 
+def two_panels(time, time_label, upper, lower, title, path):
+    figure, axes = plt.subplots(2, 1, figsize=(6.4, 4.2), sharex=True)
+    for axis, (values, name) in zip(axes, (upper, lower)):
+        axis.plot(time, values, linewidth=0.6)
+        axis.set_ylabel(name)
+        axis.grid(alpha=0.3)
+    axes[1].set_xlabel(time_label)
+    figure.suptitle(title, fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+    plt.close(figure)
+
+
 # ---------------------------------------------------------------
 # One period of the thd bench
 # ---------------------------------------------------------------
@@ -55,18 +68,8 @@ def plot_thd(corner, label, path):
     coefficients, *_ = np.linalg.lstsq(basis, out, rcond=None)
     residue = out - basis @ coefficients
 
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.2), sharex=True)
-    top.plot(1e3 * time, out, linewidth=0.8)
-    top.set_ylabel("OUT (V)")
-    top.grid(alpha=0.3)
-    bottom.plot(1e3 * time, 1e3 * residue, linewidth=0.5)
-    bottom.set_ylabel("OUT less fundamental (mV)")
-    bottom.set_xlabel("time (ms)")
-    bottom.grid(alpha=0.3)
-    figure.suptitle(f"300 mVpk at 1 kHz, {corner}, schematic ({label})", fontsize=9)
-    figure.tight_layout()
-    figure.savefig(path, dpi=80)
-    plt.close(figure)
+    two_panels(1e3 * time, "time (ms)", (out, "OUT (V)"), (1e3 * residue, "OUT less fundamental (mV)"),
+               f"300 mVpk at 1 kHz, {corner}, schematic ({label})", path)
 
 
 # ---------------------------------------------------------------
@@ -78,18 +81,9 @@ def plot_hold(corner, label, path):
     time = data["time"]
     keep = (time >= 650e-6) & (time <= 660e-6)
 
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.2), sharex=True)
-    top.plot(1e6 * time[keep], 1e3 * data["v(xdut.SP)"][keep], linewidth=0.8)
-    top.set_ylabel("SP (mV)")
-    top.grid(alpha=0.3)
-    bottom.plot(1e6 * time[keep], 1e3 * data["v(out)"][keep], linewidth=0.8)
-    bottom.set_ylabel("OUT (mV)")
-    bottom.set_xlabel("time (us)")
-    bottom.grid(alpha=0.3)
-    figure.suptitle(f"hold at 0.6 V, {corner}, schematic ({label})", fontsize=9)
-    figure.tight_layout()
-    figure.savefig(path, dpi=80)
-    plt.close(figure)
+    two_panels(1e6 * time[keep], "time (us)", (1e3 * data["v(xdut.SP)"][keep], "SP (mV)"),
+               (1e3 * data["v(out)"][keep], "OUT (mV)"),
+               f"hold at 0.6 V, {corner}, schematic ({label})", path)
 
 
 # ---------------------------------------------------------------

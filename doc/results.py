@@ -59,6 +59,8 @@ def table(values):
                 cells.append(f"{worst(found, spec):.4g}")
             elif "corners" in spec and corner not in spec["corners"]:
                 cells.append("not a row here")
+            elif "samples" in spec and corner != CORNERS[0]:
+                cells.append("mismatch at tt only")
             else:
                 cells.append("no figure")
         name = spec["name"] + (" (stretch)" if spec.get("stretch") else "")
@@ -90,7 +92,9 @@ def main():
     block = [BEGIN, "",
              f"Worst figure of each row at each corner, schematic netlists, from `{args.run}`"
              f" at commit {commit}. The offset figure is |mean| + 3 sigma of 30 mismatch"
-             " samples, printed with the sign of the mean. Stretch rows gate nothing.", ""]
+             " samples, printed with the sign of the mean. Stretch rows gate nothing. The noise"
+             " figure is an estimate from .noise of the linearised input stage"
+             " (doc/operation.rst, section 4).", ""]
     block += table(values) + ["", END]
 
     text = README.read_text()
