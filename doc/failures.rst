@@ -100,3 +100,24 @@ measured currents the thd row reads 0.16 % at the typical corner,
 or more at 0.3 and 0.9 V at ss, flat within 55 %, and balanced within
 20 % at the typical corner, and the thd row at every corner is the check
 on them.
+
+7. Offset margin with the first-cut first stages
+------------------------------------------------
+
+Seen: the offset row read -26.1 mV (|mean| + 3 sigma of 30 samples,
+sigma 6.8 mV) against 30 mV at commit 923bf1c, the smallest margin of
+any binding row.
+
+Cause: the trip-point mismatch of the two first stages, referred to the
+input by 1/a, dominates the offset. With 2.4 and 3.6 um2 devices it is
+near the 7 mV sigma of the plan's budget, which leaves little room for
+the systematic part (about -4 mV, most of it the source resistance
+against R3 at 0.6 V).
+
+Budget changed: the first-stage devices are now 4 to 8 um2 each, and
+the sizing script picked 0.6/8 um NMOS and 1.2/6 um PMOS, twice the
+first cut with the same trip point. On that netlist the offset run
+(``signoff sim signoff/kombuf.toml offset --corner tt_1p20V_27C
+--samples 30``, outside CI) read -18.4 mV with a sigma of 4.5 mV, and
+the noise estimate fell from 90 to 64 uVrms at the typical corner. The
+first stages now draw about 2.3 uA together, which is the plan's share.

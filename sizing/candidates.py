@@ -21,14 +21,14 @@ STACK_LENGTHS = (2.0, 4.0, 6.0, 8.0, 10.0)
 FIRST_LOAD_FF = 2.0
 LATER_LOAD_FF = 5.0
 
-FIRST_NMOS_WIDTHS  = (0.15, 0.3)
+FIRST_NMOS_WIDTHS  = (0.15, 0.3, 0.6)
 FIRST_NMOS_LENGTHS = (4.0, 6.0, 8.0, 10.0)
-FIRST_PMOS_WIDTHS  = (0.3, 0.45, 0.6, 0.8, 1.0)
+FIRST_PMOS_WIDTHS  = (0.3, 0.45, 0.6, 0.8, 1.0, 1.2)
 FIRST_PMOS_LENGTHS = (6.0, 8.0, 10.0)
 
-# The pmos of a first stage is kept between 2 and 4 um2 of gate area,
-# which trims the full cross product to 46 inverters.
-FIRST_PMOS_AREA_UM2 = (2.0, 4.0)
+# The pmos of a first stage is kept between 2 and 8 um2 of gate area,
+# which trims the full cross product.
+FIRST_PMOS_AREA_UM2 = (2.0, 8.0)
 
 LATER_STAGES = (
     # wn    ln    wp    lp

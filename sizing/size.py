@@ -65,7 +65,7 @@ def size_sum():
 
 # First stage: both devices inside the offset area budget, and the
 # largest crowbar (the fastest decision) within its power share.
-FIRST_AREA_UM2 = (2.0, 4.0)
+FIRST_AREA_UM2 = (4.0, 8.0)
 FIRST_CROWBAR_A = 1.2e-6
 
 # Second stage: the least gate load on the first stage. Its crowbar
