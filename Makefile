@@ -30,7 +30,9 @@ include mk/tables.mk
 # Sizing
 # ---------------------------------------------------------------
 
-netlist: $(TABLES_FILES)
+# No rule here builds the tables: a missing one is named by size.py,
+# which then writes no netlist.
+netlist:
 	$(PYTHON) sizing/size.py
 
 build/spice/kombuf.spice: $(TABLES_FILES) sizing/size.py sizing/netlist.py

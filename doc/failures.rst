@@ -121,3 +121,21 @@ first cut with the same trip point. On that netlist the offset run
 --samples 30``, outside CI) read -18.4 mV with a sigma of 4.5 mV, and
 the noise estimate fell from 90 to 64 uVrms at the typical corner. The
 first stages now draw about 2.3 uA together, which is the plan's share.
+The CI run of commit 0ba211b read -18.4 mV for the offset row and
+5.1 uW for the power row, and t_dec at ss rose to 611 to 647 ns, inside
+the budget of failure 5.
+
+8. Band A against the differential loop's own band
+--------------------------------------------------
+
+Seen: in the CI run of commit 0ba211b band A was 6.9 to 7.8 mV at the
+three corners, while 2*a*S*t_dec, with S from the pull-up at 0.6 V and
+t_dec from the det bench, is 5.5 to 5.9 mV. The budget asks for twice.
+
+Cause: the larger first stages made the detector itself faster, which
+narrowed the band, while the summing node grew slower and t_dec longer.
+
+Fix: none yet. The dither regime holds at every corner (ripple 0.27 to
+0.48 mV against 16 to 20 mV for a limit cycle), so the budget stays
+listed in signoff/pending for the corners work. A smaller Ccm (15 pF,
+the low end of its budget) would widen A by a third.

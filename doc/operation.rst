@@ -16,8 +16,10 @@ exceeds 2*a*S*t_dec, the band in which the differential loop would
 limit-cycle by itself with a ripple of 2*S*t_dec.
 
 The hold bench shows the dither regime at every corner. The output
-ripple is 0.26 to 0.46 mV peak to peak, where a limit cycle would give
-about 14 mV, and band A is near twice the differential loop's own band.
+ripple is 0.27 to 0.48 mV peak to peak, where a limit cycle would give
+16 to 20 mV. Band A (6.9 to 7.8 mV) exceeds the differential loop's own
+band (5.5 to 5.9 mV) at every corner, but only by 1.2 to 1.4 times,
+short of the factor of 2 that the sizing budgets ask.
 In hold only state 10 (push up) and the two common-mode states occur:
 the output needs a net push up because R4 draws OUT towards SN, which
 sits at VT below 0.6 V.
@@ -27,9 +29,9 @@ sits at VT below 0.6 V.
 
 The table below holds the quantities of the sizing budgets at
 tt_1p20V_27C. The block figures come from
-``signoff sim signoff/kombuf.toml BENCH --corner tt_1p20V_27C`` on
-commit 923bf1c, the hold figures from ``signoff run
-signoff/kombuf.toml`` on the same commit. All are schematic figures.
+``make blocks`` and the hold figures from ``signoff run
+signoff/kombuf.toml``, both in the CI run (``CI=true bash .ci/run``) of
+commit 0ba211b. All are schematic figures.
 
 .. list-table::
    :header-rows: 1
@@ -40,31 +42,31 @@ signoff/kombuf.toml`` on the same commit. All are schematic figures.
      - Budget
      - Bench
    * - band A at SP, peak to peak
-     - 10.1 mV
+     - 7.6 mV
      - 20 mV or less at ss
      - hold (band_mvpp)
    * - dither period
-     - 0.97 us
+     - 0.99 us
      -
      - hold (dither_us)
    * - 2*a*S*t_dec (S from I_out up at 0.6 V)
-     - 4.9 mV
+     - 5.9 mV
      - A / 2 or less
      - out, det
    * - t_dec at SP ramps of 1.8, 5.4, 19 mV/us
-     - 431, 405, 378 ns
+     - 480, 479, 478 ns
      - 0.5 us or less at ss
      - det (t_dec_ns)
    * - summing-node time constant
-     - 288 ns
+     - 443 ns
      -
      - sum (tau_sp_ns)
    * - detector delay from the SP crossing
-     - 163, 134, 109 ns
+     - 97, 80, 67 ns
      -
      - det (t_det_ns)
    * - skew of DPB against DN, rising and falling
-     - 2.5, 2.1 ns
+     - 2.4, 2.0 ns
      - 5 ns or less
      - det (skew_ns)
    * - I_out up at OUT = 0.3, 0.6, 0.9 V
@@ -92,19 +94,19 @@ signoff/kombuf.toml`` on the same commit. All are schematic figures.
      - 2 uA or less at ff
      - cmx (icmx_dn_ua)
    * - output share in hold
-     - 0.030
+     - 0.031
      -
      - hold (share_out)
    * - extractor share in hold
-     - 0.009
+     - 0.012
      -
      - hold (share_cmx)
    * - trip point VT, both chains
-     - 507.9 mV
+     - 504.1 mV
      -
      - det (vt_p_mv)
    * - first-stage crowbar, both chains
-     - 1.20 uA
+     - 2.27 uA
      - 2.4 uA
      - det (icrowbar_ua)
 
@@ -117,12 +119,14 @@ corners is judged through the thd row alone.
 ------------------------------
 
 The push that is still on after a decision, S*t_dec, sets the
-overshoot of a large step. From the block benches it is 8 to 9 mV at
-the typical corner, about 10 mV at ss and about 7 mV at ff, which is
+overshoot of a large step. From the block benches it is 8 to 10 mV at
+the typical corner, 8 to 11 mV at ss and about 7.5 mV at ff, which is
 within 12 mV at every corner. The step bench repeats each direction
-seven times at other phases of the dither and holds every overshoot. At
-ss the overshoot spread from 0.2 to 7.95 mV over the fourteen edges, so
-the phase of the dither at the edge does matter there.
+seven times at other phases of the dither and holds every overshoot. In
+the CI run of commit 0ba211b the overshoot spread from 0.47 to 5.2 mV
+over the fourteen edges at the typical corner, and at commit 923bf1c
+from 0.2 to 7.95 mV at ss, so the phase of the dither at the edge does
+matter.
 
 4. Noise
 --------
@@ -131,11 +135,13 @@ The noise figure is an estimate. ngspice has no periodic noise
 analysis and its devices make no noise in a transient, so the noise
 bench runs .noise on kombuf_sum and kombuf_det with CMC set so that SP
 sits at the first stage's trip point, and refers the noise at the
-difference of the two first-stage outputs to the source. It gives 90
-uVrms from 0.5 to 150 Hz at the typical corner. In one run outside the
-benches, with every rhigh unit replaced by a plain 0.4 MOhm resistor
-(thermal noise only), the figure did not move, so the detector's MOS
-noise dominates, which in this band is the first stages' flicker
-noise. A lone 0.4 MOhm rhigh unit
+difference of the two first-stage outputs to the source. It gives 64
+uVrms from 0.5 to 150 Hz at the typical corner (commit 0ba211b). In one
+run outside the benches on commit 923bf1c, with every rhigh unit
+replaced by a plain 0.4 MOhm resistor (thermal noise only), the figure
+did not move (90 uVrms either way), so the detector's MOS noise
+dominates, which in this band is the first stages' flicker noise.
+Doubling the first stages' area took the figure from 90 to 64 uVrms, as
+flicker noise would. A lone 0.4 MOhm rhigh unit
 gives 0.96 uVrms over the band, against 1.0 uVrms of thermal noise
 expected, so the kit's rhigh does make noise in .noise.

@@ -160,3 +160,21 @@ def test_make_sim_unknown_corner():
     for name in ("typ", "slow", "fast", "tt_1p20V_27C", "ss_1p08V_0C", "ff_1p32V_70C"):
         assert name in result.stderr
     assert "signoff" not in result.stdout
+
+
+def test_make_netlist_names_a_missing_table(tmp_path):
+    copy = tmp_path / "tree"
+    for name in ("Makefile", "mk", "sizing", "spice", "requirements.txt"):
+        source = ROOT / name
+        if source.is_dir():
+            shutil.copytree(source, copy / name)
+        else:
+            (copy / name).parent.mkdir(parents=True, exist_ok=True)
+            shutil.copy(source, copy / name)
+    before = {path.name: path.read_text() for path in (copy / "spice").glob("*.spice")}
+    result = subprocess.run(["make", "-s", "netlist"], cwd=copy, capture_output=True,
+                            text=True, timeout=120)
+    assert result.returncode != 0
+    assert "table missing" in result.stderr and "build/tables/tt_1p20V_27C/mos.csv" in result.stderr
+    after = {path.name: path.read_text() for path in (copy / "spice").glob("*.spice")}
+    assert after == before
