@@ -19,7 +19,7 @@ NETLISTS := $(addprefix spice/,kombuf_sum.spice kombuf_det.spice kombuf_cmx.spic
 .PHONY: all setup netlist sim table test pytest rebuild-check blocks signoff pending plots results \
         layout drc lvs pex budget datasheet thd-sweep clean
 
-all: setup sim table
+all: setup tables sim table
 
 setup:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
@@ -42,20 +42,26 @@ build/spice/kombuf.spice: $(TABLES_FILES) sizing/size.py sizing/netlist.py
 # Benches at one corner
 # ---------------------------------------------------------------
 
-sim: $(TABLES_FILES)
+sim:
 	@if [ -z "$(CORNER_NAME)" ]; then \
 	  echo "make sim: unknown corner '$(CORNER)'; corners are typ slow fast" \
 	       "($(CORNERS))" >&2; exit 2; fi
 	@mkdir -p build/sim
+	@for bench in $(BENCHES); do \
+	  ( signoff sim $(CONFIG) $$bench --corner $(CORNER_NAME) \
+	      > build/sim/$$bench.$(CORNER_NAME).log 2>&1; \
+	    echo $$? > build/sim/$$bench.$(CORNER_NAME).rc ) & \
+	done; wait
 	@status=0; for bench in $(BENCHES); do \
-	  signoff sim $(CONFIG) $$bench --corner $(CORNER_NAME) \
-	    > build/sim/$$bench.$(CORNER_NAME).log 2>&1 || status=1; \
 	  grep -E "^$$bench |^row " build/sim/$$bench.$(CORNER_NAME).log; \
+	  [ "$$(cat build/sim/$$bench.$(CORNER_NAME).rc)" = 0 ] || \
+	    { echo "make sim: $$bench failed, see build/sim/$$bench.$(CORNER_NAME).log" >&2; status=1; }; \
 	done; exit $$status
 
 table:
-	@cat build/signoff/kombuf.sim.*/spec/table.md 2>/dev/null || \
+	@ls build/signoff/kombuf.sim.*/spec/table.md >/dev/null 2>&1 || \
 	  { echo "make table: no bench has run yet" >&2; exit 1; }
+	@awk 'FNR <= 2 && NR != FNR { next } { print }' build/signoff/kombuf.sim.*/spec/table.md
 
 # ---------------------------------------------------------------
 # Tests and sign-off
