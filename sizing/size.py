@@ -194,9 +194,9 @@ def choose_cmx(stk, kind):
         high = stack_current(stk[FAST], kind, width, length, points).max()
         if low < CMX_MIN_SS_A or high > CMX_MAX_FF_A:
             continue
-        key = (width * length, high)
-        if best is None or key < best["key"]:
-            best = dict(size=(width, length), low=low, high=high, key=key)
+        area = width * length
+        if best is None or (area, high) < (best["area"], best["high"]):
+            best = dict(size=(width, length), low=low, high=high, area=area)
     if best is None:
         raise SystemExit(f"size.py: no {kind} extractor stack meets I_cmx")
     return best
@@ -246,10 +246,10 @@ def choose_out(stk):
                 continue
             worst = min(stack_current(stk[SLOW], "pmos", pw, pl, 0.9),
                         stack_current(stk[SLOW], "nmos", nw, nl, 0.3))
-            key = (pw * pl + nw * nl, -worst)
-            if best is None or key < best["key"]:
+            area = pw * pl + nw * nl
+            if best is None or (area, -worst) < (best["area"], -best["worst"]):
                 best = dict(up_size=(pw, pl), down_size=(nw, nl), up=up, down=down,
-                            worst=worst, key=key)
+                            worst=worst, area=area)
     if best is None:
         raise SystemExit("size.py: no output stack meets the typical current and balance")
     return best
@@ -316,7 +316,7 @@ def main():
     out = choose_out(stk)
 
     # DN drives one device of each stack in kombuf_out and kombuf_cmx
-    gate_um2 = (out["key"][0] + cmx_up["key"][0] + cmx_down["key"][0])
+    gate_um2 = out["area"] + cmx_up["area"] + cmx_down["area"]
     late_load_ff = COX_FF_UM2 * gate_um2 + LATE_WIRE_FF
 
     cells = (size_sum(), size_det(inv, late_load_ff), size_cmx(cmx_up, cmx_down),
