@@ -66,6 +66,10 @@ Worst figure of each row at each corner, schematic netlists, from `CI=true bash 
 
 <!-- results end -->
 
+The verdict of that run is SIGNOFF OPEN: the model_thd row has no bench
+yet and stands in `signoff/pending`. Every figure is from the schematic,
+with estimated wire loads, because no block is drawn yet.
+
 ## 3. Use
 
 Two commands do all the set-up on a fresh machine and run the design:
@@ -73,7 +77,7 @@ Two commands do all the set-up on a fresh machine and run the design:
 | Command     | What it does                                                        |
 |-------------|---------------------------------------------------------------------|
 | `make`      | installs the Python packages, builds the tables and runs every bench at the typical corner, then prints the table |
-| `make test` | what CI runs: tables, pytest, the rebuilt-netlist check, signoff/pending and `signoff run` |
+| `make test` | what CI runs: tables, pytest, the rebuilt-netlist check, the block benches at every corner, signoff/pending and `signoff run` |
 
 `make sim CORNER=slow` (or `typ`, `fast`) runs one corner's benches,
 and `make netlist` sizes the blocks again from the tables. The layout,
