@@ -48,7 +48,7 @@ sim:
 	       "($(CORNERS))" >&2; exit 2; fi
 	@mkdir -p build/sim
 	@for bench in $(BENCHES); do \
-	  ( signoff sim $(CONFIG) $$bench --corner $(CORNER_NAME) \
+	  ( signoff sim $(CONFIG) $$bench --corner $(CORNER_NAME) --out build/sim/$$bench.$(CORNER_NAME) \
 	      > build/sim/$$bench.$(CORNER_NAME).log 2>&1; \
 	    echo $$? > build/sim/$$bench.$(CORNER_NAME).rc ) & \
 	done; wait
@@ -59,9 +59,9 @@ sim:
 	done; exit $$status
 
 table:
-	@ls build/signoff/kombuf.sim.*/spec/table.md >/dev/null 2>&1 || \
-	  { echo "make table: no bench has run yet" >&2; exit 1; }
-	@awk 'FNR <= 2 && NR != FNR { next } { print }' build/signoff/kombuf.sim.*/spec/table.md
+	@ls build/sim/*.$(CORNER_NAME)/spec/table.md >/dev/null 2>&1 || \
+	  { echo "make table: no bench has run at $(CORNER_NAME) yet" >&2; exit 1; }
+	@awk 'FNR <= 2 && NR != FNR { next } { print }' build/sim/*.$(CORNER_NAME)/spec/table.md
 
 # ---------------------------------------------------------------
 # Tests and sign-off
@@ -81,11 +81,9 @@ rebuild-check: build/spice/kombuf.spice
 # Block benches carry no row of their own, so signoff run leaves them
 # out; they run here at every corner and their figures go to the log.
 blocks:
-	@status=0; for bench in $(BLOCKS); do for corner in $(CORNERS); do \
-	  signoff sim $(CONFIG) $$bench --corner $$corner --out build/blocks/$$bench.$$corner \
-	    > build/blocks.$$bench.$$corner.log 2>&1 || status=1; \
-	  head -n 1 build/blocks.$$bench.$$corner.log; \
-	done; done; exit $$status
+	@status=0; for corner in typ slow fast; do \
+	  $(MAKE) -s --no-print-directory sim CORNER=$$corner BENCHES="$(BLOCKS)" || status=1; \
+	done; exit $$status
 
 signoff: build/spice/kombuf.spice pending
 	signoff run $(CONFIG)

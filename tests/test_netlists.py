@@ -22,7 +22,6 @@ LOCKED_CORNERS = {("tt_1p20V_27C", "tt", 1.2, 27),
                   ("ff_1p32V_70C", "ff", 1.32, 70)}
 
 
-
 def needs_tables():
     # A missing table is a failure here, never a skip: make pytest builds them first
     assert (TABLES / "tt_1p20V_27C" / "stack.csv").is_file(), "build/tables missing: run make tables"
@@ -63,9 +62,8 @@ def test_netlist_devices_are_the_kit(path):
         if name.startswith("cwire_"):
             continue
         assert name.startswith("x"), f"not a kit device or own cell: {line}"
-        model = next(word for word in words[1:] if "=" not in word and word not in ("",)
-                     and (word in KIT_DEVICES or word in OWN_CELLS))
-        assert model in KIT_DEVICES | OWN_CELLS
+        models = [word for word in words[1:] if word in KIT_DEVICES | OWN_CELLS]
+        assert len(models) == 1, f"not a kit device or own cell: {line}"
 
 
 def test_first_stages_are_separate_instances():

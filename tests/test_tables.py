@@ -111,7 +111,7 @@ def test_inverter_trip_crowbar_delay(work):
 
 
 # ---------------------------------------------------------------
-# Built tables, when present
+# Built tables
 # ---------------------------------------------------------------
 def test_built_tables_load():
     # make pytest builds the tables first, so a missing one is a failure
