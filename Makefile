@@ -14,9 +14,7 @@ CORNER_fast := ff_1p32V_70C
 CORNERS     := $(CORNER_typ) $(CORNER_slow) $(CORNER_fast)
 CORNER_NAME  = $(or $(CORNER_$(CORNER)),$(filter $(CORNER),$(CORNERS)))
 
-NETLISTS := $(addprefix spice/,kombuf_sum.spice kombuf_det.spice kombuf_cmx.spice kombuf_out.spice kombuf.spice)
-
-.PHONY: all setup netlist sim table test pytest rebuild-check blocks signoff pending plots results \
+.PHONY: all setup netlist sim table test pytest blocks signoff pending plots results \
         layout drc lvs pex budget datasheet thd-sweep clean
 
 all: setup tables sim table
@@ -67,16 +65,10 @@ table:
 # Tests and sign-off
 # ---------------------------------------------------------------
 
-test: setup pytest rebuild-check blocks signoff
+test: setup pytest blocks signoff
 
 pytest: $(TABLES_FILES)
 	$(PYTHON) -m pytest -q tests
-
-rebuild-check: build/spice/kombuf.spice
-	@for file in $(NETLISTS); do \
-	  cmp -s $$file build/$$file || \
-	    { echo "$$file differs from the rebuilt netlist: run make netlist" >&2; exit 1; }; \
-	done; echo "netlists equal the rebuilt ones"
 
 # Block benches carry no row of their own, so signoff run leaves them
 # out; they run here at every corner and their figures go to the log.
@@ -85,6 +77,7 @@ blocks:
 	  $(MAKE) -s --no-print-directory sim CORNER=$$corner BENCHES="$(BLOCKS)" || status=1; \
 	done; exit $$status
 
+# signoff's [[rebuilt]] holds spice/ equal to the netlists rebuilt here.
 signoff: build/spice/kombuf.spice pending
 	signoff run $(CONFIG)
 

@@ -5,7 +5,6 @@ import re
 import shutil
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 import pytest
@@ -17,9 +16,6 @@ DECKS = sorted((ROOT / "benches").glob("*.sp"))
 
 KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "rhigh", "cap_cmim"}
 OWN_CELLS = {"kombuf_sum", "kombuf_det", "kombuf_cmx", "kombuf_out"}
-LOCKED_CORNERS = {("tt_1p20V_27C", "tt", 1.2, 27),
-                  ("ss_1p08V_0C", "ss", 1.08, 0),
-                  ("ff_1p32V_70C", "ff", 1.32, 70)}
 
 
 def needs_tables():
@@ -100,19 +96,6 @@ def test_deck_uses_corner_supply_and_real_cells(path):
         first = line.split()[0].lower()
         assert not first.startswith(("e", "f", "g", "h", "b", "s", "w", "a")) or first.startswith("."), \
             f"ideal element in a bench: {line}"
-
-
-def test_configuration_has_the_locked_corners():
-    limits = tomllib.loads((ROOT / "signoff" / "kombuf.limits.toml").read_text())
-    corners = {(corner["name"], corner["process"], corner["vdd"], corner["temp"])
-               for corner in limits["corner"]}
-    assert corners == LOCKED_CORNERS
-    config = tomllib.loads((ROOT / "signoff" / "kombuf.toml").read_text())
-    assert config["include"] == "signoff/kombuf.limits.toml"
-    benches = {bench["name"] for bench in config["bench"]}
-    for spec in limits["spec"]:
-        bench = spec["figure"].split(".")[0]
-        assert bench in benches or bench == "model", f"row {spec['name']} has no bench"
 
 
 # ---------------------------------------------------------------

@@ -77,7 +77,7 @@ Two commands do all the set-up on a fresh machine and run the design:
 | Command     | What it does                                                        |
 |-------------|---------------------------------------------------------------------|
 | `make`      | installs the Python packages, builds the tables and runs every bench at the typical corner, then prints the table |
-| `make test` | what CI runs: tables, pytest, the rebuilt-netlist check, the block benches at every corner, signoff/pending and `signoff run` |
+| `make test` | what CI runs: tables, pytest, the block benches at every corner, the rebuilt netlists, signoff/pending and `signoff run` (whose rebuilt section holds spice/ equal to them) |
 
 `make sim CORNER=slow` (or `typ`, `fast`) runs one corner's benches,
 and `make netlist` sizes the blocks again from the tables. The layout,
