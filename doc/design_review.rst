@@ -76,8 +76,8 @@ test or run that now covers it in this project.
        common-mode loop opens a push one stage wide.
      - minor
      - The late stages are sized for their real gate load, to switch
-       within 2.5 ns each at ss (skew 2.0 to 4.2 ns measured at commit
-       0ba211b).
+       within 2.5 ns each at ss (skew 2.0 to 4.2 ns, ``make blocks`` in
+       the CI run of commit 0ba211b).
      - skew_ns in benches/det.sp
    * - 8
      - The extractor current was specified at CMC = 0.9 V at ss, where
@@ -110,9 +110,10 @@ test or run that now covers it in this project.
      - benches/step.sp makes seven edges in each direction, 50.37 us
        apart, so that each meets the dither at another phase, and
        prints the overshoot of each. The case held: at ss the overshoot
-       spread from 0.2 to 7.95 mV over the edges (commit 923bf1c).
+       spread from 0.2 to 7.95 mV over the edges (CI run of commit
+       b19b1bb, netlists of commit 923bf1c).
        S*t_dec from the block benches is 7 to 11 mV, within 12 mV, at
-       the three corners (commit 0ba211b).
+       the three corners (``make blocks`` in the CI run of commit 0ba211b).
      - the overshoot row at every corner
 
 2. Measurements behind the findings

@@ -11,7 +11,10 @@ gives what was seen, its cause and the fix.
 1. Output stack node shorted to DN
 ----------------------------------
 
-Seen: in the first hold run at the typical corner OUT crept to 0.75 V
+Seen: in the first hold run at the typical corner (``signoff sim
+signoff/kombuf.toml hold --corner tt_1p20V_27C`` on the uncommitted
+first cut before commit d8e8451, whose netlist was not kept) OUT crept
+to 0.75 V
 with IN at 0.6 V, and DN sat at 1.1 V instead of the rail.
 
 Cause: the sizing script named the middle node of the NMOS output
@@ -24,8 +27,10 @@ Fix: the stack nodes are named ``pstack`` and ``nstack`` (and
 2. rhigh arms 9.5 % high
 ------------------------
 
-Seen: the sum block bench measured R1 = 2.19 MOhm and R3 = 3.94 MOhm at
-the typical corner, where the sizing script had aimed at 2.0 and
+Seen: the sum block bench (``signoff sim signoff/kombuf.toml sum
+--corner tt_1p20V_27C`` on the uncommitted first cut before commit
+d8e8451) measured R1 = 2.19 MOhm and R3 = 3.94 MOhm at the typical
+corner, where the sizing script had aimed at 2.0 and
 3.6 MOhm.
 
 Cause: the kit's rhigh cell subtracts 0.04 um from the drawn width, and
@@ -38,7 +43,9 @@ ratio a did not move, because all four arms share the unit.
 3. Measure windows at the first kept point
 ------------------------------------------
 
-Seen: the hold and thd post steps refused their data, because the first
+Seen: the hold and thd post steps (``signoff sim signoff/kombuf.toml
+hold`` and ``thd`` at tt_1p20V_27C, before commit d8e8451) refused
+their data, because the first
 raw point lay 5 to 8 ns after the 0.5 ms window start.
 
 Cause: ngspice keeps no point at tstart itself when tstart is set on
@@ -50,8 +57,9 @@ Fix: the decks keep points from 10 us before the first window
 4. Late stages sized for the wrong load
 ---------------------------------------
 
-Seen: the det block bench measured a skew of DPB against DN of 4.2 to
-8.5 ns over the corners (commit d8e8451), against 5 ns.
+Seen: the det block bench (``signoff sim signoff/kombuf.toml det
+--corner CORNER`` at the three corners, commit d8e8451) measured a skew
+of DPB against DN of 4.2 to 8.5 ns, against 5 ns.
 
 Cause: the late stages were sized for 25 fF, but DN and DPB drove about
 12 um2 of gates, most of it a 0.6/10 um PMOS pair in the output stage
@@ -60,13 +68,14 @@ that had been picked for its current at 0.9 V and ss.
 Fix: the output and extractor stacks are now the least gate area that
 meets their current budgets, and the late stages are chosen for the load
 those gates make (71 fF). The skew is 2.1 to 4.4 ns at the three
-corners (commit 923bf1c).
+corners (the same det runs on commit 923bf1c).
 
 5. Decision time budget at ss
 -----------------------------
 
 Seen: the det block bench measured t_dec of 492 to 590 ns at ss over
-the three ramp rates (commit 923bf1c), against the budget of 0.5 us.
+the three ramp rates (``signoff sim signoff/kombuf.toml det --corner
+ss_1p08V_0C``, commit 923bf1c), against the budget of 0.5 us.
 
 Cause: the summing-node time constant is 365 ns at ss, not the 240 ns
 of the plan. The rhigh units give about half of it through their own
@@ -75,14 +84,15 @@ rest.
 
 Budget changed: the t_dec budget served band A, which must stay at
 20 mV or less at ss. Band A is 9.5 mV at ss with the measured t_dec, and
-the rise and thd rows are met there, so the budget is now t_dec of
+the rise and thd rows are met there (the CI run of commit b19b1bb (``CI=true bash .ci/run``, whose netlists are those of commit 923bf1c)), so the budget is now t_dec of
 0.65 us or less at ss, with A of 20 mV or less as the binding budget.
 
 6. Output current budgets at ss
 -------------------------------
 
 Seen: the out block bench measured 0.33 uA of pull-up at OUT = 0.9 V
-at ss (commit 923bf1c), against 0.5 uA, a flatness of 31 to 54 %
+at ss (``signoff sim signoff/kombuf.toml out --corner CORNER`` at the
+three corners, commit 923bf1c), against 0.5 uA, a flatness of 31 to 54 %
 against 30 %, and an up/down balance at 0.6 V of 19 % at the typical
 corner but 29 % at ss.
 
@@ -96,7 +106,7 @@ at all three.
 
 Budget changed: the currents serve the shares and the THD. With the
 measured currents the thd row reads 0.16 % at the typical corner,
-0.17 % at ss and 0.22 % at ff, against 1 %. The budgets are now 0.3 uA
+0.17 % at ss and 0.22 % at ff, against 1 %, in the CI run of commit b19b1bb (``CI=true bash .ci/run``, whose netlists are those of commit 923bf1c). The budgets are now 0.3 uA
 or more at 0.3 and 0.9 V at ss, flat within 55 %, and balanced within
 20 % at the typical corner, and the thd row at every corner is the check
 on them.
@@ -105,7 +115,7 @@ on them.
 ------------------------------------------------
 
 Seen: the offset row read -26.1 mV (|mean| + 3 sigma of 30 samples,
-sigma 6.8 mV) against 30 mV at commit 923bf1c, the smallest margin of
+sigma 6.8 mV) against 30 mV in the CI run of commit b19b1bb (``CI=true bash .ci/run``, whose netlists are those of commit 923bf1c), the smallest margin of
 any binding row.
 
 Cause: the trip-point mismatch of the two first stages, referred to the
@@ -119,16 +129,17 @@ the sizing script picked 0.6/8 um NMOS and 1.2/6 um PMOS, twice the
 first cut with the same trip point. On that netlist the offset run
 (``signoff sim signoff/kombuf.toml offset --corner tt_1p20V_27C
 --samples 30``, outside CI) read -18.4 mV with a sigma of 4.5 mV, and
-the noise estimate fell from 90 to 64 uVrms at the typical corner. The
+the noise estimate at the typical corner fell from 90 uVrms (CI run
+of commit b19b1bb) to 64 uVrms (CI run of commit 0ba211b). The
 first stages now draw about 2.3 uA together, which is the plan's share.
-The CI run of commit 0ba211b read -18.4 mV for the offset row and
+The CI run of commit 0ba211b (``CI=true bash .ci/run``) read -18.4 mV for the offset row and
 5.1 uW for the power row, and t_dec at ss rose to 611 to 647 ns, inside
 the budget of failure 5.
 
 8. Band A against the differential loop's own band
 --------------------------------------------------
 
-Seen: in the CI run of commit 0ba211b band A was 6.9 to 7.8 mV at the
+Seen: in the CI run of commit 0ba211b (``CI=true bash .ci/run``) band A was 6.9 to 7.8 mV at the
 three corners, while 2*a*S*t_dec, with S from the pull-up at 0.6 V and
 t_dec from the det bench, is 5.5 to 5.9 mV. The budget asks for twice.
 
@@ -136,6 +147,6 @@ Cause: the larger first stages made the detector itself faster, which
 narrowed the band, while the summing node grew slower and t_dec longer.
 
 Fix: none yet. The dither regime holds at every corner (ripple 0.27 to
-0.48 mV against 16 to 20 mV for a limit cycle), so the budget stays
+0.48 mV in the same run, against 16 to 20 mV for a limit cycle), so the budget stays
 listed in signoff/pending for the corners work. A smaller Ccm (15 pF,
 the low end of its budget) would widen A by a third.

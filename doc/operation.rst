@@ -15,7 +15,8 @@ sweep, which makes it proportional. This dither regime holds while A
 exceeds 2*a*S*t_dec, the band in which the differential loop would
 limit-cycle by itself with a ripple of 2*S*t_dec.
 
-The hold bench shows the dither regime at every corner. The output
+The hold bench shows the dither regime at every corner, in the CI run
+(``CI=true bash .ci/run``) of commit 0ba211b. The output
 ripple is 0.27 to 0.48 mV peak to peak, where a limit cycle would give
 16 to 20 mV. Band A (6.9 to 7.8 mV) exceeds the differential loop's own
 band (5.5 to 5.9 mV) at every corner, but only by 1.2 to 1.4 times,
@@ -119,13 +120,14 @@ corners is judged through the thd row alone.
 ------------------------------
 
 The push that is still on after a decision, S*t_dec, sets the
-overshoot of a large step. From the block benches it is 8 to 10 mV at
+overshoot of a large step. From the out and det block benches
+(``make blocks`` in the CI run of commit 0ba211b) it is 8 to 10 mV at
 the typical corner, 8 to 11 mV at ss and about 7.5 mV at ff, which is
 within 12 mV at every corner. The step bench repeats each direction
 seven times at other phases of the dither and holds every overshoot. In
 the CI run of commit 0ba211b the overshoot spread from 0.47 to 5.2 mV
-over the fourteen edges at the typical corner, and at commit 923bf1c
-from 0.2 to 7.95 mV at ss, so the phase of the dither at the edge does
+over the fourteen edges at the typical corner, and in the CI run of
+commit b19b1bb (netlists of commit 923bf1c) from 0.2 to 7.95 mV at ss, so the phase of the dither at the edge does
 matter.
 
 4. Noise
@@ -136,12 +138,14 @@ analysis and its devices make no noise in a transient, so the noise
 bench runs .noise on kombuf_sum and kombuf_det with CMC set so that SP
 sits at the first stage's trip point, and refers the noise at the
 difference of the two first-stage outputs to the source. It gives 64
-uVrms from 0.5 to 150 Hz at the typical corner (commit 0ba211b). In one
-run outside the benches on commit 923bf1c, with every rhigh unit
+uVrms from 0.5 to 150 Hz at the typical corner (CI run of commit
+0ba211b). In one run of a copy of benches/noise.sp outside the benches
+on commit 923bf1c, a deck that was not kept, with every rhigh unit
 replaced by a plain 0.4 MOhm resistor (thermal noise only), the figure
 did not move (90 uVrms either way), so the detector's MOS noise
 dominates, which in this band is the first stages' flicker noise.
-Doubling the first stages' area took the figure from 90 to 64 uVrms, as
-flicker noise would. A lone 0.4 MOhm rhigh unit
-gives 0.96 uVrms over the band, against 1.0 uVrms of thermal noise
+Doubling the first stages' area took the figure from 90 uVrms (CI run
+of commit b19b1bb) to 64 uVrms (CI run of commit 0ba211b), as flicker
+noise would. In a further deck outside the benches at tt_1p20V_27C, not
+kept, a lone 0.4 MOhm rhigh unit gives 0.96 uVrms over the band, against 1.0 uVrms of thermal noise
 expected, so the kit's rhigh does make noise in .noise.
