@@ -41,10 +41,6 @@ class Subckt:
             f"X{name:<6} {plus:<6} {minus:<6} cap_cmim w={fmt_um(w)} l={fmt_um(l)}"
             f"   $ {why}")
 
-    def wire(self, net, ground, farads, why="wire load"):
-        # Estimated routing load, dropped once the block is drawn
-        self.lines.append(f"Cwire_{net:<6} {net:<6} {ground:<6} {farads * 1e15:g}f   $ {why}")
-
     def inst(self, name, nodes, cell):
         self.lines.append(f"X{name:<6} {' '.join(nodes)} {cell}")
 

@@ -151,10 +151,6 @@ def size_det(inv, late_load_ff):
         inverter(cell, f"{chain}2", nodes[1], nodes[2], second, why_second)
         inverter(cell, f"{chain}3", nodes[2], nodes[3], late, why_late)
         inverter(cell, f"{chain}4", nodes[3], nodes[4], late, why_late)
-
-    cell.section("wire loads")
-    for net in ("p1", "p2", "n1", "n2"):
-        cell.wire(net, "VSS", 1e-15)
     return cell
 
 
@@ -215,9 +211,6 @@ def size_cmx(up, down):
     cell.mos("PD1", "n", "cmc_n", "DN", "VSS", "VSS", *down["size"], why_down)
     cell.section("Ccm")
     cell.cmim("CCM", "CMC", "VSS", CCM_SIDE, CCM_SIDE, "20 pF, sets band A")
-    cell.section("wire loads")
-    for net in ("cmc_p", "cmc_n"):
-        cell.wire(net, "VSS", 0.5e-15)
     return cell
 
 
@@ -269,10 +262,6 @@ def size_out(best):
         cell.mos(f"UP2{tag}", "p", node, gate_b, f"pstack{tag}", "VDD", *best["up_size"], why_p)
         cell.mos(f"DN2{tag}", "n", node, gate_b, f"nstack{tag}", "VSS", *best["down_size"], why_n)
         cell.mos(f"DN1{tag}", "n", f"nstack{tag}", gate_a, "VSS", "VSS", *best["down_size"], why_n)
-
-    cell.section("wire loads")
-    for net in ("pstack", "nstack", "outd"):
-        cell.wire(net, "VSS", 0.5e-15)
     return cell
 
 
@@ -287,11 +276,6 @@ def size_top():
     cell.inst("DET", ["SP", "SN", "DP", "DPB", "DN", "DNB", "VDD", "VSS"], "kombuf_det")
     cell.inst("CMX", ["DP", "DN", "CMC", "VDD", "VSS"], "kombuf_cmx")
     cell.inst("OUT", ["DPB", "DN", "DNB", "DP", "OUT", "VDD", "VSS"], "kombuf_out")
-
-    cell.section("wire loads")
-    for net, farads in (("SP", 3e-15), ("SN", 3e-15), ("DP", 2e-15), ("DN", 2e-15),
-                        ("DPB", 2e-15), ("DNB", 2e-15), ("CMC", 5e-15), ("OUT", 10e-15)):
-        cell.wire(net, "VSS", farads)
     return cell
 
 

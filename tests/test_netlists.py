@@ -55,8 +55,6 @@ def test_netlist_devices_are_the_kit(path):
         if name.startswith((".subckt", ".ends")):
             continue
         assert not re.search(r"\bm\s*=", line, re.IGNORECASE), f"m= in {line}"
-        if name.startswith("cwire_"):
-            continue
         assert name.startswith("x"), f"not a kit device or own cell: {line}"
         models = [word for word in words[1:] if word in KIT_DEVICES | OWN_CELLS]
         assert len(models) == 1, f"not a kit device or own cell: {line}"
