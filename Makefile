@@ -5,6 +5,7 @@
 PYTHON  ?= python3
 CONFIG  := signoff/kombuf.toml
 CORNER  ?= typ
+VIEW    ?= extracted
 BLOCKS  := sum det cmx out
 BENCHES := follow hold offset step thd psrr noise $(BLOCKS)
 
@@ -13,6 +14,14 @@ CORNER_slow := ss_1p08V_0C
 CORNER_fast := ff_1p32V_70C
 CORNERS     := $(CORNER_typ) $(CORNER_slow) $(CORNER_fast)
 CORNER_NAME  = $(or $(CORNER_$(CORNER)),$(filter $(CORNER),$(CORNERS)))
+VIEW_FLAG_extracted :=
+VIEW_FLAG_schematic := --schematic
+
+# Drawn cells and their analog configurations, as cell:configuration
+DRAWN   := kombuf_sum:signoff/kombuf_sum.toml kombuf_det:signoff/kombuf_det.toml \
+           kombuf_cmx:signoff/kombuf_cmx.toml kombuf_out:signoff/kombuf_out.toml \
+           kombuf:signoff/kombuf_core.toml
+CONFIGS := $(CONFIG) $(foreach pair,$(DRAWN),$(word 2,$(subst :, ,$(pair))))
 
 .PHONY: all setup netlist sim table test pytest blocks signoff pending plots results \
         layout drc lvs pex budget datasheet thd-sweep clean
@@ -40,13 +49,16 @@ build/spice/kombuf.spice: $(TABLES_FILES) sizing/size.py sizing/netlist.py
 # Benches at one corner
 # ---------------------------------------------------------------
 
-sim:
+sim: layout
 	@if [ -z "$(CORNER_NAME)" ]; then \
 	  echo "make sim: unknown corner '$(CORNER)'; corners are typ slow fast" \
 	       "($(CORNERS))" >&2; exit 2; fi
+	@if [ "$(VIEW)" != extracted ] && [ "$(VIEW)" != schematic ]; then \
+	  echo "make sim: unknown view '$(VIEW)'; views are extracted schematic" >&2; exit 2; fi
 	@mkdir -p build/sim
 	@for bench in $(BENCHES); do \
-	  ( signoff sim $(CONFIG) $$bench --corner $(CORNER_NAME) --out build/sim/$$bench.$(CORNER_NAME) \
+	  ( signoff sim $(CONFIG) $$bench --corner $(CORNER_NAME) $(VIEW_FLAG_$(VIEW)) \
+	      --out build/sim/$$bench.$(CORNER_NAME) \
 	      > build/sim/$$bench.$(CORNER_NAME).log 2>&1; \
 	    echo $$? > build/sim/$$bench.$(CORNER_NAME).rc ) & \
 	done; wait
@@ -65,24 +77,49 @@ table:
 # Tests and sign-off
 # ---------------------------------------------------------------
 
-test: setup pytest blocks signoff
+test: setup pytest signoff
 
 pytest: $(TABLES_FILES)
 	$(PYTHON) -m pytest -q tests
 
-# Block benches carry no row of their own, so signoff run leaves them
-# out; they run here at every corner and their figures go to the log.
+# Each drawn cell's analog configuration runs its own block bench at
+# every corner; make blocks prints every figure of those benches.
 blocks:
 	@status=0; for corner in typ slow fast; do \
 	  $(MAKE) -s --no-print-directory sim CORNER=$$corner BENCHES="$(BLOCKS)" || status=1; \
 	done; exit $$status
 
 # signoff's [[rebuilt]] holds spice/ equal to the netlists rebuilt here.
-signoff: build/spice/kombuf.spice pending
-	signoff run $(CONFIG)
+# Every configuration runs even when one fails, and the verdicts are
+# printed together at the end.
+signoff: build/spice/kombuf.spice layout pending
+	@mkdir -p build/logs; status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config > build/logs/signoff.$$name.log 2>&1 || status=1; \
+	  cat build/logs/signoff.$$name.log; \
+	done; \
+	echo "verdicts:"; for config in $(CONFIGS); do \
+	  tail -n 1 build/logs/signoff.$$(basename $$config .toml).log; done; exit $$status
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
+
+# ---------------------------------------------------------------
+# Layout and its checks
+# ---------------------------------------------------------------
+
+layout:
+	$(PYTHON) layout/kombuf.py
+
+drc lvs: layout
+	@status=0; for pair in $(DRAWN); do \
+	  signoff run $${pair#*:} --only $@ -v || status=1; \
+	done; exit $$status
+
+pex: layout
+	@status=0; for pair in $(DRAWN); do \
+	  signoff extract $${pair#*:} $${pair%%:*} || status=1; \
+	done; exit $$status
 
 # ---------------------------------------------------------------
 # Documents from the last run
@@ -98,7 +135,7 @@ results:
 # Not built yet
 # ---------------------------------------------------------------
 
-layout drc lvs pex budget datasheet thd-sweep:
+budget datasheet thd-sweep:
 	@echo "make $@: not built yet; it is listed in signoff/pending" >&2; exit 2
 
 clean:

@@ -42,6 +42,7 @@ dc vcmc 0.3 0.65 0.175
 let rail = 0.05 * v(vdd)[0]
 if vecmax(v(dp)) > rail or vecmax(v(dn)) > rail
   echo "Error: DP or DN not low in the pull-up state"
+  quit 1
 end
 let icmx_up = 1e6 * (i(vcmc) + i(vin) + i(vfb))
 let up_min = vecmin(icmx_up)
@@ -58,6 +59,7 @@ dc vcmc 0.3 0.65 0.175
 let rail = 0.95 * v(vdd)[0]
 if vecmin(v(dp)) < rail or vecmin(v(dn)) < rail
   echo "Error: DP or DN not high in the pull-down state"
+  quit 1
 end
 let icmx_dn = -1e6 * (i(vcmc) + i(vin) + i(vfb))
 set dn = ( $&icmx_dn )

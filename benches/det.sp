@@ -35,17 +35,17 @@ kombuf_det bench
 * ---------------------------------------------------------------
 
 vdd   vdd  0  {vdd}
+vdet  vdd  vdd_det  0
 vin   in   0  dc {in_a} pwl(0 {in_a} {tstart} {in_a} {tstart+2*tlead} {in_b})
 vfb   fb   0  dc {fb_a} pwl(0 {fb_a} {tstart} {fb_a} {tstart+2*tlead} {fb_b})
 vcmc  cmc  0  {cmc_hold}
 
 xsum  in fb cmc sp sn 0 kombuf_sum
-xdet  sp sn dp dpb dn dnb vdd 0 kombuf_det
+xdet  sp sn dp dpb dn dnb vdd_det 0 kombuf_det
 xcmx  dp dn cmc vdd 0 kombuf_cmx
 xout  dpb dn dnb dp fb vdd 0 kombuf_out
 
-.save v(vdd) v(in) v(sp) v(sn) v(dp) v(dpb) v(dn)
-.save @n.xdet.xp1n.nsg13_lv_nmos[ids] @n.xdet.xn1n.nsg13_lv_nmos[ids]
+.save v(vdd) v(in) v(sp) v(sn) v(dp) v(dpb) v(dn) i(vdet)
 
 .control
 
@@ -62,25 +62,51 @@ alterparam cmc_hold = $&cmc_trip
 alterparam vfar = 150m
 reset
 
+* The held chain must stay put during each sweep. If it switched, the
+* trip level is moved out of reach, so the trip measure fails and voids
+* the run.
+
+* First-stage crowbar: detector supply current with the swept input
+* 3 mV either side of its trip point, where stage 1 draws its peak and
+* the later stages of that chain are already at the rails. The mean of
+* the two cancels the slope. The current of both chains at their held
+* inputs is taken off once, from an operating point with both held.
+
+op
+let i_held = i(vdet)
+set i_held = "$&i_held"
+
 * Fine sweeps, the other chain held low
 dc vin 0.55 0.65 50u
-meas dc in_trip when v(dp)=$half cross=1
-meas dc vt_p find v(sp) when v(dp)=$half cross=1
-meas dc i_p1 find @n.xdet.xp1n.nsg13_lv_nmos[ids] when v(dp)=$half cross=1
+meas dc dn_top max v(dn)
+let level = $half + 10 * (dn_top gt $half)
+meas dc in_trip when v(dp)=$&level cross=1
+meas dc vt_p find v(sp) when v(dp)=$&level cross=1
+let sp_up = vt_p + 3m
+let sp_down = vt_p - 3m
+meas dc i_p_up find i(vdet) when v(sp)=$&sp_up cross=1
+meas dc i_p_down find i(vdet) when v(sp)=$&sp_down cross=1
 set in_trip = "$&in_trip"
 set vt_p = "$&vt_p"
 let vt_p_mv = 1e3 * vt_p
 set vt_p_mv = "$&vt_p_mv"
+let i_p1 = 0.5 * (i_p_up + i_p_down)
 set i_p1 = "$&i_p1"
 
 dc vfb 0.55 0.65 50u
-meas dc fb_trip when v(dn)=$half cross=1
-meas dc vt_n find v(sn) when v(dn)=$half cross=1
-meas dc i_n1 find @n.xdet.xn1n.nsg13_lv_nmos[ids] when v(dn)=$half cross=1
+meas dc dp_top max v(dp)
+let level = $half + 10 * (dp_top gt $half)
+meas dc fb_trip when v(dn)=$&level cross=1
+meas dc vt_n find v(sn) when v(dn)=$&level cross=1
+let sn_up = vt_n + 3m
+let sn_down = vt_n - 3m
+meas dc i_n_up find i(vdet) when v(sn)=$&sn_up cross=1
+meas dc i_n_down find i(vdet) when v(sn)=$&sn_down cross=1
 set fb_trip = "$&fb_trip"
 let vt_n_mv = 1e3 * vt_n
 set vt_n_mv = "$&vt_n_mv"
-let icrowbar_ua = 1e6 * ($i_p1 + i_n1)
+let i_n1 = 0.5 * (i_n_up + i_n_down)
+let icrowbar_ua = 1e6 * ($i_p1 + i_n1 - $i_held)
 set icrowbar_ua = "$&icrowbar_ua"
 
 alterparam in_trip = $in_trip
@@ -92,7 +118,8 @@ alterparam fb_trip = $fb_trip
 
 * t_dec runs from the moment IN passes in_trip, where SP would cross
 * VT without the summing-node lag, so tau_S is included. t_det runs
-* from the moment SP itself crosses VT.
+* from the moment SP itself crosses VT. FB stays held, so DN must stay
+* low: if it rose, t_dp fails as in the sweeps.
 alterparam in_ramp = 1
 set tdec = ( )
 set tdet = ( )
@@ -101,9 +128,11 @@ foreach s 5k 15k 50k
   alterparam slew = $s
   reset
   tran 1n 6u 0 5n
+  meas tran dn_top max v(dn)
+  let level = $half + 10 * (dn_top gt $half)
   meas tran t_in when v(in)=$in_trip cross=1
   meas tran t_sp when v(sp)=$vt_p cross=1
-  meas tran t_dp when v(dp)=$half cross=1
+  meas tran t_dp when v(dp)=$&level cross=1
   let t_back = t_sp - 200n
   meas tran sp_back find v(sp) at=$&t_back
   let t_dec_ns = 1e9 * (t_dp - t_in)

@@ -39,6 +39,7 @@ dc vout 0.3 0.9 0.3
 let rail = 0.05 * v(vdd)[0]
 if vecmax(v(dpb)) > rail or vecmax(v(dn)) > rail
   echo "Error: DPB or DN not low in the push state"
+  quit 1
 end
 let iout_up = 1e6 * i(vout)
 let up_max = vecmax(iout_up)
@@ -58,6 +59,7 @@ dc vout 0.3 0.9 0.3
 let rail = 0.95 * v(vdd)[0]
 if vecmin(v(dpb)) < rail or vecmin(v(dn)) < rail
   echo "Error: DPB or DN not high in the pull state"
+  quit 1
 end
 let iout_dn = -1e6 * i(vout)
 let dn_max = vecmax(iout_dn)

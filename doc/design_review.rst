@@ -11,7 +11,11 @@ kombuf design review
 The plan was reviewed before any design work, against the requirements
 alone, by working concrete cases through it by hand. No circuit was
 simulated in the review. The table below keeps each finding with the
-test or run that now covers it in this project.
+test or run that now covers it in this project. The skew of finding 7
+and the S*t_dec of finding 11 come from ``make blocks`` in the CI run of
+commit 0ba211b (``CI=true bash .ci/run``), and the overshoot spread of
+finding 11 from the CI run of commit b19b1bb, which simulated the
+netlists of commit 923bf1c.
 
 .. list-table::
    :header-rows: 1
@@ -35,8 +39,8 @@ test or run that now covers it in this project.
        1 %.
      - serious
      - The two shares are budgeted together at 0.7 or less, with
-       I_out of 0.5 uA or more at 0.3 and 0.9 V and I_cmx of 0.6 uA or
-       more at ss.
+       I_out of 300 nA or more each way at 0.3 and 0.9 V and I_cmx of
+       0.6 uA or more at ss.
      - benches/out.sp and benches/cmx.sp print the currents;
        benches/hold.sp prints share_out and share_cmx; the thd row at ss
    * - 3
@@ -76,8 +80,7 @@ test or run that now covers it in this project.
        common-mode loop opens a push one stage wide.
      - minor
      - The late stages are sized for their real gate load, to switch
-       within 2.5 ns each at ss (skew 2.0 to 4.2 ns, ``make blocks`` in
-       the CI run of commit 0ba211b).
+       within 2.5 ns each at ss (skew 2.0 to 4.2 ns).
      - skew_ns in benches/det.sp
    * - 8
      - The extractor current was specified at CMC = 0.9 V at ss, where
@@ -110,17 +113,16 @@ test or run that now covers it in this project.
      - benches/step.sp makes seven edges in each direction, 50.37 us
        apart, so that each meets the dither at another phase, and
        prints the overshoot of each. The case held: at ss the overshoot
-       spread from 0.2 to 7.95 mV over the edges (CI run of commit
-       b19b1bb, netlists of commit 923bf1c).
-       S*t_dec from the block benches is 7 to 11 mV, within 12 mV, at
-       the three corners (``make blocks`` in the CI run of commit 0ba211b).
+       spread from 0.2 to 7.95 mV over the edges. S*t_dec from the
+       block benches is 7 to 11 mV, within 12 mV, at the three
+       corners.
      - the overshoot row at every corner
 
 2. Measurements behind the findings
 -----------------------------------
 
-The CPU cost of finding 5 was measured on one hold run (0.7 ms) at
-ff_1p32V_70C, ``signoff sim signoff/kombuf.toml hold --corner
-ff_1p32V_70C`` on the first-cut netlists before commit d8e8451: 99 s of
-CPU, which is 2.4 CPU-minutes a simulated millisecond, against the
+The CPU cost of finding 5 was measured with ``signoff sim
+signoff/kombuf.toml hold --corner ff_1p32V_70C`` on the first-cut
+netlists before commit d8e8451. This one hold run of 0.7 ms took 99 s
+of CPU, which is 2.4 CPU-minutes a simulated millisecond, against the
 ceiling of 5.

@@ -6,16 +6,19 @@ kombuf design failures
 ======================
 
 Each failure below was met in a simulation of this project. The note
-gives what was seen, its cause and the fix.
+gives what was seen, its cause and the fix. The CI runs named below
+were made with ``CI=true bash .ci/run``, and the CI run of commit
+b19b1bb simulated the netlists of commit 923bf1c, which it left
+unchanged.
 
 1. Output stack node shorted to DN
 ----------------------------------
 
-Seen: in the first hold run at the typical corner (``signoff sim
-signoff/kombuf.toml hold --corner tt_1p20V_27C`` on the uncommitted
-first cut before commit d8e8451, whose netlist was not kept) OUT crept
-to 0.75 V
-with IN at 0.6 V, and DN sat at 1.1 V instead of the rail.
+Seen: OUT crept to 0.75 V with IN at 0.6 V, and DN sat at 1.1 V
+instead of the rail. This was the first hold run at the typical corner
+(``signoff sim signoff/kombuf.toml hold --corner tt_1p20V_27C``), made
+on the uncommitted first cut before commit d8e8451, whose netlist was
+not kept.
 
 Cause: the sizing script named the middle node of the NMOS output
 stack ``dn``. SPICE names are not case sensitive, so that node was the
@@ -27,11 +30,10 @@ Fix: the stack nodes are named ``pstack`` and ``nstack`` (and
 2. rhigh arms 9.5 % high
 ------------------------
 
-Seen: the sum block bench (``signoff sim signoff/kombuf.toml sum
---corner tt_1p20V_27C`` on the uncommitted first cut before commit
-d8e8451) measured R1 = 2.19 MOhm and R3 = 3.94 MOhm at the typical
-corner, where the sizing script had aimed at 2.0 and
-3.6 MOhm.
+Seen: on the uncommitted first cut before commit d8e8451, the sum
+block bench (``signoff sim signoff/kombuf.toml sum --corner
+tt_1p20V_27C``) measured R1 = 2.19 MOhm and R3 = 3.94 MOhm at the
+typical corner, where the sizing script had aimed at 2.0 and 3.6 MOhm.
 
 Cause: the kit's rhigh cell subtracts 0.04 um from the drawn width, and
 its r3_cmc model subtracts another 0.04 um (xw). The script had taken
@@ -43,10 +45,10 @@ ratio a did not move, because all four arms share the unit.
 3. Measure windows at the first kept point
 ------------------------------------------
 
-Seen: the hold and thd post steps (``signoff sim signoff/kombuf.toml
-hold`` and ``thd`` at tt_1p20V_27C, before commit d8e8451) refused
-their data, because the first
-raw point lay 5 to 8 ns after the 0.5 ms window start.
+Seen: in ``signoff sim signoff/kombuf.toml hold`` and ``thd`` at
+tt_1p20V_27C before commit d8e8451, the hold and thd post steps refused
+their data, because the first raw point lay 5 to 8 ns after the 0.5 ms
+window start.
 
 Cause: ngspice keeps no point at tstart itself when tstart is set on
 .tran, so a window that starts exactly at tstart is not covered.
@@ -57,9 +59,9 @@ Fix: the decks keep points from 10 us before the first window
 4. Late stages sized for the wrong load
 ---------------------------------------
 
-Seen: the det block bench (``signoff sim signoff/kombuf.toml det
---corner CORNER`` at the three corners, commit d8e8451) measured a skew
-of DPB against DN of 4.2 to 8.5 ns, against 5 ns.
+Seen: on commit d8e8451 the det block bench (``signoff sim
+signoff/kombuf.toml det --corner CORNER`` at the three corners)
+measured a skew of DPB against DN of 4.2 to 8.5 ns, against 5 ns.
 
 Cause: the late stages were sized for 25 fF, but DN and DPB drove about
 12 um2 of gates, most of it a 0.6/10 um PMOS pair in the output stage
@@ -67,15 +69,16 @@ that had been picked for its current at 0.9 V and ss.
 
 Fix: the output and extractor stacks are now the least gate area that
 meets their current budgets, and the late stages are chosen for the load
-those gates make (71 fF). The skew is 2.1 to 4.4 ns at the three
-corners (the same det runs on commit 923bf1c).
+those gates make (71 fF). The same det runs on commit 923bf1c put the
+skew at 2.1 to 4.4 ns at the three corners.
 
 5. Decision time budget at ss
 -----------------------------
 
-Seen: the det block bench measured t_dec of 492 to 590 ns at ss over
-the three ramp rates (``signoff sim signoff/kombuf.toml det --corner
-ss_1p08V_0C``, commit 923bf1c), against the budget of 0.5 us.
+Seen: on commit 923bf1c the det block bench (``signoff sim
+signoff/kombuf.toml det --corner ss_1p08V_0C``) measured t_dec of 492
+to 590 ns at ss over the three ramp rates, against the plan's first
+budget of 0.5 us.
 
 Cause: the summing-node time constant is 365 ns at ss, not the 240 ns
 of the plan. The rhigh units give about half of it through their own
@@ -83,18 +86,20 @@ body capacitance, and the first stages' gates and Miller charge give the
 rest.
 
 Budget changed: the t_dec budget served band A, which must stay at
-20 mV or less at ss. Band A is 9.5 mV at ss with the measured t_dec, and
-the rise and thd rows are met there (the CI run of commit b19b1bb (``CI=true bash .ci/run``, whose netlists are those of commit 923bf1c)), so the budget is now t_dec of
-0.65 us or less at ss, with A of 20 mV or less as the binding budget.
+20 mV or less at ss. In the CI run of commit b19b1bb band A is 9.5 mV
+at ss with the measured t_dec, and the rise and thd rows are met there,
+so the budget is now t_dec of 0.65 us or less at ss, with A of 20 mV
+or less as the binding budget.
 
 6. Output current budgets at ss
 -------------------------------
 
-Seen: the out block bench measured 0.33 uA of pull-up at OUT = 0.9 V
-at ss (``signoff sim signoff/kombuf.toml out --corner CORNER`` at the
-three corners, commit 923bf1c), against 0.5 uA, a flatness of 31 to 54 %
-against 30 %, and an up/down balance at 0.6 V of 19 % at the typical
-corner but 29 % at ss.
+Seen: on commit 923bf1c the out block bench (``signoff sim
+signoff/kombuf.toml out --corner CORNER`` at the three corners)
+measured 0.33 uA of pull-up at OUT = 0.9 V at ss against the plan's
+first budget of 0.5 uA, a flatness of 31 to 54 % against 30 %, and an
+up/down balance at 0.6 V of 19 % at the typical corner but 29 % at
+ss.
 
 Cause: at 1.08 V the PMOS stack has 0.18 V across it at OUT = 0.9 V and
 runs in triode with a full gate drive, so its current falls by half
@@ -104,19 +109,19 @@ loads the late stages (failure 4). The NMOS and PMOS stacks also move
 apart over the corners, so no pair of the tables balances within 20 %
 at all three.
 
-Budget changed: the currents serve the shares and the THD. With the
-measured currents the thd row reads 0.16 % at the typical corner,
-0.17 % at ss and 0.22 % at ff, against 1 %, in the CI run of commit b19b1bb (``CI=true bash .ci/run``, whose netlists are those of commit 923bf1c). The budgets are now 0.3 uA
-or more at 0.3 and 0.9 V at ss, flat within 55 %, and balanced within
-20 % at the typical corner, and the thd row at every corner is the check
-on them.
+Budget changed: the currents serve the shares and the THD. In the CI
+run of commit b19b1bb, with the measured currents, the thd row reads
+0.16 % at the typical corner, 0.17 % at ss and 0.22 % at ff, against
+1 %. The budgets are now 0.3 uA or more in each direction at 0.3 and
+0.9 V at ss, flat within 55 %, and balanced within 20 % at the typical
+corner, and the thd row at every corner is the check on them.
 
 7. Offset margin with the first-cut first stages
 ------------------------------------------------
 
-Seen: the offset row read -26.1 mV (|mean| + 3 sigma of 30 samples,
-sigma 6.8 mV) against 30 mV in the CI run of commit b19b1bb (``CI=true bash .ci/run``, whose netlists are those of commit 923bf1c), the smallest margin of
-any binding row.
+Seen: in the CI run of commit b19b1bb the offset row read -26.1 mV
+(\|mean\| + 3 sigma of 30 samples, sigma 6.8 mV) against 30 mV, the
+smallest margin of any binding row.
 
 Cause: the trip-point mismatch of the two first stages, referred to the
 input by 1/a, dominates the offset. With 2.4 and 3.6 um2 devices it is
@@ -126,27 +131,29 @@ against R3 at 0.6 V).
 
 Budget changed: the first-stage devices are now 4 to 8 um2 each, and
 the sizing script picked 0.6/8 um NMOS and 1.2/6 um PMOS, twice the
-first cut with the same trip point. On that netlist the offset run
-(``signoff sim signoff/kombuf.toml offset --corner tt_1p20V_27C
---samples 30``, outside CI) read -18.4 mV with a sigma of 4.5 mV, and
-the noise estimate at the typical corner fell from 90 uVrms (CI run
-of commit b19b1bb) to 64 uVrms (CI run of commit 0ba211b). The
-first stages now draw about 2.3 uA together, which is the plan's share.
-The CI run of commit 0ba211b (``CI=true bash .ci/run``) read -18.4 mV for the offset row and
-5.1 uW for the power row, and t_dec at ss rose to 611 to 647 ns, inside
-the budget of failure 5.
+first cut with the same trip point. The first stages now draw about
+2.3 uA together, which is the plan's share. On that netlist one offset
+run outside CI (``signoff sim signoff/kombuf.toml offset --corner
+tt_1p20V_27C --samples 30``) read -18.4 mV with a sigma of 4.5 mV.
+
+In the CI run of commit 0ba211b the offset row read -18.4 mV, the
+power row 5.1 uW and the noise estimate at the typical corner 64 uVrms,
+down from 90 uVrms in the CI run of commit b19b1bb. The decision time
+at ss rose to 611 to 647 ns in that run, inside the budget of
+failure 5.
 
 8. Band A against the differential loop's own band
 --------------------------------------------------
 
-Seen: in the CI run of commit 0ba211b (``CI=true bash .ci/run``) band A was 6.9 to 7.8 mV at the
+Seen: in the CI run of commit 0ba211b band A was 6.9 to 7.8 mV at the
 three corners, while 2*a*S*t_dec, with S from the pull-up at 0.6 V and
 t_dec from the det bench, is 5.5 to 5.9 mV. The budget asks for twice.
 
 Cause: the larger first stages made the detector itself faster, which
 narrowed the band, while the summing node grew slower and t_dec longer.
 
-Fix: none yet. The dither regime holds at every corner (ripple 0.27 to
-0.48 mV in the same run, against 16 to 20 mV for a limit cycle), so the budget stays
-listed in signoff/pending for the corners work. A smaller Ccm (15 pF,
-the low end of its budget) would widen A by a third.
+Fix: none yet. In the same run the dither regime holds at every
+corner (ripple 0.27 to 0.48 mV, against 16 to 20 mV for a limit
+cycle), so the budget stays listed in signoff/pending for the corners
+work. A smaller Ccm (15 pF, the low end of its budget) would widen A by
+a third.

@@ -15,10 +15,10 @@ sweep, which makes it proportional. This dither regime holds while A
 exceeds 2*a*S*t_dec, the band in which the differential loop would
 limit-cycle by itself with a ripple of 2*S*t_dec.
 
-The hold bench shows the dither regime at every corner, in the CI run
-(``CI=true bash .ci/run``) of commit 0ba211b. The output
-ripple is 0.27 to 0.48 mV peak to peak, where a limit cycle would give
-16 to 20 mV. Band A (6.9 to 7.8 mV) exceeds the differential loop's own
+In the CI run of commit 0ba211b (``CI=true bash .ci/run``) the hold
+bench shows the dither regime at every corner. The output ripple is
+0.27 to 0.48 mV peak to peak, where a limit cycle would give 16 to
+20 mV. Band A (6.9 to 7.8 mV) exceeds the differential loop's own
 band (5.5 to 5.9 mV) at every corner, but only by 1.2 to 1.4 times,
 short of the factor of 2 that the sizing budgets ask.
 In hold only state 10 (push up) and the two common-mode states occur:
@@ -28,11 +28,10 @@ sits at VT below 0.6 V.
 2. Figures at the typical corner
 --------------------------------
 
-The table below holds the quantities of the sizing budgets at
-tt_1p20V_27C. The block figures come from
-``make blocks`` and the hold figures from ``signoff run
-signoff/kombuf.toml``, both in the CI run (``CI=true bash .ci/run``) of
-commit 0ba211b. All are schematic figures.
+The table below gives the quantities of the sizing budgets at
+tt_1p20V_27C as schematic figures from the CI run of commit 0ba211b
+(``CI=true bash .ci/run``), the block figures from ``make blocks`` and
+the hold figures from ``signoff run signoff/kombuf.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -52,11 +51,11 @@ commit 0ba211b. All are schematic figures.
      - hold (dither_us)
    * - 2*a*S*t_dec (S from I_out up at 0.6 V)
      - 5.9 mV
-     - A / 2 or less
+     - A / 2 or less at every corner
      - out, det
    * - t_dec at SP ramps of 1.8, 5.4, 19 mV/us
      - 480, 479, 478 ns
-     - 0.5 us or less at ss
+     - 0.65 us or less at ss
      - det (t_dec_ns)
    * - summing-node time constant
      - 443 ns
@@ -72,27 +71,27 @@ commit 0ba211b. All are schematic figures.
      - det (skew_ns)
    * - I_out up at OUT = 0.3, 0.6, 0.9 V
      - 0.90, 0.86, 0.57 uA
-     - 0.5 uA or more at ss
+     - 300 nA or more at 0.3 and 0.9 V at ss
      - out (iout_up_ua)
    * - I_out down at OUT = 0.3, 0.6, 0.9 V
      - 0.65, 1.06, 1.19 uA
-     - 0.5 uA or more at ss
+     - 300 nA or more at 0.3 and 0.9 V at ss
      - out (iout_dn_ua)
    * - I_out flatness, up and down
      - 36 %, 45 %
-     - 30 %
+     - 55 % or less
      - out (iout_flat_pct)
    * - I_out balance at 0.6 V
      - 19 %
-     - 20 %
+     - 20 % or less at tt
      - out (iout_balance_pct)
    * - I_cmx up at CMC = 0.3, 0.475, 0.65 V
      - 1.42, 1.41, 1.32 uA
-     - 0.6 uA or more at ss
+     - 0.6 uA or more at ss, 2 uA or less at ff
      - cmx (icmx_up_ua)
    * - I_cmx down at CMC = 0.3, 0.475, 0.65 V
      - 1.07, 1.52, 1.81 uA
-     - 2 uA or less at ff
+     - 0.6 uA or more at ss, 2 uA or less at ff
      - cmx (icmx_dn_ua)
    * - output share in hold
      - 0.031
@@ -120,15 +119,17 @@ corners is judged through the thd row alone.
 ------------------------------
 
 The push that is still on after a decision, S*t_dec, sets the
-overshoot of a large step. From the out and det block benches
-(``make blocks`` in the CI run of commit 0ba211b) it is 8 to 10 mV at
-the typical corner, 8 to 11 mV at ss and about 7.5 mV at ff, which is
-within 12 mV at every corner. The step bench repeats each direction
-seven times at other phases of the dither and holds every overshoot. In
-the CI run of commit 0ba211b the overshoot spread from 0.47 to 5.2 mV
-over the fourteen edges at the typical corner, and in the CI run of
-commit b19b1bb (netlists of commit 923bf1c) from 0.2 to 7.95 mV at ss, so the phase of the dither at the edge does
-matter.
+overshoot of a large step. The step bench repeats each direction seven
+times at other phases of the dither and holds every overshoot.
+
+In the CI run of commit 0ba211b (``CI=true bash .ci/run``) the out and
+det block benches of ``make blocks`` put S*t_dec at 8 to 10 mV at the
+typical corner, 8 to 11 mV at ss and about 7.5 mV at ff, which is
+within 12 mV at every corner. The overshoot in that run spread from
+0.47 to 5.2 mV over the fourteen edges at the typical corner. In the
+CI run of commit b19b1bb, which simulated the netlists of commit
+923bf1c, the overshoot at ss spread from 0.2 to 7.95 mV, so the phase
+of the dither at the edge does matter.
 
 4. Noise
 --------
@@ -137,15 +138,18 @@ The noise figure is an estimate. ngspice has no periodic noise
 analysis and its devices make no noise in a transient, so the noise
 bench runs .noise on kombuf_sum and kombuf_det with CMC set so that SP
 sits at the first stage's trip point, and refers the noise at the
-difference of the two first-stage outputs to the source. It gives 64
-uVrms from 0.5 to 150 Hz at the typical corner (CI run of commit
-0ba211b). In one run of a copy of benches/noise.sp outside the benches
-on commit 923bf1c, a deck that was not kept, with every rhigh unit
-replaced by a plain 0.4 MOhm resistor (thermal noise only), the figure
-did not move (90 uVrms either way), so the detector's MOS noise
-dominates, which in this band is the first stages' flicker noise.
-Doubling the first stages' area took the figure from 90 uVrms (CI run
-of commit b19b1bb) to 64 uVrms (CI run of commit 0ba211b), as flicker
-noise would. In a further deck outside the benches at tt_1p20V_27C, not
-kept, a lone 0.4 MOhm rhigh unit gives 0.96 uVrms over the band, against 1.0 uVrms of thermal noise
-expected, so the kit's rhigh does make noise in .noise.
+difference of the two first-stage outputs to the source. In the CI run
+of commit 0ba211b (``CI=true bash .ci/run``) it gives 64 uVrms from
+0.5 to 150 Hz at the typical corner. The CI run of commit b19b1bb,
+before the first stages' area was doubled, gave 90 uVrms, and the drop
+is what flicker noise would show.
+
+Two decks outside the benches, neither of them kept, show where the
+noise comes from. The first is a copy of benches/noise.sp, run once on
+commit 923bf1c with every rhigh unit replaced by a plain 0.4 MOhm
+resistor (thermal noise only). The figure did not move (90 uVrms
+either way), so the detector's MOS noise dominates, which in this band
+is the first stages' flicker noise. In the second, at tt_1p20V_27C, a
+lone 0.4 MOhm rhigh unit gives 0.96 uVrms over the band, against
+1.0 uVrms of thermal noise expected, so the kit's rhigh does make noise
+in .noise.

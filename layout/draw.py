@@ -24,6 +24,7 @@ VIA4     = (66, 0)
 METAL5   = (67, 0)
 NWELL    = (31, 0)
 PSD      = (14, 0)
+TOPVIA1   = (125, 0)
 TOPMETAL1 = (126, 0)
 
 METALS = {1: METAL1, 2: METAL2, 3: METAL3, 4: METAL4, 5: METAL5}
@@ -71,6 +72,13 @@ def via(cell, x, y, bottom, top):
         rect(cell, VIAS[level], x - size, y - size, x + size, y + size)
         rect(cell, METALS[level], x - pad, y - pad, x + pad, y + pad)
         rect(cell, METALS[level + 1], x - pad, y - pad, x + pad, y + pad)
+
+
+def top_via(cell, x, y):
+    """TopVia1 from Metal5 to TopMetal1, with the least TopMetal1 width around it."""
+    rect(cell, TOPVIA1, x - 0.21, y - 0.21, x + 0.21, y + 0.21)
+    rect(cell, METAL5, x - 0.31, y - 0.31, x + 0.31, y + 0.31)
+    rect(cell, TOPMETAL1, x - 0.82, y - 0.82, x + 0.82, y + 0.82)
 
 
 def poly_contact(cell, x, y):

@@ -12,8 +12,141 @@ import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+from draw import METAL1, METAL2, METAL3, METAL4, pin, via, wire  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 LEAVES = {"kombuf_sum": "sum", "kombuf_det": "det", "kombuf_cmx": "cmx", "kombuf_out": "out"}
+
+# ---------------------------------------------------------------
+# Floorplan (um)
+# ---------------------------------------------------------------
+# The sum lies at the origin and the cmx cell, whose Ccm covers the
+# sum and the detector, shares that origin. The detector sits over the
+# sum with its SP and SN shields centred on the sum's; the output stage
+# and the extractor stacks lie above the detector.
+
+GAP = 2.5                    # sum top to detector bottom
+OUT_AT = (10.0, 106.0)
+TRACKS = {"DPB": 93.0, "DP": 95.0, "DNB": 97.0, "DN": 99.0}
+OUT_TRACK = 102.0
+RIGHT_CMC = 123.0
+RIGHT_OUT = 125.5
+JOG = 1.25                   # SP and SN jog this far above the sum
+SHIELD_JOG = 1.9
+
+
+def ports(cell, offset=(0, 0)):
+    """First label of each net, in the core's coordinates."""
+    found = {}
+    for item in cell.labels:
+        found.setdefault(item.text, (item.origin[0] + offset[0], item.origin[1] + offset[1]))
+    return found
+
+
+def route(cell, net, points, layer, width=0.2):
+    wire(cell, layer, points, width)
+
+
+def core(leaves):
+    cell = gdstk.Cell("kombuf")
+    total, detector, extractor, output = (leaves[name] for name in
+                                          ("kombuf_sum", "kombuf_det", "kombuf_cmx", "kombuf_out"))
+    top = total.bounding_box()[1][1]
+    sum_pins = ports(total)
+    local = ports(detector)
+    det_at = (sum_pins["SP"][0] / 2 + sum_pins["SN"][0] / 2 - (local["SP"][0] + local["SN"][0]) / 2,
+              top + GAP)
+    det_pins = ports(detector, det_at)
+    out_pins = ports(output, OUT_AT)
+    cmx_pins = ports(extractor)
+
+    cell.add(gdstk.Reference(total, (0, 0)))
+    cell.add(gdstk.Reference(extractor, (0, 0)))
+    cell.add(gdstk.Reference(detector, det_at))
+    cell.add(gdstk.Reference(output, OUT_AT))
+
+    # ---------------------------------------------------------------
+    # SP and SN with their shields
+    # ---------------------------------------------------------------
+    jog = top + JOG
+    for net, side in (("SP", -1), ("SN", 1)):
+        (xs, ys), (xd, yd) = sum_pins[net], det_pins[net]
+        route(cell, net, [(xs, top), (xs, jog), (xd, jog), (xd, det_at[1])], METAL2)
+        shield_sum = xs + side * 1.35
+        shield_det = xd + side * 0.8
+        route(cell, "VSS", [(shield_sum, top), (shield_sum, top + SHIELD_JOG),
+                            (shield_det, top + SHIELD_JOG), (shield_det, det_at[1])], METAL2)
+    middle = (sum_pins["SP"][0] + sum_pins["SN"][0]) / 2
+    route(cell, "VSS", [(middle, top), (middle, det_at[1])], METAL2)
+
+    # ---------------------------------------------------------------
+    # Detector outputs to the output stage and the extractor
+    # ---------------------------------------------------------------
+    for net, track in TRACKS.items():
+        xd, yd = det_pins[net]
+        targets = [pins[net] for pins in (out_pins, cmx_pins) if net in pins]
+        via(cell, xd, yd, 2, 4)
+        route(cell, net, [(xd, yd), (xd, track)], METAL3)
+        via(cell, xd, track, 3, 4)
+        xs = [xd] + [x for x, _ in targets]
+        route(cell, net, [(min(xs), track), (max(xs), track)], METAL4)
+        for x, y in targets:
+            via(cell, x, track, 3, 4)
+            route(cell, net, [(x, track), (x, y)], METAL3)
+            via(cell, x, y, 2, 3)
+
+    # ---------------------------------------------------------------
+    # CMC, OUT to FB, IN
+    # ---------------------------------------------------------------
+    (xc, yc), (xf, yf) = cmx_pins["CMC"], sum_pins["CMC"]
+    route(cell, "CMC", [(xc, yc), (RIGHT_CMC, yc), (RIGHT_CMC, yf), (xf, yf)], METAL3)
+    via(cell, xf, yf, 2, 3)
+
+    (xo, yo), (xb, yb) = out_pins["OUT"], sum_pins["FB"]
+    via(cell, xo, yo, 2, 4)
+    route(cell, "OUT", [(xo, yo), (xo, OUT_TRACK), (RIGHT_OUT, OUT_TRACK), (RIGHT_OUT, yb), (xb, yb)],
+          METAL4)
+    via(cell, xb, yb, 2, 4)
+    pin(cell, "OUT", RIGHT_OUT - 0.2, 50.0, RIGHT_OUT + 0.2, 50.4, metal=4)
+
+    xi, yi = sum_pins["IN"]
+    pin(cell, "IN", xi - 1.0, yi - 0.2, xi + 0.2, yi + 0.2, metal=2)
+
+    # ---------------------------------------------------------------
+    # Supplies
+    # ---------------------------------------------------------------
+    out_vss, cmx_vss = out_pins["VSS"][1], cmx_pins["VSS"][1]
+    out_vdd = out_pins["VDD"][1]
+    out_box = output.bounding_box()
+    cmx_left = extractor_stack_left(extractor)
+    route(cell, "VSS", [(OUT_AT[0] + out_box[1][0] - 0.5, out_vss), (cmx_left + 0.5, cmx_vss)], METAL1, 0.4)
+    route(cell, "VDD", [(OUT_AT[0] + 35.0, out_vdd), (cmx_left + 0.5, out_vdd)], METAL1, 0.4)
+
+    # The detector joins its own VSS rails on Metal2 at its left edge
+    x_vss, x_vdd = det_at[0] + 0.6, det_at[0] + 3.5
+    det_rails = sorted({round(item.origin[1] + det_at[1], 3) for item in detector.labels
+                        if item.text == "VSS"})
+    det_vdd = det_pins["VDD"][1]
+    rails = [total_top_vss(total)] + det_rails + [out_vss]
+    route(cell, "VSS", [(x_vss, rails[0]), (x_vss, rails[-1])], METAL3, 0.4)
+    for y in rails:
+        via(cell, x_vss, y, 2 if y in det_rails else 1, 3)
+    route(cell, "VDD", [(x_vdd, det_vdd), (x_vdd, out_vdd)], METAL3, 0.4)
+    for y in (det_vdd, out_vdd):
+        via(cell, x_vdd, y, 1, 3)
+    pin(cell, "VSS", x_vss - 0.2, 100.0, x_vss + 0.2, 100.4, metal=3)
+    pin(cell, "VDD", x_vdd - 0.2, 100.0, x_vdd + 0.2, 100.4, metal=3)
+    return cell
+
+
+def total_top_vss(total):
+    return max(item.origin[1] for item in total.labels if item.text == "VSS")
+
+
+def extractor_stack_left(extractor):
+    vss = [polygon.bounding_box() for polygon in extractor.polygons
+           if (polygon.layer, polygon.datatype) == METAL1 and polygon.bounding_box()[1][1] < 106.0]
+    return min(box[0][0] for box in vss)
 
 
 def write(cell, folder):
@@ -27,15 +160,21 @@ def write(cell, folder):
 def main():
     parser = argparse.ArgumentParser(description="Draw the kombuf core")
     parser.add_argument("--out", default=str(ROOT / "build" / "gds"))
-    parser.add_argument("cells", nargs="*", default=list(LEAVES), choices=list(LEAVES))
+    parser.add_argument("cells", nargs="*", default=[*LEAVES, "kombuf"])
     args = parser.parse_args()
+    unknown = sorted(set(args.cells) - {*LEAVES, "kombuf"})
+    if unknown:
+        parser.error(f"no such cell: {', '.join(unknown)}")
 
     folder = Path(args.out)
     folder.mkdir(parents=True, exist_ok=True)
     library = gdstk.Library("kombuf", unit=1e-6, precision=1e-9)
+    leaves = {}
+    for name in LEAVES:
+        leaves[name] = importlib.import_module(LEAVES[name]).draw(library)
+    leaves["kombuf"] = core(leaves)
     for name in args.cells:
-        cell = importlib.import_module(LEAVES[name]).draw(library)
-        print(f"wrote {write(cell, folder)}")
+        print(f"wrote {write(leaves[name], folder)}")
 
 
 if __name__ == "__main__":

@@ -30,9 +30,11 @@ RHIGH_SHEET = 1360.0          # ohm/sq, typical
 RHIGH_W = 0.5                 # um, minimum width
 RHIGH_DW = 0.08               # um, width loss of the cell plus the model
 RHIGH_HEAD = 80e-6 / 0.5e-6   # ohm, each contact head at 0.5 um
-UNIT_OHM = 0.4e6              # one interdigitated segment
-R1_UNITS = 5                  # 2.0 MOhm, CMC to SP and SN
-R3_UNITS = 9                  # 3.6 MOhm, IN to SP and FB to SN
+# Even unit counts, so that each pair of arms (R1 with R2, R3 with R4)
+# can share an exact centroid in the drawn row; odd counts leave one pitch.
+UNIT_OHM = 0.2e6              # one interdigitated segment
+R1_UNITS = 10                 # 2.0 MOhm, CMC to SP and SN
+R3_UNITS = 18                 # 3.6 MOhm, IN to SP and FB to SN
 
 
 def unit_length_um():
@@ -130,9 +132,20 @@ def choose_late(inv, load_ff):
     return best
 
 
-def inverter(cell, name, a, y, row, why):
-    cell.mos(f"{name}n", "n", y, a, "VSS", "VSS", row["wn_um"], row["ln_um"], why)
-    cell.mos(f"{name}p", "p", y, a, "VDD", "VDD", row["wp_um"], row["lp_um"], why)
+def inverter(cell, name, a, y, row, why, halves=False):
+    if not halves:
+        cell.mos(f"{name}n", "n", y, a, "VSS", "VSS", row["wn_um"], row["ln_um"], why)
+        cell.mos(f"{name}p", "p", y, a, "VDD", "VDD", row["wp_um"], row["lp_um"], why)
+        return
+
+    # Two instances of two fingers each (S D S), exactly as the layout
+    # draws them, so that extraction and schematic draw the same mismatch.
+    for kind, rail, width, length in (("n", "VSS", row["wn_um"], row["ln_um"]),
+                                      ("p", "VDD", row["wp_um"], row["lp_um"])):
+        for half in "ab":
+            cell.lines.append(
+                f"X{name + kind + half:<6} {y:<6} {a:<6} {rail:<6} {rail:<6} sg13_lv_{kind}mos "
+                f"w={f'{width / 2:g}u':<6} l={f'{length:g}u':<6} ng=2   $ {why}")
 
 
 def size_det(inv, late_load_ff):
@@ -147,7 +160,9 @@ def size_det(inv, late_load_ff):
         tag = chain.lower()
         nodes = [start, f"{tag}1", f"{tag}2", late_bar, late_out]
         cell.section(f"chain {chain}")
-        inverter(cell, f"{chain}1", nodes[0], nodes[1], first, why_first)
+        other = "N" if chain == "P" else "P"
+        why_half = f"ABBA half, common centroid with chain {other}; {why_first}"
+        inverter(cell, f"{chain}1", nodes[0], nodes[1], first, why_half, halves=True)
         inverter(cell, f"{chain}2", nodes[1], nodes[2], second, why_second)
         inverter(cell, f"{chain}3", nodes[2], nodes[3], late, why_late)
         inverter(cell, f"{chain}4", nodes[3], nodes[4], late, why_late)
@@ -179,7 +194,9 @@ def stack_sizes(stack, kind):
 CMX_RANGE_V = (0.3, 0.65)
 CMX_MIN_SS_A = 0.6e-6
 CMX_MAX_FF_A = 2.0e-6
-CCM_SIDE = 115.0              # um, 20 pF at 1.5 fF/um2
+# Ccm is four units because MIM.g allows at most 5,625 um2 in one device
+CCM_UNITS = 4
+CCM_SIDE = 57.74              # um, 5 pF at 1.5 fF/um2
 
 
 def choose_cmx(stk, kind):
@@ -210,7 +227,9 @@ def size_cmx(up, down):
     cell.mos("PD2", "n", "CMC", "DP", "cmc_n", "VSS", *down["size"], why_down)
     cell.mos("PD1", "n", "cmc_n", "DN", "VSS", "VSS", *down["size"], why_down)
     cell.section("Ccm")
-    cell.cmim("CCM", "CMC", "VSS", CCM_SIDE, CCM_SIDE, "20 pF, sets band A")
+    for unit in range(CCM_UNITS):
+        why = "20 pF in four units, sets band A" if unit == 0 else "unit of Ccm"
+        cell.cmim(f"CCM{unit + 1}", "CMC", "VSS", CCM_SIDE, CCM_SIDE, why)
     return cell
 
 

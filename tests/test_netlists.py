@@ -61,9 +61,13 @@ def test_netlist_devices_are_the_kit(path):
 
 
 def test_first_stages_are_separate_instances():
-    text = (ROOT / "spice" / "kombuf_det.spice").read_text()
+    # Each first-stage device is two ABBA halves of two fingers, as drawn
+    lines = elements(ROOT / "spice" / "kombuf_det.spice")
     for device in ("XP1n", "XP1p", "XN1n", "XN1p"):
-        assert len(re.findall(rf"^{device}\s", text, re.MULTILINE)) == 1
+        halves = [line.split() for line in lines if re.match(rf"{device}[ab]\s", line)]
+        assert len(halves) == 2, device
+        assert halves[0][5:] == halves[1][5:], device
+        assert "ng=2" in halves[0], device
 
 
 # ---------------------------------------------------------------

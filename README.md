@@ -41,7 +41,12 @@ The blocks are one subcircuit each, written by `sizing/size.py` into
 | kombuf_det | SP SN DP DPB DN DNB VDD VSS | two equal 4-inverter chains, long-channel first stage |
 | kombuf_cmx | DP DN CMC VDD VSS           | NOR pull-up, AND pull-down, 20 pF cap_cmim Ccm      |
 | kombuf_out | DPB DN DNB DP OUT VDD VSS   | tri-state push-pull stacks and a matching dummy     |
-| kombuf     | IN OUT VDD VSS              | the four blocks, FB tied to OUT, wire loads         |
+| kombuf     | IN OUT VDD VSS              | the four blocks and the routing, FB tied to OUT     |
+
+kombuf has no logic beyond the combinational gating of kombuf_cmx and
+kombuf_out, which is drawn as transistors. It has no clock, state or
+reset, so there is no RTL, no logic bench, no logic fault and no
+synthesis flow.
 
 ## 2. Results
 
