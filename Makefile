@@ -32,6 +32,7 @@ setup:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
 include mk/tables.mk
+include mk/crossings.mk
 
 # ---------------------------------------------------------------
 # Sizing

@@ -106,6 +106,7 @@ set fb_trip = "$&fb_trip"
 let vt_n_mv = 1e3 * vt_n
 set vt_n_mv = "$&vt_n_mv"
 let i_n1 = 0.5 * (i_n_up + i_n_down)
+* At the trip point p1 or n1 sits mid-rail, so this holds the first and second stages' crowbar
 let icrowbar_ua = 1e6 * ($i_p1 + i_n1 - $i_held)
 set icrowbar_ua = "$&icrowbar_ua"
 
