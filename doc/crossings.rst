@@ -81,27 +81,30 @@ The crossings are listed in the table below.
 2. Run
 ------
 
-The configuration ``crossings/kombuf_crossings.toml`` includes the
-locked limits, so its rows are the specification's, and adds the seven
-corners that are not locked. The figures below come from one run of
-``make -f Makefile -f mk/crossings.mk crossings`` on commit 2862905,
-with no uncommitted change under spice/ or benches/. The target runs::
+The configuration ``crossings/kombuf_crossings.toml`` holds the eight
+corners, the schematic netlists and the rows of the benches run there
+(ripple, startup, thd, rise and overshoot) with the specification's
+limits, which tests/test_crossings.py holds equal to the locked rows.
+The figures below come from one run of ``make -f Makefile -f
+mk/crossings.mk crossings`` on commit 2862905, with no uncommitted
+change under spice/ or benches/. That run used an earlier form of the
+configuration, which included the locked limits, so signoff also
+judged the power row at every crossing and the target ended with an
+error for the two 1.32 V ff crossings. The power row is bound at the
+typical corner and 1.2 V alone, so power is only recorded here, and the
+configuration now leaves that row out. The target runs::
 
    signoff sim crossings/kombuf_crossings.toml hold step thd sum det cmx out
      --corner ss_1p08V_0C,ss_1p08V_70C,ff_1p08V_70C,ff_1p32V_0C,sf_1p20V_27C,fs_1p20V_27C,ss_1p08V_0C_bcs,ff_1p32V_70C_wcs
      -j 3 --out build/crossings/run
 
 with the default fixed seed, on three cores. The 56 runs took 1545 s
-of wall time. All figures are schematic figures. Every run completed
-and printed all of its figures. The out bench at ff_1p32V_70C_wcs met a
-singular matrix at its first operating point, which ngspice resolved
-by gmin stepping, and its rail checks passed.
-
-Note that ``--corner`` replaces the corner list of every row, so
-signoff judges the power row, which the specification binds at the
-typical corner alone, at every crossing. It reports that row as missed
-at the two 1.32 V ff crossings and exits with status 1, which ends the
-make target with an error. Power is therefore only recorded here.
+of wall time. All figures are schematic figures of commit 2862905,
+which still carried the estimated wire loads and whole rhigh units of
+0.4 MOhm; the drawn core is not run at the crossings. Every run
+completed and printed all of its figures. The out bench at
+ff_1p32V_70C_wcs met a singular matrix at its first operating point,
+which ngspice resolved by gmin stepping, and its rail checks passed.
 
 3. Rows of the specification
 ----------------------------
@@ -550,3 +553,14 @@ misses, but they show that the first stages' crowbar current sets
 power at 1.32 V.
 
 The t_dec of 647 ns at ss_1p08V_0C meets its 650 ns budget by 0.5 %.
+
+7. Band A
+---------
+
+The dither regime held at every crossing: ripple stayed at 0.26 to
+0.58 mV, where a limit cycle would give 9 to 23 mV, and THD stayed
+within 0.65 %. Band A is therefore left as it is, with Ccm at 20 pF. A
+smaller Ccm would widen A, which raises the tracking error (A/a times
+I_need/I_out), the THD and the step time at ss. The budget of twice
+2*a*S*t_dec stays unmet and is listed in signoff/pending with these
+figures.
