@@ -21,7 +21,7 @@ PLATE = 0.6                  # Metal5 beyond the MIM
 TOP_INSET = 0.52             # TopMetal1 inside the MIM
 
 # Stacks, placed under the upper right unit
-STACK_X, STACK_Y = 62.0, 106.0
+STACK_X, STACK_Y = 62.0, 112.0
 N_STEP, N_GATE = 6.44, 3.37
 P_STEP, P_GATE = 2.44, 1.37
 CONTACT = 0.15

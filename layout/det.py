@@ -16,7 +16,7 @@ NTAP = ("ntap1", {"w": "1u", "l": "1u"})
 PTAP = ("ptap1", {"w": "1u", "l": "1u"})
 
 WIDTH = 108.0
-HEIGHT = 19.0
+HEIGHT = 27.0
 CENTRE = WIDTH / 2
 
 # PCell geometry of one first-stage half (S G D G S)
@@ -27,6 +27,12 @@ N_FINGERS = (4.37, 12.81)
 P_OFFSET = 2.06              # lines the PMOS drain up with the NMOS drain
 P_SOURCES = (0.15, 12.91)
 P_FINGERS = ((0.34, 6.34), (6.72, 12.72))
+
+# Gate contact offsets in a left-hand half, mirrored on the right. The A
+# halves are fed at their inner end and the B halves at their outer end,
+# which brings the SP and SN trunks close to the same length.
+A_GATE = 14.4
+B_GATE = 2.8
 
 # ---------------------------------------------------------------
 # Heights (um)
@@ -41,17 +47,17 @@ N_ROW = 6.2
 N_GATE_Y = 6.95
 P_GATE_Y = 8.95
 P_ROW = 9.4
-N1_Y = 10.6
-P1_Y = 11.25
-ESCAPE_Y = 11.8
-VDD_RAIL = (12.5, 13.5)
-LATE_P_ROW = 14.3
-LATE_P_GATE = 15.3
-TRACK_Y = 15.7
-LATE_N_GATE = 16.15
-LATE_N_ROW = 16.6
-VSS_HIGH = (17.5, 18.5)
-WELL = (8.4, 15.0)
+N1_Y = 15.6                  # joins kept clear of the PMOS gates
+P1_Y = 19.25
+ESCAPE_Y = 19.8
+VDD_RAIL = (20.5, 21.5)
+LATE_P_ROW = 22.3
+LATE_P_GATE = 23.3
+TRACK_Y = 23.7
+LATE_N_GATE = 24.15
+LATE_N_ROW = 24.6
+VSS_HIGH = (25.5, 26.5)
+WELL = (8.4, 23.0)
 
 PIN_GAP = 0.8                # SP and SN either side of the centre line
 SHIELD_X = 1.6
@@ -67,6 +73,9 @@ def first_rows(cell, devices):
     for k, net in enumerate(nets):
         x = left + k * PITCH
         inner = N_FINGERS[1] if k < 3 else N_FINGERS[0]
+        if net != "dummy":
+            offset = A_GATE if net == "P" else B_GATE
+            inner = offset if k < 3 else N_SPAN - offset
         gate_x = x + inner
         drain_x = x + N_DRAIN
         xp = x + P_OFFSET
@@ -109,18 +118,20 @@ def first_rows(cell, devices):
         x = left + k * PITCH + 0.15
         wire(cell, METAL1, [(x, N_ROW + 0.15), (x, VSS_LOW[1] - 0.3)], 0.16)
 
-    # first-stage outputs: p1 spans the A halves, n1 the B halves
+    # first-stage outputs, both joins spanning the A drains
+    # The joins stay 5 um or more above the PMOS gates because the extraction
+    # couples Metal2 to poly up to 8 um away and the first stage multiplies a
+    # drain-to-gate term about 87 times. Equal lengths keep the p1 and n1 loads equal.
     a_drain = 2 * PITCH + 0.15 - N_DRAIN
-    b_drain = PITCH + 0.15 - N_DRAIN
     wire(cell, METAL2, [(CENTRE - a_drain, P1_Y), (CENTRE + a_drain, P1_Y)], 0.2)
-    wire(cell, METAL2, [(CENTRE - b_drain, N1_Y), (CENTRE + b_drain, N1_Y)], 0.2)
+    wire(cell, METAL2, [(CENTRE - a_drain, N1_Y), (CENTRE + a_drain, N1_Y)], 0.2)
     return left
 
 
 def inputs(cell, left):
     """SP and SN from the bottom edge to their trunks, shielded by VSS."""
-    a_gate = CENTRE - (left + PITCH + N_FINGERS[1])
-    b_gate = CENTRE - (left + 2 * PITCH + N_FINGERS[1])
+    a_gate = CENTRE - (left + PITCH + A_GATE)
+    b_gate = CENTRE - (left + 2 * PITCH + B_GATE)
     sp_x, sn_x = CENTRE - PIN_GAP, CENTRE + PIN_GAP
 
     # trunks: SP joins the outer halves, SN the inner ones

@@ -26,9 +26,9 @@ LEAVES = {"kombuf_sum": "sum", "kombuf_det": "det", "kombuf_cmx": "cmx", "kombuf
 # and the extractor stacks lie above the detector.
 
 GAP = 2.5                    # sum top to detector bottom
-OUT_AT = (10.0, 106.0)
-TRACKS = {"DPB": 93.0, "DP": 95.0, "DNB": 97.0, "DN": 99.0}
-OUT_TRACK = 102.0
+OUT_AT = (10.0, 112.0)
+TRACKS = {"DPB": 100.0, "DP": 102.0, "DNB": 104.0, "DN": 106.0}
+OUT_TRACK = 108.5
 RIGHT_CMC = 123.0
 RIGHT_OUT = 125.5
 JOG = 1.25                   # SP and SN jog this far above the sum
@@ -118,7 +118,7 @@ def core(leaves):
     out_vss, cmx_vss = out_pins["VSS"][1], cmx_pins["VSS"][1]
     out_vdd = out_pins["VDD"][1]
     out_box = output.bounding_box()
-    cmx_left = extractor_stack_left(extractor)
+    cmx_left = importlib.import_module("cmx").STACK_X - 0.5
     route(cell, "VSS", [(OUT_AT[0] + out_box[1][0] - 0.5, out_vss), (cmx_left + 0.5, cmx_vss)], METAL1, 0.4)
     route(cell, "VDD", [(OUT_AT[0] + 35.0, out_vdd), (cmx_left + 0.5, out_vdd)], METAL1, 0.4)
 
@@ -141,12 +141,6 @@ def core(leaves):
 
 def total_top_vss(total):
     return max(item.origin[1] for item in total.labels if item.text == "VSS")
-
-
-def extractor_stack_left(extractor):
-    vss = [polygon.bounding_box() for polygon in extractor.polygons
-           if (polygon.layer, polygon.datatype) == METAL1 and polygon.bounding_box()[1][1] < 106.0]
-    return min(box[0][0] for box in vss)
 
 
 def write(cell, folder):
