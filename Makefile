@@ -23,7 +23,7 @@ DRAWN   := kombuf_sum:signoff/kombuf_sum.toml kombuf_det:signoff/kombuf_det.toml
            kombuf:signoff/kombuf_core.toml
 CONFIGS := $(CONFIG) $(foreach pair,$(DRAWN),$(word 2,$(subst :, ,$(pair))))
 
-.PHONY: all setup netlist sim table test pytest blocks signoff pending plots results \
+.PHONY: all setup netlist sim table test pytest blocks signoff pending plots results schematic-rows \
         layout drc lvs pex budget datasheet thd-sweep clean
 
 all: setup tables sim table
@@ -128,6 +128,14 @@ pex: layout
 
 plots:
 	$(PYTHON) doc/plots.py
+
+# The README sets the extracted figures of the last signoff run against
+# the schematic ones of every row, from this run outside CI.
+ROWS := follow hold offset step thd psrr noise
+
+schematic-rows:
+	signoff sim $(CONFIG) $(ROWS) --schematic --out build/sim/schematic
+	git rev-parse --short HEAD > build/sim/schematic/commit.txt
 
 results:
 	$(PYTHON) doc/results.py

@@ -11,6 +11,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 SWING = ("dp", "dpb", "dn", "dnb")
+FIRST_STAGE = (("p1", "xdet_p1"), ("n1", "xdet_n1"))
 GROUNDS = ("vss", "vdd")
 
 
@@ -38,13 +39,16 @@ def table(pairs, area_um2):
     rows = [("core area", f"{area_um2:.0f} um2", "")]
     for net in SWING:
         rows.append((f"{net.upper()} to SP, SN", f"{between(net, 'sp'):.3f} fF", f"{between(net, 'sn'):.3f} fF"))
+    for label, net in FIRST_STAGE:
+        rows.append((f"{label} to SP, SN", f"{between(net, 'sp'):.3f} fF", f"{between(net, 'sn'):.3f} fF"))
     for ground in GROUNDS:
         rows.append((f"{ground.upper()} to SP, SN", f"{between(ground, 'sp'):.3f} fF",
                      f"{between(ground, 'sn'):.3f} fF"))
     rows.append(("SP to SN", f"{between('sp', 'sn'):.3f} fF", ""))
     width = [max(len(row[k]) for row in rows) for k in range(3)]
     rule = "  ".join("=" * w for w in width)
-    lines = [rule, "  ".join(h.ljust(w) for h, w in zip(("Quantity", "SP side", "SN side"), width)), rule]
+    header = "  ".join(h.ljust(w) for h, w in zip(("Quantity", "SP side", "SN side"), width)).rstrip()
+    lines = [rule, header, rule]
     lines += ["  ".join(cell.ljust(w) for cell, w in zip(row, width)).rstrip() for row in rows]
     lines.append(rule)
     return "\n".join(lines)

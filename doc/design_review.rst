@@ -10,8 +10,10 @@ kombuf design review
 
 The plan was reviewed before any design work, against the requirements
 alone, by working concrete cases through it by hand. No circuit was
-simulated in the review. The table below keeps each finding with the
-test or run that now covers it in this project. The skew of finding 7
+simulated in the review. Findings 12 to 14 come from a second review,
+of the layout and extraction plan, which read the kit's rules, PCells
+and decks. The table below keeps each finding with the test or run that
+now covers it in this project. The skew of finding 7
 and the S*t_dec of finding 11 come from ``make blocks`` in the CI run of
 commit 0ba211b (``CI=true bash .ci/run``), and the overshoot spread of
 finding 11 from the CI run of commit b19b1bb, which simulated the
@@ -101,10 +103,12 @@ netlists of commit 923bf1c.
        schematic top level, so coupling between leaves (1 fF from DP to
        SN moves SN by 8.6 mV) is never simulated.
      - serious
-     - The core is to be drawn and extracted whole, with the routing
-       between leaves and Ccm over the resistors, and the binding rows
-       run on that netlist, with the core's own DRC and LVS.
-     - not built yet, listed in signoff/pending
+     - The core is drawn and extracted whole, with the routing between
+       leaves and Ccm over the resistors, and every binding row runs on
+       that extraction. The full-swing nets couple less than 1 aF
+       into SP or SN (doc/layout.rst, section 4).
+     - drc and lvs of signoff/kombuf_core.toml, the binding rows of
+       signoff/kombuf.toml on the extracted core
    * - 11
      - The overshoot depends on the phase of the common-mode dither at
        the edge, and a bench with one edge for each direction can miss
@@ -117,6 +121,33 @@ netlists of commit 923bf1c.
        block benches is 7 to 11 mV, within 12 mV, at the three
        corners.
      - the overshoot row at every corner
+   * - 12
+     - One 20 pF MIM of 115 x 115 um breaks MIM.g, which allows at most
+       5,625 um2 in one device, so drc would fail on kombuf_cmx and the
+       core.
+     - serious
+     - Ccm is four units of 57.74 um (5 pF each), 2 um apart, each with
+       its own Metal5 plate at VSS, and the netlist writes the same four
+       instances.
+     - drc and lvs of signoff/kombuf_cmx.toml and of the core
+   * - 13
+     - Four single-finger ABBA halves in one diffusion put both row ends
+       on chain A's output, so an end dummy shares that drain and LVS
+       keeps it, and p1 carries more junction than n1.
+     - minor
+     - Each half is two fingers with the drain between them, every row
+       ends on its source rail and the dummies are tied off; the
+       schematic carries the same halves.
+     - lvs of signoff/kombuf_det.toml and its skew row
+   * - 14
+     - R1 = R2 = 5 units and R3 = R4 = 9 units cannot share a centroid
+       in one row, because equal odd sets differ by one pitch.
+     - minor
+     - The units are halved to 10 and 18, laid in ABBA groups, and the
+       layout script asserts a zero centroid residue.
+     - layout/sum.py (the assertion runs at every ``make layout``),
+       lvs of signoff/kombuf_sum.toml
+
 
 2. Measurements behind the findings
 -----------------------------------

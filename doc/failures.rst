@@ -157,3 +157,50 @@ corner (ripple 0.27 to 0.48 mV, against 16 to 20 mV for a limit
 cycle), so the budget stays listed in signoff/pending for the corners
 work. A smaller Ccm (15 pF, the low end of its budget) would widen A by
 a third.
+
+The crossings (doc/crossings.rst) settled it: the regime held at every
+crossing, so Ccm stays at 20 pF and the budget stays listed as unmet.
+
+9. Detector skew on the extraction
+----------------------------------
+
+Seen: the det block bench on the first drawn kombuf_det (``signoff sim
+signoff/kombuf_det.toml det --corner CORNER``, layout of commit fed80fb)
+gave a skew of DPB against DN of 9.25 and 14.70 ns at tt, 12.57 and
+17.98 ns at ss and 3.53 and 6.90 ns at ff, against 5 ns. The schematic
+gives 1.79 and 2.17 ns at tt.
+
+Cause: the first stage has a gain of about 87, so gate-to-drain wire
+capacitance is multiplied onto the megohm nodes SP and SN. The p1 join
+ran 34 um over chain N's PMOS gates (SN to p1, 0.139 fF) and each drain
+column crossed its own gate poly (SP to p1 0.582 fF, SN to n1
+0.693 fF), so chain N carried an effective 87 fF against chain P's
+69 fF. Copies of the extracted netlist with chain N's capacitors set
+equal to chain P's gave 0.82 and -1.11 ns, which confirmed the cause.
+
+Attempts: shield lines beside the joins (about 7.5 fF more on each
+join), joins 1.2 um apart without shields (51.5 and 67.8 ns), and two
+redraws with the gates joined on the rows' outer sides (98 to 129 ns)
+all made it worse, because Magic counts side coupling up to 8 um and
+the new wiring brought the other chain's gates within that window.
+
+Fix: the drain joins of p1 and n1 run 8 um above the gates and are
+both 50.6 um long, and the gate feeds of the A and B halves were moved
+to even SP and SN. The skew is now -1.19 and 0.89 ns at tt, -0.85 and
+0.83 ns at ss and -0.98 and 1.99 ns at ff (the same bench on
+layout/det.py of commit 09837b2). The cell grew from 19 to 27 um.
+
+10. Decision time at ss on the extraction
+-----------------------------------------
+
+Seen: on the same layout of commit 09837b2 the det bench gives t_dec
+of 723 to 939 ns at ss over the three ramp rates, against 650 ns, and
+559 to 652 ns at tt, where the schematic gives 485 to 528 ns.
+
+Cause: each first stage keeps about 0.44 fF from gate to drain inside
+its rows, which is 38 fF under the Miller gain, and SP carries about
+17 fF of wiring. With every wire capacitance removed from a copy of the
+extraction, t_dec at tt was 474 to 497 ns.
+
+Fix: none yet. The budget serves band A and the rise and thd rows at
+ss, which are the check on it; it is listed in signoff/pending.

@@ -1,0 +1,116 @@
+.. ---------------------------------------------------------------
+.. layout.rst  The drawn kombuf core
+.. ---------------------------------------------------------------
+
+kombuf layout
+=============
+
+1. Floorplan
+------------
+
+The core is drawn by ``make layout`` (layout/kombuf.py), which places
+the kit's PCells, made by KLayout one at a time, with gdstk and writes
+each leaf and the core to build/gds/. The summing network lies at the
+bottom and the detector above it, with the detector's SP and SN inputs
+facing the network's SP and SN outputs across a 2.5 um gap. The output
+stage and the extractor stacks lie above the detector. Ccm covers the
+network and the detector as four MIM units with their Metal5 bottom
+plates at VSS, so the plates shield what lies under them from CMC on
+TopMetal1. The leaves use Metal1 and Metal2 only. The routing between
+leaves uses Metal3 and Metal4 under the plates.
+
+.. image:: layout.png
+   :width: 60 %
+
+The picture leaves out TopMetal1 and the MIM layers, which would hide
+the core. It is written by ``$PYTHON_EXE doc/layout_png.py``.
+
+The leaves are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 18 66
+
+   * - Cell
+     - Size
+     - Contents
+   * - kombuf_sum
+     - 108 x 68.5 um
+     - 56 rhigh units of 0.5 x 61.67 um at a 1.8 um pitch in one row,
+       with a dummy at each end
+   * - kombuf_det
+     - 108 x 27 um
+     - first stages in common centroid, stages 2 to 4 of the two chains
+       as mirror images
+   * - kombuf_cmx
+     - 118 x 118 um
+     - four 57.74 um MIM units (5 pF each) and the NOR and AND stacks
+   * - kombuf_out
+     - 44 x 7.5 um
+     - push-pull stacks and their dummy, each stack on shared diffusion
+
+2. Matching
+-----------
+
+The summing network holds R3 and R4 in nine ABBA groups and R1 and R2
+in five, in the row ``D 4 3 3 4 ... 2 1 1 2 ... D``. Each group of four
+holds both arms of its pair about one centre, so R1 shares its centroid
+exactly with R2 and R3 with R4, and a linear gradient moves a on both
+sides alike. The arms were halved to 10 and 18 units of 0.2 MOhm for
+this, because two equal sets of an odd count in one row differ in
+centroid by one pitch. The script asserts a zero centroid residue.
+
+The two first-stage inverters form one NMOS row and one PMOS row, each
+dummy, A, B, B, A, dummy, where A is chain P and B is chain N. Each
+half is two fingers with the drain between them, so every row ends on
+its source rail and the dummies tie drain, gate and source to it. The
+schematic carries the same halves as separate instances (w = 0.3 um,
+ng = 2 for the NMOS and w = 0.6 um, ng = 2 for the PMOS), so that LVS
+compares like with like and the mismatch run draws one sample for each
+half. The drain joins of p1 and n1 run 8 um above the gates, where
+Magic's 8 um coupling window no longer reaches the other chain's gates,
+and both are 50.6 um long, so the chains see the same Miller load.
+
+3. Shielding
+------------
+
+SP and SN run side by side on Metal2 from the network to the detector,
+with VSS lines on both sides and between them over their whole length.
+No full-swing net (DP, DPB, DN, DNB) crosses the network or the gap.
+They leave the detector at its top edge and reach the output stage and
+the extractor on Metal3 and Metal4 tracks above the detector.
+
+4. Checks and coupling
+----------------------
+
+Every drawn cell has an analog configuration in signoff/ with DRC, LVS,
+extraction and one row from its own block bench. The kit's main DRC
+deck ran LU.b and the wide-line spacing rules (M1.e, M1.f, M2.e to
+M5.f, TM2.bR) on the core, as its log shows, so no measurement of the
+project's own stands in for them.
+
+The table below gives the core's area and the capacitance of SP and SN
+from the core's extraction, printed by ``python3 doc/coupling.py``
+after ``make pex`` on the layout of commit 09837b2. A figure of 0.000 fF
+is below 1 aF.
+
+=============  =========  =========
+Quantity       SP side    SN side
+=============  =========  =========
+core area      15013 um2
+DP to SP, SN   0.000 fF   0.000 fF
+DPB to SP, SN  0.000 fF   0.000 fF
+DN to SP, SN   0.000 fF   0.000 fF
+DNB to SP, SN  0.000 fF   0.000 fF
+p1 to SP, SN   0.436 fF   0.000 fF
+n1 to SP, SN   0.016 fF   0.472 fF
+VSS to SP, SN  15.045 fF  12.770 fF
+VDD to SP, SN  4.341 fF   4.410 fF
+SP to SN       0.947 fF
+=============  =========  =========
+
+The full-swing nets reach SP and SN through less than 1 aF, against the
+1 fF that would move SN by 8.6 mV. The largest terms are each first
+stage's own gate-to-drain wiring, about 0.44 fF on each side, which
+the first stage's gain multiplies onto SP and SN. SP carries 2.3 fF
+more to VSS than SN, most of it the longer gate feed of the A halves.

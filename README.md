@@ -37,9 +37,9 @@ The blocks are one subcircuit each, written by `sizing/size.py` into
 
 | Block      | Ports                       | Contents                                            |
 |------------|-----------------------------|-----------------------------------------------------|
-| kombuf_sum | IN FB CMC SP SN VSS         | rhigh arms of 0.4 MOhm units: R1 = R2 = 2.0 MOhm, R3 = R4 = 3.6 MOhm |
-| kombuf_det | SP SN DP DPB DN DNB VDD VSS | two equal 4-inverter chains, long-channel first stage |
-| kombuf_cmx | DP DN CMC VDD VSS           | NOR pull-up, AND pull-down, 20 pF cap_cmim Ccm      |
+| kombuf_sum | IN FB CMC SP SN VSS         | rhigh arms of 0.2 MOhm units: R1 = R2 = 2.0 MOhm, R3 = R4 = 3.6 MOhm |
+| kombuf_det | SP SN DP DPB DN DNB VDD VSS | two equal 4-inverter chains, long-channel first stage in common centroid |
+| kombuf_cmx | DP DN CMC VDD VSS           | NOR pull-up, AND pull-down, Ccm of four 5 pF cap_cmim units |
 | kombuf_out | DPB DN DNB DP OUT VDD VSS   | tri-state push-pull stacks and a matching dummy     |
 | kombuf     | IN OUT VDD VSS              | the four blocks and the routing, FB tied to OUT     |
 
@@ -81,19 +81,37 @@ Two commands do all the set-up on a fresh machine and run the design:
 
 | Command     | What it does                                                        |
 |-------------|---------------------------------------------------------------------|
-| `make`      | installs the Python packages, builds the tables and runs every bench at the typical corner, then prints the table |
-| `make test` | what CI runs: tables, pytest, the block benches at every corner, the rebuilt netlists, signoff/pending and `signoff run` (whose rebuilt section holds spice/ equal to them) |
+| `make`      | installs the Python packages, builds the tables, draws the core and runs every bench at the typical corner on the extracted core, then prints the table |
+| `make test` | what CI runs: tables, pytest, the rebuilt netlists, the layout, signoff/pending and `signoff run` on every configuration in signoff/ |
 
-`make sim CORNER=slow` (or `typ`, `fast`) runs one corner's benches,
-and `make netlist` sizes the blocks again from the tables. The layout,
-extraction, error model, datasheet and THD sweep are not built yet, and
-their targets say so.
+The other targets are listed below.
+
+| Command                       | What it does                                            |
+|-------------------------------|---------------------------------------------------------|
+| `make netlist`                | sizes the blocks again from the tables into spice/      |
+| `make layout`                 | draws the four leaves and the core into build/gds/      |
+| `make drc`, `make lvs`        | the kit's KLayout DRC deck, and Magic and netgen LVS, on every drawn cell |
+| `make pex`                    | Magic's capacitance extraction of every drawn cell into build/extracted/ |
+| `make sim CORNER=slow`        | one corner's benches (`typ`, `slow`, `fast`), on the extracted core by default or with `VIEW=schematic` |
+| `make blocks`                 | the four block benches at every corner                  |
+| `make schematic-rows`         | every row bench on the schematic, which `make results` sets beside the extracted figures |
+| `make crossings`              | the benches once at the eight crossings of the ranges, outside CI (doc/crossings.rst) |
+
+The error model, datasheet and THD sweep are not built yet, and their
+targets say so. The Python packages are pinned in requirements.txt,
+gdstk among them, all served by PyPI under the names the specification
+gives.
 
 ## 4. Sign-off
 
 The project needs `signoff`, the sign-off tool installed on its machines
-(`signoff help`). Its configuration is `signoff/kombuf.toml`, which
-includes the specification's locked limits. Only a run whose last line
+(`signoff help`). Its configuration `signoff/kombuf.toml` includes the
+specification's locked limits and runs every binding row on the
+extracted core. Each drawn cell also has a configuration of kind analog
+(`signoff/kombuf_sum.toml`, `kombuf_det.toml`, `kombuf_cmx.toml`,
+`kombuf_out.toml` and `kombuf_core.toml` for the whole core) with DRC,
+LVS, extraction and one row on that cell from its own block bench,
+whose limit is a sizing budget. Only a run whose last line
 reads SIGNOFF PASS is signed off. Until then, every row, cell and fault
 that is not met or not built stands in `signoff/pending` with its
 reason, and CI prints that list.
@@ -103,9 +121,11 @@ reason, and CI prints that list.
 | File                   | Contents                                        |
 |------------------------|-------------------------------------------------|
 | doc/operation.rst      | the loop quantities measured at the typical corner |
+| doc/layout.rst         | the drawn core, its matching, shields, area and coupling |
+| doc/crossings.rst      | the figures at the eight crossings of the ranges |
 | doc/design_review.rst  | the review findings and the test covering each  |
 | doc/failures.rst       | the design failures met, with cause and fix     |
-| doc/*.png              | one thd period, the dither in hold, and I_out against OUT, made by `make plots` |
+| doc/*.png              | one thd period, the dither in hold, and I_out against OUT, made by `make plots`; the core (doc/layout.png) |
 
 `make results` writes the table of section 2 from the last `signoff
 run`, and `make plots` the curves, each naming the commit it ran on.
