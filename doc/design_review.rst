@@ -157,3 +157,19 @@ signoff/kombuf.toml hold --corner ff_1p32V_70C`` on the first-cut
 netlists before commit d8e8451. This one hold run of 0.7 ms took 99 s
 of CPU, which is 2.4 CPU-minutes a simulated millisecond, against the
 ceiling of 5.
+
+The drawn core was timed the same way, with ``signoff sim
+signoff/kombuf.toml hold --corner ff_1p32V_70C`` on the extracted core.
+With ngspice's default Sparse solver the extracted hold run at the
+typical corner took 373 s of CPU (8.9 CPU-minutes a simulated
+millisecond), and with KLU 207 s, with the same figures to four digits,
+so every configuration now selects KLU (the noise deck keeps Sparse).
+With KLU the ff hold run took 232 s of CPU on the layout of commit
+fed80fb and 268 s on the final layout of commit 09837b2, which is 5.5
+and 6.4 CPU-minutes a simulated millisecond, against 2.4 on the
+schematic and the ceiling of 5. The second run shared the machine with
+nine other simulations, which inflates its CPU time. The whole
+``signoff run signoff/kombuf.toml`` on the extracted core took 136
+CPU-minutes on the layout of commit fed80fb, which is about 68 minutes
+of simulation on two cores.
+

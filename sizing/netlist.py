@@ -26,10 +26,10 @@ class Subckt:
         self.lines.append("")
         self.lines.append(f"* {label}")
 
-    def mos(self, name, kind, d, g, s, b, w, l, why):
+    def mos(self, name, kind, d, g, s, b, w, l, why, fingers=1):
         self.lines.append(
             f"X{name:<6} {d:<6} {g:<6} {s:<6} {b:<6} sg13_lv_{kind}mos "
-            f"w={fmt_um(w):<6} l={fmt_um(l):<6} ng=1   $ {why}")
+            f"w={fmt_um(w):<6} l={fmt_um(l):<6} ng={fingers}   $ {why}")
 
     def rhigh(self, name, a, b, body, w, l, why):
         self.lines.append(

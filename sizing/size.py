@@ -143,9 +143,7 @@ def inverter(cell, name, a, y, row, why, halves=False):
     for kind, rail, width, length in (("n", "VSS", row["wn_um"], row["ln_um"]),
                                       ("p", "VDD", row["wp_um"], row["lp_um"])):
         for half in "ab":
-            cell.lines.append(
-                f"X{name + kind + half:<6} {y:<6} {a:<6} {rail:<6} {rail:<6} sg13_lv_{kind}mos "
-                f"w={f'{width / 2:g}u':<6} l={f'{length:g}u':<6} ng=2   $ {why}")
+            cell.mos(f"{name}{kind}{half}", kind, y, a, rail, rail, width / 2, length, why, fingers=2)
 
 
 def size_det(inv, late_load_ff):
