@@ -203,4 +203,10 @@ its rows, which is 38 fF under the Miller gain, and SP carries about
 extraction, t_dec at tt was 474 to 497 ns.
 
 Fix: none yet. The budget serves band A and the rise and thd rows at
-ss, which are the check on it; it is listed in signoff/pending.
+ss, which are the check on it; it is listed in signoff/pending. The
+longer decision time shows in the overshoot, which is the push still on
+after a decision: on the extracted core it reaches 13.5 mV at ss and
+11.9 mV at tt against 15 mV, where the schematic gives 6.1 mV at worst
+(``signoff run signoff/kombuf.toml`` and ``make schematic-rows``, both
+on commit 09837b2). Every row is met, but the overshoot row has the
+least margin of the binding rows.
