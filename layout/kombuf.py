@@ -32,6 +32,7 @@ OUT_TRACK = 108.5
 RIGHT_CMC = 123.0
 RIGHT_OUT = 125.5
 JOG = 1.25                   # SP and SN jog this far above the sum
+LINE = 0.2
 SHIELD_JOG = 1.9
 
 
@@ -41,10 +42,6 @@ def ports(cell, offset=(0, 0)):
     for item in cell.labels:
         found.setdefault(item.text, (item.origin[0] + offset[0], item.origin[1] + offset[1]))
     return found
-
-
-def route(cell, net, points, layer, width=0.2):
-    wire(cell, layer, points, width)
 
 
 def core(leaves):
@@ -71,13 +68,13 @@ def core(leaves):
     jog = top + JOG
     for net, side in (("SP", -1), ("SN", 1)):
         (xs, ys), (xd, yd) = sum_pins[net], det_pins[net]
-        route(cell, net, [(xs, top), (xs, jog), (xd, jog), (xd, det_at[1])], METAL2)
+        wire(cell, METAL2, [(xs, top), (xs, jog), (xd, jog), (xd, det_at[1])], LINE)
         shield_sum = xs + side * 1.35
         shield_det = xd + side * 0.8
-        route(cell, "VSS", [(shield_sum, top), (shield_sum, top + SHIELD_JOG),
-                            (shield_det, top + SHIELD_JOG), (shield_det, det_at[1])], METAL2)
+        wire(cell, METAL2, [(shield_sum, top), (shield_sum, top + SHIELD_JOG),
+                            (shield_det, top + SHIELD_JOG), (shield_det, det_at[1])], LINE)
     middle = (sum_pins["SP"][0] + sum_pins["SN"][0]) / 2
-    route(cell, "VSS", [(middle, top), (middle, det_at[1])], METAL2)
+    wire(cell, METAL2, [(middle, top), (middle, det_at[1])], LINE)
 
     # ---------------------------------------------------------------
     # Detector outputs to the output stage and the extractor
@@ -86,26 +83,25 @@ def core(leaves):
         xd, yd = det_pins[net]
         targets = [pins[net] for pins in (out_pins, cmx_pins) if net in pins]
         via(cell, xd, yd, 2, 4)
-        route(cell, net, [(xd, yd), (xd, track)], METAL3)
+        wire(cell, METAL3, [(xd, yd), (xd, track)], LINE)
         via(cell, xd, track, 3, 4)
         xs = [xd] + [x for x, _ in targets]
-        route(cell, net, [(min(xs), track), (max(xs), track)], METAL4)
+        wire(cell, METAL4, [(min(xs), track), (max(xs), track)], LINE)
         for x, y in targets:
             via(cell, x, track, 3, 4)
-            route(cell, net, [(x, track), (x, y)], METAL3)
+            wire(cell, METAL3, [(x, track), (x, y)], LINE)
             via(cell, x, y, 2, 3)
 
     # ---------------------------------------------------------------
     # CMC, OUT to FB, IN
     # ---------------------------------------------------------------
     (xc, yc), (xf, yf) = cmx_pins["CMC"], sum_pins["CMC"]
-    route(cell, "CMC", [(xc, yc), (RIGHT_CMC, yc), (RIGHT_CMC, yf), (xf, yf)], METAL3)
+    wire(cell, METAL3, [(xc, yc), (RIGHT_CMC, yc), (RIGHT_CMC, yf), (xf, yf)], LINE)
     via(cell, xf, yf, 2, 3)
 
     (xo, yo), (xb, yb) = out_pins["OUT"], sum_pins["FB"]
     via(cell, xo, yo, 2, 4)
-    route(cell, "OUT", [(xo, yo), (xo, OUT_TRACK), (RIGHT_OUT, OUT_TRACK), (RIGHT_OUT, yb), (xb, yb)],
-          METAL4)
+    wire(cell, METAL4, [(xo, yo), (xo, OUT_TRACK), (RIGHT_OUT, OUT_TRACK), (RIGHT_OUT, yb), (xb, yb)], LINE)
     via(cell, xb, yb, 2, 4)
     pin(cell, "OUT", RIGHT_OUT - 0.2, 50.0, RIGHT_OUT + 0.2, 50.4, metal=4)
 
@@ -117,10 +113,12 @@ def core(leaves):
     # ---------------------------------------------------------------
     out_vss, cmx_vss = out_pins["VSS"][1], cmx_pins["VSS"][1]
     out_vdd = out_pins["VDD"][1]
-    out_box = output.bounding_box()
-    cmx_left = importlib.import_module("cmx").STACK_X - 0.5
-    route(cell, "VSS", [(OUT_AT[0] + out_box[1][0] - 0.5, out_vss), (cmx_left + 0.5, cmx_vss)], METAL1, 0.4)
-    route(cell, "VDD", [(OUT_AT[0] + 35.0, out_vdd), (cmx_left + 0.5, out_vdd)], METAL1, 0.4)
+    # The output stage's rails meet the extractor's on Metal1
+    out_right = OUT_AT[0] + output.bounding_box()[1][0] - 0.5
+    out_vdd_end = OUT_AT[0] + importlib.import_module("out").VDD_END - 0.5
+    cmx_left = importlib.import_module("cmx").STACK_X
+    wire(cell, METAL1, [(out_right, out_vss), (cmx_left, cmx_vss)], 0.4)
+    wire(cell, METAL1, [(out_vdd_end, out_vdd), (cmx_left, out_vdd)], 0.4)
 
     # The detector joins its own VSS rails on Metal2 at its left edge
     x_vss, x_vdd = det_at[0] + 0.6, det_at[0] + 3.5
@@ -128,10 +126,10 @@ def core(leaves):
                         if item.text == "VSS"})
     det_vdd = det_pins["VDD"][1]
     rails = [total_top_vss(total)] + det_rails + [out_vss]
-    route(cell, "VSS", [(x_vss, rails[0]), (x_vss, rails[-1])], METAL3, 0.4)
+    wire(cell, METAL3, [(x_vss, rails[0]), (x_vss, rails[-1])], 0.4)
     for y in rails:
         via(cell, x_vss, y, 2 if y in det_rails else 1, 3)
-    route(cell, "VDD", [(x_vdd, det_vdd), (x_vdd, out_vdd)], METAL3, 0.4)
+    wire(cell, METAL3, [(x_vdd, det_vdd), (x_vdd, out_vdd)], 0.4)
     for y in (det_vdd, out_vdd):
         via(cell, x_vdd, y, 1, 3)
     pin(cell, "VSS", x_vss - 0.2, 100.0, x_vss + 0.2, 100.4, metal=3)

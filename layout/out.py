@@ -24,6 +24,7 @@ M2_Y = 2.0
 VSS_Y = -1.0
 VDD_Y = 5.2
 HALF = 22.0                  # the dummy half starts here
+VDD_END = HALF + 2 * P_STEP + 0.5
 
 
 def draw(library):
@@ -78,6 +79,6 @@ def draw(library):
         devices.place(cell, *NTAP, x, VDD_Y - 0.5)
     rect(cell, NWELL, -0.5, P_ROW - 0.31, HALF + 2 * P_STEP + 0.31 + 0.2, VDD_Y + 0.75)
     pin(cell, "VSS", -0.5, VSS_Y - 0.2, right + 0.5, VSS_Y + 0.2)
-    pin(cell, "VDD", -0.5, VDD_Y - 0.2, HALF + 2 * P_STEP + 0.5, VDD_Y + 0.2)
+    pin(cell, "VDD", -0.5, VDD_Y - 0.2, VDD_END, VDD_Y + 0.2)
     library.add(cell)
     return cell
