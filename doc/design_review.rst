@@ -171,7 +171,9 @@ schematic and the ceiling of 5. The second run shared the machine with
 nine other simulations, which inflates its CPU time. The whole
 ``signoff run signoff/kombuf.toml`` on the extracted core took 136
 CPU-minutes on the layout of commit fed80fb, which is about 68 minutes
-of simulation on two cores. The CI run of commit e903fde (``CI=true bash .ci/run`` on a fresh
-clone with an empty HOME) took 25.5 minutes of wall time and 142
-CPU-minutes on 8 cores, which leaves about 71 minutes of simulation on
-two cores against the limit of 120.
+of simulation on two cores.
+
+The CI run of commit e903fde (``CI=true bash .ci/run`` on a fresh clone
+with an empty HOME) took 25.5 minutes of wall time and 142 CPU-minutes
+on 8 cores. The same work on two cores is about 71 minutes, against the
+limit of 120.
