@@ -66,11 +66,12 @@ reset
 * trip level is moved out of reach, so the trip measure fails and voids
 * the run.
 
-* First-stage crowbar: detector supply current with the swept input
-* 3 mV either side of its trip point, where stage 1 draws its peak and
-* the later stages of that chain are already at the rails. The mean of
-* the two cancels the slope. The current of both chains at their held
-* inputs is taken off once, from an operating point with both held.
+* Crowbar at the trip point: detector supply current with the swept
+* input 3 mV either side of its trip point. p1 or n1 then sits near
+* mid-rail, so the figure holds the second stage's crowbar as well as
+* the first's. The mean of the two cancels the slope. The current of
+* both chains at their held inputs is taken off once, from an operating
+* point with both held.
 
 op
 let i_held = i(vdet)
@@ -106,7 +107,6 @@ set fb_trip = "$&fb_trip"
 let vt_n_mv = 1e3 * vt_n
 set vt_n_mv = "$&vt_n_mv"
 let i_n1 = 0.5 * (i_n_up + i_n_down)
-* At the trip point p1 or n1 sits mid-rail, so this holds the first and second stages' crowbar
 let icrowbar_ua = 1e6 * ($i_p1 + i_n1 - $i_held)
 set icrowbar_ua = "$&icrowbar_ua"
 

@@ -110,6 +110,13 @@ the hold figures from ``signoff run signoff/kombuf.toml``.
      - 2.4 uA
      - det (icrowbar_ua)
 
+The crowbar figure above came from device probes, which an extracted
+netlist renumbers. The det bench now reads the detector's own supply
+current at the trip point, which also holds the second stage's
+crowbar, and gives 2.84 uA at the typical corner on both views
+(``signoff sim signoff/kombuf_det.toml det --corner tt_1p20V_27C`` on
+the layout of commit fed80fb).
+
 The shares in hold are DC figures: the output share is \|t10 - t01\|
 over the window and the extractor share \|t00 - t11\|. The shares of a
 300 mVpk sine are not measured yet, so the budget of 0.7 at the locked
