@@ -80,9 +80,8 @@ def table(values, schematic):
 
 
 def worst_at_corner(worst_at, spec):
-    corners = list(worst_at)
     figure = worst(list(worst_at.values()), spec)
-    return corners[list(worst_at.values()).index(figure)]
+    return next(corner for corner, value in worst_at.items() if value == figure)
 
 
 def read(path):

@@ -2,6 +2,8 @@
 # det.py  kombuf_det: two mirrored inverter chains
 # ---------------------------------------------------------------
 
+import math
+
 import gdstk
 
 from draw import GATPOLY, METAL1, METAL2, NWELL, Devices, pin, poly_contact, rect, via, wire
@@ -165,7 +167,7 @@ def late_stages(cell, devices, side, nets):
         return CENTRE + side * u
 
     # chain P is the mirror image of chain N
-    flip = dict(rotation=3.141592653589793, x_reflection=True) if side < 0 else {}
+    flip = dict(rotation=math.pi, x_reflection=True) if side < 0 else {}
     kinds = ((SECOND_N, SECOND_P, 0.82), (LATE_N, LATE_P, 0.0), (LATE_N, LATE_P, 0.0))
     drains = []
     for (nmos, pmos, gate_u), u0, (gate_net, drain_net) in zip(kinds, LATE_X, zip(nets, nets[1:])):
