@@ -33,6 +33,7 @@ setup:
 
 include mk/tables.mk
 include mk/crossings.mk
+include mk/thd_sweep.mk
 
 # ---------------------------------------------------------------
 # Sizing
@@ -144,7 +145,7 @@ results:
 # Not built yet
 # ---------------------------------------------------------------
 
-budget datasheet thd-sweep:
+budget datasheet:
 	@echo "make $@: not built yet; it is listed in signoff/pending" >&2; exit 2
 
 clean:

@@ -1,4 +1,4 @@
-kombuf thd: 300 mVpk 1 kHz about 0.6 V
+kombuf thd: 1 kHz sine about 0.6 V, 300 mVpk unless swept
 * ---------------------------------------------------------------
 * thd.sp  Distortion over one period after 0.5 ms
 * ---------------------------------------------------------------
@@ -7,8 +7,11 @@ kombuf thd: 300 mVpk 1 kHz about 0.6 V
 * ---------------------------------------------------------------
 * Stimulus and load
 * ---------------------------------------------------------------
+* amp is swept by make thd-sweep; the thd row reads 0.3
+.param amp = 0.3
+
 vdd  vdd 0 pwl(0 0 10u {vdd})
-vsrc src 0 sin(0.6 0.3 1k)
+vsrc src 0 sin(0.6 {amp} 1k)
 rsrc src in 100k
 xdut in out vdd 0 kombuf
 cload out 0 50p

@@ -1,0 +1,30 @@
+# ---------------------------------------------------------------
+# thd_sweep.mk  THD against amplitude, extracted core and model
+# ---------------------------------------------------------------
+
+SWEEP_DIR        := build/thd_sweep
+SWEEP_AMPLITUDES := 0.05,0.1,0.15,0.2,0.3,0.4,0.5
+SWEEP_CORNERS    := tt_1p20V_27C,ss_1p08V_0C,ff_1p32V_70C
+SWEEP_CORES      ?= 4
+
+.PHONY: thd-sweep thd-sweep-spice thd-sweep-model
+
+# The transistor part is long, so the two parts are separate targets
+# and each keeps the commit that it ran on. make thd-sweep runs both
+# and then writes doc/thd_sweep.csv and doc/thd_sweep.png.
+thd-sweep: thd-sweep-spice thd-sweep-model
+	$(PYTHON) doc/thd_sweep.py $(SWEEP_DIR)
+
+thd-sweep-spice: layout
+	@mkdir -p $(SWEEP_DIR)
+	@{ git rev-parse --short HEAD; git status --short -- spice benches layout; } > $(SWEEP_DIR)/spice.commit
+	signoff sim $(CONFIG) thd --corner $(SWEEP_CORNERS) --at amp=$(SWEEP_AMPLITUDES) \
+	  -j $(SWEEP_CORES) --out $(SWEEP_DIR)/spice > $(SWEEP_DIR)/spice.log 2>&1; \
+	status=$$?; tail -n 30 $(SWEEP_DIR)/spice.log; exit $$status
+
+thd-sweep-model: layout
+	@mkdir -p $(SWEEP_DIR)
+	@{ git rev-parse --short HEAD; git status --short -- spice benches layout model; } > $(SWEEP_DIR)/model.commit
+	signoff sim $(CONFIG) model --corner $(SWEEP_CORNERS) \
+	  -j $(SWEEP_CORES) --out $(SWEEP_DIR)/model > $(SWEEP_DIR)/model.log 2>&1; \
+	status=$$?; tail -n 30 $(SWEEP_DIR)/model.log; exit $$status
