@@ -19,14 +19,14 @@ kombuf_cmx bench
 vdd   vdd  0  {vdd}
 vin   in   0  {state*vdd}
 vfb   fb   0  {state*vdd}
-vcmc  cmc  0  0.475
+vcmc  cmc  0  dc 0.475 ac 1
 
 xsum  in fb cmc sp sn 0 kombuf_sum
 xdet  sp sn dp dpb dn dnb vdd 0 kombuf_det
 xcmx  dp dn cmc vdd 0 kombuf_cmx
 xout  dpb dn dnb dp fb vdd 0 kombuf_out
 
-.save v(vdd) v(dp) v(dn) i(vin) i(vfb) i(vcmc)
+.save v(vdd) v(cmc) v(dp) v(dn) i(vin) i(vfb) i(vcmc)
 
 .control
 
@@ -79,5 +79,29 @@ foreach i $dn
   echo "icmx_dn_ua = $i"
 end
 echo "icmx_min_ua = $&icmx_min_ua"
+
+* ---------------------------------------------------------------
+* Curves for the error model
+* ---------------------------------------------------------------
+
+* The sweeps run wider than the state holds; the model keeps only the
+* points where DP and DN sit at their rails.
+set wr_singlescale
+set wr_vecnames
+dc vcmc 0.05 1.15 10m
+let cmx_dn_ua = -1e6 * (i(vcmc) + i(vin) + i(vfb))
+wrdata cmx_dn.txt cmx_dn_ua v(dp) v(dn)
+
+* Capacitance at CMC from a 1 kHz small signal; the network adds only
+* a real part there
+ac lin 1 1k 1k
+let ccm_pf = -1e12 * imag(i(vcmc)) / (2 * pi * 1k)
+echo "ccm_pf = $&ccm_pf"
+
+alterparam state = 0
+reset
+dc vcmc 0.05 1.15 10m
+let cmx_up_ua = 1e6 * (i(vcmc) + i(vin) + i(vfb))
+wrdata cmx_up.txt cmx_up_ua v(dp) v(dn)
 .endc
 .end

@@ -87,6 +87,15 @@ let sp_up = vt_p + 3m
 let sp_down = vt_p - 3m
 meas dc i_p_up find i(vdet) when v(sp)=$&sp_up cross=1
 meas dc i_p_down find i(vdet) when v(sp)=$&sp_down cross=1
+let low = 0.1 * v(vdd)[0]
+let high = 0.9 * v(vdd)[0]
+if dn_top gt $half
+  let low = 10
+end
+meas dc sp_low find v(sp) when v(dp)=$&low cross=1
+meas dc sp_high find v(sp) when v(dp)=$&high cross=1
+let zone_p_mv = 1e3 * (sp_high - sp_low)
+set zone_p_mv = "$&zone_p_mv"
 set in_trip = "$&in_trip"
 set vt_p = "$&vt_p"
 let vt_p_mv = 1e3 * vt_p
@@ -103,6 +112,15 @@ let sn_up = vt_n + 3m
 let sn_down = vt_n - 3m
 meas dc i_n_up find i(vdet) when v(sn)=$&sn_up cross=1
 meas dc i_n_down find i(vdet) when v(sn)=$&sn_down cross=1
+let low = 0.1 * v(vdd)[0]
+let high = 0.9 * v(vdd)[0]
+if dp_top gt $half
+  let low = 10
+end
+meas dc sn_low find v(sn) when v(dn)=$&low cross=1
+meas dc sn_high find v(sn) when v(dn)=$&high cross=1
+let zone_n_mv = 1e3 * (sn_high - sn_low)
+set zone_n_mv = "$&zone_n_mv"
 set fb_trip = "$&fb_trip"
 let vt_n_mv = 1e3 * vt_n
 set vt_n_mv = "$&vt_n_mv"
@@ -168,6 +186,8 @@ end
 echo "vt_p_mv = $vt_p_mv"
 echo "vt_n_mv = $vt_n_mv"
 echo "icrowbar_ua = $icrowbar_ua"
+echo "dead_zone_mv = $zone_p_mv"
+echo "dead_zone_mv = $zone_n_mv"
 foreach r $rate
   echo "rate_mv_per_us = $r"
 end

@@ -27,12 +27,13 @@ def _is_number(token):
     return True
 
 
-def read_wrdata(path):
+def read_wrdata(path, scale="time"):
     """Columns of an ngspice wrdata file, keyed by the header names.
 
     The file must be written with wr_singlescale and wr_vecnames, so the
-    first column is time. Of two rows with exactly equal time the earlier
-    is dropped, because ngspice repeats the time point at a source corner.
+    first column is the scale (time, or v-sweep for a DC sweep). Of two
+    rows with exactly equal scale the earlier is dropped, because ngspice
+    repeats the time point at a source corner.
     """
     path = Path(path)
     if not path.is_file():
@@ -51,9 +52,9 @@ def read_wrdata(path):
     if any(_is_number(name) for name in names):
         raise MeasureError(f"{path}:{header_line}: header holds a number, "
                            "set wr_vecnames before wrdata")
-    if names[0] != "time":
+    if names[0] != scale:
         raise MeasureError(f"{path}:{header_line}: first column is "
-                           f"'{names[0]}', expected 'time'")
+                           f"'{names[0]}', expected '{scale}'")
     if len(set(names)) != len(names):
         raise MeasureError(f"{path}:{header_line}: repeated column name")
 

@@ -27,7 +27,7 @@ xdet  sp sn dp dpb dn dnb vdd 0 kombuf_det
 xcmx  dp dn cmc vdd 0 kombuf_cmx
 xout  dpb dn dnb dp out vdd 0 kombuf_out
 
-.save v(vdd) v(dpb) v(dn) i(vout)
+.save v(vdd) v(out) v(dpb) v(dn) i(vout)
 
 .control
 
@@ -86,5 +86,21 @@ end
 echo "iout_flat_pct = $up_flat"
 echo "iout_flat_pct = $&dn_flat"
 echo "iout_balance_pct = $&iout_balance_pct"
+
+* ---------------------------------------------------------------
+* Curves for the error model
+* ---------------------------------------------------------------
+
+set wr_singlescale
+set wr_vecnames
+dc vout 0.05 1.15 10m
+let out_dn_ua = -1e6 * i(vout)
+wrdata out_dn.txt out_dn_ua v(dpb) v(dn)
+
+alterparam state = 1
+reset
+dc vout 0.05 1.15 10m
+let out_up_ua = 1e6 * i(vout)
+wrdata out_up.txt out_up_ua v(dpb) v(dn)
 .endc
 .end

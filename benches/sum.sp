@@ -1,6 +1,6 @@
 kombuf_sum bench
 * ---------------------------------------------------------------
-* sum.sp  Summing network arms, gains and SP time constant
+* sum.sp  Summing network arms, gains and SP time constants
 * ---------------------------------------------------------------
 
 .include $ROOT/spice/kombuf_sum.spice
@@ -10,6 +10,8 @@ kombuf_sum bench
 .param vstep = 10m
 .param tstep = 1u
 .param trise = 1n
+.param cmc_level = 0.6
+.param cmc_step = 0
 
 * ---------------------------------------------------------------
 * Sources and blocks
@@ -18,7 +20,7 @@ kombuf_sum bench
 vdd   vdd  0  {vdd}
 vin   in   0  dc {vhold} pwl(0 {vhold} {tstep} {vhold} {tstep+trise} {vhold+vstep})
 vfb   fb   0  {vhold}
-vcmc  cmc  0  {vhold}
+vcmc  cmc  0  dc {cmc_level} pwl(0 {cmc_level} {tstep} {cmc_level} {tstep+trise} {cmc_level+cmc_step})
 
 xsum  in fb cmc sp sn 0 kombuf_sum
 xdet  sp sn dp dpb dn dnb vdd 0 kombuf_det
@@ -62,14 +64,29 @@ dc vcmc 0.2 0.8 2m
 let half = 0.5 * v(vdd)[0]
 meas dc cmc_trip when v(dp)=$&half cross=1
 let cmc_bias = cmc_trip - 10m / (1 - $ap)
-alter vcmc dc = $&cmc_bias
+alterparam cmc_level = $&cmc_bias
+reset
 
+* IN path
 tran 1n 6u 0 2n
 let last = length(v(sp)) - 1
 let sp_63 = v(sp)[0] + 0.632 * (v(sp)[last] - v(sp)[0])
 let in_50 = v(in)[0] + 0.5 * (v(in)[last] - v(in)[0])
 meas tran tau_sp trig v(in) val=$&in_50 rise=1 targ v(sp) val=$&sp_63 rise=1
 let tau_sp_ns = 1e9 * tau_sp
+set tau_sp_ns = "$&tau_sp_ns"
+
+* CMC path, with the same 63 % point and a step that stays below the
+* trip point
+alterparam vstep = 0
+alterparam cmc_step = 10m
+reset
+tran 1n 6u 0 2n
+let last = length(v(sp)) - 1
+let sp_63 = v(sp)[0] + 0.632 * (v(sp)[last] - v(sp)[0])
+let cmc_50 = v(cmc)[0] + 0.5 * (v(cmc)[last] - v(cmc)[0])
+meas tran tau_cmc trig v(cmc) val=$&cmc_50 rise=1 targ v(sp) val=$&sp_63 rise=1
+let tau_cmc_ns = 1e9 * tau_cmc
 
 * ---------------------------------------------------------------
 * Figures
@@ -81,6 +98,7 @@ echo "r3_mohm = $r3"
 echo "r4_mohm = $r4"
 echo "a_p = $ap"
 echo "a_n = $an"
-echo "tau_sp_ns = $&tau_sp_ns"
+echo "tau_sp_ns = $tau_sp_ns"
+echo "tau_cmc_ns = $&tau_cmc_ns"
 .endc
 .end

@@ -1,0 +1,200 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------
+# bench.py  Model bench: block runs, model, transistor THD
+# ---------------------------------------------------------------
+
+import json
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+
+from blocks import measure, read_blocks  # noqa: E402
+from loop import ModelError, constant, simulate, sine  # noqa: E402
+
+BLOCK_DECKS = ("sum", "det", "cmx", "out")
+THD_AMPLITUDE = 0.3
+CURVE_AMPLITUDES = (0.05, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5)
+FOLLOW_LEVELS = (0.35, 0.6, 0.85)
+
+# The transistor run's window: 0.5 ms to settle, then one period
+SETTLE_S = 0.5e-3
+PERIOD_S = 1e-3
+
+
+# ---------------------------------------------------------------
+# Transistor runs
+# ---------------------------------------------------------------
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise ModelError(f"{name} is not set; the model bench runs under signoff")
+    return value
+
+
+def write_deck(name, folder, header, netlist):
+    """The bench deck with signoff's header and netlist in place of its includes."""
+    lines = (ROOT / "benches" / f"{name}.sp").read_text().splitlines()
+    body = [line for line in lines[1:]
+            if not line.lower().startswith(".include $root/spice/")]
+    deck = [lines[0], f".include {header}", f".include {netlist}", *body]
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text("\n".join(deck) + "\n")
+
+
+def view_of(netlist):
+    """extracted or schematic, from the cell lines that head the netlist."""
+    notes = [line for line in Path(netlist).read_text().splitlines()[:20]
+             if line.startswith("* kombuf")]
+    if not notes:
+        raise ModelError(f"{netlist}: no cell lines at its head")
+    extracted = ["extracted" in line for line in notes]
+    return "extracted" if all(extracted) else "schematic" if not any(extracted) else "mixed"
+
+
+def start(folder):
+    log = open(folder / "run.log", "w")
+    return subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder,
+                            stdout=log, stderr=subprocess.STDOUT)
+
+
+def finish(process, folder):
+    status = process.wait()
+    text = (folder / "run.log").read_text(errors="replace")
+    errors = [line for line in text.splitlines() if "error" in line.lower()]
+    if status != 0 or errors:
+        reason = errors[0] if errors else f"exit status {status}"
+        raise ModelError(f"{folder.name} run failed: {reason}")
+
+
+def run_transistors(work, header, netlist):
+    """The thd deck beside the four block decks, two ngspice runs at a time."""
+    for name in (*BLOCK_DECKS, "thd"):
+        write_deck(name, work / name, header, netlist)
+    thd = start(work / "thd")
+    try:
+        for name in BLOCK_DECKS:
+            finish(start(work / name), work / name)
+    finally:
+        finish(thd, work / "thd")
+
+
+# ---------------------------------------------------------------
+# Model predictions
+# ---------------------------------------------------------------
+
+def thd_of(time, out, amplitude):
+    amplitudes = np.abs(measure.harmonics(time, out, 1 / PERIOD_S, SETTLE_S, 10))
+    return 100 * math.sqrt(np.sum(amplitudes[1:] ** 2)) / amplitudes[0], amplitudes[0] / amplitude
+
+
+def predict(blocks):
+    stop = SETTLE_S + PERIOD_S
+    curve = []
+    outside = 0
+    for amplitude in CURVE_AMPLITUDES:
+        trace = simulate(blocks, sine(amplitude), stop, keep_from=SETTLE_S - 10e-6)
+        thd, gain = thd_of(trace.time, trace.out, amplitude)
+        curve.append({"amplitude_mvpk": 1e3 * amplitude, "thd_pct": thd, "gain": gain,
+                      "share_out": trace.share_out, "share_cmx": trace.share_cmx})
+        outside += trace.outside
+    main = next(point for point in curve if point["amplitude_mvpk"] == 1e3 * THD_AMPLITUDE)
+
+    # hold at 0.6 V, the windows of the hold bench
+    hold = simulate(blocks, constant(0.6), 700e-6, keep_from=490e-6)
+    data = {"time": hold.time, "out": hold.out, "sp": hold.sp}
+    ripple = measure.measure_hold(data, "out", 600e-6, 700e-6, 500e-6, 600e-6, 700e-6)
+    band = measure.measure_band(data, "sp", 600e-6, 700e-6)
+
+    # DC follow at the follow bench's levels
+    settled = {}
+    for level in FOLLOW_LEVELS:
+        trace = simulate(blocks, constant(level), 300e-6, keep_from=200e-6)
+        settled[level] = measure.mean(trace.time, trace.out)
+    low, middle, high = (settled[level] for level in FOLLOW_LEVELS)
+    gain = (high - low) / (FOLLOW_LEVELS[2] - FOLLOW_LEVELS[0])
+
+    return {
+        "thd_pct": main["thd_pct"],
+        "gain_error_pct": 100 * (1 - gain),
+        "offset_mv": 1e3 * (middle - 0.6),
+        "track_mv": 1e3 * max(abs(settled[level] - level) for level in FOLLOW_LEVELS),
+        "ripple_mvpp": ripple["ripple_mvpp"],
+        "band_mvpp": band["band_mvpp"],
+        "dither_us": band["dither_us"],
+        "share_out": main["share_out"],
+        "share_cmx": main["share_cmx"],
+        "outside_curves": outside,
+        "thd_curve": {"amplitude_mvpk": [point["amplitude_mvpk"] for point in curve],
+                      "thd_pct": [point["thd_pct"] for point in curve]},
+    }
+
+
+def curve_points(curve):
+    volts = curve.first + curve.step * np.arange(len(curve.amps))
+    return [round(float(v), 6) for v in volts], [1e6 * a for a in curve.amps]
+
+
+def block_figures(blocks):
+    t_d, k = blocks.decision_law()
+    out_v, out_up = curve_points(blocks.out_up)
+    out_v_down, out_down = curve_points(blocks.out_down)
+    cmc_v, cmx_up = curve_points(blocks.cmx_up)
+    cmc_v_down, cmx_down = curve_points(blocks.cmx_down)
+    return {
+        "r_mohm": [1e-6 * r for r in (blocks.r1, blocks.r2, blocks.r3, blocks.r4)],
+        "a": blocks.a, "tau_sp_ns": 1e9 * blocks.tau_sp,
+        "vt_p_mv": 1e3 * blocks.vt_p, "vt_n_mv": 1e3 * blocks.vt_n,
+        "dead_zone_mv": 1e3 * blocks.dead_zone,
+        "t_d_ns": 1e9 * t_d, "miller_ns_at_10mv_per_us": 1e9 * k / math.sqrt(1e4),
+        "skew_ns": [1e9 * blocks.skew_rise, 1e9 * blocks.skew_fall],
+        "ccm_pf": 1e12 * blocks.ccm,
+        "iout": {"out_v": out_v, "up_ua": out_up, "out_v_down": out_v_down, "dn_ua": out_down},
+        "icmx": {"cmc_v": cmc_v, "up_ua": cmx_up, "cmc_v_down": cmc_v_down, "dn_ua": cmx_down},
+    }
+
+
+# ---------------------------------------------------------------
+# Bench
+# ---------------------------------------------------------------
+
+def main():
+    try:
+        header = environment("SIGNOFF_HEADER")
+        netlist = environment("SIGNOFF_NETLIST")
+        work = Path(environment("SIGNOFF_DIR"))
+        corner = environment("SIGNOFF_CORNER")
+        vdd = float(environment("SIGNOFF_VDD"))
+
+        view = view_of(netlist)
+        run_transistors(work, header, netlist)
+        blocks = read_blocks(work, vdd)
+        predicted = predict(blocks)
+        transistor = measure.measure_thd(measure.read_wrdata(work / "thd" / "thd.txt"),
+                                         "v(out)", 1 / PERIOD_S, SETTLE_S)
+    except (ModelError, measure.MeasureError, OSError, ValueError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        return 1
+
+    agree_db = abs(20 * math.log10(predicted["thd_pct"] / transistor["thd_pct"]))
+    record = {"corner": corner, "view": view, "blocks": block_figures(blocks),
+              "predicted": predicted, "transistor": transistor, "thd_agree_db": agree_db}
+    (work / "model.json").write_text(json.dumps(record, indent=1) + "\n")
+
+    for name in ("thd_pct", "gain_error_pct", "offset_mv", "track_mv", "ripple_mvpp",
+                 "band_mvpp", "dither_us"):
+        print(f"model_{name} = {predicted[name]:.5g}")
+    print(f"transistor_thd_pct = {transistor['thd_pct']:.5g}")
+    print(f"thd_agree_db = {agree_db:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

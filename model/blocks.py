@@ -1,0 +1,119 @@
+# ---------------------------------------------------------------
+# blocks.py  Block-run figures into model parameters
+# ---------------------------------------------------------------
+
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import measure  # noqa: E402
+from loop import Blocks, Curve, ModelError  # noqa: E402
+
+FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
+
+# Gates count as settled within this share of the supply of their rail
+RAIL_SHARE = 0.05
+
+
+def printed(log):
+    """Figures that a deck echoed as 'name = number', in order."""
+    log = Path(log)
+    if not log.is_file():
+        raise ModelError(f"{log}: no such file")
+    figures = {}
+    for line in log.read_text(errors="replace").splitlines():
+        match = FIGURE.match(line.strip())
+        if not match:
+            continue
+        name, text = match.groups()
+        try:
+            value = float(text)
+        except ValueError:
+            raise ModelError(f"{log}: '{line.strip()}' is not a number") from None
+        if not math.isfinite(value):
+            raise ModelError(f"{log}: '{line.strip()}' is not finite")
+        figures.setdefault(name, []).append(value)
+    return figures
+
+
+def one(figures, name, log, count=1):
+    values = figures.get(name)
+    if values is None:
+        raise ModelError(f"{log}: no figure {name}")
+    if len(values) != count:
+        raise ModelError(f"{log}: {len(values)} values of {name}, expected {count}")
+    return values[0] if count == 1 else values
+
+
+def held_curve(path, current, gates, levels, vdd):
+    """The part of a swept curve where the gates hold the given levels."""
+    try:
+        data = measure.read_wrdata(path, scale="v-sweep")
+        volts = data["v-sweep"]
+        amps = 1e-6 * measure.column(data, current)
+        held = np.ones(len(volts), dtype=bool)
+        for gate, level in zip(gates, levels):
+            held &= np.abs(measure.column(data, gate) - level * vdd) < RAIL_SHARE * vdd
+    except measure.MeasureError as error:
+        raise ModelError(str(error)) from None
+
+    # longest run of held points
+    best = (0, 0)
+    start = None
+    for index, flag in enumerate(list(held) + [False]):
+        if flag and start is None:
+            start = index
+        elif not flag and start is not None:
+            if index - start > best[1] - best[0]:
+                best = (start, index)
+            start = None
+    if best[1] - best[0] < 10:
+        raise ModelError(f"{path}: fewer than 10 points hold the state")
+    return Curve(volts[best[0]:best[1]], amps[best[0]:best[1]])
+
+
+def read_blocks(folder, vdd):
+    """Blocks from the run folders sum, det, cmx and out under folder."""
+    folder = Path(folder)
+    logs = {name: folder / name / "run.log" for name in ("sum", "det", "cmx", "out")}
+    figures = {name: printed(log) for name, log in logs.items()}
+
+    total = figures["sum"]
+    r1, r2, r3, r4 = (1e6 * one(total, f"r{k}_mohm", logs["sum"]) for k in (1, 2, 3, 4))
+    tau_sp = 1e-9 * one(total, "tau_sp_ns", logs["sum"])
+    tau_cmc = 1e-9 * one(total, "tau_cmc_ns", logs["sum"])
+
+    det = figures["det"]
+    rates = [1e3 * r for r in one(det, "rate_mv_per_us", logs["det"], 3)]
+    t_det = [1e-9 * t for t in one(det, "t_det_ns", logs["det"], 3)]
+    skew = one(det, "skew_ns", logs["det"], 2)
+    zones = one(det, "dead_zone_mv", logs["det"], 2)
+
+    ccm = 1e-12 * one(figures["cmx"], "ccm_pf", logs["cmx"])
+    cmx = folder / "cmx"
+    out = folder / "out"
+    blocks = Blocks(
+        vdd=vdd, r1=r1, r2=r2, r3=r3, r4=r4, tau_sp=tau_sp, tau_cmc=tau_cmc,
+        vt_p=1e-3 * one(det, "vt_p_mv", logs["det"]),
+        vt_n=1e-3 * one(det, "vt_n_mv", logs["det"]),
+        dead_zone=1e-3 * max(zones),
+        rates=tuple(rates), t_det=tuple(t_det),
+        skew_rise=1e-9 * skew[0], skew_fall=1e-9 * skew[1],
+        ccm=ccm,
+        cmx_up=held_curve(cmx / "cmx_up.txt", "cmx_up_ua", ("v(dp)", "v(dn)"), (0, 0), vdd),
+        cmx_down=held_curve(cmx / "cmx_dn.txt", "cmx_dn_ua", ("v(dp)", "v(dn)"), (1, 1), vdd),
+        out_up=held_curve(out / "out_up.txt", "out_up_ua", ("v(dpb)", "v(dn)"), (0, 0), vdd),
+        out_down=held_curve(out / "out_dn.txt", "out_dn_ua", ("v(dpb)", "v(dn)"), (1, 1), vdd))
+
+    # sanity of what the model relies on
+    for name in ("r1", "r2", "r3", "r4", "tau_sp", "tau_cmc", "ccm"):
+        if not getattr(blocks, name) > 0:
+            raise ModelError(f"block figure {name} = {getattr(blocks, name)} is not positive")
+    if not 0 < blocks.vt_p < vdd or not 0 < blocks.vt_n < vdd:
+        raise ModelError(f"trip points {blocks.vt_p} and {blocks.vt_n} V lie outside the supply")
+    return blocks

@@ -1,0 +1,216 @@
+# ---------------------------------------------------------------
+# test_model.py  Known answers for the error model
+# ---------------------------------------------------------------
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+
+import bench  # noqa: E402
+from blocks import measure, read_blocks  # noqa: E402
+from loop import Blocks, Curve, ModelError, constant, simulate, sine  # noqa: E402
+
+
+# ---------------------------------------------------------------
+# Helpers
+# ---------------------------------------------------------------
+
+def flat(amps):
+    return Curve([0.0, 1.2], [amps, amps])
+
+
+def relay_blocks(delay, dead_zone=0.0, current=1e-6, ccm=20e-12):
+    """A bare relay loop: megohm-free network, no pole, one fixed delay."""
+    return Blocks(vdd=1.2, r1=1e15, r2=1e15, r3=1e15, r4=1e15, tau_sp=1e-15, tau_cmc=1e-15,
+                  vt_p=0.6, vt_n=0.6, dead_zone=dead_zone,
+                  rates=(1e3, 1e5), t_det=(delay, delay),
+                  skew_rise=0.0, skew_fall=0.0, ccm=ccm,
+                  cmx_up=flat(current), cmx_down=flat(current),
+                  out_up=flat(0.5e-6), out_down=flat(0.5e-6))
+
+
+def buffer_blocks():
+    """Round figures near the typical corner's block runs."""
+    volts = np.linspace(0.05, 1.15, 111)
+    return Blocks(vdd=1.2, r1=2.0e6, r2=2.0e6, r3=3.6e6, r4=3.6e6, tau_sp=450e-9, tau_cmc=400e-9,
+                  vt_p=0.508, vt_n=0.508, dead_zone=15e-6,
+                  rates=(1.8e3, 5.1e3, 18e3), t_det=(152e-9, 136e-9, 117e-9),
+                  skew_rise=1e-9, skew_fall=-1e-9, ccm=20e-12,
+                  cmx_up=flat(1.4e-6), cmx_down=flat(1.5e-6),
+                  out_up=Curve(volts, 0.9e-6 - 0.3e-6 * volts**2),
+                  out_down=Curve(volts, 1.2e-6 * (1 - np.exp(-volts / 0.35))))
+
+
+def band_of(trace, start, stop):
+    data = {"time": trace.time, "sp": trace.sp}
+    return measure.measure_band(data, "sp", start, stop)
+
+
+def thd_of(trace):
+    amplitudes = np.abs(measure.harmonics(trace.time, trace.out, 1e3, 0.5e-3, 10))
+    return 100 * np.sqrt(np.sum(amplitudes[1:] ** 2)) / amplitudes[0]
+
+
+# ---------------------------------------------------------------
+# Relay limit cycle
+# ---------------------------------------------------------------
+
+# SP slope s = (1 - a) I / Ccm; a relay with delay tau and hysteresis h
+# gives a triangle of h + 2 s tau peak to peak and a period of
+# 4 tau + 2 h / s.
+@pytest.mark.parametrize("delay, dead_zone", [(100e-9, 0.0), (200e-9, 0.0), (100e-9, 2e-3)])
+def test_relay_limit_cycle(delay, dead_zone):
+    blocks = relay_blocks(delay, dead_zone)
+    slope = (1 - blocks.a) * 1e-6 / blocks.ccm
+    trace = simulate(blocks, constant(0.6), 40e-6, keep_from=10e-6, step=0.25e-9, keep_every=1)
+    figures = band_of(trace, 20e-6, 40e-6)
+    assert figures["band_mvpp"] == pytest.approx(1e3 * (dead_zone + 2 * slope * delay), rel=0.03)
+    assert figures["dither_us"] == pytest.approx(1e6 * (4 * delay + 2 * dead_zone / slope), rel=0.03)
+    # the two chains see the same node, so they push at most at rounding
+    assert trace.share_out < 2e-3
+
+
+def test_relay_band_scales_with_current():
+    small = band_of(simulate(relay_blocks(100e-9, current=0.5e-6), constant(0.6), 30e-6,
+                             keep_from=10e-6, step=0.25e-9, keep_every=1), 10e-6, 30e-6)
+    large = band_of(simulate(relay_blocks(100e-9, current=1.0e-6), constant(0.6), 30e-6,
+                             keep_from=10e-6, step=0.25e-9, keep_every=1), 10e-6, 30e-6)
+    assert large["band_mvpp"] / small["band_mvpp"] == pytest.approx(2.0, rel=0.05)
+
+
+# ---------------------------------------------------------------
+# Output stage
+# ---------------------------------------------------------------
+
+def test_linear_output_stage_has_no_harmonics():
+    blocks = buffer_blocks()
+    transconductor = lambda p, n, out, sp, sn: 1e-4 * (sp - sn)  # noqa: E731
+    linear = simulate(blocks, sine(0.3), 1.5e-3, keep_from=0.49e-3, stage=transconductor)
+    gated = simulate(blocks, sine(0.3), 1.5e-3, keep_from=0.49e-3)
+    assert thd_of(linear) < 0.005
+    assert thd_of(gated) > 10 * thd_of(linear)
+
+
+def test_source_against_r3_sets_the_gain():
+    # the loop holds SP at VT, so the source sees R3 and the DC gain is
+    # (a'/a) (1 - a) / (1 - a'), a' taking the source into the signal arm
+    blocks = buffer_blocks()
+    transconductor = lambda p, n, out, sp, sn: 1e-3 * (sp - sn)  # noqa: E731
+    outs = []
+    for level in (0.4, 0.8):
+        trace = simulate(blocks, constant(level), 200e-6, keep_from=150e-6, stage=transconductor)
+        outs.append(measure.mean(trace.time, trace.out))
+    a = blocks.a
+    a_source = blocks.r1 / (blocks.r1 + blocks.r3 + 100e3)
+    expected = (a_source / a) * (1 - a) / (1 - a_source)
+    assert (outs[1] - outs[0]) / 0.4 == pytest.approx(expected, abs=2e-3)
+
+
+def test_curve_holds_its_ends_and_counts_them():
+    curve = Curve([0.0, 0.5, 1.0], [1.0, 2.0, 4.0])
+    assert curve(0.25) == pytest.approx(1.5)
+    assert curve(0.75) == pytest.approx(3.0)
+    assert curve(2.0) == 4.0 and curve(-1.0) == 1.0
+    assert curve.outside == 2
+    with pytest.raises(ModelError):
+        Curve([0.0, 0.5, 1.5], [1.0, 2.0, 4.0])
+
+
+# ---------------------------------------------------------------
+# Block figures
+# ---------------------------------------------------------------
+
+def write_runs(folder):
+    logs = {
+        "sum": ["r1_mohm = 2.0", "r2_mohm = 2.0", "r3_mohm = 3.6", "r4_mohm = 3.6",
+                "a_p = 0.357", "a_n = 0.357", "tau_sp_ns = 450", "tau_cmc_ns = 400"],
+        "det": ["vt_p_mv = 508", "vt_n_mv = 509", "dead_zone_mv = 0.01", "dead_zone_mv = 0.02",
+                "rate_mv_per_us = 1.8", "rate_mv_per_us = 5.1", "rate_mv_per_us = 18",
+                "t_det_ns = 152", "t_det_ns = 136", "t_det_ns = 117",
+                "skew_ns = 0.9", "skew_ns = -1.2"],
+        "cmx": ["icmx_min_ua = 1.07", "ccm_pf = 20.3"],
+        "out": ["iout_balance_pct = 18"],
+    }
+    for name, lines in logs.items():
+        (folder / name).mkdir(parents=True)
+        (folder / name / "run.log").write_text("Doing analysis\n" + "\n".join(lines) + "\n")
+    volts = np.linspace(0.05, 1.15, 111)
+    for name, current, gates, level in (("cmx_up", "cmx_up_ua", "v(dp) v(dn)", 0.0),
+                                        ("cmx_dn", "cmx_dn_ua", "v(dp) v(dn)", 1.2),
+                                        ("out_up", "out_up_ua", "v(dpb) v(dn)", 0.0),
+                                        ("out_dn", "out_dn_ua", "v(dpb) v(dn)", 1.2)):
+        block = "cmx" if name.startswith("cmx") else "out"
+        # the state holds up to 0.8 V only, as where SP reaches VT
+        held = np.where(volts < 0.795, level, 1.2 - level)
+        rows = [f"{v:.6e} {1.0 + v:.6e} {g:.6e} {g:.6e}" for v, g in zip(volts, held)]
+        (folder / block / f"{name}.txt").write_text(f"v-sweep {current} {gates}\n" + "\n".join(rows) + "\n")
+
+
+def test_block_runs_give_the_parameters(tmp_path):
+    write_runs(tmp_path)
+    blocks = read_blocks(tmp_path, 1.2)
+    assert blocks.a == pytest.approx(2.0 / 5.6)
+    assert blocks.vt_n - blocks.vt_p == pytest.approx(1e-3)
+    assert blocks.dead_zone == pytest.approx(20e-6)
+    assert blocks.ccm == pytest.approx(20.3e-12)
+    assert blocks.out_up.last == pytest.approx(0.79) and blocks.out_up.first == pytest.approx(0.05)
+    assert blocks.cmx_down(0.5) == pytest.approx(1.5e-6)
+    t_d, k = blocks.decision_law()
+    assert t_d > 0 and k > 0
+
+
+@pytest.mark.parametrize("garble", ["missing log", "word for number", "one skew", "missing curve",
+                                    "no held state"])
+def test_garbled_or_missing_block_figure_fails(tmp_path, garble):
+    write_runs(tmp_path)
+    if garble == "missing log":
+        (tmp_path / "det" / "run.log").unlink()
+    elif garble == "word for number":
+        log = tmp_path / "sum" / "run.log"
+        log.write_text(log.read_text().replace("r3_mohm = 3.6", "r3_mohm = three"))
+    elif garble == "one skew":
+        log = tmp_path / "det" / "run.log"
+        log.write_text(log.read_text().replace("skew_ns = -1.2\n", ""))
+    elif garble == "missing curve":
+        (tmp_path / "out" / "out_dn.txt").unlink()
+    else:
+        curve = tmp_path / "cmx" / "cmx_up.txt"
+        curve.write_text(curve.read_text().replace(" 0.000000e+00 0.000000e+00", " 6.000000e-01 6.000000e-01"))
+    with pytest.raises(ModelError):
+        read_blocks(tmp_path, 1.2)
+
+
+def test_decision_times_that_grow_with_rate_fail():
+    blocks = buffer_blocks()
+    blocks.t_det = (100e-9, 120e-9, 150e-9)
+    with pytest.raises(ModelError):
+        blocks.decision_law()
+
+
+# ---------------------------------------------------------------
+# Bench plumbing
+# ---------------------------------------------------------------
+
+def test_deck_takes_signoff_includes(tmp_path):
+    bench.write_deck("thd", tmp_path, "/h/header.spice", "/n/cells.spice")
+    lines = (tmp_path / "run.sp").read_text().splitlines()
+    assert lines[1:3] == [".include /h/header.spice", ".include /n/cells.spice"]
+    assert not any("$ROOT/spice" in line for line in lines)
+    assert lines[0].startswith("kombuf thd")
+
+
+def test_view_from_netlist_head(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n* kombuf, extracted by Magic\n* kombuf_sum, extracted by Magic\n")
+    assert bench.view_of(netlist) == "extracted"
+    netlist.write_text("* cells\n* kombuf, schematic\n* kombuf_sum, schematic\n")
+    assert bench.view_of(netlist) == "schematic"
+    netlist.write_text(".subckt kombuf IN OUT VDD VSS\n")
+    with pytest.raises(ModelError):
+        bench.view_of(netlist)
