@@ -39,6 +39,7 @@ let a_p = (v(sp)[2] - v(sp)[0]) / (v(in)[2] - v(in)[0])
 set r1 = "$&r1_mohm"
 set r3 = "$&r3_mohm"
 set ap = "$&a_p"
+set arm_p = $curplot
 
 * ---------------------------------------------------------------
 * Signal arm N
@@ -51,6 +52,10 @@ let a_n = (v(sn)[2] - v(sn)[0]) / (v(fb)[2] - v(fb)[0])
 set r2 = "$&r2_mohm"
 set r4 = "$&r4_mohm"
 set an = "$&a_n"
+
+* Arm ratio match, from a_p at full precision in the first sweep's plot
+let a_match_pct = 100 * (a_n / {$arm_p}.a_p - 1)
+set a_match = "$&a_match_pct"
 
 * ---------------------------------------------------------------
 * SP time constant
@@ -81,6 +86,7 @@ echo "r3_mohm = $r3"
 echo "r4_mohm = $r4"
 echo "a_p = $ap"
 echo "a_n = $an"
+echo "a_match_pct = $a_match"
 echo "tau_sp_ns = $&tau_sp_ns"
 .endc
 .end
