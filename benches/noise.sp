@@ -30,6 +30,7 @@ dc vcmc 0.1 0.9 1m
 let gap = v(xdet.p1) - v(sp)
 meas dc cmc_trip when gap=0 cross=1
 meas dc in_trip find v(in) when gap=0 cross=1
+meas dc sp_trip find v(sp) when gap=0 cross=1
 alter vcmc dc = $&cmc_trip
 
 * FB held at 0.6 V would leave SN 0.9 mV above SP, from the arm
@@ -46,6 +47,8 @@ let arm_current = -i(vsrc)
 let r1 = (v(sp) - v(cmc)) / arm_current
 let r3 = (v(in) - v(sp)) / arm_current
 let arm_a = r1 / (r1 + r3)
+let r3_mohm = 1e-6 * r3
+echo "r3_mohm = $&r3_mohm"
 
 * Thermal noise of R1 parallel R3 on both sides, referred by 1/a
 let band = 150 - 0.5
