@@ -95,7 +95,9 @@ blocks:
 # Every configuration runs even when one fails, and the verdicts are
 # printed together at the end.
 signoff: build/spice/kombuf.spice layout pending
-	@mkdir -p build/logs; status=0; for config in $(CONFIGS); do \
+	@mkdir -p build/logs build/signoff
+	@{ git rev-parse --short HEAD; git status --short; } > build/signoff/commit.txt
+	@status=0; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  signoff run $$config > build/logs/signoff.$$name.log 2>&1 || status=1; \
 	  cat build/logs/signoff.$$name.log; \
@@ -141,11 +143,16 @@ schematic-rows:
 results:
 	$(PYTHON) doc/results.py
 
+# The error and noise budget reads the model bench and the rows of the
+# last signoff run, so make test must have run first.
+budget:
+	$(PYTHON) model/budget.py --run build/signoff
+
 # ---------------------------------------------------------------
 # Not built yet
 # ---------------------------------------------------------------
 
-budget datasheet:
+datasheet:
 	@echo "make $@: not built yet; it is listed in signoff/pending" >&2; exit 2
 
 clean:

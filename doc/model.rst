@@ -1,0 +1,112 @@
+.. ---------------------------------------------------------------
+.. model.rst  Error model of the two loops
+.. ---------------------------------------------------------------
+
+kombuf error model
+==================
+
+The error model (model/loop.py) steps the two loops of kombuf in
+discrete time, 2 ns a step, from figures that transistor runs of the
+four blocks give at the same corner. The model bench (model/bench.py,
+bench ``model`` of signoff/kombuf.toml) makes those block runs itself
+on the extracted cells, runs the thd deck on the extracted core beside
+them, and prints the distance between the two THD figures at
+300 mVpk, 1 kHz as thd_agree_db. The row model_thd holds it to 3 dB at
+every corner.
+
+1. Equations
+------------
+
+The summing network gives, for a source src behind Rs = 100 kOhm,
+
+.. code-block:: text
+
+   SP = w_in * L_in(src) + (1 - w_in) * L_cm(CMC),   w_in = (1/(R3+Rs)) / (1/(R3+Rs) + 1/R1)
+   SN = w_fb * L_in(OUT) + (1 - w_fb) * L_cm(CMC),   w_fb = (1/R4) / (1/R4 + 1/R2)
+
+where L_in and L_cm are first-order lags with the time constants that
+the sum bench measures on each path (tau_sp from IN, tau_cmc from
+CMC). The arms are distributed RC lines, so the two differ by about
+12 %. Each chain is a relay on SP (or SN) with its trip point VT, a
+dead zone (the span of SP over which DP moves from 10 to 90 % of the
+supply) and a decision time
+
+.. code-block:: text
+
+   t_det(r) = t_d + k / sqrt(r)
+
+fitted through the three ramp rates r of the det bench. The second term
+is the Miller charge of the first stage drawn through the network. An
+opposite crossing whose edge would come first cancels the pending edge.
+DPB reaches the output stage earlier than DN by the skew that the det
+bench measures in each direction. The two capacitors integrate
+
+.. code-block:: text
+
+   C_L dOUT/dt = I_out(OUT) - (OUT - SN)/R4          push in state 10, pull in 01
+   Ccm dCMC/dt = I_cmx(CMC) - (CMC - SP)/R1 - (CMC - SN)/R2    up in 00, down in 11
+
+with C_L = 50 pF, Ccm from a 1 kHz small signal at CMC in the cmx bench,
+and I_out and I_cmx taken point by point from the 10 mV sweeps of the
+out and cmx benches (only the points where the gates hold their state).
+
+2. Parameters
+-------------
+
+The table below lists what each block run gives to the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 46 40
+
+   * - Bench
+     - Figures
+     - Model quantity
+   * - sum
+     - r1_mohm to r4_mohm, tau_sp_ns, tau_cmc_ns
+     - arm weights, resistor mismatch, the two lags
+   * - det
+     - vt_p_mv, vt_n_mv, dead_zone_mv, rate_mv_per_us, t_det_ns, skew_ns
+     - trip-point offset, dead zone, decision law, skew
+   * - cmx
+     - cmx_up.txt, cmx_dn.txt, ccm_pf
+     - extractor current against CMC, Ccm (extractor time constant Ccm/I_cmx)
+   * - out
+     - out_up.txt, out_dn.txt
+     - output drive against OUT in each direction
+
+A missing or unreadable figure or curve stops the bench, which then
+fails its run. The tests in tests/test_model.py check the relay limit
+cycle against its closed form (band h + 2*s*t_d, period 4*t_d + 2*h/s),
+a linear output stage whose harmonics vanish, the gain that the source
+against R3 sets, and garbled or missing block figures.
+
+3. Predictions
+--------------
+
+Besides THD at 300 mVpk, the bench predicts THD at seven amplitudes from
+50 to 500 mVpk, the gain error and tracking error at the follow bench's
+inputs, the systematic offset, and the ripple, band and dither period
+in hold. ``make budget`` sets them against the rows of the same sign-off
+run, with the offset and noise by source (model/budget.py,
+model/sources.py).
+
+4. Known deviations
+-------------------
+
+The model's band at SP in hold is 30 to 34 % above the transistors' and
+its dither period 9 to 13 % longer (``make budget`` on the sign-off run
+named in the README). The transistor waveform of SP turns about 150 ns
+after each crossing more sharply than two first-order lags allow. A
+charge kick of about 0.6 mV from the first stage onto SP shows in a det
+run that wrote SP's waveform at tt, and explains only part of it. Two
+trial models, outside the committed code, made the band at tt larger
+instead: a Miller capacitance of 0.6 fF times a first-stage gain of 86
+at SP gave 19.8 mV, and the arms as RC ladders (7 fF a unit and
+240 fF at SP, which reproduce tau_sp and tau_cmc) gave 15.2 mV, against
+13.4 mV for the two lags and 10.1 mV on the transistors. Neither is in
+the model. Because the error of the proportional loop grows with the
+band, the model reads THD high at 300 mVpk, by 1.2 to 2.7 dB.
+Below 100 mVpk the transistors' THD stops falling, because the
+harmonics of the dither and ripple no longer shrink with the signal,
+and the model reads low there (doc/thd_sweep.csv).
