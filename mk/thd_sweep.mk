@@ -15,12 +15,15 @@ SWEEP_CORES      ?= 4
 thd-sweep: thd-sweep-spice thd-sweep-model
 	$(PYTHON) doc/thd_sweep.py $(SWEEP_DIR)
 
+# signoff sim exits non-zero when a point misses the thd row's 1 %, and
+# such a point is a result to record, so the status is kept beside the
+# log and doc/thd_sweep.py marks every point without a figure.
 thd-sweep-spice: layout
 	@mkdir -p $(SWEEP_DIR)
 	@{ git rev-parse --short HEAD; git status --short -- spice benches layout; } > $(SWEEP_DIR)/spice.commit
 	signoff sim $(CONFIG) thd --corner $(SWEEP_CORNERS) --at amp=$(SWEEP_AMPLITUDES) \
 	  -j $(SWEEP_CORES) --out $(SWEEP_DIR)/spice > $(SWEEP_DIR)/spice.log 2>&1; \
-	status=$$?; tail -n 30 $(SWEEP_DIR)/spice.log; exit $$status
+	echo $$? > $(SWEEP_DIR)/spice.status; tail -n 30 $(SWEEP_DIR)/spice.log
 
 thd-sweep-model: layout
 	@mkdir -p $(SWEEP_DIR)
