@@ -100,9 +100,11 @@ The other targets are listed below.
 | `make blocks`                 | the four block benches at every corner                  |
 | `make schematic-rows`         | every row bench on the schematic, which `make results` sets beside the extracted figures |
 | `make crossings`              | the benches once at the eight crossings of the ranges, outside CI (doc/crossings.rst) |
+| `make budget`                 | the error and noise budget by source at every corner, from the model bench and rows of the last `make test` |
+| `make datasheet`              | doc/datasheet.rst and its curves from the last `make test` |
+| `make thd-sweep`              | THD against amplitude (50 to 500 mVpk) at the three corners on the extracted core, beside the model, outside CI (doc/thd_sweep.csv) |
 
-The error model, datasheet and THD sweep are not built yet, and their
-targets say so. The Python packages are pinned in requirements.txt,
+The Python packages are pinned in requirements.txt,
 gdstk among them, all served by PyPI under the names the specification
 gives.
 
@@ -114,8 +116,15 @@ specification's locked limits and runs every binding row on the
 extracted core. Each drawn cell also has a configuration of kind analog
 (`signoff/kombuf_sum.toml`, `kombuf_det.toml`, `kombuf_cmx.toml`,
 `kombuf_out.toml` and `kombuf_core.toml` for the whole core) with DRC,
-LVS, extraction and one row on that cell from its own block bench,
-whose limit is a sizing budget. Only a run whose last line
+LVS, extraction and rows on that cell from its own block bench,
+whose limits are sizing budgets. The error model is the command bench
+`model` of `signoff/kombuf.toml` (doc/model.rst), held by the
+model_thd row. Three planted faults are patches under tests/cases/
+that signoff applies to a copy: a VSS shield touching SP (caught by
+LVS), one R4 unit shorted (caught by the a_match row of kombuf_sum, and
+it moves the arm resistance that the model reads) and the output
+stage's inner gates crossed (caught by the iout row of kombuf_out).
+Only a run whose last line
 reads SIGNOFF PASS is signed off. Until then, every row, cell and fault
 that is not met or not built stands in `signoff/pending` with its
 reason, and CI prints that list.
@@ -124,6 +133,9 @@ reason, and CI prints that list.
 
 | File                   | Contents                                        |
 |------------------------|-------------------------------------------------|
+| doc/datasheet.rst      | the datasheet: ports, conditions, every row and the main curves |
+| doc/model.rst          | the error model, its parameters and its known deviations |
+| doc/thd_sweep.csv      | THD against amplitude on the extracted core and from the model (`make thd-sweep`) |
 | doc/operation.rst      | the loop quantities measured at the typical corner |
 | doc/layout.rst         | the drawn core, its matching, shields, area and coupling |
 | doc/crossings.rst      | the figures at the eight crossings of the ranges |
