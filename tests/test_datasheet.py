@@ -1,0 +1,199 @@
+# ---------------------------------------------------------------
+# test_datasheet.py  Worst figures and inputs of the datasheet
+# ---------------------------------------------------------------
+
+import json
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "doc"))
+
+import datasheet  # noqa: E402
+import thd_sweep  # noqa: E402
+from datasheet import Figure, SheetError  # noqa: E402
+
+EXTRACTED = "* The cells of bench hold\n* kombuf, extracted by Magic\n.subckt kombuf IN OUT VDD VSS\n.ends\n"
+SCHEMATIC = "* The cells of bench hold\n.subckt kombuf IN OUT VDD VSS\n.ends\n"
+CONFIG = """kind = "analog"
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.2
+temp = 27
+[[corner]]
+name = "ss"
+process = "ss"
+vdd = 1.08
+temp = 0
+[[bench]]
+name = "hold"
+deck = "benches/hold.sp"
+[[spec]]
+name = "ripple"
+figure = "hold.ripple_mvpp"
+max = 10
+unit = "mV"
+"""
+
+
+def figures(*pairs):
+    return [Figure("row", where, value, "mV", "configured") for where, value in pairs]
+
+
+def model(corner="tt"):
+    return {"corner": corner, "view": "extracted",
+            "blocks": {"iout": {"out_v": [0.3, 0.9], "up_ua": [0.9, 0.6], "dn_ua": [0.6, 1.2]},
+                       "icmx": {"cmc_v": [0.3, 0.65], "up_ua": [1.0, 0.8], "dn_ua": [0.8, 1.0]}},
+            "predicted": {"thd_pct": 0.2, "gain_error_pct": 0.1, "ripple_mvpp": 0.5, "band_mvpp": 9.8,
+                          "dither_us": 1.2, "thd_curve": {"amplitude_mvpk": [100, 300], "thd_pct": [0.05, 0.2]}},
+            "transistor": {"thd_pct": 0.18}, "thd_agree_db": 0.9}
+
+
+# ---------------------------------------------------------------
+# Worst figure and margin
+# ---------------------------------------------------------------
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_of_a_maximum(order):
+    spec = {"name": "ripple", "max": 10}
+    found = datasheet.worst(figures(("tt", 4.0), ("ss", 7.5), ("ff", 2.0))[::order], spec)
+    assert (found.where, found.value) == ("ss", 7.5)
+    assert datasheet.margin(found.value, spec) == pytest.approx(2.5)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_of_a_minimum(order):
+    spec = {"name": "psrr", "min": 35}
+    found = datasheet.worst(figures(("tt", 40.0), ("ss", 33.0))[::order], spec)
+    assert (found.where, found.value) == ("ss", 33.0)
+    assert datasheet.margin(found.value, spec) == pytest.approx(-2.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_of_unequal_bounds_is_by_margin(order):
+    spec = {"name": "offset", "min": -9, "max": 30}
+    found = datasheet.worst(figures(("tt", 25.0), ("ss", -8.0))[::order], spec)
+    assert (found.where, datasheet.margin(found.value, spec)) == ("ss", pytest.approx(1.0))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_row_table_names_worst_corner_and_view(tmp_path, order):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "demo.toml").write_text(CONFIG)
+    lines = ["ripple,tt,0.45,mV,configured", "ripple,ss,0.59,mV,configured"][::order]
+    spec = tmp_path / "spec"
+    spec.mkdir()
+    (spec / "values.csv").write_text("row,where,value,unit,netlist\n" + "\n".join(lines) + "\n")
+    for corner in ("tt", "ss"):
+        (spec / "hold" / corner).mkdir(parents=True)
+        (spec / "hold" / corner / "cells.spice").write_text(EXTRACTED)
+    config = datasheet.Config(tmp_path / "signoff" / "demo.toml")
+    [row] = datasheet.row_table(config, datasheet.read_values(spec / "values.csv"), spec)
+    assert (row.corner, row.worst, row.view, row.status) == ("ss", 0.59, "extracted", "met")
+    assert row.margin == pytest.approx(9.41)
+
+
+def test_cells_view(tmp_path):
+    path = tmp_path / "cells.spice"
+    for text, view in ((EXTRACTED, "extracted"), (SCHEMATIC, "schematic"),
+                       (EXTRACTED + ".subckt kombuf_det SP SN\n.ends\n", "extracted and schematic")):
+        path.write_text(text)
+        assert datasheet.cells_view(path) == view
+
+
+# ---------------------------------------------------------------
+# Missing and garbled inputs
+# ---------------------------------------------------------------
+
+@pytest.mark.parametrize("text", ["row,where,value,unit,netlist\nripple,tt,abc,mV,configured\n",
+                                  "row,where,value\nripple,tt,0.4\n",
+                                  "row,where,value,unit,netlist\nripple,tt,0.4,mV\n"])
+def test_garbled_values_fail(tmp_path, text):
+    (tmp_path / "values.csv").write_text(text)
+    with pytest.raises(SheetError):
+        datasheet.read_values(tmp_path / "values.csv")
+
+
+def test_missing_values_fail(tmp_path):
+    with pytest.raises(SheetError, match="values.csv missing"):
+        datasheet.read_values(tmp_path / "values.csv")
+
+
+def test_model_is_read(tmp_path):
+    (tmp_path / "model.json").write_text(json.dumps(model()))
+    found = datasheet.read_model(tmp_path / "model.json", "tt")
+    assert found["blocks"]["iout"][2] == [0.6, 1.2]
+    assert found["predicted"]["thd_curve"] == ([100.0, 300.0], [0.05, 0.2])
+
+
+@pytest.mark.parametrize("damage", ["no file", "not json", "no agreement", "short curve", "other corner", "text"])
+def test_bad_model_fails(tmp_path, damage):
+    data = model("ss" if damage == "other corner" else "tt")
+    if damage == "no agreement":
+        del data["thd_agree_db"]
+    if damage == "short curve":
+        data["predicted"]["thd_curve"]["thd_pct"] = [0.2]
+    if damage == "text":
+        data["transistor"]["thd_pct"] = "0.18"
+    path = tmp_path / "model.json"
+    if damage == "not json":
+        path.write_text("{corner: tt")
+    elif damage != "no file":
+        path.write_text(json.dumps(data))
+    with pytest.raises(SheetError, match="model.json"):
+        datasheet.read_model(path, "tt")
+
+
+def test_budget_without_a_corner_fails(tmp_path):
+    entry = {"corner": "tt", "noise": [{"source": "R1 and R2", "uvrms": 12.0}],
+             "noise_total_uvrms": 12.0, "noise_bench_uvrms": 13.0}
+    (tmp_path / "budget.json").write_text(json.dumps([entry]))
+    assert datasheet.read_budget(tmp_path / "budget.json", ["tt"])["tt"]["noise"] == [("R1 and R2", 12.0)]
+    with pytest.raises(SheetError, match="no entry for ss"):
+        datasheet.read_budget(tmp_path / "budget.json", ["tt", "ss"])
+
+
+def test_commit_file(tmp_path):
+    (tmp_path / "commit.txt").write_text("f08155b\n M spice/kombuf.spice\n")
+    assert datasheet.read_commit(tmp_path / "commit.txt") == ("f08155b", [" M spice/kombuf.spice"])
+    (tmp_path / "commit.txt").write_text("not a commit\n")
+    with pytest.raises(SheetError):
+        datasheet.read_commit(tmp_path / "commit.txt")
+
+
+def test_empty_run_folder_fails(tmp_path):
+    with pytest.raises(SystemExit, match="report.json missing"):
+        datasheet.main(["--run", str(tmp_path), "--commit", "f08155b", "--out", str(tmp_path / "doc")])
+    assert not (tmp_path / "doc").exists()
+
+
+# ---------------------------------------------------------------
+# THD sweep
+# ---------------------------------------------------------------
+
+def test_sweep_points_and_status():
+    assert thd_sweep.parse_point("tt_1p20V_27C amp=0.05") == ("tt_1p20V_27C", 50.0)
+    assert thd_sweep.parse_point("ss_1p08V_0C_amp_0.3") == ("ss_1p08V_0C", 300.0)
+    assert [thd_sweep.status(value) for value in (1.0, 1.001, None)] == ["met", "above 1 %", "run failed"]
+    with pytest.raises(SheetError):
+        thd_sweep.parse_point("tt_1p20V_27C")
+
+
+def test_sweep_records_a_failed_point(tmp_path):
+    spec = tmp_path / "spec"
+    spec.mkdir()
+    (spec / "values.csv").write_text("row,where,value,unit,netlist\n"
+                                     "thd,tt_1p20V_27C amp=0.1,0.05,%,configured\n"
+                                     "thd,tt_1p20V_27C amp=0.3,0.19,%,configured\n"
+                                     "thd,ss_1p08V_0C amp=0.1,0.06,%,configured\n")
+    points, _ = thd_sweep.transistor_points(tmp_path)
+    assert ("ss_1p08V_0C", 300.0, None, "extracted") in points
+    assert len(points) == 4
+
+
+def test_sweep_without_values_fails(tmp_path):
+    with pytest.raises(SheetError, match="values.csv missing"):
+        thd_sweep.transistor_points(tmp_path)
