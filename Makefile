@@ -34,6 +34,7 @@ setup:
 include mk/tables.mk
 include mk/crossings.mk
 include mk/thd_sweep.mk
+include mk/datasheet.mk
 
 # ---------------------------------------------------------------
 # Sizing
@@ -95,8 +96,8 @@ blocks:
 # Every configuration runs even when one fails, and the verdicts are
 # printed together at the end.
 signoff: build/spice/kombuf.spice layout pending
-	@mkdir -p build/logs build/signoff
-	@{ git rev-parse --short HEAD; git status --short; } > build/signoff/commit.txt
+	@mkdir -p build/logs
+	@{ git rev-parse --short HEAD; git status --short; } > build/commit.txt
 	@status=0; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  signoff run $$config > build/logs/signoff.$$name.log 2>&1 || status=1; \
@@ -146,14 +147,7 @@ results:
 # The error and noise budget reads the model bench and the rows of the
 # last signoff run, so make test must have run first.
 budget:
-	$(PYTHON) model/budget.py --run build/signoff
-
-# ---------------------------------------------------------------
-# Not built yet
-# ---------------------------------------------------------------
-
-datasheet:
-	@echo "make $@: not built yet; it is listed in signoff/pending" >&2; exit 2
+	$(PYTHON) model/budget.py --run build
 
 clean:
 	rm -rf build

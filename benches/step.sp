@@ -72,6 +72,11 @@ while k lt 14
   echo "overshoot_mv = $&overshoot_mv"
   let k = k + 1
 end
+
+* waveform for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata step.txt v(out)
 .endc
 
 .end

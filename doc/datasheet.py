@@ -39,6 +39,7 @@ OUTPUT_STAGE = "kombuf_out"
 THD_AMPLITUDE_MVPK = 300
 OUT_VOLTS = (0.3, 0.6, 0.9)
 HOLD_WINDOW = (650e-6, 656e-6)
+STEP_EDGES_US = (603.7, 654.07)     # a rising and a falling edge of the step bench
 FIGURE_SIZE = (5, 3.5)
 DPI = 100
 COLOURS = ("C0", "C3", "C2", "C1", "C4")
@@ -305,12 +306,16 @@ def read_model(path, corner):
         raise SheetError(f"{what}: view {view!r} is neither extracted nor schematic")
     blocks = field(data, "blocks", what)
     curves = {}
+    # each direction keeps its own span, where the gates hold the state
     for block, axis in (("iout", "out_v"), ("icmx", "cmc_v")):
         entry = field(blocks, block, f"{what} blocks")
         volts = numbers(field(entry, axis, f"{what} {block}"), f"{what} {block}.{axis}")
+        volts_down = numbers(field(entry, f"{axis}_down", f"{what} {block}"), f"{what} {block}.{axis}_down")
         curves[block] = (volts,
                          numbers(field(entry, "up_ua", f"{what} {block}"), f"{what} {block}.up_ua", len(volts)),
-                         numbers(field(entry, "dn_ua", f"{what} {block}"), f"{what} {block}.dn_ua", len(volts)))
+                         volts_down,
+                         numbers(field(entry, "dn_ua", f"{what} {block}"), f"{what} {block}.dn_ua",
+                                 len(volts_down)))
     predicted = field(data, "predicted", what)
     model = {key: number(field(predicted, key, f"{what} predicted"), f"{what} predicted.{key}")
              for key in MODEL_FIGURES}
@@ -390,7 +395,7 @@ class Run:
         paths += [self.signoff(name) / "spec" / "values.csv" for name, config in self.configs.items() if config.specs]
         for corner in self.corners:
             paths += [self.spec("model", corner) / "model.json", self.spec("hold", corner) / "hold.txt",
-                      self.spec("step", corner) / "run.log", self.spec("out", corner, OUTPUT_STAGE) / "run.log"]
+                      self.spec("step", corner) / "step.txt", self.spec("out", corner, OUTPUT_STAGE) / "run.log"]
         return paths + [self.folder / "budget" / "budget.json", ROOT / "doc" / "layout.png"]
 
     def signoff(self, name):
@@ -421,6 +426,15 @@ class Run:
         except MeasureError as error:
             raise SheetError(str(error)) from None
         return data, read_log(self.spec("hold", corner) / "post.log", ("ripple_mvpp", "band_mvpp", "dither_us"))
+
+    def step_wave(self, corner):
+        try:
+            data = read_wrdata(self.spec("step", corner) / "step.txt")
+        except MeasureError as error:
+            raise SheetError(str(error)) from None
+        if "v(out)" not in data:
+            raise SheetError(f"{rel(self.spec('step', corner) / 'step.txt')}: no column v(out)")
+        return data
 
     def steps(self, corner):
         found = read_log(self.spec("step", corner) / "run.log", ("rise_us", "overshoot_mv"))
@@ -524,24 +538,21 @@ def plot_thd(run, models, thd, limit, path):
 
 
 def plot_steps(run, limit, path):
-    figure, axes = plt.subplots(2, 1, figsize=FIGURE_SIZE, sharex=True)
+    figure, axes = plt.subplots(1, 2, figsize=FIGURE_SIZE, sharey=True)
     for corner in run.corners:
-        rise, overshoot = run.steps(corner)
-        edges = np.arange(1, len(rise) + 1)
-        for axis, values in zip(axes, (rise, overshoot)):
-            values = np.array(values)
-            axis.plot(edges[0::2], values[0::2], "^", color=colour(run.corners, corner), markersize=4)
-            axis.plot(edges[1::2], values[1::2], "v", color=colour(run.corners, corner), markersize=4,
-                      markerfacecolor="none")
-    axes[0].set_ylabel("10-90 % (us)")
-    axes[1].set_ylabel("overshoot (mV)")
-    axes[1].axhline(limit, color="0.5", linestyle="--", linewidth=0.8)
-    axes[1].set_xlabel("edge (100 mV about 0.6 V, every 50.37 us)")
-    for axis in axes:
+        data = run.step_wave(corner)
+        for axis, start in zip(axes, STEP_EDGES_US):
+            try:
+                time, values = window(data["time"], data["v(out)"], 1e-6 * (start - 5), 1e-6 * (start + 35))
+            except MeasureError as error:
+                raise SheetError(f"step at {corner}: {error}") from None
+            axis.plot(1e6 * time - start, 1e3 * (values - 0.6), color=colour(run.corners, corner), linewidth=0.8)
+    for axis, sign in zip(axes, (1, -1)):
+        axis.axhline(sign * (50 + limit), color="0.5", linestyle="--", linewidth=0.8)
+        axis.set_xlabel("time from the edge (us)")
         axis.grid(alpha=0.3)
-        axis.margins(y=0.15)
-    finish(figure, "step response, rising edges filled, falling open", f"extracted | {run.label}", path,
-           run.corners)
+    axes[0].set_ylabel("OUT - 0.6 V (mV)")
+    finish(figure, "100 mV steps, rising and falling", f"extracted | {run.label}", path, run.corners)
 
 
 def plot_hold(run, path):
@@ -568,11 +579,11 @@ def plot_hold(run, path):
 def plot_iout(run, models, budget, path):
     figure, axis = plt.subplots(figsize=FIGURE_SIZE)
     for corner in run.corners:
-        volts, up, down = models[corner]["blocks"]["iout"]
+        volts, up, volts_down, down = models[corner]["blocks"]["iout"]
         points_up, points_down = run.iout_points(corner)
         shade = colour(run.corners, corner)
         axis.plot(volts, up, "-", color=shade, linewidth=1)
-        axis.plot(volts, down, "--", color=shade, linewidth=1)
+        axis.plot(volts_down, down, "--", color=shade, linewidth=1)
         axis.plot(OUT_VOLTS, points_up, "o", color=shade, markersize=4)
         axis.plot(OUT_VOLTS, points_down, "s", color=shade, markersize=4, markerfacecolor="none")
     axis.axhline(budget, color="0.5", linestyle=":", linewidth=0.8)
@@ -717,7 +728,7 @@ def compose(run, staging, out):
             " and cap_cmim only. It holds the 50 pF electrode-bias and ADC common-mode net of an ECG patch at"
             " the voltage of a 100 kOhm source. It is a digital-based OTA, the technique described in Design"
             " of an Analog and of a Digital-Based OTA in Flexible Integrated Circuit Technology (Adibi,"
-            " Rubino, Toledo and Crovetti, ICECS 2022, section II). A megohm summing network adds a common-mode"
+            " Rubino, Toledo and Crovetti, ICECS 2022, section II.B). A megohm summing network adds a common-mode"
             " compensation voltage (CMC) to both inputs, two long-channel inverter chains read the signs of the"
             " summed inputs against their trip point, and AND and NOR gates turn the two signs into pushes of"
             " current on the output or on CMC. The buffer has no bias current, no reference and no"
@@ -757,7 +768,7 @@ def compose(run, staging, out):
                   " column gives the tag of each row."),
         rows_table(locked_rows),
         heading("5.2 Rows of the drawn cells", "~"),
-        paragraph("Each drawn cell's own configuration holds one block figure to a sizing budget. The table"
+        paragraph("Each drawn cell's own configuration holds block figures to sizing budgets. The table"
                   f" below gives those rows from the same run, every one on the extracted cell ({run_text})."),
         rows_table([row._replace(name=f"{name}: {row.name}") for name, rows in block_rows.items() for row in rows]),
         heading("5.3 Error model", "~"),
@@ -775,11 +786,11 @@ def compose(run, staging, out):
                      f" {run_text}."),
         heading("6.2 Step response", "~"),
         paragraph("The step bench moves the source by 100 mV about 0.6 V fourteen times, and the edges fall at"
-                  " different phases of the dither. The bench keeps no waveform. The figure gives the 10-90 %"
-                  " transition time and the overshoot of each edge instead."),
-        figure_block(names["step"], f"Figure 2. Transition time and overshoot of each edge, rising edges"
-                     f" filled and falling edges open (tag extracted), from {run_text}. The dashed line is the"
-                     f" {overshoot_spec['max']:g} mV overshoot limit."),
+                  " different phases of the dither. The figure shows the rising edge at"
+                  f" {STEP_EDGES_US[0]:g} us and the falling edge at {STEP_EDGES_US[1]:g} us at each corner. The"
+                  " rows table holds the worst transition time and overshoot over all fourteen edges."),
+        figure_block(names["step"], f"Figure 2. Step response (tag extracted), from {run_text}. The dashed"
+                     f" lines lie {overshoot_spec['max']:g} mV beyond the final level, the overshoot limit."),
         heading("6.3 Output in hold", "~"),
         paragraph("With a 0.6 V DC input, SP dithers in a triangle about the trip point and OUT carries a ripple"
                   " of a fraction of a millivolt. The figure shows"

@@ -191,18 +191,21 @@ def report(budgets, commit):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--run", default=str(ROOT / "build" / "signoff"),
-                        help="folder holding kombuf/ and kombuf_core/ of one sign-off run")
+    parser.add_argument("--run", default=str(ROOT / "build"),
+                        help="build folder of one make test, with signoff/ and commit.txt")
     parser.add_argument("--out", default=str(ROOT / "build" / "budget"))
     arguments = parser.parse_args(argv)
     run = Path(arguments.run)
+    signoff = run / "signoff"
     try:
-        values = bench_values(run / "kombuf")
-        core_values = bench_values(run / "kombuf_core")
-        budgets = [corner_budget(run / "kombuf", run / "kombuf_core", corner, values, core_values)
+        values = bench_values(signoff / "kombuf")
+        core_values = bench_values(signoff / "kombuf_core")
+        budgets = [corner_budget(signoff / "kombuf", signoff / "kombuf_core", corner, values, core_values)
                    for corner in CORNERS]
         commit_file = run / "commit.txt"
-        commit = commit_file.read_text().split()[0] if commit_file.is_file() else "an unrecorded commit"
+        if not commit_file.is_file():
+            raise ModelError(f"{commit_file}: no such file; make test writes it")
+        commit = commit_file.read_text()
     except (ModelError, sources.MissingCoefficient, OSError, KeyError, ValueError) as error:
         print(f"budget: {error}", file=sys.stderr)
         return 1
@@ -210,7 +213,8 @@ def main(argv=None):
     out = Path(arguments.out)
     out.mkdir(parents=True, exist_ok=True)
     (out / "budget.json").write_text(json.dumps(budgets, indent=1) + "\n")
-    text_report = report(budgets, commit)
+    (out / "commit.txt").write_text(commit)
+    text_report = report(budgets, commit.split()[0])
     (out / "budget.txt").write_text(text_report + "\n")
     print(text_report)
     return 0

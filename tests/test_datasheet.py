@@ -45,8 +45,8 @@ def figures(*pairs):
 
 def model(corner="tt"):
     return {"corner": corner, "view": "extracted",
-            "blocks": {"iout": {"out_v": [0.3, 0.9], "up_ua": [0.9, 0.6], "dn_ua": [0.6, 1.2]},
-                       "icmx": {"cmc_v": [0.3, 0.65], "up_ua": [1.0, 0.8], "dn_ua": [0.8, 1.0]}},
+            "blocks": {"iout": {"out_v": [0.3, 0.9], "up_ua": [0.9, 0.6], "out_v_down": [0.3, 0.9], "dn_ua": [0.6, 1.2]},
+                       "icmx": {"cmc_v": [0.3, 0.65], "up_ua": [1.0, 0.8], "cmc_v_down": [0.3, 0.65], "dn_ua": [0.8, 1.0]}},
             "predicted": {"thd_pct": 0.2, "gain_error_pct": 0.1, "ripple_mvpp": 0.5, "band_mvpp": 9.8,
                           "dither_us": 1.2, "thd_curve": {"amplitude_mvpk": [100, 300], "thd_pct": [0.05, 0.2]}},
             "transistor": {"thd_pct": 0.18}, "thd_agree_db": 0.9}
@@ -125,7 +125,7 @@ def test_missing_values_fail(tmp_path):
 def test_model_is_read(tmp_path):
     (tmp_path / "model.json").write_text(json.dumps(model()))
     found = datasheet.read_model(tmp_path / "model.json", "tt")
-    assert found["blocks"]["iout"][2] == [0.6, 1.2]
+    assert found["blocks"]["iout"][3] == [0.6, 1.2]
     assert found["predicted"]["thd_curve"] == ([100.0, 300.0], [0.05, 0.2])
 
 
