@@ -521,13 +521,33 @@ def finish(figure, title, footer, path, corners=()):
     plt.close(figure)
 
 
+def sweep_points(path=ROOT / "doc" / "thd_sweep.csv"):
+    """Extracted points of the committed THD sweep, by corner; none if it is absent."""
+    points = {}
+    if not path.is_file():
+        return points
+    rows = [line for line in path.read_text().splitlines() if line and not line.startswith("#")]
+    for entry in csv.DictReader(rows):
+        if entry.get("view") == "extracted" and entry.get("thd_pct"):
+            try:
+                points.setdefault(entry["corner"], []).append(
+                    (float(entry["amplitude_mvpk"]), float(entry["thd_pct"])))
+            except (KeyError, ValueError):
+                raise SheetError(f"{rel(path)}: unreadable line {entry}") from None
+    return points
+
+
 def plot_thd(run, models, thd, limit, path):
+    sweep = sweep_points()
     figure, axis = plt.subplots(figsize=FIGURE_SIZE)
     for corner in run.corners:
         amplitude, values = models[corner]["predicted"]["thd_curve"]
         axis.plot(amplitude, values, "-", color=colour(run.corners, corner), linewidth=1)
         if corner in thd:
             axis.plot(THD_AMPLITUDE_MVPK, thd[corner], "o", color=colour(run.corners, corner), markersize=5)
+        swept = sweep.get(corner, [])
+        if swept:
+            axis.plot(*zip(*swept), "o", color=colour(run.corners, corner), markersize=5, markerfacecolor="none")
     axis.axhline(limit, color="0.5", linestyle="--", linewidth=0.8)
     axis.set_yscale("log")
     axis.set_xlabel("amplitude (mVpk)")
@@ -783,7 +803,8 @@ def compose(run, staging, out):
                   f" {thd_spec['max']:g} % at {THD_AMPLITUDE_MVPK} mVpk (dashed line)." + sweep_reference()),
         figure_block(names["thd"], f"Figure 1. THD against amplitude. The lines are the model's prediction (tag"
                      f" model) and the dots the thd row at {THD_AMPLITUDE_MVPK} mVpk (tag extracted), from"
-                     f" {run_text}."),
+                     f" {run_text}. The open circles are the THD sweep of doc/thd_sweep.csv (tag extracted,"
+                     " made by make thd-sweep outside CI, whose first lines name its commits)."),
         heading("6.2 Step response", "~"),
         paragraph("The step bench moves the source by 100 mV about 0.6 V fourteen times, and the edges fall at"
                   " different phases of the dither. The figure shows the rising edge at"
