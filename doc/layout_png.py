@@ -34,7 +34,7 @@ def main():
     view.set_config("text-visible", "false")
     view.max_hier()
     view.zoom_fit()
-    view.save_image(args.out, 900, 900)
+    view.save_image(args.out, 700, 700)
     print(f"wrote {args.out}")
 
 

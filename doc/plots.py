@@ -69,7 +69,7 @@ def plot_thd(corner, label, path):
     residue = out - basis @ coefficients
 
     two_panels(1e3 * time, "time (ms)", (out, "OUT (V)"), (1e3 * residue, "OUT less fundamental (mV)"),
-               f"300 mVpk at 1 kHz, {corner}, schematic ({label})", path)
+               f"300 mVpk at 1 kHz, {corner}, extracted ({label})", path)
 
 
 # ---------------------------------------------------------------
@@ -83,7 +83,7 @@ def plot_hold(corner, label, path):
 
     two_panels(1e6 * time[keep], "time (us)", (1e3 * data["v(xdut.SP)"][keep], "SP (mV)"),
                (1e3 * data["v(out)"][keep], "OUT (mV)"),
-               f"hold at 0.6 V, {corner}, schematic ({label})", path)
+               f"hold at 0.6 V, {corner}, extracted ({label})", path)
 
 
 # ---------------------------------------------------------------
@@ -101,7 +101,7 @@ def plot_iout(label, path):
     axis.set_ylabel("I_out (uA)")
     axis.grid(alpha=0.3)
     axis.legend(fontsize=7, ncol=2)
-    figure.suptitle(f"output stage current, out bench, schematic ({label})", fontsize=9)
+    figure.suptitle(f"output stage current, out bench, extracted ({label})", fontsize=9)
     figure.tight_layout()
     figure.savefig(path, dpi=80)
     plt.close(figure)
