@@ -811,7 +811,8 @@ def compose(run, staging, out):
                   f" {STEP_EDGES_US[0]:g} us and the falling edge at {STEP_EDGES_US[1]:g} us at each corner. The"
                   " rows table holds the worst transition time and overshoot over all fourteen edges."),
         figure_block(names["step"], f"Figure 2. Step response (tag extracted), from {run_text}. The dashed"
-                     f" lines lie {overshoot_spec['max']:g} mV beyond the final level, the overshoot limit."),
+                     f" lines lie {overshoot_spec['max']:g} mV beyond the ideal levels of +-50 mV. The overshoot"
+                     " row measures from the settled level, which the gain error puts a few millivolts inside."),
         heading("6.3 Output in hold", "~"),
         paragraph("With a 0.6 V DC input, SP dithers in a triangle about the trip point and OUT carries a ripple"
                   " of a fraction of a millivolt. The figure shows"
