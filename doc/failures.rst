@@ -210,3 +210,23 @@ after a decision: on the extracted core it reaches 13.5 mV at ss and
 (``signoff run signoff/kombuf.toml`` and ``make schematic-rows``, both
 on commit 09837b2). Every row is met, but the overshoot row has the
 least margin of the binding rows.
+
+11. Detector skew seen with schematic neighbours
+------------------------------------------------
+
+Seen: the model bench, which simulates every leaf extracted, read a
+skew of 4.01 and 3.13 ns at ff from its own det run, where the row of
+signoff/kombuf_det.toml gave 1.99 and -0.98 ns on the same layout.
+
+Cause: that configuration listed kombuf_det alone, so its det bench
+simulated the extracted detector between the schematic kombuf_sum,
+kombuf_cmx and kombuf_out. The extracted gates and wiring on DN load
+chain N more than chain P's DPB, so DN comes later.
+
+Fix: signoff/kombuf_det.toml lists the three neighbours with their
+layouts as well. The skew row now reads 3.98 and 3.41 ns at tt, 4.91
+and 4.40 ns at ss and 4.01 and 3.13 ns at ff (``signoff run
+signoff/kombuf_det.toml`` on commit 7dbbbd9 plus
+that change), within the 5 ns budget by 0.09 ns at ss. The figures of
+item 9 were taken with the schematic neighbours. The same run gives
+t_dec of 576 to 669 ns at tt and 745 to 962 ns at ss.

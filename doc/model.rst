@@ -105,7 +105,17 @@ instead: a Miller capacitance of 0.6 fF times a first-stage gain of 86
 at SP gave 19.8 mV, and the arms as RC ladders (7 fF a unit and
 240 fF at SP, which reproduce tau_sp and tau_cmc) gave 15.2 mV, against
 13.4 mV for the two lags and 10.1 mV on the transistors. Neither is in
-the model. Because the error of the proportional loop grows with the
+the model. A small-signal run of the sum bench from CMC to SP points
+the other way. At 631 kHz, near the dither frequency, the phase is
+54.2 degrees with SP parked at the trip point and 58.7 degrees with SP
+10 mV below it, where tau_cmc is taken, and the magnitude is 0.351
+against 0.360. Above the first stage's output pole its gate-drain
+coupling loads SP like a conductance, which cuts the triangle at SP and
+its lag at once. That run was made on a copy of the sum bench at tt
+(the extracted kombuf_sum and the schematic detector) and is not in CI.
+A hold run on the extracted core at tt that wrote CMC, DP and DN gives
+a CMC band of 46.1 mV against the model's 51.0 mV, and 108 and 93 ns
+from SP's crossing to DP's edge against 115 ns in the decision law. Because the error of the proportional loop grows with the
 band, the model reads THD high at 300 mVpk, by 1.2 to 2.7 dB.
 Below 100 mVpk the transistors' THD stops falling, because the
 harmonics of the dither and ripple no longer shrink with the signal,
