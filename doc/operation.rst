@@ -143,20 +143,54 @@ of the dither at the edge does matter.
 
 The noise figure is an estimate. ngspice has no periodic noise
 analysis and its devices make no noise in a transient, so the noise
-bench runs .noise on kombuf_sum and kombuf_det with CMC set so that SP
-sits at the first stage's trip point, and refers the noise at the
-difference of the two first-stage outputs to the source. In the CI run
-of commit 0ba211b (``CI=true bash .ci/run``) it gives 64 uVrms from
-0.5 to 150 Hz at the typical corner. The CI run of commit b19b1bb,
-before the first stages' area was doubled, gave 90 uVrms, and the drop
-is what flicker noise would show.
+bench runs .noise on kombuf_sum and kombuf_det with both chains at
+their first stage's trip point (FB at the voltage that the source
+leaves on IN), and refers the noise at the difference of the two
+first-stage outputs to the source over 0.5 to 150 Hz. The bench splits
+the noise by source group and stops if the groups miss the total by
+more than 1 % of its power.
 
-Two decks outside the benches, neither of them kept, show where the
-noise comes from. The first is a copy of benches/noise.sp, run once on
-commit 923bf1c with every rhigh unit replaced by a plain 0.4 MOhm
-resistor (thermal noise only). The figure did not move (90 uVrms
-either way), so the detector's MOS noise dominates, which in this band
-is the first stages' flicker noise. In the second, at tt_1p20V_27C, a
-lone 0.4 MOhm rhigh unit gives 0.96 uVrms over the band, against
-1.0 uVrms of thermal noise expected, so the kit's rhigh does make noise
-in .noise.
+The table below gives the split on the extracted kombuf_sum and
+kombuf_det at the three corners (``signoff sim signoff/kombuf.toml
+noise --corner tt_1p20V_27C,ss_1p08V_0C,ff_1p32V_70C`` on commit
+1b62784), in uVrms at the input.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Source
+     - tt_1p20V_27C
+     - ss_1p08V_0C
+     - ff_1p32V_70C
+   * - first stages, flicker
+     - 68.79
+     - 59.37
+     - 86.18
+   * - first stages, thermal
+     - 1.76
+     - 2.04
+     - 1.80
+   * - rhigh arms, thermal
+     - 7.20
+     - 7.88
+     - 6.39
+   * - rhigh arms, flicker
+     - 1.00
+     - 1.48
+     - 0.45
+   * - 100 kOhm source
+     - 0.50
+     - 0.48
+     - 0.53
+   * - total (noise_uvrms)
+     - 69.20
+     - 59.95
+     - 86.44
+
+The first stages' flicker noise dominates. The rhigh thermal figure is
+within 0.3 % of 4kT times R1 parallel to R3 plus the source, on both
+sides, referred by 1/a, and a lone rhigh unit gives exactly 4kTRB, so
+the kit's rhigh does make noise in .noise. The CI run of commit 0ba211b
+gave 64 uVrms at tt with FB held at 0.6 V, which set chain N 97 mV off
+its trip point, and with the band cut at 141 Hz by the decade sweep.
