@@ -135,7 +135,7 @@ plots:
 
 # The README sets the extracted figures of the last signoff run against
 # the schematic ones of every row, from this run outside CI.
-ROWS := follow hold offset step thd psrr noise
+ROWS := follow hold offset step thd psrr noise model
 
 schematic-rows:
 	signoff sim $(CONFIG) $(ROWS) --schematic --out build/sim/schematic
