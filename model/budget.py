@@ -184,7 +184,7 @@ def report(budgets, commit):
         lines.append(f"    {'sum of the sources':<52} {text(budget['noise_total_uvrms'], 4):>8}  "
                      f"noise bench {text(budget['noise_bench_uvrms'], 4)}")
         lines.append(f"    {'4kTR of R1 || R3 on both sides, times 1/a':<52} "
-                     f"{budget['noise_resistors_4ktr_uvrms']:8.2f}  model")
+                     f"{budget['noise_resistors_4ktr_uvrms']:8.2f}  formula, printed by the noise bench")
         lines.append("")
     return "\n".join(lines)
 
