@@ -115,7 +115,18 @@ its lag at once. That run was made on a copy of the sum bench at tt
 (the extracted kombuf_sum and the schematic detector) and is not in CI.
 A hold run on the extracted core at tt that wrote CMC, DP and DN gives
 a CMC band of 46.1 mV against the model's 51.0 mV, and 108 and 93 ns
-from SP's crossing to DP's edge against 115 ns in the decision law. Because the error of the proportional loop grows with the
+from SP's crossing to DP's edge against 115 ns in the decision law.
+
+A third trial model, also outside the committed code, steps SP against
+its motion by a fixed kick at each edge of DP (and SN at each edge of
+DN), decaying with tau_sp, as the first stage's gate-drain charge would.
+With a 2 mV kick the hold figures at tt come close to the transistors'
+(band 9.5 mV, CMC band 46.9 mV, dither period 1.36 us), but THD at
+300 mVpk moves to 3.8, 3.6 and 1.6 dB above the transistors' at tt, ss
+and ff, and with 1 mV or 3 mV it moves by -0.7 to +4.4 dB from corner to
+corner. A step at the edge is too coarse for the timing of the pushes,
+so the kick is left out until its charge and timing can be taken from a
+det run (trial runs on the block runs of the CI run of 13620eb). Because the error of the proportional loop grows with the
 band, the model reads THD high at 300 mVpk, by 1.2 to 2.7 dB.
 Below 100 mVpk the transistors' THD stops falling, because the
 harmonics of the dither and ripple no longer shrink with the signal,
