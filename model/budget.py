@@ -19,7 +19,6 @@ from loop import SOURCE_OHM, ModelError  # noqa: E402
 
 CORNERS = ("tt_1p20V_27C", "ss_1p08V_0C", "ff_1p32V_70C")
 INPUT = 0.6
-FOLLOW_SWING = 0.25
 
 
 # ---------------------------------------------------------------
@@ -90,7 +89,7 @@ def hold_figures(run, corner):
 # Budget at one corner
 # ---------------------------------------------------------------
 
-def corner_budget(run, core_run, corner, values, core_values):
+def corner_budget(run, corner, values, core_values):
     record = model_record(run, corner)
     blocks = record["blocks"]
     predicted = record["predicted"]
@@ -200,7 +199,7 @@ def main(argv=None):
     try:
         values = bench_values(signoff / "kombuf")
         core_values = bench_values(signoff / "kombuf_core")
-        budgets = [corner_budget(signoff / "kombuf", signoff / "kombuf_core", corner, values, core_values)
+        budgets = [corner_budget(signoff / "kombuf", corner, values, core_values)
                    for corner in CORNERS]
         commit_file = run / "commit.txt"
         if not commit_file.is_file():
