@@ -176,4 +176,8 @@ of simulation on two cores.
 The CI run of commit e903fde (``CI=true bash .ci/run`` on a fresh clone
 with an empty HOME) took 25.5 minutes of wall time and 142 CPU-minutes
 on 8 cores. The same work on two cores is about 71 minutes, against the
-limit of 120.
+limit of 120. With the model bench (its own block runs and a thd run
+of the extracted core at each corner) and the two circuit faults, the
+CI run of commit 4cba335, made the same way, took 24.2 minutes of wall
+time and 137 CPU-minutes (136 min user, 1 min system) on 8 cores, about
+68 minutes on two cores.
