@@ -5,6 +5,7 @@
 
 import argparse
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -88,6 +89,34 @@ def read_wrdata(path, scale="time"):
         raise MeasureError(f"{path}: fewer than 2 time points")
 
     return {name: data[:, index].copy() for index, name in enumerate(names)}
+
+
+# ---------------------------------------------------------------
+# Printed figures
+# ---------------------------------------------------------------
+
+FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
+
+
+def printed_figures(log):
+    """Figures that a deck or script printed as 'name = number', in order."""
+    log = Path(log)
+    if not log.is_file():
+        raise MeasureError(f"{log}: no such file")
+    figures = {}
+    for line in log.read_text(errors="replace").splitlines():
+        match = FIGURE.match(line.strip())
+        if not match:
+            continue
+        name, text = match.groups()
+        try:
+            value = float(text)
+        except ValueError:
+            raise MeasureError(f"{log}: '{line.strip()}' is not a number") from None
+        if not math.isfinite(value):
+            raise MeasureError(f"{log}: '{line.strip()}' is not finite")
+        figures.setdefault(name, []).append(value)
+    return figures
 
 
 def column(data, name):

@@ -29,8 +29,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "doc"))
 
-from measure import MeasureError, read_wrdata, window  # noqa: E402
-from plots import figures as log_figures  # noqa: E402
+from measure import MeasureError, printed_figures, read_wrdata, window  # noqa: E402
 from results import limit_text  # noqa: E402
 
 LOCKED = "kombuf"
@@ -132,9 +131,9 @@ def read_log(path, names):
     if not path.is_file():
         raise SheetError(f"{rel(path)} missing")
     try:
-        found = log_figures(path)
-    except ValueError as error:
-        raise SheetError(f"{rel(path)}: unparsed figure line ({error})") from None
+        found = printed_figures(path)
+    except MeasureError as error:
+        raise SheetError(f"{rel(path)}: {error}") from None
     for name in names:
         if name not in found:
             raise SheetError(f"{rel(path)}: no line '{name} = number'")

@@ -17,7 +17,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
-from measure import read_wrdata  # noqa: E402
+from measure import printed_figures, read_wrdata  # noqa: E402
 
 SPEC = ROOT / "build" / "signoff" / "kombuf" / "spec"
 SIM = ROOT / "build" / "sim"
@@ -28,15 +28,6 @@ def commit():
     result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
                             capture_output=True, text=True, check=True)
     return result.stdout.strip()
-
-
-def figures(log):
-    values = {}
-    for line in Path(log).read_text().splitlines():
-        parts = line.split()
-        if len(parts) >= 3 and parts[1] == "=":
-            values.setdefault(parts[0], []).append(float(parts[2]))
-    return values
 
 
 def two_panels(time, time_label, upper, lower, title, path):
@@ -94,7 +85,7 @@ def plot_iout(label, path):
     volts = (0.3, 0.6, 0.9)
     figure, axis = plt.subplots(figsize=(6.4, 3.4))
     for corner, style in zip(CORNERS, ("-", "--", ":")):
-        values = figures(SIM / f"out.{corner}" / "spec" / "out" / corner / "run.log")
+        values = printed_figures(SIM / f"out.{corner}" / "spec" / "out" / corner / "run.log")
         axis.plot(volts, values["iout_up_ua"], "o" + style, color="C0", label=f"up, {corner}")
         axis.plot(volts, values["iout_dn_ua"], "s" + style, color="C3", label=f"down, {corner}")
     axis.set_xlabel("OUT (V)")

@@ -18,9 +18,11 @@ from matplotlib.transforms import blended_transform_factory  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "doc"))
+sys.path.insert(0, str(ROOT / "benches"))
 
 from datasheet import (FIGURE_SIZE, SheetError, cells_view, colour, commit_text, finish,  # noqa: E402
-                       log_figures, read_commit, read_model, read_values, rel)
+                       read_commit, read_model, read_values, rel)
+from measure import MeasureError, printed_figures  # noqa: E402
 
 LIMIT_PCT = 1.0
 POINT = re.compile(r"(?P<corner>\S+?)[ _]amp[=_](?P<amplitude>[-+0-9.eE]+)")
@@ -53,9 +55,9 @@ def post_figure(folder):
     if not path.is_file():
         return None
     try:
-        found = log_figures(path).get("thd_pct", [])
-    except ValueError as error:
-        raise SheetError(f"{rel(path)}: unparsed figure line ({error})") from None
+        found = printed_figures(path).get("thd_pct", [])
+    except MeasureError as error:
+        raise SheetError(f"{rel(path)}: {error}") from None
     return found[-1] if found else None
 
 

@@ -2,8 +2,6 @@
 # blocks.py  Block-run figures into model parameters
 # ---------------------------------------------------------------
 
-import math
-import re
 import sys
 from pathlib import Path
 
@@ -14,31 +12,15 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import measure  # noqa: E402
 from loop import Blocks, Curve, ModelError  # noqa: E402
 
-FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
-
 # Gates count as settled within this share of the supply of their rail
 RAIL_SHARE = 0.05
 
 
 def printed(log):
-    """Figures that a deck echoed as 'name = number', in order."""
-    log = Path(log)
-    if not log.is_file():
-        raise ModelError(f"{log}: no such file")
-    figures = {}
-    for line in log.read_text(errors="replace").splitlines():
-        match = FIGURE.match(line.strip())
-        if not match:
-            continue
-        name, text = match.groups()
-        try:
-            value = float(text)
-        except ValueError:
-            raise ModelError(f"{log}: '{line.strip()}' is not a number") from None
-        if not math.isfinite(value):
-            raise ModelError(f"{log}: '{line.strip()}' is not finite")
-        figures.setdefault(name, []).append(value)
-    return figures
+    try:
+        return measure.printed_figures(log)
+    except measure.MeasureError as error:
+        raise ModelError(str(error)) from None
 
 
 def one(figures, name, log, count=1):

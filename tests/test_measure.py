@@ -236,3 +236,30 @@ def test_band_dither_period(tmp_path):
     result, figures = run_cli("band", path, "--from", 100e-6, "--to", 150e-6)
     assert result.returncode == 0, result.stderr
     assert figures["dither_us"] == pytest.approx(2.5, rel=0.01)
+
+
+# ---------------------------------------------------------------
+# Printed figures
+# ---------------------------------------------------------------
+
+def test_printed_figures_keep_echoed_lines_in_order(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Doing analysis at TEMP = 27.000000\n"
+                   "cmc_trip            =  4.570000e-01\n"
+                   "skew_ns = 0.892\n"
+                   "skew_ns = -1.192\n"
+                   "Error: something else\n")
+    assert measure.printed_figures(log) == {"skew_ns": [0.892, -1.192]}
+
+
+@pytest.mark.parametrize("line", ["skew_ns = fast", "skew_ns = nan"])
+def test_printed_figures_fail_on_a_garbled_value(tmp_path, line):
+    log = tmp_path / "run.log"
+    log.write_text(line + "\n")
+    with pytest.raises(measure.MeasureError):
+        measure.printed_figures(log)
+
+
+def test_printed_figures_fail_on_a_missing_log(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.printed_figures(tmp_path / "run.log")
