@@ -30,7 +30,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "doc"))
 
 from measure import MeasureError, printed_figures, read_wrdata, window  # noqa: E402
-from results import limit_text  # noqa: E402
+from results import limit_text, margin  # noqa: E402
 
 LOCKED = "kombuf"
 CORE = "kombuf_core"
@@ -225,17 +225,6 @@ def load_configs(signoff):
 # ---------------------------------------------------------------
 # Worst figure of each row
 # ---------------------------------------------------------------
-
-def margin(value, spec):
-    distances = []
-    if "min" in spec:
-        distances.append(value - spec["min"])
-    if "max" in spec:
-        distances.append(spec["max"] - value)
-    if not distances:
-        raise SheetError(f"row {spec['name']} has no limit")
-    return min(distances)
-
 
 def worst(figures, spec):
     return min(figures, key=lambda figure: margin(figure.value, spec))

@@ -20,12 +20,20 @@ END = "<!-- results end -->"
 CORNERS = ("tt_1p20V_27C", "ss_1p08V_0C", "ff_1p32V_70C")
 
 
-def worst(values, spec):
-    if "min" in spec and "max" in spec:
-        return max(values, key=abs)
+def margin(value, spec):
+    """Distance to the nearer limit, negative when the limit is missed."""
+    distances = []
     if "min" in spec:
-        return min(values)
-    return max(values)
+        distances.append(value - spec["min"])
+    if "max" in spec:
+        distances.append(spec["max"] - value)
+    if not distances:
+        raise ValueError(f"row {spec['name']} has no limit")
+    return min(distances)
+
+
+def worst(values, spec):
+    return min(values, key=lambda value: margin(value, spec))
 
 
 def limit_text(spec):
