@@ -100,7 +100,7 @@ The other targets are listed below.
 | `make layout`                 | draws the four leaves and the core into build/gds/      |
 | `make drc`, `make lvs`        | the kit's KLayout DRC deck, and Magic and netgen LVS, on every drawn cell |
 | `make pex`                    | Magic's capacitance extraction of every drawn cell into build/extracted/ |
-| `make sim CORNER=slow`        | one corner's benches (`typ`, `slow`, `fast`), on the extracted core by default or with `VIEW=schematic` |
+| `make sim CORNER=slow`        | one corner's benches (`typ`, `slow`, `fast`, `fastlow`), on the extracted core by default or with `VIEW=schematic` |
 | `make blocks`                 | the four block benches at every corner                  |
 | `make schematic-rows`         | every row bench on the schematic, which `make results` sets beside the extracted figures |
 | `make crossings`              | the benches once at the eight crossings of the ranges, outside CI (doc/crossings.rst) |
