@@ -5,8 +5,8 @@
 CROSSINGS_CONFIG  := crossings/kombuf_crossings.toml
 CROSSINGS_DIR     := build/crossings
 CROSSINGS_BENCHES := hold step thd sum det cmx out
-CROSSINGS_CORNERS := ss_1p08V_0C ss_1p08V_70C ff_1p08V_70C ff_1p32V_0C \
-                     sf_1p20V_27C fs_1p20V_27C ss_1p08V_0C_bcs ff_1p32V_70C_wcs
+CROSSINGS_CORNERS := ss_1p08V_70C ff_1p32V_0C sf_1p20V_27C fs_1p20V_27C \
+                     ss_1p08V_0C_bcs ff_1p32V_70C_wcs
 CROSSINGS_CORES   ?= 3
 
 CROSSINGS_EMPTY :=

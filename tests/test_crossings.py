@@ -23,7 +23,20 @@ def test_crossing_rows_are_the_locked_rows():
             assert row.get(key) == locked[name].get(key), f"{name}: {key} differs from the locked row"
 
 
-def test_crossings_name_no_locked_corner_twice():
+def corners(path):
+    with open(path, "rb") as handle:
+        return [corner["name"] for corner in tomllib.load(handle)["corner"]]
+
+
+def test_crossings_are_the_six_unlocked_ones():
+    crossing = corners(ROOT / "crossings" / "kombuf_crossings.toml")
+    locked = corners(ROOT / "signoff" / "kombuf.limits.toml")
+    assert len(crossing) == len(set(crossing)) == 6
+    assert not set(crossing) & set(locked), "a locked corner is run again as a crossing"
+
+
+def test_crossings_simulate_the_extraction():
     with open(ROOT / "crossings" / "kombuf_crossings.toml", "rb") as handle:
-        corners = [corner["name"] for corner in tomllib.load(handle)["corner"]]
-    assert len(corners) == len(set(corners)) == 8
+        cells = {cell["name"]: cell for cell in tomllib.load(handle)["cell"]}
+    for name in ("kombuf", "kombuf_sum", "kombuf_det", "kombuf_cmx", "kombuf_out"):
+        assert cells[name].get("layout") == f"build/gds/{name}.gds", f"{name} has no layout key"
