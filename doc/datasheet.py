@@ -415,6 +415,13 @@ class Run:
             raise SheetError(str(error)) from None
         return data, read_log(self.spec("hold", corner) / "post.log", ("ripple_mvpp", "band_mvpp", "dither_us"))
 
+    def power(self, corner):
+        path = self.spec("hold", corner) / "run.log"
+        values = read_log(path, ("power_uw",))["power_uw"]
+        if len(values) != 1:
+            raise SheetError(f"{rel(path)}: {len(values)} power_uw figures, expected 1")
+        return values[0]
+
     def step_wave(self, corner):
         try:
             data = read_wrdata(self.spec("step", corner) / "step.txt")
@@ -779,7 +786,14 @@ def compose(run, staging, out):
         paragraph("Each drawn cell's own configuration holds block figures to sizing budgets. The table"
                   f" below gives those rows from the same run, every one on the extracted cell ({run_text})."),
         rows_table([row._replace(name=f"{name}: {row.name}") for name, rows in block_rows.items() for row in rows]),
-        heading("5.3 Error model", "~"),
+        heading("5.3 Supply power", "~"),
+        paragraph("The power row binds at the typical corner alone. The table below gives the supply power of"
+                  " the hold bench, with a 0.6 V DC input, at every locked corner (tag extracted), from"
+                  f" {run_text}."),
+        table(["Corner", "VDD (V)", "Temp (C)", "Power (uW)"],
+              [[corner["name"], f"{corner['vdd']:.2f}", f"{corner['temp']:g}", f"{run.power(corner['name']):.3g}"]
+               for corner in run.locked.corners]),
+        heading("5.4 Error model", "~"),
         paragraph("The error model takes its parameters from block runs at each corner and predicts the"
                   " figures below. The table sets each prediction (tag model) beside the transistor figure"
                   f" (tag {model_view} for the model bench's own THD run, extracted for the hold bench), all"
@@ -835,7 +849,8 @@ def compose(run, staging, out):
                      f" layers (tag extracted, the drawn layout), written by ``$PYTHON_EXE doc/layout_png.py``"
                      f" and last committed at {layout_commit}.", width="60 %"),
         heading("8. Related documents"),
-        paragraph("The figures at the eight crossings of the specification's ranges are in doc/crossings.rst."
+        paragraph("The figures at the six crossings of the specification's ranges that are not locked corners are in"
+                  " doc/crossings.rst."
                   " The design failures met, with their causes and fixes, are in doc/failures.rst."),
     ]
     (staging / "datasheet.rst").write_text("\n".join(text))

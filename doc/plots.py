@@ -21,7 +21,7 @@ from measure import printed_figures, read_wrdata  # noqa: E402
 
 SPEC = ROOT / "build" / "signoff" / "kombuf" / "spec"
 SIM = ROOT / "build" / "sim"
-CORNERS = ("tt_1p20V_27C", "ss_1p08V_0C", "ff_1p32V_70C")
+CORNERS = ("tt_1p20V_27C", "ss_1p08V_0C", "ff_1p32V_70C", "ff_1p08V_70C")
 
 
 def commit():
@@ -84,7 +84,7 @@ def plot_hold(corner, label, path):
 def plot_iout(label, path):
     volts = (0.3, 0.6, 0.9)
     figure, axis = plt.subplots(figsize=(6.4, 3.4))
-    for corner, style in zip(CORNERS, ("-", "--", ":")):
+    for corner, style in zip(CORNERS, ("-", "--", ":", "-.")):
         values = printed_figures(SIM / f"out.{corner}" / "spec" / "out" / corner / "run.log")
         axis.plot(volts, values["iout_up_ua"], "o" + style, color="C0", label=f"up, {corner}")
         axis.plot(volts, values["iout_dn_ua"], "s" + style, color="C3", label=f"down, {corner}")

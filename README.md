@@ -103,7 +103,7 @@ The other targets are listed below.
 | `make sim CORNER=slow`        | one corner's benches (`typ`, `slow`, `fast`, `fastlow`), on the extracted core by default or with `VIEW=schematic` |
 | `make blocks`                 | the four block benches at every corner                  |
 | `make schematic-rows`         | every row bench on the schematic, which `make results` sets beside the extracted figures |
-| `make crossings`              | the benches once at the eight crossings of the ranges, outside CI (doc/crossings.rst) |
+| `make crossings`              | the benches once at the six crossings of the ranges that are not locked corners, on the extracted core, outside CI (doc/crossings.rst) |
 | `make budget`                 | the error and noise budget by source at every corner, from the model bench and rows of the last `make test` |
 | `make datasheet`              | doc/datasheet.rst and its curves from the last `make test` |
 | `make thd-sweep`              | THD against amplitude (50 to 500 mVpk) at the three corners on the extracted core, beside the model, outside CI (doc/thd_sweep.csv) |
@@ -142,7 +142,7 @@ reason, and CI prints that list.
 | doc/thd_sweep.csv      | THD against amplitude on the extracted core and from the model (`make thd-sweep`) |
 | doc/operation.rst      | the loop quantities measured at the typical corner |
 | doc/layout.rst         | the drawn core, its matching, shields, area and coupling |
-| doc/crossings.rst      | the figures at the eight crossings of the ranges |
+| doc/crossings.rst      | the figures at the six crossings of the ranges |
 | doc/design_review.rst  | the review findings and the test covering each  |
 | doc/failures.rst       | the design failures met, with cause and fix     |
 | doc/*.png              | one thd period, the dither in hold, and I_out against OUT, made by `make plots`; the core (doc/layout.png) |
