@@ -14,6 +14,7 @@ NTAP = ("ntap1", {"w": "1u", "l": "1u"})
 PTAP = ("ptap1", {"w": "1u", "l": "1u"})
 
 # Ccm: 2 x 2 units; the cell origin is the core origin
+MIM_X = 8.61                 # puts the vertical gap over the detector's axis
 MIM_SIDE = 57.74
 MIM_PITCH = 59.74
 MIM_ARRAY = MIM_PITCH + MIM_SIDE
@@ -29,7 +30,7 @@ P_ROW = 3.2
 N_GATE_Y, P_GATE_Y, TRACK_Y, M2_Y = 0.9, 2.3, 1.5, 2.0
 VSS_Y, VDD_Y = -1.0, 5.2
 
-DROP_X = 120.5               # CMC from TopMetal1 down to Metal3
+DROP_X = MIM_X + MIM_ARRAY + 3.0   # CMC from TopMetal1 down to Metal3
 
 
 def draw(library):
@@ -39,20 +40,24 @@ def draw(library):
     # ---------------------------------------------------------------
     # Ccm units, plates joined
     # ---------------------------------------------------------------
-    corners = [(i * MIM_PITCH, j * MIM_PITCH) for j in range(2) for i in range(2)]
+    corners = [(MIM_X + i * MIM_PITCH, j * MIM_PITCH) for j in range(2) for i in range(2)]
     for x, y in corners:
         devices.place(cell, *CMIM, x, y)
+    gap = (MIM_X + MIM_SIDE, MIM_X + MIM_PITCH)
     for k in (MIM_SIDE / 2, MIM_PITCH + MIM_SIDE / 2):
+        x = MIM_X + k
+
         # top plates (CMC) across the gaps
-        rect(cell, TOPMETAL1, k - 1.0, MIM_SIDE - TOP_INSET, k + 1.0, MIM_PITCH + TOP_INSET)
-        rect(cell, TOPMETAL1, MIM_SIDE - TOP_INSET, k - 1.0, MIM_PITCH + TOP_INSET, k + 1.0)
+        rect(cell, TOPMETAL1, x - 1.0, MIM_SIDE - TOP_INSET, x + 1.0, MIM_PITCH + TOP_INSET)
+        rect(cell, TOPMETAL1, gap[0] - TOP_INSET, k - 1.0, gap[1] + TOP_INSET, k + 1.0)
+
         # bottom plates (VSS) across the gaps
-        rect(cell, METAL5, k - 5.0, MIM_SIDE, k + 5.0, MIM_PITCH)
-        rect(cell, METAL5, MIM_SIDE, k - 5.0, MIM_PITCH, k + 5.0)
+        rect(cell, METAL5, x - 5.0, MIM_SIDE, x + 5.0, MIM_PITCH)
+        rect(cell, METAL5, gap[0], k - 5.0, gap[1], k + 5.0)
 
     # CMC leaves the top plate at the right edge
     drop_y = STACK_Y + M2_Y
-    rect(cell, TOPMETAL1, MIM_ARRAY - TOP_INSET - 2.0, drop_y - 1.0, DROP_X + 1.0, drop_y + 1.0)
+    rect(cell, TOPMETAL1, MIM_X + MIM_ARRAY - TOP_INSET - 2.0, drop_y - 1.0, DROP_X + 1.0, drop_y + 1.0)
     top_via(cell, DROP_X, drop_y)
     via(cell, DROP_X, drop_y, 3, 5)
 

@@ -54,6 +54,9 @@ def core(leaves):
     det_at = (sum_pins["SP"][0] / 2 + sum_pins["SN"][0] / 2 - (local["SP"][0] + local["SN"][0]) / 2,
               top + GAP)
     det_pins = ports(detector, det_at)
+    ccm = importlib.import_module("cmx")
+    axis = det_at[0] + importlib.import_module("det").CENTRE
+    assert abs(ccm.MIM_X + (ccm.MIM_SIDE + ccm.MIM_PITCH) / 2 - axis) < 1e-6, "Ccm gap off the detector's axis"
     out_pins = ports(output, OUT_AT)
     cmx_pins = ports(extractor)
 
