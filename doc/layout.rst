@@ -19,6 +19,15 @@ plates at VSS, so the plates shield what lies under them from CMC on
 TopMetal1. The leaves use Metal1 and Metal2 only. The routing between
 leaves uses Metal3 and Metal4 under the plates.
 
+The MIM array starts at core x = 8.61 um, so that the vertical gap
+between its units (x = 66.35 to 68.35 um) is centred on the detector's
+axis at x = 67.35 um, which is also the line midway between the
+network's SP and SN outputs. Both detector chains therefore see the
+same plate above them. layout/kombuf.py asserts this alignment. The
+array ends at x = 126.09 um, so the CMC and OUT risers at x = 123 and
+125.5 um run under the plates, and CMC drops from TopMetal1 to Metal3
+at x = 129.09 um, clear of the bottom plates.
+
 .. image:: layout.png
    :width: 60 %
 
@@ -43,7 +52,7 @@ The leaves are listed in the table below.
      - first stages in common centroid, stages 2 to 4 of the two chains
        as mirror images
    * - kombuf_cmx
-     - 118 x 118 um
+     - 122 x 119 um
      - four 57.74 um MIM units (5 pF each) and the NOR and AND stacks
    * - kombuf_out
      - 44 x 7.5 um
@@ -80,6 +89,17 @@ No full-swing net (DP, DPB, DN, DNB) crosses the network or the gap.
 They leave the detector at its top edge and reach the output stage and
 the extractor on Metal3 and Metal4 tracks above the detector.
 
+The Metal5 bottom plates reach 0.6 um beyond each MIM, so over the
+vertical gap they leave a slot 0.8 um wide (x = 66.95 to 67.75 um)
+above the middle VSS shield between SP and SN. Under the gap lie, from
+the bottom: the SN end units of R4 and R2 in the network, the SP and
+SN runs with their shields, the meeting point of the two inner B halves
+of the detector's first stage, the Metal3 and Metal4 tracks, and part
+of the extractor stacks. A Metal5 strap 10 um high and a TopMetal1 strap
+2 um high cross the gap at y = 88.61 um, over the middle of the
+detector. The horizontal gap (y = 57.74 to 59.74 um) lies over the
+resistor row.
+
 4. Checks and coupling
 ----------------------
 
@@ -91,26 +111,43 @@ project's own stands in for them.
 
 The table below gives the core's area and the capacitance of SP and SN
 from the core's extraction, printed by ``python3 doc/coupling.py``
-after ``make pex`` on the layout of commit 09837b2. A figure of 0.000 fF
-is below 1 aF.
+after ``make pex`` and ``signoff run signoff/kombuf_core.toml --only
+drc,lvs`` on the layout of commit 89fbd9e. A figure of 0.000 fF is
+below 1 aF.
 
 =============  =========  =========
 Quantity       SP side    SN side
 =============  =========  =========
-core area      15013 um2
+core area      15534 um2
 DP to SP, SN   0.000 fF   0.000 fF
 DPB to SP, SN  0.000 fF   0.000 fF
 DN to SP, SN   0.000 fF   0.000 fF
 DNB to SP, SN  0.000 fF   0.000 fF
 p1 to SP, SN   0.436 fF   0.000 fF
 n1 to SP, SN   0.016 fF   0.472 fF
-VSS to SP, SN  15.045 fF  12.770 fF
+VSS to SP, SN  15.040 fF  12.765 fF
 VDD to SP, SN  4.341 fF   4.410 fF
 SP to SN       0.947 fF
 =============  =========  =========
+
+CMC reaches SP through 2.3 aF and SN through 4.3 aF in the same
+extraction (its Cw lines, ``grep -i '^Cw.* cmc s[pn] '
+build/extracted/kombuf.spice``). Before the array was centred these
+were 1.5 aF and 8.9 aF, and VSS to SP and SN was 5 aF higher on each side.
 
 The full-swing nets reach SP and SN through less than 1 aF, against the
 1 fF that would move SN by 8.6 mV. The largest terms are each first
 stage's own gate-to-drain wiring, about 0.44 fF on each side, which
 the first stage's gain multiplies onto SP and SN. SP carries 2.3 fF
 more to VSS than SN, most of it the longer gate feed of the A halves.
+
+The extraction holds 58 nodes that reach no device terminal, and
+signoff ties each to ground through 1e15 Ohm (its Rfloat lines). They
+are not metal. Magic extracts the body of every rhigh unit (the 56 arm
+units and the two dummies) as a node of its own, of type xres, which
+carries the body's capacitance to the substrate and to its neighbours
+(about 6.7 fF and 0.56 fF a unit). The kit's rhigh model already
+splits the body's capacitance to the substrate between the unit's two
+ends, so only the bodies' coupling to their neighbours and to the
+wires above them is left out of the simulation. A body can't be tied in the layout without shorting
+its unit.
