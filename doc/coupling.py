@@ -12,7 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 SWING = ("dp", "dpb", "dn", "dnb")
 FIRST_STAGE = (("p1", "xdet_p1"), ("n1", "xdet_n1"))
-GROUNDS = ("vss", "vdd")
+STEADY = ("cmc", "vss", "vdd")
 
 
 def capacitances(path):
@@ -41,9 +41,10 @@ def table(pairs, area_um2):
         rows.append((f"{net.upper()} to SP, SN", f"{between(net, 'sp'):.3f} fF", f"{between(net, 'sn'):.3f} fF"))
     for label, net in FIRST_STAGE:
         rows.append((f"{label} to SP, SN", f"{between(net, 'sp'):.3f} fF", f"{between(net, 'sn'):.3f} fF"))
-    for ground in GROUNDS:
-        rows.append((f"{ground.upper()} to SP, SN", f"{between(ground, 'sp'):.3f} fF",
-                     f"{between(ground, 'sn'):.3f} fF"))
+    for net in STEADY:
+        rows.append((f"{net.upper()} to SP, SN", f"{between(net, 'sp'):.3f} fF", f"{between(net, 'sn'):.3f} fF"))
+    (_, p1), (_, n1) = FIRST_STAGE
+    rows.append(("CMC to p1, n1", f"{between('cmc', p1):.3f} fF", f"{between('cmc', n1):.3f} fF"))
     rows.append(("SP to SN", f"{between('sp', 'sn'):.3f} fF", ""))
     width = [max(len(row[k]) for row in rows) for k in range(3)]
     rule = "  ".join("=" * w for w in width)

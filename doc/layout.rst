@@ -125,15 +125,20 @@ DN to SP, SN   0.000 fF   0.000 fF
 DNB to SP, SN  0.000 fF   0.000 fF
 p1 to SP, SN   0.436 fF   0.000 fF
 n1 to SP, SN   0.016 fF   0.472 fF
+CMC to SP, SN  0.002 fF   0.004 fF
 VSS to SP, SN  15.040 fF  12.765 fF
 VDD to SP, SN  4.341 fF   4.410 fF
+CMC to p1, n1  0.005 fF   0.005 fF
 SP to SN       0.947 fF
 =============  =========  =========
 
-CMC reaches SP through 2.3 aF and SN through 4.3 aF in the same
-extraction (its Cw lines, ``grep -i '^Cw.* cmc s[pn] '
-build/extracted/kombuf.spice``). Before the array was centred these
-were 1.5 aF and 8.9 aF, and VSS to SP and SN was 5 aF higher on each side.
+With the gap on the axis, CMC reaches the two first-stage outputs
+through the same 5 aF. On the layout of commit 3737416, whose gap lay
+8.6 um left of the axis, the same command on its extraction gave 5 aF to p1 against
+14 aF to n1, and 1 aF to SP against 9 aF to SN. VSS to SP and SN was
+5 aF higher on each side, the other coupling rows were the same, and
+the core area was 15013 um2. The core is 4.4 um wider now, because the
+CMC drop moved right with the array.
 
 The full-swing nets reach SP and SN through less than 1 aF, against the
 1 fF that would move SN by 8.6 mV. The largest terms are each first
@@ -149,5 +154,5 @@ carries the body's capacitance to the substrate and to its neighbours
 (about 6.7 fF and 0.56 fF a unit). The kit's rhigh model already
 splits the body's capacitance to the substrate between the unit's two
 ends, so only the bodies' coupling to their neighbours and to the
-wires above them is left out of the simulation. A body can't be tied in the layout without shorting
-its unit.
+wires above them is left out of the simulation. A body can't be tied
+in the layout without shorting its unit.
