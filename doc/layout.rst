@@ -24,6 +24,8 @@ between its units (x = 66.35 to 68.35 um) is centred on the detector's
 axis at x = 67.35 um, which is also the line midway between the
 network's SP and SN outputs. Both detector chains therefore see the
 same plate above them. layout/kombuf.py asserts this alignment. The
+plates leave the network's left 8 um uncovered (the left dummy and the
+first units of the IN and FB arms), where no CMC plate lies either. The
 array ends at x = 126.09 um, so the CMC and OUT risers at x = 123 and
 125.5 um run under the plates, and CMC drops from TopMetal1 to Metal3
 at x = 129.09 um, clear of the bottom plates.

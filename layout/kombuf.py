@@ -20,10 +20,11 @@ LEAVES = {"kombuf_sum": "sum", "kombuf_det": "det", "kombuf_cmx": "cmx", "kombuf
 # ---------------------------------------------------------------
 # Floorplan (um)
 # ---------------------------------------------------------------
-# The sum lies at the origin and the cmx cell, whose Ccm covers the
-# sum and the detector, shares that origin. The detector sits over the
-# sum with its SP and SN shields centred on the sum's; the output stage
-# and the extractor stacks lie above the detector.
+# The sum lies at the origin and the cmx cell shares that origin. Its
+# Ccm covers the detector and the sum but for the sum's left 8 um, and
+# the gap between its units lies on the detector's axis. The detector
+# sits over the sum with its SP and SN shields centred on the sum's;
+# the output stage and the extractor stacks lie above the detector.
 
 GAP = 2.5                    # sum top to detector bottom
 OUT_AT = (10.0, 112.0)
