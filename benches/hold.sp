@@ -1,4 +1,4 @@
-kombuf hold: DC input 0.6 V after the supply ramp
+kombuf hold: DC input 0.6 V after the supply ramp, discharged and precharged starts
 * ---------------------------------------------------------------
 * hold.sp  Start-up, ripple, power and band A at 0.6 V
 * ---------------------------------------------------------------
@@ -13,13 +13,15 @@ rsrc src in 100k
 xdut in out vdd 0 kombuf
 cload out 0 50p
 
-* OUT and CMC start discharged; the operating point at VDD = 0 would
-* otherwise put them near IN through the well diodes.
-.ic v(out)=0 v(xdut.CMC)=0
+* OUT and CMC start discharged, then precharged to the supply. Without
+* the .ic the operating point at VDD = 0 would put them near IN through
+* the well diodes.
+.param precharge = 0
+.ic v(out)={precharge*vdd} v(xdut.CMC)={precharge*vdd}
 
 .save v(out) v(vdd) i(vdd) v(xdut.SP) v(xdut.DP) v(xdut.DN)
 * Points before 490 us are not kept, which keeps the raw file small.
-.tran 10n 700u 490u
+.tran 10n 1.5m 490u
 
 .control
 run
@@ -28,7 +30,7 @@ run
 * Supply power
 * ---------------------------------------------------------------
 let supply_w = 0 - v(vdd) * vdd#branch
-meas tran power avg supply_w from=600u to=700u
+meas tran power avg supply_w from=1.4m to=1.5m
 let power_uw = 1e6 * power
 echo "power_uw = $&power_uw"
 
@@ -40,10 +42,10 @@ let up_state = (v(xdut.DP) gt half) * (v(xdut.DN) lt half)
 let down_state = (v(xdut.DP) lt half) * (v(xdut.DN) gt half)
 let cm_high = (v(xdut.DP) gt half) * (v(xdut.DN) gt half)
 let cm_low = (v(xdut.DP) lt half) * (v(xdut.DN) lt half)
-meas tran up_time avg up_state from=600u to=700u
-meas tran down_time avg down_state from=600u to=700u
-meas tran high_time avg cm_high from=600u to=700u
-meas tran low_time avg cm_low from=600u to=700u
+meas tran up_time avg up_state from=1.4m to=1.5m
+meas tran down_time avg down_state from=1.4m to=1.5m
+meas tran high_time avg cm_high from=1.4m to=1.5m
+meas tran low_time avg cm_low from=1.4m to=1.5m
 let share_out = abs(up_time - down_time)
 let share_cmx = abs(low_time - high_time)
 echo "share_out = $&share_out"
@@ -55,6 +57,16 @@ echo "share_cmx = $&share_cmx"
 set wr_singlescale
 set wr_vecnames
 wrdata hold.txt v(out) v(xdut.SP)
+
+* ---------------------------------------------------------------
+* Precharged start
+* ---------------------------------------------------------------
+* This start is checked from 500 us on against the settled level of the
+* discharged start, so it stops at 600 us instead of running to 1.5 ms.
+alterparam precharge = 1
+reset
+tran 10n 600u 490u
+wrdata hold_pre.txt v(out)
 .endc
 
 .end

@@ -246,18 +246,161 @@ def measure_psrr(data, supply, signal, f0, start):
     return {"psrr_db": 20 * np.log10(supply_tone / output_tone)}
 
 
-def measure_hold(data, signal, settle_from, settle_to, check_from,
-                 ripple_from, ripple_to):
+def window_means(time, values, start, stop, span):
+    """Means of consecutive windows of the given span, the last ending at stop."""
+    count = int(math.floor((stop - start) / span * (1 + 1e-9)))
+    if count < 1:
+        raise MeasureError(f"[{start:g}, {stop:g}] s is shorter than one "
+                           f"{span:g} s window")
+    ends = stop - span * np.arange(count, -1, -1)
+    centres = (ends[:-1] + ends[1:]) / 2
+    means = [mean(*window(time, values, ends[index], ends[index + 1],
+                          f"window {index + 1}"))
+             for index in range(count)]
+    return centres, np.array(means)
+
+
+def final_value(centres, means, longest):
+    """Where the window means head, from a fitted constant plus exponential.
+
+    A tail slower than the run is still well short of its end at the last
+    window, so the last mean alone would hide most of it. The time constant
+    is searched on a grid up to longest, above which a tail can't be told
+    from a drift.
+    """
+    if len(means) < 4:
+        raise MeasureError(f"{len(means)} windows, the tail fit needs 4")
+    offset = centres - centres[0]
+    best = (np.sum((means - means.mean()) ** 2), means.mean())
+    for tau in np.geomspace(offset[1] / 10, longest, 400):
+        basis = np.column_stack((np.ones_like(offset), np.exp(-offset / tau)))
+        coefficients, *_ = np.linalg.lstsq(basis, means, rcond=None)
+        residue = np.sum((basis @ coefficients - means) ** 2)
+        if residue < best[0]:
+            best = (residue, coefficients[0])
+    return best[1]
+
+
+def measure_ripple(data, signal, span):
+    time = data["time"]
+    _, ripple = window(time, column(data, signal), time[-1] - span, time[-1],
+                       "ripple window")
+    return {"ripple_mvpp": 1e3 * (np.max(ripple) - np.min(ripple))}
+
+
+def measure_hold(data, signal, check_from, span, precharged=None):
+    """Start-up error of one or two starts, and the settled ripple.
+
+    The settled level is the mean of the last span, or where the fitted tail
+    heads if that lies further off. Each start's error is its largest
+    distance from either, from check_from to the end of its run.
+    """
     time = data["time"]
     values = column(data, signal)
+    centres, means = window_means(time, values, check_from, time[-1], span)
+    settled = means[-1]
+    final = final_value(centres, means, 2 * (time[-1] - check_from))
 
-    settled = mean(*window(time, values, settle_from, settle_to,
-                           "settle window"))
-    _, checked = window(time, values, check_from, settle_to, "check window")
-    _, ripple = window(time, values, ripple_from, ripple_to, "ripple window")
+    starts = [data] if precharged is None else [data, precharged]
+    startup = []
+    for start in starts:
+        start_time = start["time"]
+        _, checked = window(start_time, column(start, signal), check_from,
+                            start_time[-1], "check window")
+        startup.append(1e3 * max(np.max(np.abs(checked - settled)),
+                                 np.max(np.abs(checked - final))))
 
-    return {"startup_mv": 1e3 * np.max(np.abs(checked - settled)),
-            "ripple_mvpp": 1e3 * (np.max(ripple) - np.min(ripple))}
+    return {"startup_mv": startup,
+            "tail_mv": 1e3 * (final - settled),
+            **measure_ripple(data, signal, span)}
+
+
+# ---------------------------------------------------------------
+# Step response
+# ---------------------------------------------------------------
+
+def source_edges(time, source):
+    """Start time and size of each move of a piecewise-linear source."""
+    moving = np.abs(np.diff(source)) > 1e-9
+    edges = []
+    index = 0
+    while index < len(moving):
+        if not moving[index]:
+            index += 1
+            continue
+        first = index
+        while index < len(moving) and moving[index]:
+            index += 1
+        edges.append((time[first], source[index] - source[first]))
+    return edges
+
+
+def first_crossing(time, values, level, direction, start, stop):
+    """Time at which values first reach level moving in direction."""
+    inside = np.flatnonzero((time >= start) & (time <= stop))
+    beyond = direction * (values[inside] - level) >= 0
+    if not np.any(beyond):
+        return None
+    index = inside[int(np.argmax(beyond))]
+    if index == 0 or time[index] <= start:
+        return time[index]
+    before, after = values[index - 1], values[index]
+    share = (level - before) / (after - before)
+    return time[index - 1] + share * (time[index] - time[index - 1])
+
+
+def measure_step(data, signal, source, settle, span, tolerance):
+    """Transition time and overshoot of every edge of the source.
+
+    The levels before and after an edge are the means over span just
+    before it and span from settle after it. An edge whose swing lies
+    further than tolerance from the source's own step did not arrive.
+    """
+    time = data["time"]
+    values = column(data, signal)
+    edges = source_edges(time, column(data, source))
+    if len(edges) < 2:
+        raise MeasureError(f"{len(edges)} edges on '{source}', at least 2 needed")
+
+    rise, overshoot, rising = [], [], []
+    for index, (start, size) in enumerate(edges):
+        where = f"edge at {1e6 * start:.6g} us"
+        stop = edges[index + 1][0] if index + 1 < len(edges) else time[-1]
+        if index and start - span < edges[index - 1][0] + settle:
+            raise MeasureError(f"{where}: less than {1e6 * (settle + span):g} us "
+                               "after the edge before")
+        if start + settle + span > stop * (1 + 1e-12):
+            raise MeasureError(f"{where}: less than {1e6 * (settle + span):g} us "
+                               "before the next edge or the end")
+        before = mean(*window(time, values, start - span, start, f"{where}, level before"))
+        after = mean(*window(time, values, start + settle, start + settle + span,
+                             f"{where}, level after"))
+        swing = after - before
+        if abs(swing / size - 1) > tolerance:
+            raise MeasureError(f"{where}: output moved {1e3 * swing:.4g} mV for a "
+                               f"{1e3 * size:.4g} mV source step")
+
+        direction = 1 if swing > 0 else -1
+        t_10 = first_crossing(time, values, before + 0.1 * swing, direction,
+                              start, start + settle)
+        t_90 = first_crossing(time, values, before + 0.9 * swing, direction,
+                              start, start + settle)
+        if t_10 is None or t_90 is None:
+            raise MeasureError(f"{where}: no 10 or 90 % crossing within "
+                               f"{1e6 * settle:g} us")
+        _, response = window(time, values, start, stop, f"{where}, response")
+        extreme = np.max(response) if direction > 0 else np.min(response)
+        rise.append(1e6 * (t_90 - t_10))
+        overshoot.append(1e3 * direction * (extreme - after))
+        rising.append(direction > 0)
+
+    rising = np.array(rising)
+    overshoot_array = np.array(overshoot)
+    if rising.all() or not rising.any():
+        raise MeasureError("the edges all move one way")
+    return {"rise_us": rise, "overshoot_mv": overshoot,
+            "overshoot_rise_mv": float(np.max(overshoot_array[rising])),
+            "overshoot_fall_mv": float(np.max(overshoot_array[~rising]))}
 
 
 def measure_band(data, signal, start, stop, segments=10):
@@ -329,12 +472,18 @@ def parse_arguments(argv):
 
     hold = commands.add_parser("hold", help="startup error and ripple")
     hold.add_argument("file")
+    hold.add_argument("--precharged", help="a second start, checked against the first")
     hold.add_argument("--signal", default="v(out)")
-    hold.add_argument("--settle-from", type=float, default=600e-6)
-    hold.add_argument("--settle-to", type=float, default=700e-6)
     hold.add_argument("--check-from", type=float, default=500e-6)
-    hold.add_argument("--ripple-from", type=float, default=600e-6)
-    hold.add_argument("--ripple-to", type=float, default=700e-6)
+    hold.add_argument("--span", type=float, default=100e-6)
+
+    step = commands.add_parser("step", help="transition time and overshoot of each edge")
+    step.add_argument("file")
+    step.add_argument("--signal", default="v(out)")
+    step.add_argument("--source", default="v(src)")
+    step.add_argument("--settle", type=float, default=100e-6)
+    step.add_argument("--span", type=float, default=10e-6)
+    step.add_argument("--tolerance", type=float, default=0.1)
 
     band = commands.add_parser("band", help="band at the summing node")
     band.add_argument("file")
@@ -355,9 +504,14 @@ def run(arguments):
         return measure_psrr(data, arguments.supply, arguments.signal,
                             arguments.f0, arguments.start)
     if arguments.command == "hold":
-        return measure_hold(data, arguments.signal, arguments.settle_from,
-                            arguments.settle_to, arguments.check_from,
-                            arguments.ripple_from, arguments.ripple_to)
+        precharged = None
+        if arguments.precharged:
+            precharged = read_wrdata(arguments.precharged)
+        return measure_hold(data, arguments.signal, arguments.check_from,
+                            arguments.span, precharged)
+    if arguments.command == "step":
+        return measure_step(data, arguments.signal, arguments.source,
+                            arguments.settle, arguments.span, arguments.tolerance)
     return measure_band(data, arguments.signal, arguments.start,
                         arguments.stop, arguments.segments)
 
@@ -368,15 +522,17 @@ def main(argv=None):
     # Every figure is checked before the first is printed, so a failed
     # measurement never leaves a partial set on stdout.
     try:
-        figures = run(arguments)
-        for name, value in figures.items():
-            if not math.isfinite(value):
-                raise MeasureError(f"{name} is not finite")
+        figures = []
+        for name, value in run(arguments).items():
+            for item in (value if isinstance(value, list) else [value]):
+                if not math.isfinite(item):
+                    raise MeasureError(f"{name} is not finite")
+                figures.append((name, item))
     except MeasureError as error:
         print(f"measure.py: error: {error}", file=sys.stderr)
         return 1
 
-    for name, value in figures.items():
+    for name, value in figures:
         print(f"{name} = {value:.6g}")
     return 0
 

@@ -37,8 +37,8 @@ CORE = "kombuf_core"
 OUTPUT_STAGE = "kombuf_out"
 THD_AMPLITUDE_MVPK = 300
 OUT_VOLTS = (0.3, 0.6, 0.9)
-HOLD_WINDOW = (650e-6, 656e-6)
-STEP_EDGES_US = (603.7, 654.07)     # a rising and a falling edge of the step bench
+HOLD_WINDOW = (1450e-6, 1456e-6)
+STEP_EDGES_US = (561.48, 676.85)    # a rising and a falling edge of the step bench
 FIGURE_SIZE = (5, 3.5)
 DPI = 100
 COLOURS = ("C0", "C3", "C2", "C1", "C4")
@@ -425,10 +425,10 @@ class Run:
         return data
 
     def steps(self, corner):
-        found = read_log(self.spec("step", corner) / "run.log", ("rise_us", "overshoot_mv"))
+        found = read_log(self.spec("step", corner) / "post.log", ("rise_us", "overshoot_mv"))
         rise, overshoot = found["rise_us"], found["overshoot_mv"]
         if len(rise) != len(overshoot) or len(rise) < 2:
-            raise SheetError(f"{rel(self.spec('step', corner) / 'run.log')}: {len(rise)} rise and "
+            raise SheetError(f"{rel(self.spec('step', corner) / 'post.log')}: {len(rise)} rise and "
                              f"{len(overshoot)} overshoot figures")
         return rise, overshoot
 
@@ -794,10 +794,10 @@ def compose(run, staging, out):
                      f" {run_text}. The open circles are the THD sweep of doc/thd_sweep.csv (tag extracted,"
                      " made by make thd-sweep outside CI, whose first lines name its commits)."),
         heading("6.2 Step response", "~"),
-        paragraph("The step bench moves the source by 100 mV about 0.6 V fourteen times, and the edges fall at"
+        paragraph("The step bench moves the source by 100 mV about 0.6 V eight times, and the edges fall at"
                   " different phases of the dither. The figure shows the rising edge at"
                   f" {STEP_EDGES_US[0]:g} us and the falling edge at {STEP_EDGES_US[1]:g} us at each corner. The"
-                  " rows table holds the worst transition time and overshoot over all fourteen edges."),
+                  " rows table holds the worst transition time and overshoot over all eight edges."),
         figure_block(names["step"], f"Figure 2. Step response (tag extracted), from {run_text}. The dashed"
                      f" lines lie {overshoot_spec['max']:g} mV beyond the ideal levels of +-50 mV. The overshoot"
                      " row measures from the settled level, which the gain error puts a few millivolts inside."),

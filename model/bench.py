@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 
 from blocks import measure, read_blocks  # noqa: E402
-from loop import ModelError, constant, simulate, sine  # noqa: E402
+from loop import CASES, ModelError, constant, simulate, sine  # noqa: E402
 
 BLOCK_DECKS = ("sum", "det", "cmx", "out")
 THD_AMPLITUDE = 0.3
@@ -107,10 +107,10 @@ def predict(blocks):
         outside += trace.outside
     main = next(point for point in curve if point["amplitude_mvpk"] == 1e3 * THD_AMPLITUDE)
 
-    # hold at 0.6 V, the windows of the hold bench
-    hold = simulate(blocks, constant(0.6), 700e-6, keep_from=490e-6)
+    # hold at 0.6 V, from the settled start over the hold bench's 100 us windows
+    hold = simulate(blocks, constant(0.6), 700e-6, keep_from=590e-6)
     data = {"time": hold.time, "out": hold.out, "sp": hold.sp}
-    ripple = measure.measure_hold(data, "out", 600e-6, 700e-6, 500e-6, 600e-6, 700e-6)
+    ripple = measure.measure_ripple(data, "out", 100e-6)
     band = measure.measure_band(data, "sp", 600e-6, 700e-6)
 
     # DC follow at the follow bench's levels
@@ -143,7 +143,10 @@ def curve_points(curve):
 
 
 def block_figures(blocks):
-    t_d, k = blocks.decision_law()
+    laws = {}
+    for case in CASES:
+        t_d, k = blocks.decision_law(case)
+        laws[case] = {"t_d_ns": 1e9 * t_d, "miller_ns_at_10mv_per_us": 1e9 * k / math.sqrt(1e4)}
     out_v, out_up = curve_points(blocks.out_up)
     out_v_down, out_down = curve_points(blocks.out_down)
     cmc_v, cmx_up = curve_points(blocks.cmx_up)
@@ -152,8 +155,8 @@ def block_figures(blocks):
         "r_mohm": [1e-6 * r for r in (blocks.r1, blocks.r2, blocks.r3, blocks.r4)],
         "a": blocks.a, "tau_sp_ns": 1e9 * blocks.tau_sp,
         "vt_p_mv": 1e3 * blocks.vt_p, "vt_n_mv": 1e3 * blocks.vt_n,
-        "dead_zone_mv": 1e3 * blocks.dead_zone,
-        "t_d_ns": 1e9 * t_d, "miller_ns_at_10mv_per_us": 1e9 * k / math.sqrt(1e4),
+        "dead_zone_uv": [1e6 * blocks.dead_zone_p, 1e6 * blocks.dead_zone_n],
+        "decision": laws,
         "skew_ns": [1e9 * blocks.skew_rise, 1e9 * blocks.skew_fall],
         "ccm_pf": 1e12 * blocks.ccm,
         "iout": {"out_v": out_v, "up_ua": out_up, "out_v_down": out_v_down, "dn_ua": out_down},

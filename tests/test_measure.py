@@ -39,6 +39,17 @@ def run_cli(*arguments):
     return result, figures
 
 
+def run_cli_all(*arguments):
+    """Like run_cli, with every value of a repeated name in order."""
+    command = [sys.executable, str(SCRIPT), *map(str, arguments)]
+    result = subprocess.run(command, capture_output=True, text=True)
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, value = line.split(" = ")
+        figures.setdefault(name, []).append(float(value))
+    return result, figures
+
+
 def grid(stop, count, burst_from, burst_to, seed, extra=()):
     """Random time points with a dense burst, like an adaptive step."""
     rng = np.random.default_rng(seed)
@@ -116,36 +127,187 @@ def test_psrr_ratio_and_sign(tmp_path):
 # Hold
 # ---------------------------------------------------------------
 
-# Spikes at 540 us and 620 us, either side of the middle of the check
-# window [500, 700] us. The ripple runs from 640 us with lobes of +1.3 mV
-# and -0.9 mV, so the settled value over [650, 700] us is 0.6001 V. The
-# spike at 760 us lies after the check window and must not count.
-@pytest.mark.parametrize("early, late, startup", [
-    (+8e-3, -12e-3, 12.1),
-    (-12e-3, +8e-3, 12.1),
-    (+12e-3, -8e-3, 11.9),
-])
-def test_hold_startup_and_ripple(tmp_path, early, late, startup):
+def hold_run(stop, tail_mv, tail_us, ripple_mv=0.4, seed=6):
+    """OUT at 0.6 V plus a tail of tail_mv at 500 us and a 1.25 us ripple."""
     us = 1e-6
-    ripple_time = np.arange(640, 800.1, 2.5) * us
-    ripple_value = 0.6 + np.resize([0, 1.3e-3, 0, -0.9e-3], len(ripple_time))
-    ripple_value[ripple_time == 760 * us] = 0.62
-    vertex_time = np.concatenate((
-        [0, 100 * us, 535 * us, 540 * us, 545 * us, 615 * us, 620 * us,
-         625 * us], ripple_time))
-    vertex_value = np.concatenate((
-        [0, 0.6, 0.6, 0.6 + early, 0.6, 0.6, 0.6 + late, 0.6],
-        ripple_value))
+    time = np.unique(np.concatenate((grid(stop * us, 20000, 0, 0, seed),
+                                     np.arange(0, stop + 0.01, 0.3125) * us)))
+    tail = 1e-3 * tail_mv * np.exp(-(time - 500 * us) / (tail_us * us))
+    phase = (time / (1.25 * us)) % 1.0
+    ripple = 1e-3 * ripple_mv * (np.abs(2 * phase - 1) - 0.5)
+    return time, 0.6 + tail + ripple
 
-    base = grid(800 * us, 4000, 651 * us, 653 * us, seed=4)
-    time, out = triangle(base, vertex_time, vertex_value)
+
+# A tail with a 1 ms time constant is still 3.9 mV off in the last 100 us
+# of a 1.5 ms run. Taken from there alone, the start-up error would read
+# 6.1 mV instead of 10 mV (plus half the ripple).
+@pytest.mark.parametrize("tail_mv", [10, -10])
+def test_hold_sees_a_slow_tail(tmp_path, tail_mv):
+    time, out = hold_run(1500, tail_mv, 1000)
     path = write_wrdata(tmp_path / "hold.txt", {"time": time, "v(out)": out})
-
-    result, figures = run_cli("hold", path, "--settle-from", 650e-6,
-                              "--ripple-from", 650e-6)
+    result, figures = run_cli("hold", path)
     assert result.returncode == 0, result.stderr
-    assert figures["startup_mv"] == pytest.approx(startup, abs=1e-4)
-    assert figures["ripple_mvpp"] == pytest.approx(2.2, abs=1e-4)
+    assert figures["startup_mv"] == pytest.approx(10.2, rel=0.1)
+    assert figures["tail_mv"] == pytest.approx(-0.3867 * tail_mv, rel=0.05)
+
+
+def test_hold_settled_run_reads_its_ripple(tmp_path):
+    time, out = hold_run(1500, 0, 1000, ripple_mv=2.2)
+    path = write_wrdata(tmp_path / "hold.txt", {"time": time, "v(out)": out})
+    result, figures = run_cli("hold", path)
+    assert result.returncode == 0, result.stderr
+    assert figures["startup_mv"] == pytest.approx(1.1, rel=0.05)
+    assert figures["ripple_mvpp"] == pytest.approx(2.2, rel=0.01)
+
+
+# The precharged start runs to 600 us only and is judged against the
+# level where the discharged start settles.
+@pytest.mark.parametrize("first, second", [(4, 8), (8, 4)])
+def test_hold_judges_both_starts(tmp_path, first, second):
+    time, out = hold_run(1500, first, 100)
+    short_time, short_out = hold_run(600, -second, 300, seed=8)
+    path = write_wrdata(tmp_path / "hold.txt", {"time": time, "v(out)": out})
+    pre = write_wrdata(tmp_path / "hold_pre.txt", {"time": short_time, "v(out)": short_out})
+    result, figures = run_cli_all("hold", path, "--precharged", pre)
+    assert result.returncode == 0, result.stderr
+    assert figures["startup_mv"] == [pytest.approx(first + 0.2, rel=0.02),
+                                     pytest.approx(second + 0.2, rel=0.02)]
+
+
+@pytest.mark.parametrize("case", ["missing precharged", "short run", "precharged too short"])
+def test_hold_bad_runs_fail(tmp_path, case):
+    time, out = hold_run(1500 if case != "short run" else 800, 5, 100)
+    path = write_wrdata(tmp_path / "hold.txt", {"time": time, "v(out)": out})
+    arguments = ["hold", path, "--precharged", tmp_path / "hold_pre.txt"]
+    if case == "precharged too short":
+        short_time, short_out = hold_run(450, 5, 100)
+        write_wrdata(tmp_path / "hold_pre.txt", {"time": short_time, "v(out)": short_out})
+    if case == "short run":
+        arguments = arguments[:2]
+    result = subprocess.run([sys.executable, str(SCRIPT), *map(str, arguments)],
+                            capture_output=True, text=True)
+    assert result.returncode != 0, case
+    assert "= " not in result.stdout
+    assert "error" in result.stderr
+
+
+# ---------------------------------------------------------------
+# Step
+# ---------------------------------------------------------------
+
+EDGES_US = (100.0, 215.37, 330.74, 446.11)
+
+
+def step_source(time, edges=EDGES_US, low=0.55, step=0.1):
+    """The bench's source: 1 us edges, rising first."""
+    vertex_time, vertex_value, level = [0.0], [low], low
+    for index, edge in enumerate(edges):
+        target = low + step if index % 2 == 0 else low
+        vertex_time += [edge * 1e-6, (edge + 1) * 1e-6]
+        vertex_value += [level, target]
+        level = target
+    vertex_time.append(time[-1])
+    vertex_value.append(level)
+    return np.interp(time, vertex_time, vertex_value), np.array(vertex_time[1:-1])
+
+
+def exponential_steps(tau_us, gain=0.973, swings=None):
+    us = 1e-6
+    stop = EDGES_US[-1] + 115.37
+    time = np.unique(np.concatenate((grid(stop * us, 20000, 0, 0, seed=9),
+                                     np.arange(0, stop, 0.05) * us)))
+    source, vertices = step_source(time)
+    time = np.unique(np.concatenate((time, vertices)))
+    source, _ = step_source(time)
+    out = np.full_like(time, 0.6 - 0.05 * gain)
+    for index, edge in enumerate(EDGES_US):
+        swing = (1 if index % 2 == 0 else -1) * 0.1 * gain
+        if swings is not None:
+            swing = swings[index]
+        after = time > (edge + 0.5) * us
+        out[after] += swing * (1 - np.exp(-(time[after] - (edge + 0.5) * us) / (tau_us * us)))
+    return time, source, out
+
+
+def test_step_exponential_rise(tmp_path):
+    time, source, out = exponential_steps(16)
+    ripple = 0.2e-3 * np.sin(2 * np.pi * time / 1.07e-6)
+    path = write_wrdata(tmp_path / "step.txt", {"time": time, "v(out)": out + ripple, "v(src)": source})
+    result, figures = run_cli_all("step", path)
+    assert result.returncode == 0, result.stderr
+    assert len(figures["rise_us"]) == len(EDGES_US)
+    for rise in figures["rise_us"]:
+        assert rise == pytest.approx(16 * np.log(9), rel=0.02)
+    assert all(overshoot < 0.3 for overshoot in figures["overshoot_mv"])
+
+
+# Piecewise-linear edges: from 5 us the output ramps over 40 us to the
+# new level plus the overshoot B, and comes back within 15 us. The 10-90
+# % time is then 32 S / (S + B) us and the overshoot B.
+@pytest.mark.parametrize("overshoots, worst_rise, worst_fall", [
+    ((3, 7, 5, 2), 5, 7),
+    ((7, 3, 2, 5), 7, 5),
+])
+def test_step_overshoot_by_direction(tmp_path, overshoots, worst_rise, worst_fall):
+    us = 1e-6
+    swing = 97.3
+    stop = EDGES_US[-1] + 115.37
+    vertex_time, vertex_value, level = [0.0], [0.6 - swing / 2e3], 0.6 - swing / 2e3
+    for index, (edge, extra) in enumerate(zip(EDGES_US, overshoots)):
+        sign = 1 if index % 2 == 0 else -1
+        target = level + sign * swing * 1e-3
+        vertex_time += [(edge + 5) * us, (edge + 45) * us, (edge + 60) * us]
+        vertex_value += [level, target + sign * extra * 1e-3, target]
+        level = target
+    vertex_time.append(stop * us)
+    vertex_value.append(level)
+    base = grid(stop * us, 20000, 0, 0, seed=10)
+    time, out = triangle(base, np.array(vertex_time), np.array(vertex_value))
+    source, vertices = step_source(time)
+    time = np.unique(np.concatenate((time, vertices)))
+    out = np.interp(time, vertex_time, vertex_value)
+    source, _ = step_source(time)
+    path = write_wrdata(tmp_path / "step.txt", {"time": time, "v(out)": out, "v(src)": source})
+
+    result, figures = run_cli_all("step", path)
+    assert result.returncode == 0, result.stderr
+    assert figures["overshoot_mv"] == [pytest.approx(extra, abs=1e-6) for extra in overshoots]
+    assert figures["rise_us"] == [pytest.approx(32 * swing / (swing + extra), rel=1e-5)
+                                  for extra in overshoots]
+    assert figures["overshoot_rise_mv"] == [pytest.approx(worst_rise, abs=1e-6)]
+    assert figures["overshoot_fall_mv"] == [pytest.approx(worst_fall, abs=1e-6)]
+
+
+@pytest.mark.parametrize("case", ["half swing", "no swing", "wrong way", "missing", "garbled",
+                                  "no source", "one edge", "edges too close"])
+def test_step_bad_runs_fail(tmp_path, case):
+    swings = [0.0973, -0.0973, 0.0973, -0.0973]
+    if case == "half swing":
+        swings[2] = 0.05
+    elif case == "no swing":
+        swings[1] = 0.0
+    elif case == "wrong way":
+        swings[3] = 0.0973
+    time, source, out = exponential_steps(16, swings=swings)
+    columns = {"time": time, "v(out)": out, "v(src)": source}
+    if case == "no source":
+        del columns["v(src)"]
+    if case == "one edge":
+        keep = time < 200e-6
+        columns = {name: values[keep] for name, values in columns.items()}
+    if case == "edges too close":
+        columns["v(src)"] = step_source(time, edges=(100.0, 180.0, 330.74, 446.11))[0]
+    path = tmp_path / "step.txt"
+    if case != "missing":
+        write_wrdata(path, columns)
+    if case == "garbled":
+        path.write_text(path.read_text().replace("e-04", "x-04", 1))
+
+    result = subprocess.run([sys.executable, str(SCRIPT), "step", str(path)],
+                            capture_output=True, text=True)
+    assert result.returncode != 0, case
+    assert "= " not in result.stdout
+    assert "error" in result.stderr
 
 
 # ---------------------------------------------------------------
