@@ -1,6 +1,6 @@
 kombuf_det bench
 * ---------------------------------------------------------------
-* det.sp  Sign detector trip points, crowbar, decision time, skew
+* det.sp  Sign detector trip points, dead zones, decision time, skew
 * ---------------------------------------------------------------
 
 .include $ROOT/spice/kombuf_sum.spice
@@ -45,9 +45,12 @@ xdet  sp sn dp dpb dn dnb vdd_det 0 kombuf_det
 xcmx  dp dn cmc vdd 0 kombuf_cmx
 xout  dpb dn dnb dp fb vdd 0 kombuf_out
 
-.save v(vdd) v(in) v(sp) v(sn) v(dp) v(dpb) v(dn) i(vdet)
+.save v(vdd) v(in) v(fb) v(sp) v(sn) v(dp) v(dpb) v(dn) i(vdet)
 
 .control
+
+* IN or FB step of the fine sweeps for the dead zones
+set zone_step = 100n
 
 * ---------------------------------------------------------------
 * Trip points
@@ -87,21 +90,28 @@ let sp_up = vt_p + 3m
 let sp_down = vt_p - 3m
 meas dc i_p_up find i(vdet) when v(sp)=$&sp_up cross=1
 meas dc i_p_down find i(vdet) when v(sp)=$&sp_down cross=1
-let low = 0.1 * v(vdd)[0]
-let high = 0.9 * v(vdd)[0]
-if dn_top gt $half
-  let low = 10
-end
-meas dc sp_low find v(sp) when v(dp)=$&low cross=1
-meas dc sp_high find v(sp) when v(dp)=$&high cross=1
-let zone_p_mv = 1e3 * (sp_high - sp_low)
-set zone_p_mv = "$&zone_p_mv"
 set in_trip = "$&in_trip"
 set vt_p = "$&vt_p"
 let vt_p_mv = 1e3 * vt_p
 set vt_p_mv = "$&vt_p_mv"
 let i_p1 = 0.5 * (i_p_up + i_p_down)
 set i_p1 = "$&i_p1"
+
+* The whole chain passes from 10 to 90 % within one step of the coarse
+* sweep, so its dead zone comes from a sweep of 200 uV about the trip.
+* SP is taken from the sweep's first point, because meas rounds to
+* seven digits, which is 0.1 uV on SP itself.
+let fine_from = in_trip - 100u
+let fine_to = in_trip + 100u
+dc vin $&fine_from $&fine_to $zone_step
+meas dc dn_top max v(dn)
+let low = 0.1 * v(vdd)[0] + 10 * (dn_top gt $half)
+let high = 0.9 * v(vdd)[0]
+let sp_rise = v(sp) - v(sp)[0]
+meas dc sp_low find sp_rise when v(dp)=$&low cross=1
+meas dc sp_high find sp_rise when v(dp)=$&high cross=1
+let zone_p_uv = 1e6 * (sp_high - sp_low)
+set zone_p_uv = "$&zone_p_uv"
 
 dc vfb 0.55 0.65 50u
 meas dc dp_top max v(dp)
@@ -112,60 +122,94 @@ let sn_up = vt_n + 3m
 let sn_down = vt_n - 3m
 meas dc i_n_up find i(vdet) when v(sn)=$&sn_up cross=1
 meas dc i_n_down find i(vdet) when v(sn)=$&sn_down cross=1
-let low = 0.1 * v(vdd)[0]
-let high = 0.9 * v(vdd)[0]
-if dp_top gt $half
-  let low = 10
-end
-meas dc sn_low find v(sn) when v(dn)=$&low cross=1
-meas dc sn_high find v(sn) when v(dn)=$&high cross=1
-let zone_n_mv = 1e3 * (sn_high - sn_low)
-set zone_n_mv = "$&zone_n_mv"
 set fb_trip = "$&fb_trip"
+set vt_n = "$&vt_n"
 let vt_n_mv = 1e3 * vt_n
 set vt_n_mv = "$&vt_n_mv"
 let i_n1 = 0.5 * (i_n_up + i_n_down)
 let icrowbar_ua = 1e6 * ($i_p1 + i_n1 - $i_held)
 set icrowbar_ua = "$&icrowbar_ua"
 
+let fine_from = fb_trip - 100u
+let fine_to = fb_trip + 100u
+dc vfb $&fine_from $&fine_to $zone_step
+meas dc dp_top max v(dp)
+let low = 0.1 * v(vdd)[0] + 10 * (dp_top gt $half)
+let high = 0.9 * v(vdd)[0]
+let sn_rise = v(sn) - v(sn)[0]
+meas dc sn_low find sn_rise when v(dn)=$&low cross=1
+meas dc sn_high find sn_rise when v(dn)=$&high cross=1
+let zone_n_uv = 1e6 * (sn_high - sn_low)
+set zone_n_uv = "$&zone_n_uv"
+
 alterparam in_trip = $in_trip
 alterparam fb_trip = $fb_trip
 
 * ---------------------------------------------------------------
-* Decision time, IN ramps with FB held low
+* Decision time, each chain in both directions
 * ---------------------------------------------------------------
 
-* t_dec runs from the moment IN passes in_trip, where SP would cross
-* VT without the summing-node lag, so tau_S is included. t_det runs
-* from the moment SP itself crosses VT. FB stays held, so DN must stay
-* low: if it rose, t_dp fails as in the sweeps.
-alterparam in_ramp = 1
-set tdec = ( )
-set tdet = ( )
-set rate = ( )
-foreach s 5k 15k 50k
-  alterparam slew = $s
-  reset
-  tran 1n 6u 0 5n
-  meas tran dn_top max v(dn)
-  let level = $half + 10 * (dn_top gt $half)
-  meas tran t_in when v(in)=$in_trip cross=1
-  meas tran t_sp when v(sp)=$vt_p cross=1
-  meas tran t_dp when v(dp)=$&level cross=1
-  let t_back = t_sp - 200n
-  meas tran sp_back find v(sp) at=$&t_back
-  let t_dec_ns = 1e9 * (t_dp - t_in)
-  let t_det_ns = 1e9 * (t_dp - t_sp)
-  let rate_mv_per_us = 1e-3 * ($vt_p - sp_back) / 200n
-  set tdec = ( $tdec $&t_dec_ns )
-  set tdet = ( $tdet $&t_det_ns )
-  set rate = ( $rate $&rate_mv_per_us )
+* t_dec runs from the moment the ramped input passes its trip level,
+* where SP (or SN) would cross VT without the summing-node lag, so tau_S
+* is included. t_det runs from the moment SP (or SN) itself crosses VT.
+* The other input stays held, so its chain must stay low: if it rose,
+* the decision measure fails as in the sweeps.
+foreach k 0 1
+  if $k eq 0
+    set chain = p
+    set drive = in
+    set node = sp
+    set gate = dp
+    set other = dn
+    set trip = $in_trip
+    set vt = $vt_p
+    alterparam in_ramp = 1
+    alterparam fb_ramp = 0
+  else
+    set chain = n
+    set drive = fb
+    set node = sn
+    set gate = dn
+    set other = dp
+    set trip = $fb_trip
+    set vt = $vt_n
+    alterparam in_ramp = 0
+    alterparam fb_ramp = 1
+  end
+  foreach d 1 -1
+    alterparam dir = $d
+    set way_ns = _up_ns
+    set way_rate = _up_mv_per_us
+    if $d lt 0
+      set way_ns = _down_ns
+      set way_rate = _down_mv_per_us
+    end
+    foreach s 5k 15k 50k
+      alterparam slew = $s
+      reset
+      tran 1n 6u 0 5n
+      meas tran other_top max v($other)
+      let level = $half + 10 * (other_top gt $half)
+      meas tran t_drive when v($drive)=$trip cross=1
+      meas tran t_node when v($node)=$vt cross=1
+      meas tran t_gate when v($gate)=$&level cross=1
+      let t_back = t_node - 200n
+      meas tran node_back find v($node) at=$&t_back
+      let t_dec_ns = 1e9 * (t_gate - t_drive)
+      let t_det_ns = 1e9 * (t_gate - t_node)
+      let rate_mv_per_us = 1e-3 * abs($vt - node_back) / 200n
+      echo "rate_$chain$way_rate = $&rate_mv_per_us"
+      echo "t_dec_$chain$way_ns = $&t_dec_ns"
+      echo "t_det_$chain$way_ns = $&t_det_ns"
+    end
+  end
 end
 
 * ---------------------------------------------------------------
 * Skew, IN and FB cross together
 * ---------------------------------------------------------------
 
+alterparam in_ramp = 1
 alterparam fb_ramp = 1
 alterparam slew = 5k
 set skew = ( )
@@ -186,17 +230,8 @@ end
 echo "vt_p_mv = $vt_p_mv"
 echo "vt_n_mv = $vt_n_mv"
 echo "icrowbar_ua = $icrowbar_ua"
-echo "dead_zone_mv = $zone_p_mv"
-echo "dead_zone_mv = $zone_n_mv"
-foreach r $rate
-  echo "rate_mv_per_us = $r"
-end
-foreach t $tdec
-  echo "t_dec_ns = $t"
-end
-foreach t $tdet
-  echo "t_det_ns = $t"
-end
+echo "dead_zone_p_uv = $zone_p_uv"
+echo "dead_zone_n_uv = $zone_n_uv"
 foreach k $skew
   echo "skew_ns = $k"
 end

@@ -10,7 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import measure  # noqa: E402
-from loop import Blocks, Curve, ModelError  # noqa: E402
+from loop import CASES, Blocks, Curve, ModelError  # noqa: E402
 
 # Gates count as settled within this share of the supply of their rail
 RAIL_SHARE = 0.05
@@ -71,10 +71,12 @@ def read_blocks(folder, vdd):
     tau_cmc = 1e-9 * one(total, "tau_cmc_ns", logs["sum"])
 
     det = figures["det"]
-    rates = [1e3 * r for r in one(det, "rate_mv_per_us", logs["det"], 3)]
-    t_det = [1e-9 * t for t in one(det, "t_det_ns", logs["det"], 3)]
+    decisions = {}
+    for case in CASES:
+        rates = [1e3 * r for r in one(det, f"rate_{case}_mv_per_us", logs["det"], 3)]
+        times = [1e-9 * t for t in one(det, f"t_det_{case}_ns", logs["det"], 3)]
+        decisions[case] = (tuple(rates), tuple(times))
     skew = one(det, "skew_ns", logs["det"], 2)
-    zones = one(det, "dead_zone_mv", logs["det"], 2)
 
     ccm = 1e-12 * one(figures["cmx"], "ccm_pf", logs["cmx"])
     cmx = folder / "cmx"
@@ -83,8 +85,9 @@ def read_blocks(folder, vdd):
         vdd=vdd, r1=r1, r2=r2, r3=r3, r4=r4, tau_sp=tau_sp, tau_cmc=tau_cmc,
         vt_p=1e-3 * one(det, "vt_p_mv", logs["det"]),
         vt_n=1e-3 * one(det, "vt_n_mv", logs["det"]),
-        dead_zone=1e-3 * max(zones),
-        rates=tuple(rates), t_det=tuple(t_det),
+        dead_zone_p=1e-6 * one(det, "dead_zone_p_uv", logs["det"]),
+        dead_zone_n=1e-6 * one(det, "dead_zone_n_uv", logs["det"]),
+        decisions=decisions,
         skew_rise=1e-9 * skew[0], skew_fall=1e-9 * skew[1],
         ccm=ccm,
         cmx_up=held_curve(cmx / "cmx_up.txt", "cmx_up_ua", ("v(dp)", "v(dn)"), (0, 0), vdd),
@@ -93,7 +96,7 @@ def read_blocks(folder, vdd):
         out_down=held_curve(out / "out_dn.txt", "out_dn_ua", ("v(dpb)", "v(dn)"), (1, 1), vdd))
 
     # sanity of what the model relies on
-    for name in ("r1", "r2", "r3", "r4", "tau_sp", "tau_cmc", "ccm"):
+    for name in ("r1", "r2", "r3", "r4", "tau_sp", "tau_cmc", "ccm", "dead_zone_p", "dead_zone_n"):
         if not getattr(blocks, name) > 0:
             raise ModelError(f"block figure {name} = {getattr(blocks, name)} is not positive")
     if not 0 < blocks.vt_p < vdd or not 0 < blocks.vt_n < vdd:

@@ -53,6 +53,9 @@ class Curve:
         return self.amps[index] + share * (self.amps[index + 1] - self.amps[index])
 
 
+CASES = ("p_up", "p_down", "n_up", "n_down")
+
+
 @dataclass
 class Blocks:
     """Figures of the four block runs at one corner, in SI units."""
@@ -65,9 +68,9 @@ class Blocks:
     tau_cmc: float                 # summing-node lag from CMC
     vt_p: float                    # trip points
     vt_n: float
-    dead_zone: float
-    rates: tuple                   # SP ramp rates of the decision runs
-    t_det: tuple                   # chain decision time from SP at VT
+    dead_zone_p: float
+    dead_zone_n: float
+    decisions: dict                # (rates, t_det) of each chain and direction
     skew_rise: float               # DN after DPB, inputs rising
     skew_fall: float
     ccm: float
@@ -80,21 +83,24 @@ class Blocks:
     def a(self):
         return self.r1 / (self.r1 + self.r3)
 
-    def decision_law(self):
+    def decision_law(self, case):
         """t_det = t_d + k / sqrt(rate), the chain delay plus the Miller term.
 
-        The Miller charge of the first stage is drawn through the network
-        while SP ramps, so its time goes as the inverse root of the rate.
+        The case is p_up, p_down, n_up or n_down: the chain and the way its
+        output moves. The Miller charge of the first stage is drawn through
+        the network while SP ramps, so its time goes as the inverse root of
+        the rate.
         """
-        rates = np.asarray(self.rates, dtype=float)
-        times = np.asarray(self.t_det, dtype=float)
+        if case not in self.decisions:
+            raise ModelError(f"no decision runs for {case}")
+        rates, times = (np.asarray(values, dtype=float) for values in self.decisions[case])
         if len(rates) < 2 or len(rates) != len(times) or np.any(rates <= 0):
-            raise ModelError("the decision law needs two or more positive ramp rates")
+            raise ModelError(f"the decision law of {case} needs two or more positive ramp rates")
         basis = np.column_stack([np.ones_like(rates), 1 / np.sqrt(rates)])
         (t_d, k), *_ = np.linalg.lstsq(basis, times, rcond=None)
         # a rate-independent delay fits k to rounding, either side of zero
         if t_d < 0 or k < -1e-9 * t_d:
-            raise ModelError(f"decision times {list(times)} do not fall with the ramp rate")
+            raise ModelError(f"decision times {list(times)} of {case} do not fall with the ramp rate")
         return float(t_d), max(float(k), 0.0)
 
 
@@ -105,21 +111,22 @@ class Blocks:
 class Chain:
     """A sign detector: relay with a dead zone and a rate-dependent delay.
 
-    A crossing schedules the output edge t_det(rate) later. An opposite
-    crossing whose edge would come first swallows the pending edge, as a
-    too-short pulse dies in the chain.
+    A crossing schedules the output edge t_det(rate) later, by the law of
+    the way the output moves. An opposite crossing whose edge would come
+    first swallows the pending edge, as a too-short pulse dies in the chain.
     """
 
-    def __init__(self, trip, dead_zone, law, level):
+    def __init__(self, trip, dead_zone, law_up, law_down, level):
         self.high = trip + dead_zone / 2
         self.low = trip - dead_zone / 2
-        self.t_d, self.k = law
+        self.laws = (law_down, law_up)
         self.decided = level
         self.pending = []          # (time, level)
         self.taps = []
 
-    def delay(self, rate):
-        return self.t_d + self.k / math.sqrt(max(rate, 1.0))
+    def delay(self, rate, level):
+        t_d, k = self.laws[level]
+        return t_d + k / math.sqrt(max(rate, 1.0))
 
     def sense(self, time, step, before, after):
         if self.decided == 0 and after > self.high:
@@ -131,7 +138,7 @@ class Chain:
         self.decided = level
         rate = abs(after - before) / step
         crossing = time - step * (after - edge) / (after - before) if after != before else time
-        due = crossing + self.delay(rate)
+        due = crossing + self.delay(rate, level)
         last = len(self.pending)
         if last and due <= self.pending[-1][0] and all(tap.seen < last for tap in self.taps):
             self.pending.pop()
@@ -207,7 +214,6 @@ def simulate(blocks, source, stop, keep_from=0.0, step=STEP_S, keep_every=5, sta
     decay_in = math.exp(-step / blocks.tau_sp)
     decay_cmc = math.exp(-step / blocks.tau_cmc)
     ccm = blocks.ccm
-    law = blocks.decision_law()
     output = stage or gated_stage(blocks)
 
     # settled start
@@ -216,8 +222,10 @@ def simulate(blocks, source, stop, keep_from=0.0, step=STEP_S, keep_every=5, sta
     lag_in, lag_out, lag_cmc = out, out, cmc
     sp = weight_in * lag_in + (1 - weight_in) * lag_cmc
     sn = weight_out * lag_out + (1 - weight_out) * lag_cmc
-    chain_p = Chain(blocks.vt_p, blocks.dead_zone, law, int(sp > blocks.vt_p))
-    chain_n = Chain(blocks.vt_n, blocks.dead_zone, law, int(sn > blocks.vt_n))
+    chain_p = Chain(blocks.vt_p, blocks.dead_zone_p, blocks.decision_law("p_up"),
+                    blocks.decision_law("p_down"), int(sp > blocks.vt_p))
+    chain_n = Chain(blocks.vt_n, blocks.dead_zone_n, blocks.decision_law("n_up"),
+                    blocks.decision_law("n_down"), int(sn > blocks.vt_n))
     dp = Tap(chain_p, chain_p.decided)
     dpb = Tap(chain_p, chain_p.decided, blocks.skew_rise, blocks.skew_fall)
     dn = Tap(chain_n, chain_n.decided)

@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT / "model"))
 
 import bench  # noqa: E402
 from blocks import measure, read_blocks  # noqa: E402
-from loop import Blocks, Curve, ModelError, constant, simulate, sine  # noqa: E402
+from loop import CASES, Blocks, Curve, ModelError, constant, simulate, sine  # noqa: E402
 
 
 # ---------------------------------------------------------------
@@ -25,22 +25,29 @@ def flat(amps):
     return Curve([0.0, 1.2], [amps, amps])
 
 
-def relay_blocks(delay, dead_zone=0.0, current=1e-6, ccm=20e-12):
+def same_law(rates, times):
+    return {case: (rates, times) for case in CASES}
+
+
+def relay_blocks(delay, dead_zone=0.0, current=1e-6, ccm=20e-12, **changes):
     """A bare relay loop: megohm-free network, no pole, one fixed delay."""
-    return Blocks(vdd=1.2, r1=1e15, r2=1e15, r3=1e15, r4=1e15, tau_sp=1e-15, tau_cmc=1e-15,
-                  vt_p=0.6, vt_n=0.6, dead_zone=dead_zone,
-                  rates=(1e3, 1e5), t_det=(delay, delay),
-                  skew_rise=0.0, skew_fall=0.0, ccm=ccm,
-                  cmx_up=flat(current), cmx_down=flat(current),
-                  out_up=flat(0.5e-6), out_down=flat(0.5e-6))
+    blocks = Blocks(vdd=1.2, r1=1e15, r2=1e15, r3=1e15, r4=1e15, tau_sp=1e-15, tau_cmc=1e-15,
+                    vt_p=0.6, vt_n=0.6, dead_zone_p=dead_zone, dead_zone_n=dead_zone,
+                    decisions=same_law((1e3, 1e5), (delay, delay)),
+                    skew_rise=0.0, skew_fall=0.0, ccm=ccm,
+                    cmx_up=flat(current), cmx_down=flat(current),
+                    out_up=flat(0.5e-6), out_down=flat(0.5e-6))
+    for name, value in changes.items():
+        setattr(blocks, name, value)
+    return blocks
 
 
 def buffer_blocks():
     """Round figures near the typical corner's block runs."""
     volts = np.linspace(0.05, 1.15, 111)
     return Blocks(vdd=1.2, r1=2.0e6, r2=2.0e6, r3=3.6e6, r4=3.6e6, tau_sp=450e-9, tau_cmc=400e-9,
-                  vt_p=0.508, vt_n=0.508, dead_zone=15e-6,
-                  rates=(1.8e3, 5.1e3, 18e3), t_det=(152e-9, 136e-9, 117e-9),
+                  vt_p=0.508, vt_n=0.508, dead_zone_p=0.6e-6, dead_zone_n=0.7e-6,
+                  decisions=same_law((1.8e3, 5.1e3, 18e3), (152e-9, 136e-9, 117e-9)),
                   skew_rise=1e-9, skew_fall=-1e-9, ccm=20e-12,
                   cmx_up=flat(1.4e-6), cmx_down=flat(1.5e-6),
                   out_up=Curve(volts, 0.9e-6 - 0.3e-6 * volts**2),
@@ -74,6 +81,44 @@ def test_relay_limit_cycle(delay, dead_zone):
     assert figures["dither_us"] == pytest.approx(1e6 * (4 * delay + 2 * dead_zone / slope), rel=0.03)
     # the two chains see the same node, so they push at most at rounding
     assert trace.share_out < 2e-3
+
+
+# With unequal delays the triangle overshoots the upper threshold by
+# s t_up and the lower by s t_down.
+@pytest.mark.parametrize("up, down", [(100e-9, 250e-9), (250e-9, 100e-9)])
+def test_relay_takes_each_direction_law(up, down):
+    laws = {"p_up": ((1e3, 1e5), (up, up)), "p_down": ((1e3, 1e5), (down, down)),
+            "n_up": ((1e3, 1e5), (up, up)), "n_down": ((1e3, 1e5), (down, down))}
+    blocks = relay_blocks(100e-9, decisions=laws)
+    slope = (1 - blocks.a) * 1e-6 / blocks.ccm
+    trace = simulate(blocks, constant(0.6), 40e-6, keep_from=10e-6, step=0.25e-9, keep_every=1)
+    keep = trace.time > 20e-6
+    assert 1e3 * (np.max(trace.sp[keep]) - 0.6) == pytest.approx(1e3 * slope * up, rel=0.05)
+    assert 1e3 * (0.6 - np.min(trace.sp[keep])) == pytest.approx(1e3 * slope * down, rel=0.05)
+    figures = band_of(trace, 20e-6, 40e-6)
+    assert figures["dither_us"] == pytest.approx(1e6 * 2 * (up + down), rel=0.03)
+
+
+# OUT is cut from SN, so the chain with the narrower dead zone decides
+# alone, CMC stops and the output stage pushes OUT for the rest of the
+# run: up when it is chain P, down when it is chain N.
+@pytest.mark.parametrize("zone_p, zone_n, sign", [(0.0, 2e-3, 1), (2e-3, 0.0, -1)])
+def test_each_chain_takes_its_own_dead_zone(zone_p, zone_n, sign):
+    blocks = relay_blocks(100e-9, current=0.1e-6, dead_zone_p=zone_p, dead_zone_n=zone_n, r4=1e18)
+    trace = simulate(blocks, constant(0.6), 20e-6, keep_from=0.0, step=0.25e-9, keep_every=1)
+    assert sign * (trace.out[-1] - trace.out[0]) > 0.15
+
+
+# The quicker chain on the way up decides first at every rising edge,
+# so OUT drifts up when it is chain P and down when it is chain N.
+@pytest.mark.parametrize("quick, slow, sign", [("p", "n", 1), ("n", "p", -1)])
+def test_each_chain_takes_its_own_law(quick, slow, sign):
+    laws = same_law((1e3, 1e5), (100e-9, 100e-9))
+    laws[f"{quick}_up"] = ((1e3, 1e5), (50e-9, 50e-9))
+    laws[f"{slow}_up"] = ((1e3, 1e5), (300e-9, 300e-9))
+    blocks = relay_blocks(100e-9, decisions=laws)
+    trace = simulate(blocks, constant(0.6), 20e-6, keep_from=0.0, step=0.25e-9, keep_every=1)
+    assert sign * (trace.out[-1] - trace.out[0]) > 2e-3
 
 
 def test_relay_band_scales_with_current():
@@ -130,9 +175,11 @@ def write_runs(folder):
     logs = {
         "sum": ["r1_mohm = 2.0", "r2_mohm = 2.0", "r3_mohm = 3.6", "r4_mohm = 3.6",
                 "a_p = 0.357", "a_n = 0.357", "tau_sp_ns = 450", "tau_cmc_ns = 400"],
-        "det": ["vt_p_mv = 508", "vt_n_mv = 509", "dead_zone_mv = 0.01", "dead_zone_mv = 0.02",
-                "rate_mv_per_us = 1.8", "rate_mv_per_us = 5.1", "rate_mv_per_us = 18",
-                "t_det_ns = 152", "t_det_ns = 136", "t_det_ns = 117",
+        "det": ["vt_p_mv = 508", "vt_n_mv = 509", "dead_zone_p_uv = 0.6", "dead_zone_n_uv = 0.7",
+                *[line for case, scale in zip(CASES, (1.0, 1.1, 1.2, 1.3))
+                  for line in (f"rate_{case}_mv_per_us = 1.8", f"t_det_{case}_ns = {152 * scale:g}",
+                               f"rate_{case}_mv_per_us = 5.1", f"t_det_{case}_ns = {136 * scale:g}",
+                               f"rate_{case}_mv_per_us = 18", f"t_det_{case}_ns = {117 * scale:g}")],
                 "skew_ns = 0.9", "skew_ns = -1.2"],
         "cmx": ["icmx_min_ua = 1.07", "ccm_pf = 20.3"],
         "out": ["iout_balance_pct = 18"],
@@ -157,16 +204,19 @@ def test_block_runs_give_the_parameters(tmp_path):
     blocks = read_blocks(tmp_path, 1.2)
     assert blocks.a == pytest.approx(2.0 / 5.6)
     assert blocks.vt_n - blocks.vt_p == pytest.approx(1e-3)
-    assert blocks.dead_zone == pytest.approx(20e-6)
+    assert (blocks.dead_zone_p, blocks.dead_zone_n) == (pytest.approx(0.6e-6), pytest.approx(0.7e-6))
     assert blocks.ccm == pytest.approx(20.3e-12)
     assert blocks.out_up.last == pytest.approx(0.79) and blocks.out_up.first == pytest.approx(0.05)
     assert blocks.cmx_down(0.5) == pytest.approx(1.5e-6)
-    t_d, k = blocks.decision_law()
-    assert t_d > 0 and k > 0
+    laws = [blocks.decision_law(case) for case in CASES]
+    assert all(t_d > 0 and k > 0 for t_d, k in laws)
+    # every case keeps its own times, so the laws scale as written
+    for (t_d, k), scale in zip(laws, (1.0, 1.1, 1.2, 1.3)):
+        assert t_d == pytest.approx(scale * laws[0][0]) and k == pytest.approx(scale * laws[0][1])
 
 
 @pytest.mark.parametrize("garble", ["missing log", "word for number", "one skew", "missing curve",
-                                    "no held state"])
+                                    "no held state", "no chain N law", "no dead zone"])
 def test_garbled_or_missing_block_figure_fails(tmp_path, garble):
     write_runs(tmp_path)
     if garble == "missing log":
@@ -177,6 +227,12 @@ def test_garbled_or_missing_block_figure_fails(tmp_path, garble):
     elif garble == "one skew":
         log = tmp_path / "det" / "run.log"
         log.write_text(log.read_text().replace("skew_ns = -1.2\n", ""))
+    elif garble == "no chain N law":
+        log = tmp_path / "det" / "run.log"
+        log.write_text(log.read_text().replace("t_det_n_down_ns", "t_det_ns"))
+    elif garble == "no dead zone":
+        log = tmp_path / "det" / "run.log"
+        log.write_text(log.read_text().replace("dead_zone_n_uv = 0.7", "dead_zone_n_uv = 0"))
     elif garble == "missing curve":
         (tmp_path / "out" / "out_dn.txt").unlink()
     else:
@@ -188,9 +244,10 @@ def test_garbled_or_missing_block_figure_fails(tmp_path, garble):
 
 def test_decision_times_that_grow_with_rate_fail():
     blocks = buffer_blocks()
-    blocks.t_det = (100e-9, 120e-9, 150e-9)
+    blocks.decisions["n_down"] = ((1.8e3, 5.1e3, 18e3), (100e-9, 120e-9, 150e-9))
+    blocks.decision_law("p_up")
     with pytest.raises(ModelError):
-        blocks.decision_law()
+        blocks.decision_law("n_down")
 
 
 # ---------------------------------------------------------------
