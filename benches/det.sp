@@ -50,7 +50,7 @@ xout  dpb dn dnb dp fb vdd 0 kombuf_out
 .control
 
 * IN or FB step of the fine sweeps for the dead zones
-set zone_step = 100n
+set zone_step = 50n
 
 * ---------------------------------------------------------------
 * Trip points
@@ -80,7 +80,7 @@ op
 let i_held = i(vdet)
 set i_held = "$&i_held"
 
-* Fine sweeps, the other chain held low
+* Trip sweeps in 50 uV steps, the other chain held low
 dc vin 0.55 0.65 50u
 meas dc dn_top max v(dn)
 let level = $half + 10 * (dn_top gt $half)
@@ -97,20 +97,36 @@ set vt_p_mv = "$&vt_p_mv"
 let i_p1 = 0.5 * (i_p_up + i_p_down)
 set i_p1 = "$&i_p1"
 
-* The whole chain passes from 10 to 90 % within one step of the coarse
-* sweep, so its dead zone comes from a sweep of 200 uV about the trip.
-* SP is taken from the sweep's first point, because meas rounds to
-* seven digits, which is 0.1 uV on SP itself.
-let fine_from = in_trip - 100u
-let fine_to = in_trip + 100u
-dc vin $&fine_from $&fine_to $zone_step
+* Dead zone of chain P. The chain passes from 10 to 90 % within one
+* step of the trip sweep, so it is swept again in 50 nV steps, up and
+* down, 150 uV about the trip. The zone is taken on IN, from 10 % on the
+* way down to 90 % on the way up, so that a hysteresis would count, and
+* referred to SP by the arm's gain from the ends of the trip sweep.
+
+* The fine sweeps run on Sparse. With KLU, at ff_1p08V_70C, their first
+* points and points near the trip failed to converge, a source-stepped
+* point landed 150 mV off the sweep, and the up sweep then held DP low
+* 47 uV past the trip of the down sweep. Sparse gave one curve both ways.
+option sparse
+let last = length(v(sp)) - 1
+let a_p = (v(sp)[last] - v(sp)[0]) / (v(in)[last] - v(in)[0])
+set a_p = "$&a_p"
+let fine_from = in_trip - 150u
+let fine_to = in_trip + 150u
+set fine_from = "$&fine_from"
+set fine_to = "$&fine_to"
+dc vin $fine_from $fine_to $zone_step
+meas dc dn_top max v(dn)
+let high = 0.9 * v(vdd)[0] + 10 * (dn_top gt $half)
+let in_rise = v(in) - $fine_from
+meas dc in_up find in_rise when v(dp)=$&high cross=1
+set in_up = "$&in_up"
+dc vin $fine_to $fine_from -$zone_step
 meas dc dn_top max v(dn)
 let low = 0.1 * v(vdd)[0] + 10 * (dn_top gt $half)
-let high = 0.9 * v(vdd)[0]
-let sp_rise = v(sp) - v(sp)[0]
-meas dc sp_low find sp_rise when v(dp)=$&low cross=1
-meas dc sp_high find sp_rise when v(dp)=$&high cross=1
-let zone_p_uv = 1e6 * (sp_high - sp_low)
+let in_rise = v(in) - $fine_from
+meas dc in_down find in_rise when v(dp)=$&low cross=1
+let zone_p_uv = 1e6 * $a_p * ($in_up - in_down)
 set zone_p_uv = "$&zone_p_uv"
 
 dc vfb 0.55 0.65 50u
@@ -130,17 +146,27 @@ let i_n1 = 0.5 * (i_n_up + i_n_down)
 let icrowbar_ua = 1e6 * ($i_p1 + i_n1 - $i_held)
 set icrowbar_ua = "$&icrowbar_ua"
 
-let fine_from = fb_trip - 100u
-let fine_to = fb_trip + 100u
-dc vfb $&fine_from $&fine_to $zone_step
+let last = length(v(sn)) - 1
+let a_n = (v(sn)[last] - v(sn)[0]) / (v(fb)[last] - v(fb)[0])
+set a_n = "$&a_n"
+let fine_from = fb_trip - 150u
+let fine_to = fb_trip + 150u
+set fine_from = "$&fine_from"
+set fine_to = "$&fine_to"
+dc vfb $fine_from $fine_to $zone_step
+meas dc dp_top max v(dp)
+let high = 0.9 * v(vdd)[0] + 10 * (dp_top gt $half)
+let fb_rise = v(fb) - $fine_from
+meas dc fb_up find fb_rise when v(dn)=$&high cross=1
+set fb_up = "$&fb_up"
+dc vfb $fine_to $fine_from -$zone_step
 meas dc dp_top max v(dp)
 let low = 0.1 * v(vdd)[0] + 10 * (dp_top gt $half)
-let high = 0.9 * v(vdd)[0]
-let sn_rise = v(sn) - v(sn)[0]
-meas dc sn_low find sn_rise when v(dn)=$&low cross=1
-meas dc sn_high find sn_rise when v(dn)=$&high cross=1
-let zone_n_uv = 1e6 * (sn_high - sn_low)
+let fb_rise = v(fb) - $fine_from
+meas dc fb_down find fb_rise when v(dn)=$&low cross=1
+let zone_n_uv = 1e6 * $a_n * ($fb_up - fb_down)
 set zone_n_uv = "$&zone_n_uv"
+option klu
 
 alterparam in_trip = $in_trip
 alterparam fb_trip = $fb_trip
