@@ -103,11 +103,11 @@ set i_p1 = "$&i_p1"
 * way down to 90 % on the way up, so that a hysteresis would count, and
 * referred to SP by the arm's gain from the ends of the trip sweep.
 
-* The fine sweeps run on Sparse. With KLU, at ff_1p08V_70C, their first
-* points and points near the trip failed to converge, a source-stepped
-* point landed 150 mV off the sweep, and the up sweep then held DP low
-* 47 uV past the trip of the down sweep. Sparse gave one curve both ways.
-option sparse
+* At the ff corners a point of a fine sweep can fail to converge. It is
+* then written 150 mV off the sweep, and the points after it can follow
+* another solution, which moves the zone by tens of microvolts. Each
+* sweep is checked for points off its grid, and the count of sweeps
+* with one is printed as zone_glitches.
 let last = length(v(sp)) - 1
 let a_p = (v(sp)[last] - v(sp)[0]) / (v(in)[last] - v(in)[0])
 set a_p = "$&a_p"
@@ -121,11 +121,17 @@ let high = 0.9 * v(vdd)[0] + 10 * (dn_top gt $half)
 let in_rise = v(in) - $fine_from
 meas dc in_up find in_rise when v(dp)=$&high cross=1
 set in_up = "$&in_up"
+let grid = vector(length(in_rise)) * $zone_step
+let glitch = vecmax(abs(in_rise - grid)) gt 0.5 * $zone_step
+set glitch_p_up = "$&glitch"
 dc vin $fine_to $fine_from -$zone_step
 meas dc dn_top max v(dn)
 let low = 0.1 * v(vdd)[0] + 10 * (dn_top gt $half)
 let in_rise = v(in) - $fine_from
 meas dc in_down find in_rise when v(dp)=$&low cross=1
+let grid = (length(in_rise) - 1 - vector(length(in_rise))) * $zone_step
+let glitch = vecmax(abs(in_rise - grid)) gt 0.5 * $zone_step
+set glitch_p_down = "$&glitch"
 let zone_p_uv = 1e6 * $a_p * ($in_up - in_down)
 set zone_p_uv = "$&zone_p_uv"
 
@@ -159,14 +165,20 @@ let high = 0.9 * v(vdd)[0] + 10 * (dp_top gt $half)
 let fb_rise = v(fb) - $fine_from
 meas dc fb_up find fb_rise when v(dn)=$&high cross=1
 set fb_up = "$&fb_up"
+let grid = vector(length(fb_rise)) * $zone_step
+let glitch = vecmax(abs(fb_rise - grid)) gt 0.5 * $zone_step
+set glitch_n_up = "$&glitch"
 dc vfb $fine_to $fine_from -$zone_step
 meas dc dp_top max v(dp)
 let low = 0.1 * v(vdd)[0] + 10 * (dp_top gt $half)
 let fb_rise = v(fb) - $fine_from
 meas dc fb_down find fb_rise when v(dn)=$&low cross=1
+let grid = (length(fb_rise) - 1 - vector(length(fb_rise))) * $zone_step
+let glitch = vecmax(abs(fb_rise - grid)) gt 0.5 * $zone_step
 let zone_n_uv = 1e6 * $a_n * ($fb_up - fb_down)
 set zone_n_uv = "$&zone_n_uv"
-option klu
+let glitches = $glitch_p_up + $glitch_p_down + $glitch_n_up + glitch
+set glitches = "$&glitches"
 
 alterparam in_trip = $in_trip
 alterparam fb_trip = $fb_trip
@@ -258,6 +270,7 @@ echo "vt_n_mv = $vt_n_mv"
 echo "icrowbar_ua = $icrowbar_ua"
 echo "dead_zone_p_uv = $zone_p_uv"
 echo "dead_zone_n_uv = $zone_n_uv"
+echo "zone_glitches = $glitches"
 foreach k $skew
   echo "skew_ns = $k"
 end
