@@ -1,6 +1,6 @@
 kombuf_det bench
 * ---------------------------------------------------------------
-* det.sp  Sign detector trip points, crowbar, decision time, skew
+* det.sp  Sign detector trip points, dead zones, decision time, skew
 * ---------------------------------------------------------------
 
 .include $ROOT/spice/kombuf_sum.spice
@@ -45,9 +45,12 @@ xdet  sp sn dp dpb dn dnb vdd_det 0 kombuf_det
 xcmx  dp dn cmc vdd 0 kombuf_cmx
 xout  dpb dn dnb dp fb vdd 0 kombuf_out
 
-.save v(vdd) v(in) v(sp) v(sn) v(dp) v(dpb) v(dn) i(vdet)
+.save v(vdd) v(in) v(fb) v(sp) v(sn) v(dp) v(dpb) v(dn) i(vdet)
 
 .control
+
+* IN or FB step of the fine sweeps for the dead zones
+set zone_step = 50n
 
 * ---------------------------------------------------------------
 * Trip points
@@ -77,7 +80,7 @@ op
 let i_held = i(vdet)
 set i_held = "$&i_held"
 
-* Fine sweeps, the other chain held low
+* Trip sweeps in 50 uV steps, the other chain held low
 dc vin 0.55 0.65 50u
 meas dc dn_top max v(dn)
 let level = $half + 10 * (dn_top gt $half)
@@ -87,21 +90,50 @@ let sp_up = vt_p + 3m
 let sp_down = vt_p - 3m
 meas dc i_p_up find i(vdet) when v(sp)=$&sp_up cross=1
 meas dc i_p_down find i(vdet) when v(sp)=$&sp_down cross=1
-let low = 0.1 * v(vdd)[0]
-let high = 0.9 * v(vdd)[0]
-if dn_top gt $half
-  let low = 10
-end
-meas dc sp_low find v(sp) when v(dp)=$&low cross=1
-meas dc sp_high find v(sp) when v(dp)=$&high cross=1
-let zone_p_mv = 1e3 * (sp_high - sp_low)
-set zone_p_mv = "$&zone_p_mv"
 set in_trip = "$&in_trip"
 set vt_p = "$&vt_p"
 let vt_p_mv = 1e3 * vt_p
 set vt_p_mv = "$&vt_p_mv"
 let i_p1 = 0.5 * (i_p_up + i_p_down)
 set i_p1 = "$&i_p1"
+
+* Dead zone of chain P. The chain passes from 10 to 90 % within one
+* step of the trip sweep, so it is swept again in 50 nV steps, up and
+* down, 150 uV about the trip. The zone is taken on IN, from 10 % on the
+* way down to 90 % on the way up, so that a hysteresis would count, and
+* referred to SP by the arm's gain from the ends of the trip sweep.
+
+* At the ff corners a point of a fine sweep can fail to converge. It is
+* then written 150 mV off the sweep, and the points after it can follow
+* another solution, which moves the zone by tens of microvolts. Each
+* sweep is checked for points off its grid, and the count of sweeps
+* with one is printed as zone_glitches.
+let last = length(v(sp)) - 1
+let a_p = (v(sp)[last] - v(sp)[0]) / (v(in)[last] - v(in)[0])
+set a_p = "$&a_p"
+let fine_from = in_trip - 150u
+let fine_to = in_trip + 150u
+set fine_from = "$&fine_from"
+set fine_to = "$&fine_to"
+dc vin $fine_from $fine_to $zone_step
+meas dc dn_top max v(dn)
+let high = 0.9 * v(vdd)[0] + 10 * (dn_top gt $half)
+let in_rise = v(in) - $fine_from
+meas dc in_up find in_rise when v(dp)=$&high cross=1
+set in_up = "$&in_up"
+let grid = vector(length(in_rise)) * $zone_step
+let glitch = vecmax(abs(in_rise - grid)) gt 0.5 * $zone_step
+set glitch_p_up = "$&glitch"
+dc vin $fine_to $fine_from -$zone_step
+meas dc dn_top max v(dn)
+let low = 0.1 * v(vdd)[0] + 10 * (dn_top gt $half)
+let in_rise = v(in) - $fine_from
+meas dc in_down find in_rise when v(dp)=$&low cross=1
+let grid = (length(in_rise) - 1 - vector(length(in_rise))) * $zone_step
+let glitch = vecmax(abs(in_rise - grid)) gt 0.5 * $zone_step
+set glitch_p_down = "$&glitch"
+let zone_p_uv = 1e6 * $a_p * ($in_up - in_down)
+set zone_p_uv = "$&zone_p_uv"
 
 dc vfb 0.55 0.65 50u
 meas dc dp_top max v(dp)
@@ -112,60 +144,110 @@ let sn_up = vt_n + 3m
 let sn_down = vt_n - 3m
 meas dc i_n_up find i(vdet) when v(sn)=$&sn_up cross=1
 meas dc i_n_down find i(vdet) when v(sn)=$&sn_down cross=1
-let low = 0.1 * v(vdd)[0]
-let high = 0.9 * v(vdd)[0]
-if dp_top gt $half
-  let low = 10
-end
-meas dc sn_low find v(sn) when v(dn)=$&low cross=1
-meas dc sn_high find v(sn) when v(dn)=$&high cross=1
-let zone_n_mv = 1e3 * (sn_high - sn_low)
-set zone_n_mv = "$&zone_n_mv"
 set fb_trip = "$&fb_trip"
+set vt_n = "$&vt_n"
 let vt_n_mv = 1e3 * vt_n
 set vt_n_mv = "$&vt_n_mv"
 let i_n1 = 0.5 * (i_n_up + i_n_down)
 let icrowbar_ua = 1e6 * ($i_p1 + i_n1 - $i_held)
 set icrowbar_ua = "$&icrowbar_ua"
 
+let last = length(v(sn)) - 1
+let a_n = (v(sn)[last] - v(sn)[0]) / (v(fb)[last] - v(fb)[0])
+set a_n = "$&a_n"
+let fine_from = fb_trip - 150u
+let fine_to = fb_trip + 150u
+set fine_from = "$&fine_from"
+set fine_to = "$&fine_to"
+dc vfb $fine_from $fine_to $zone_step
+meas dc dp_top max v(dp)
+let high = 0.9 * v(vdd)[0] + 10 * (dp_top gt $half)
+let fb_rise = v(fb) - $fine_from
+meas dc fb_up find fb_rise when v(dn)=$&high cross=1
+set fb_up = "$&fb_up"
+let grid = vector(length(fb_rise)) * $zone_step
+let glitch = vecmax(abs(fb_rise - grid)) gt 0.5 * $zone_step
+set glitch_n_up = "$&glitch"
+dc vfb $fine_to $fine_from -$zone_step
+meas dc dp_top max v(dp)
+let low = 0.1 * v(vdd)[0] + 10 * (dp_top gt $half)
+let fb_rise = v(fb) - $fine_from
+meas dc fb_down find fb_rise when v(dn)=$&low cross=1
+let grid = (length(fb_rise) - 1 - vector(length(fb_rise))) * $zone_step
+let glitch = vecmax(abs(fb_rise - grid)) gt 0.5 * $zone_step
+let zone_n_uv = 1e6 * $a_n * ($fb_up - fb_down)
+set zone_n_uv = "$&zone_n_uv"
+let glitches = $glitch_p_up + $glitch_p_down + $glitch_n_up + glitch
+set glitches = "$&glitches"
+
 alterparam in_trip = $in_trip
 alterparam fb_trip = $fb_trip
 
 * ---------------------------------------------------------------
-* Decision time, IN ramps with FB held low
+* Decision time, each chain in both directions
 * ---------------------------------------------------------------
 
-* t_dec runs from the moment IN passes in_trip, where SP would cross
-* VT without the summing-node lag, so tau_S is included. t_det runs
-* from the moment SP itself crosses VT. FB stays held, so DN must stay
-* low: if it rose, t_dp fails as in the sweeps.
-alterparam in_ramp = 1
-set tdec = ( )
-set tdet = ( )
-set rate = ( )
-foreach s 5k 15k 50k
-  alterparam slew = $s
-  reset
-  tran 1n 6u 0 5n
-  meas tran dn_top max v(dn)
-  let level = $half + 10 * (dn_top gt $half)
-  meas tran t_in when v(in)=$in_trip cross=1
-  meas tran t_sp when v(sp)=$vt_p cross=1
-  meas tran t_dp when v(dp)=$&level cross=1
-  let t_back = t_sp - 200n
-  meas tran sp_back find v(sp) at=$&t_back
-  let t_dec_ns = 1e9 * (t_dp - t_in)
-  let t_det_ns = 1e9 * (t_dp - t_sp)
-  let rate_mv_per_us = 1e-3 * ($vt_p - sp_back) / 200n
-  set tdec = ( $tdec $&t_dec_ns )
-  set tdet = ( $tdet $&t_det_ns )
-  set rate = ( $rate $&rate_mv_per_us )
+* t_dec runs from the moment the ramped input passes its trip level,
+* where SP (or SN) would cross VT without the summing-node lag, so tau_S
+* is included. t_det runs from the moment SP (or SN) itself crosses VT.
+* The other input stays held, so its chain must stay low: if it rose,
+* the decision measure fails as in the sweeps.
+foreach k 0 1
+  if $k eq 0
+    set chain = p
+    set drive = in
+    set node = sp
+    set gate = dp
+    set other = dn
+    set trip = $in_trip
+    set vt = $vt_p
+    alterparam in_ramp = 1
+    alterparam fb_ramp = 0
+  else
+    set chain = n
+    set drive = fb
+    set node = sn
+    set gate = dn
+    set other = dp
+    set trip = $fb_trip
+    set vt = $vt_n
+    alterparam in_ramp = 0
+    alterparam fb_ramp = 1
+  end
+  foreach d 1 -1
+    alterparam dir = $d
+    set way_ns = _up_ns
+    set way_rate = _up_mv_per_us
+    if $d lt 0
+      set way_ns = _down_ns
+      set way_rate = _down_mv_per_us
+    end
+    foreach s 5k 15k 50k
+      alterparam slew = $s
+      reset
+      tran 1n 6u 0 5n
+      meas tran other_top max v($other)
+      let level = $half + 10 * (other_top gt $half)
+      meas tran t_drive when v($drive)=$trip cross=1
+      meas tran t_node when v($node)=$vt cross=1
+      meas tran t_gate when v($gate)=$&level cross=1
+      let t_back = t_node - 200n
+      meas tran node_back find v($node) at=$&t_back
+      let t_dec_ns = 1e9 * (t_gate - t_drive)
+      let t_det_ns = 1e9 * (t_gate - t_node)
+      let rate_mv_per_us = 1e-3 * abs($vt - node_back) / 200n
+      echo "rate_$chain$way_rate = $&rate_mv_per_us"
+      echo "t_dec_$chain$way_ns = $&t_dec_ns"
+      echo "t_det_$chain$way_ns = $&t_det_ns"
+    end
+  end
 end
 
 * ---------------------------------------------------------------
 * Skew, IN and FB cross together
 * ---------------------------------------------------------------
 
+alterparam in_ramp = 1
 alterparam fb_ramp = 1
 alterparam slew = 5k
 set skew = ( )
@@ -186,17 +268,9 @@ end
 echo "vt_p_mv = $vt_p_mv"
 echo "vt_n_mv = $vt_n_mv"
 echo "icrowbar_ua = $icrowbar_ua"
-echo "dead_zone_mv = $zone_p_mv"
-echo "dead_zone_mv = $zone_n_mv"
-foreach r $rate
-  echo "rate_mv_per_us = $r"
-end
-foreach t $tdec
-  echo "t_dec_ns = $t"
-end
-foreach t $tdet
-  echo "t_det_ns = $t"
-end
+echo "dead_zone_p_uv = $zone_p_uv"
+echo "dead_zone_n_uv = $zone_n_uv"
+echo "zone_glitches = $glitches"
 foreach k $skew
   echo "skew_ns = $k"
 end
