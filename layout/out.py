@@ -7,13 +7,13 @@ import gdstk
 from draw import GATPOLY, METAL1, METAL2, NWELL, Devices, pin, poly_contact, rect, via, wire
 
 NMOS = ("nmos", {"w": "0.15u", "l": "10u", "ng": "1"})
-PMOS = ("pmos", {"w": "0.3u", "l": "6u", "ng": "1"})
+PMOS = ("pmos", {"w": "0.3u", "l": "5u", "ng": "1"})
 NTAP = ("ntap1", {"w": "1u", "l": "1u"})
 PTAP = ("ptap1", {"w": "1u", "l": "1u"})
 
 # PCell geometry: device length, gate centre and contact centres
 N_STEP, N_GATE = 10.44, 5.37
-P_STEP, P_GATE = 6.38, 3.34
+P_STEP, P_GATE = 5.38, 2.84
 CONTACT = 0.15
 
 P_ROW = 3.2
@@ -33,8 +33,8 @@ def draw(library):
 
     # Each half is a PMOS pair over an NMOS pair; the pairs share
     # their middle diffusion (pstack, nstack).
-    halves = (("DPB", "DN", "OUT", 0.0), ("DNB", "DP", "outd", HALF))
-    for gate_outer, gate_inner, drain, x0 in halves:
+    halves = (("DPB", "DN", 0.0), ("DNB", "DP", HALF))
+    for gate_outer, gate_inner, x0 in halves:
 
         # devices
         for k in range(2):
@@ -51,8 +51,7 @@ def draw(library):
             poly_contact(cell, xp, P_GATE_Y)
             wire(cell, METAL1, [(xp, P_GATE_Y), (xp, TRACK_Y), (xn, TRACK_Y), (xn, N_GATE_Y)], 0.16)
             via(cell, xn, N_GATE_Y, 1, 2)
-            if net.isupper():
-                pin(cell, net, xn - 0.2, N_GATE_Y - 0.2, xn + 0.2, N_GATE_Y + 0.2, metal=2)
+            pin(cell, net, xn - 0.2, N_GATE_Y - 0.2, xn + 0.2, N_GATE_Y + 0.2, metal=2)
 
         # shared diffusion pads, enough Metal1 area over one contact
         rect(cell, METAL1, x0 + N_STEP, 0, x0 + N_STEP + 0.3, 0.3)
@@ -62,20 +61,27 @@ def draw(library):
         wire(cell, METAL1, [(x0 + CONTACT, CONTACT), (x0 + CONTACT, VSS_Y)], 0.16)
         wire(cell, METAL1, [(x0 + CONTACT, P_ROW + CONTACT), (x0 + CONTACT, VDD_Y)], 0.16)
 
-        # drains joined on Metal2
-        xn = x0 + 2 * N_STEP + CONTACT
-        xp = x0 + 2 * P_STEP + CONTACT
-        via(cell, xn, CONTACT, 1, 2)
-        via(cell, xp, P_ROW + CONTACT, 1, 2)
-        wire(cell, METAL2, [(xn, CONTACT), (xn, M2_Y), (xp, M2_Y), (xp, P_ROW + CONTACT)], 0.2)
-        if drain == "OUT":
-            pin(cell, "OUT", xp + 2.0, M2_Y - 0.2, xp + 2.4, M2_Y + 0.2, metal=2)
+    # OUT: the push-pull drains joined on Metal2
+    xn = 2 * N_STEP + CONTACT
+    xp = 2 * P_STEP + CONTACT
+    via(cell, xn, CONTACT, 1, 2)
+    via(cell, xp, P_ROW + CONTACT, 1, 2)
+    wire(cell, METAL2, [(xn, CONTACT), (xn, M2_Y), (xp, M2_Y), (xp, P_ROW + CONTACT)], 0.2)
+    pin(cell, "OUT", xp + 2.0, M2_Y - 0.2, xp + 2.4, M2_Y + 0.2, metal=2)
+
+    # The dummy's middle diffusion and drain go to its own rail, so that
+    # no metal floats and no current flows.
+    for k in (1, 2):
+        xn = HALF + k * N_STEP + CONTACT
+        xp = HALF + k * P_STEP + CONTACT
+        wire(cell, METAL1, [(xn, CONTACT), (xn, VSS_Y)], 0.16)
+        wire(cell, METAL1, [(xp, P_ROW + CONTACT), (xp, VDD_Y)], 0.16)
 
     # rails, taps and well
     right = HALF + 2 * N_STEP + 0.3
     for x in (4.0, 16.0, 26.0, 38.0):
         devices.place(cell, *PTAP, x, VSS_Y - 0.5)
-    for x in (4.0, 16.0, 26.0, 32.0):
+    for x in (4.0, 16.0, 26.0, 30.0):
         devices.place(cell, *NTAP, x, VDD_Y - 0.5)
     rect(cell, NWELL, -0.5, P_ROW - 0.31, HALF + 2 * P_STEP + 0.31 + 0.2, VDD_Y + 0.75)
     pin(cell, "VSS", -0.5, VSS_Y - 0.2, right + 0.5, VSS_Y + 0.2)

@@ -19,7 +19,9 @@ ROOT = Path(__file__).resolve().parent.parent
 TYPICAL = "tt_1p20V_27C"
 SLOW = "ss_1p08V_0C"
 FAST = "ff_1p32V_70C"
-CORNERS = (TYPICAL, SLOW, FAST)
+FAST_LOW = "ff_1p08V_70C"
+CORNERS = (TYPICAL, SLOW, FAST, FAST_LOW)
+FAST_CORNERS = (FAST, FAST_LOW)
 
 
 # ---------------------------------------------------------------
@@ -27,6 +29,7 @@ CORNERS = (TYPICAL, SLOW, FAST)
 # ---------------------------------------------------------------
 
 RHIGH_SHEET = 1360.0          # ohm/sq, typical
+RHIGH_SHEET_BCS = 1020.0      # ohm/sq, bcs corner
 RHIGH_W = 0.5                 # um, minimum width
 RHIGH_DW = 0.08               # um, width loss of the cell plus the model
 RHIGH_HEAD = 80e-6 / 0.5e-6   # ohm, each contact head at 0.5 um
@@ -86,6 +89,13 @@ def rows(table, prefix):
     for k, name in enumerate(table["name"]):
         if name.startswith(prefix):
             yield {column: values[k] for column, values in table.items()}
+
+
+def inverter_row(table, name):
+    for row in rows(table, name):
+        if row["name"] == name:
+            return row
+    raise SystemExit(f"size.py: inverter table has no {name}")
 
 
 def choose_first(inv):
@@ -188,7 +198,7 @@ def stack_sizes(stack, kind):
 # ---------------------------------------------------------------
 
 # Extractor: the least gate load on DP and DN that gives I_cmx over the
-# CMC range that the loop needs, within the limit at ff.
+# CMC range that the loop needs, within the limit at both ff corners.
 CMX_RANGE_V = (0.3, 0.65)
 CMX_MIN_SS_A = 0.6e-6
 CMX_MAX_FF_A = 2.0e-6
@@ -196,18 +206,33 @@ CMX_MAX_FF_A = 2.0e-6
 CCM_UNITS = 4
 CCM_SIDE = 57.74              # um, 5 pF at 1.5 fF/um2
 
+# At the positive peak at ff_1p08V_70C the loop holds CMC near 0.2 V,
+# below the range above. The pull-down must still sink the network's
+# current there within its share of the time, because the output needs
+# the rest of it.
+CMX_LOW_V = 0.2
+PEAK_IN_V = 0.9
+CMX_LOW_SHARE = 0.55
 
-def choose_cmx(stk, kind):
+
+def network_current(vt):
+    r3 = R3_UNITS * UNIT_OHM * RHIGH_SHEET_BCS / RHIGH_SHEET
+    return 2 * (PEAK_IN_V - vt) / r3
+
+
+def choose_cmx(stk, kind, need_low=0.0):
     points = np.linspace(*CMX_RANGE_V, 8)
     best = None
     for width, length in stack_sizes(stk[SLOW], kind):
         low = stack_current(stk[SLOW], kind, width, length, points).min()
-        high = stack_current(stk[FAST], kind, width, length, points).max()
-        if low < CMX_MIN_SS_A or high > CMX_MAX_FF_A:
+        high = max(stack_current(stk[corner], kind, width, length, points).max()
+                   for corner in FAST_CORNERS)
+        floor = float(stack_current(stk[FAST_LOW], kind, width, length, CMX_LOW_V))
+        if low < CMX_MIN_SS_A or high > CMX_MAX_FF_A or floor < need_low:
             continue
         area = width * length
         if best is None or (area, high) < (best["area"], best["high"]):
-            best = dict(size=(width, length), low=low, high=high, area=area)
+            best = dict(size=(width, length), low=low, high=high, floor=floor, area=area)
     if best is None:
         raise SystemExit(f"size.py: no {kind} extractor stack meets I_cmx")
     return best
@@ -215,7 +240,8 @@ def choose_cmx(stk, kind):
 
 def size_cmx(up, down):
     why_up = f"I_cmx {up['low'] * 1e9:.0f} nA least at ss, {up['high'] * 1e9:.0f} nA most at ff"
-    why_down = f"I_cmx {down['low'] * 1e9:.0f} nA least at ss, {down['high'] * 1e9:.0f} nA most at ff"
+    why_down = (f"I_cmx {down['low'] * 1e9:.0f} nA least at ss, {down['high'] * 1e9:.0f} nA most at ff, "
+                f"{down['floor'] * 1e9:.0f} nA at {CMX_LOW_V:g} V at {FAST_LOW}")
 
     cell = Subckt("kombuf_cmx", "AND/NOR common-mode extractor", ["DP", "DN", "CMC", "VDD", "VSS"])
     cell.section("NOR pull-up")
@@ -235,50 +261,92 @@ def size_cmx(up, down):
 # Output stage
 # ---------------------------------------------------------------
 
-# The step row sets the current: the push still on after a decision,
-# S*t_dec, must stay near 12 mV with t_dec about 0.45 us. Of the stacks
-# in range, the least gate area keeps the late stages fast.
-OUT_TYPICAL_A = (0.7e-6, 1.1e-6)
+# The overshoot of a step is S*t_dec at its worst dither phase, with
+# S = I_out/50 pF, in either direction, so both currents at 0.6 V at ss
+# stay under OUT_SLOW_MAX_A and balance at every corner. At the positive
+# peak at ff_1p08V_70C the push has only 0.18 V across it and shares the
+# time with the extractor's pull-down, so its current at 0.9 V there
+# must carry the load's need within OUT_PEAK_SHARE.
+OUT_LEVELS_V = (0.3, 0.6, 0.9)
+OUT_SLOW_MIN_A = 0.3e-6
+OUT_SLOW_MAX_A = 0.85e-6
 OUT_BALANCE = 0.2
+OUT_PEAK_SHARE = 0.45
+
+
+def peak_need():
+    # OUT at 0.9 V feeds R4 and R2 in series into CMC at its low point
+    arm = (R1_UNITS + R3_UNITS) * UNIT_OHM * RHIGH_SHEET_BCS / RHIGH_SHEET
+    return (PEAK_IN_V - CMX_LOW_V) / arm
+
+
+def output_currents(stk, kind, size):
+    return {corner: stack_current(stk[corner], kind, *size, np.array(OUT_LEVELS_V))
+            for corner in CORNERS}
+
+
+def balance(up, down):
+    return max(abs(up[corner][1] - down[corner][1]) / max(up[corner][1], down[corner][1])
+               for corner in CORNERS)
 
 
 def choose_out(stk):
+    need = peak_need() / OUT_PEAK_SHARE
+    pushes = {size: output_currents(stk, "pmos", size) for size in stack_sizes(stk[TYPICAL], "pmos")}
+    pulls = {size: output_currents(stk, "nmos", size) for size in stack_sizes(stk[TYPICAL], "nmos")}
     best = None
-    for pw, pl in stack_sizes(stk[TYPICAL], "pmos"):
-        up = stack_current(stk[TYPICAL], "pmos", pw, pl, 0.6)
-        if not OUT_TYPICAL_A[0] <= up <= OUT_TYPICAL_A[1]:
+    for up_size, up in pushes.items():
+        if up[FAST_LOW][2] < need or up[SLOW].min() < OUT_SLOW_MIN_A or up[SLOW][1] > OUT_SLOW_MAX_A:
             continue
-        for nw, nl in stack_sizes(stk[TYPICAL], "nmos"):
-            down = stack_current(stk[TYPICAL], "nmos", nw, nl, 0.6)
-            if not OUT_TYPICAL_A[0] <= down <= OUT_TYPICAL_A[1]:
+        for down_size, down in pulls.items():
+            if down[SLOW].min() < OUT_SLOW_MIN_A or down[SLOW][1] > OUT_SLOW_MAX_A:
                 continue
-            if abs(up - down) / max(up, down) > OUT_BALANCE:
+            worst = balance(up, down)
+            if worst > OUT_BALANCE:
                 continue
-            worst = min(stack_current(stk[SLOW], "pmos", pw, pl, 0.9),
-                        stack_current(stk[SLOW], "nmos", nw, nl, 0.3))
-            area = pw * pl + nw * nl
-            if best is None or (area, -worst) < (best["area"], -best["worst"]):
-                best = dict(up_size=(pw, pl), down_size=(nw, nl), up=up, down=down,
-                            worst=worst, area=area)
+            area = up_size[0] * up_size[1] + down_size[0] * down_size[1]
+            key = (round(worst, 2), area)
+            if best is None or key < best["key"]:
+                best = dict(up_size=up_size, down_size=down_size, up=up, down=down,
+                            balance=worst, area=area, key=key)
     if best is None:
-        raise SystemExit("size.py: no output stack meets the typical current and balance")
+        raise SystemExit("size.py: no output stack meets the peak need, the ss limits and the balance")
     return best
 
 
+def report_out(best):
+    print(f"output stage: push {best['up_size'][0]:g}/{best['up_size'][1]:g} um, "
+          f"pull {best['down_size'][0]:g}/{best['down_size'][1]:g} um, "
+          f"need at the peak {peak_need() / OUT_PEAK_SHARE * 1e9:.0f} nA")
+    print(f"  {'corner':<14} {'up at 0.3/0.6/0.9 V (nA)':>26} {'down (nA)':>18} {'balance':>8}")
+    for corner in CORNERS:
+        up, down = best["up"][corner], best["down"][corner]
+        share = abs(up[1] - down[1]) / max(up[1], down[1])
+        print(f"  {corner:<14} {' '.join(f'{value * 1e9:8.0f}' for value in up)} "
+              f"{' '.join(f'{value * 1e9:5.0f}' for value in down)} {share * 100:7.1f} %")
+
+
 def size_out(best):
-    why_up = f"{best['up'] * 1e9:.0f} nA at 0.6 V, tt; worst edge {best['worst'] * 1e9:.0f} nA at ss"
-    why_down = f"{best['down'] * 1e9:.0f} nA at 0.6 V, tt"
+    why_up = (f"{best['up'][SLOW][1] * 1e9:.0f} nA at 0.6 V at ss, "
+              f"{best['up'][FAST_LOW][2] * 1e9:.0f} nA at 0.9 V at {FAST_LOW}")
+    why_down = (f"{best['down'][SLOW][1] * 1e9:.0f} nA at 0.6 V at ss, "
+                f"balance within {best['balance'] * 100:.0f} % at every corner")
     why_dummy = "dummy, matches the gate load"
 
     cell = Subckt("kombuf_out", "tri-state push-pull output stage", ["DPB", "DN", "DNB", "DP", "OUT", "VDD", "VSS"])
-    for label, gate_a, gate_b, node, tag, why_p, why_n in (
-            ("push-pull", "DPB", "DN", "OUT", "", why_up, why_down),
-            ("dummy on DNB and DP", "DNB", "DP", "outd", "d", why_dummy, why_dummy)):
-        cell.section(label)
-        cell.mos(f"UP1{tag}", "p", f"pstack{tag}", gate_a, "VDD", "VDD", *best["up_size"], why_p)
-        cell.mos(f"UP2{tag}", "p", node, gate_b, f"pstack{tag}", "VDD", *best["up_size"], why_p)
-        cell.mos(f"DN2{tag}", "n", node, gate_b, f"nstack{tag}", "VSS", *best["down_size"], why_n)
-        cell.mos(f"DN1{tag}", "n", f"nstack{tag}", gate_a, "VSS", "VSS", *best["down_size"], why_n)
+    cell.section("push-pull")
+    cell.mos("UP1", "p", "pstack", "DPB", "VDD", "VDD", *best["up_size"], why_up)
+    cell.mos("UP2", "p", "OUT", "DN", "pstack", "VDD", *best["up_size"], why_up)
+    cell.mos("DN2", "n", "OUT", "DN", "nstack", "VSS", *best["down_size"], why_down)
+    cell.mos("DN1", "n", "nstack", "DPB", "VSS", "VSS", *best["down_size"], why_down)
+
+    # Every dummy terminal but the gate sits on its own rail, so that no
+    # metal floats and no current flows.
+    cell.section("dummy on DNB and DP")
+    cell.mos("UP1d", "p", "VDD", "DNB", "VDD", "VDD", *best["up_size"], why_dummy)
+    cell.mos("UP2d", "p", "VDD", "DP", "VDD", "VDD", *best["up_size"], why_dummy)
+    cell.mos("DN2d", "n", "VSS", "DP", "VSS", "VSS", *best["down_size"], why_dummy)
+    cell.mos("DN1d", "n", "VSS", "DNB", "VSS", "VSS", *best["down_size"], why_dummy)
     return cell
 
 
@@ -313,8 +381,11 @@ def main():
         raise SystemExit(f"size.py: {error}")
     inv = {corner: loaded[corner]["inverter"] for corner in CORNERS}
     stk = {corner: loaded[corner]["stack"] for corner in CORNERS}
-    cmx_up, cmx_down = choose_cmx(stk, "pmos"), choose_cmx(stk, "nmos")
+    vt = inverter_row(inv[FAST_LOW], choose_first(inv)["name"])["vt_v"]
+    cmx_up = choose_cmx(stk, "pmos")
+    cmx_down = choose_cmx(stk, "nmos", network_current(vt) / CMX_LOW_SHARE)
     out = choose_out(stk)
+    report_out(out)
 
     # DN drives one device of each stack in kombuf_out and kombuf_cmx
     gate_um2 = out["area"] + cmx_up["area"] + cmx_down["area"]

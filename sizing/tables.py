@@ -34,6 +34,7 @@ CORNERS = {corner.name: corner for corner in (
     Corner("tt_1p20V_27C", "mos_tt", 1.20, 27.0),
     Corner("ss_1p08V_0C",  "mos_ss", 1.08,  0.0),
     Corner("ff_1p32V_70C", "mos_ff", 1.32, 70.0),
+    Corner("ff_1p08V_70C", "mos_ff", 1.08, 70.0),
 )}
 
 KIT = "ihp-sg13g2"
@@ -41,6 +42,7 @@ KIT = "ihp-sg13g2"
 ROOT      = Path(__file__).resolve().parent.parent
 OUT_ROOT  = ROOT / "build" / "tables"
 KINDS     = ("mos", "inverter", "stack")
+PARALLEL  = 3
 
 VGS_STEP      = 0.01
 VIN_STEP      = 0.001
@@ -535,7 +537,7 @@ def load(corner, root=None):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Sweep the SG13G2 low-voltage MOS "
                                      "into sizing tables.")
-    parser.add_argument("--corner", help="one corner, default all three in parallel")
+    parser.add_argument("--corner", help="one corner, default every corner in parallel")
     parser.add_argument("--out", default=str(OUT_ROOT), help="table folder")
     args = parser.parse_args(argv)
 
@@ -545,11 +547,15 @@ def main(argv=None):
         return 2
 
     if args.corner is None:
-        # One process per corner, each running one ngspice at a time.
-        processes = {name: subprocess.Popen([sys.executable, __file__, "--corner",
-                                             name, "--out", args.out])
-                     for name in CORNERS}
-        failed = [name for name, process in processes.items() if process.wait() != 0]
+        # One process per corner, each running one ngspice at a time, and
+        # no more than PARALLEL at once because the machine is shared.
+        failed = []
+        names = list(CORNERS)
+        for first in range(0, len(names), PARALLEL):
+            processes = {name: subprocess.Popen([sys.executable, __file__, "--corner",
+                                                 name, "--out", args.out])
+                         for name in names[first:first + PARALLEL]}
+            failed += [name for name, process in processes.items() if process.wait() != 0]
         if failed:
             print(f"tables: failed corners {', '.join(failed)}", file=sys.stderr)
             return 1
