@@ -263,10 +263,11 @@ def size_cmx(up, down):
 
 # The overshoot of a step is S*t_dec at its worst dither phase, with
 # S = I_out/50 pF, in either direction, so both currents at 0.6 V at ss
-# stay under OUT_SLOW_MAX_A and balance at every corner. At the positive
-# peak at ff_1p08V_70C the push has only 0.18 V across it and shares the
-# time with the extractor's pull-down, so its current at 0.9 V there
-# must carry the load's need within OUT_PEAK_SHARE.
+# stay under OUT_SLOW_MAX_A (about 14 mV with t_dec of 0.85 us) and
+# balance at every corner. At the positive peak at ff_1p08V_70C the push
+# has only 0.18 V across it and shares the time with the extractor's
+# pull-down, so its current at 0.9 V there must carry the load's need
+# within OUT_PEAK_SHARE.
 OUT_LEVELS_V = (0.3, 0.6, 0.9)
 OUT_SLOW_MIN_A = 0.3e-6
 OUT_SLOW_MAX_A = 0.85e-6
@@ -317,13 +318,14 @@ def choose_out(stk):
 def report_out(best):
     print(f"output stage: push {best['up_size'][0]:g}/{best['up_size'][1]:g} um, "
           f"pull {best['down_size'][0]:g}/{best['down_size'][1]:g} um, "
-          f"need at the peak {peak_need() / OUT_PEAK_SHARE * 1e9:.0f} nA")
-    print(f"  {'corner':<14} {'up at 0.3/0.6/0.9 V (nA)':>26} {'down (nA)':>18} {'balance':>8}")
+          f"push need at the peak {peak_need() / OUT_PEAK_SHARE * 1e9:.0f} nA")
+    print(f"  {'corner':<14} {'push at 0.3/0.6/0.9 V':>23}   {'pull at 0.3/0.6/0.9 V':>23}   balance")
     for corner in CORNERS:
         up, down = best["up"][corner], best["down"][corner]
-        share = abs(up[1] - down[1]) / max(up[1], down[1])
-        print(f"  {corner:<14} {' '.join(f'{value * 1e9:8.0f}' for value in up)} "
-              f"{' '.join(f'{value * 1e9:5.0f}' for value in down)} {share * 100:7.1f} %")
+        imbalance = abs(up[1] - down[1]) / max(up[1], down[1])
+        print(f"  {corner:<14} {' '.join(f'{value * 1e9:7.0f}' for value in up)}   "
+              f"{' '.join(f'{value * 1e9:7.0f}' for value in down)}   {imbalance * 100:5.1f} %")
+    print("  currents in nA, balance at 0.6 V")
 
 
 def size_out(best):
