@@ -6,13 +6,16 @@ import gdstk
 
 from draw import GATPOLY, METAL1, METAL2, NWELL, Devices, pin, poly_contact, rect, via, wire
 
-NMOS = ("nmos", {"w": "0.15u", "l": "10u", "ng": "1"})
+NMOS = ("nmos", {"w": "0.15u", "l": "12u", "ng": "1"})
 PMOS = ("pmos", {"w": "0.3u", "l": "5u", "ng": "1"})
 NTAP = ("ntap1", {"w": "1u", "l": "1u"})
 PTAP = ("ptap1", {"w": "1u", "l": "1u"})
 
-# PCell geometry: device length, gate centre and contact centres
-N_STEP, N_GATE = 10.44, 5.37
+# PCell geometry: device length, NMOS gate contact and contact centres.
+# The NMOS gate contacts sit where the core's Metal3 drops to the gate
+# pins stay clear of the detector's outputs, not at the gate centres.
+N_STEP = 12.44
+N_GATE = {"DPB": 5.37, "DN": 15.81, "DNB": 1.37, "DP": 13.31}
 P_STEP, P_GATE = 5.38, 2.84
 CONTACT = 0.15
 
@@ -23,7 +26,7 @@ TRACK_Y = 1.5
 M2_Y = 2.0
 VSS_Y = -1.0
 VDD_Y = 5.2
-HALF = 22.0                  # the dummy half starts here
+HALF = 2 * N_STEP + 1.12     # the dummy half starts here
 VDD_END = HALF + 2 * P_STEP + 0.5
 
 
@@ -43,7 +46,7 @@ def draw(library):
 
         # gates: outer devices on one net, inner devices on the other
         for k, net in enumerate((gate_outer, gate_inner)):
-            xn = x0 + k * N_STEP + N_GATE
+            xn = x0 + N_GATE[net]
             xp = x0 + k * P_STEP + P_GATE
             rect(cell, GATPOLY, xn - 0.15, 0.3, xn + 0.15, N_GATE_Y)
             rect(cell, GATPOLY, xp - 0.15, P_GATE_Y, xp + 0.15, P_ROW)

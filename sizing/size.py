@@ -262,16 +262,21 @@ def size_cmx(up, down):
 # ---------------------------------------------------------------
 
 # The overshoot of a step is S*t_dec at its worst dither phase, with
-# S = I_out/50 pF, in either direction, so both currents at 0.6 V at ss
-# stay under OUT_SLOW_MAX_A (about 14 mV with t_dec of 0.85 us) and
-# balance at every corner. At the positive peak at ff_1p08V_70C the push
-# has only 0.18 V across it and shares the time with the extractor's
-# pull-down, so its current at 0.9 V there must carry the load's need
-# within OUT_PEAK_SHARE.
+# S = I_out/50 pF, so both currents at 0.6 V at ss stay under
+# OUT_SLOW_MAX_A and balance at every corner. Falling steps at ss get
+# the full S*t_dec, because the network drifts CMC up the way it has to
+# go, while on rising steps CMC lags and OUT lands short of IN first.
+# The pull at ss is therefore held lower than the push, at
+# OUT_PULL_SLOW_MAX_A, and the balance loosens at ff_1p32V_70C, where
+# the pull is the weaker side. At the positive peak at ff_1p08V_70C the
+# push has only 0.18 V across it and shares the time with the
+# extractor's pull-down, so its current at 0.9 V there must carry the
+# load's need within OUT_PEAK_SHARE.
 OUT_LEVELS_V = (0.3, 0.6, 0.9)
 OUT_SLOW_MIN_A = 0.3e-6
 OUT_SLOW_MAX_A = 0.85e-6
-OUT_BALANCE = 0.2
+OUT_PULL_SLOW_MAX_A = 0.75e-6
+OUT_BALANCE = 0.3
 OUT_PEAK_SHARE = 0.45
 
 
@@ -300,7 +305,7 @@ def choose_out(stk):
         if up[FAST_LOW][2] < need or up[SLOW].min() < OUT_SLOW_MIN_A or up[SLOW][1] > OUT_SLOW_MAX_A:
             continue
         for down_size, down in pulls.items():
-            if down[SLOW].min() < OUT_SLOW_MIN_A or down[SLOW][1] > OUT_SLOW_MAX_A:
+            if down[SLOW].min() < OUT_SLOW_MIN_A or down[SLOW][1] > OUT_PULL_SLOW_MAX_A:
                 continue
             worst = balance(up, down)
             if worst > OUT_BALANCE:

@@ -71,7 +71,7 @@ def test_output_choice_is_balanced_and_carries_the_peak():
 
 def test_output_choice_refuses_an_imbalance_at_one_corner():
     with pytest.raises(SystemExit, match="no output stack"):
-        size.choose_out(output_tables(0.45e-6))
+        size.choose_out(output_tables(0.35e-6))
 
 
 # ---------------------------------------------------------------
