@@ -99,40 +99,78 @@ set i_p1 = "$&i_p1"
 
 * Dead zone of chain P. The chain passes from 10 to 90 % within one
 * step of the trip sweep, so it is swept again in 50 nV steps, up and
-* down, 150 uV about the trip. The zone is taken on IN, from 10 % on the
-* way down to 90 % on the way up, so that a hysteresis would count, and
-* referred to SP by the arm's gain from the ends of the trip sweep.
+* down, 60 uV about the trip, which holds the trip sweep's step either
+* side. The zone is taken on IN, from 10 % on the way down to
+* 90 % on the way up, so that a hysteresis would count, and referred to
+* SP by the arm's gain from the ends of the trip sweep.
 
 * At the ff corners a point of a fine sweep can fail to converge. It is
 * then written 150 mV off the sweep, and the points after it can follow
-* another solution, which moves the zone by tens of microvolts. Each
-* sweep is checked for points off its grid, and the count of sweeps
-* with one is printed as zone_glitches.
+* another solution, which moves the zone by microvolts. A sweep with a
+* point off its grid is run again with a step 10 % shorter, which
+* moves every point but the first, twice at most, and the run fails if
+* the third sweep still leaves its grid. zone_glitches counts the sweeps that were run again.
 let last = length(v(sp)) - 1
 let a_p = (v(sp)[last] - v(sp)[0]) / (v(in)[last] - v(in)[0])
 set a_p = "$&a_p"
-let fine_from = in_trip - 150u
-let fine_to = in_trip + 150u
-set fine_from = "$&fine_from"
-set fine_to = "$&fine_to"
-dc vin $fine_from $fine_to $zone_step
-meas dc dn_top max v(dn)
-let high = 0.9 * v(vdd)[0] + 10 * (dn_top gt $half)
-let in_rise = v(in) - $fine_from
-meas dc in_up find in_rise when v(dp)=$&high cross=1
-set in_up = "$&in_up"
-let grid = vector(length(in_rise)) * $zone_step
-let glitch = vecmax(abs(in_rise - grid)) gt 0.5 * $zone_step
-set glitch_p_up = "$&glitch"
-dc vin $fine_to $fine_from -$zone_step
-meas dc dn_top max v(dn)
-let low = 0.1 * v(vdd)[0] + 10 * (dn_top gt $half)
-let in_rise = v(in) - $fine_from
-meas dc in_down find in_rise when v(dp)=$&low cross=1
-let grid = (length(in_rise) - 1 - vector(length(in_rise))) * $zone_step
-let glitch = vecmax(abs(in_rise - grid)) gt 0.5 * $zone_step
-set glitch_p_down = "$&glitch"
-let zone_p_uv = 1e6 * $a_p * ($in_up - in_down)
+set glitches = 0
+
+set attempt = 0
+set glitch = 1
+while $glitch > 0
+  if $attempt > 2
+    echo "Error: the upward fine sweep of chain P left its grid three times"
+    quit 1
+  end
+  let from = $in_trip - 60u
+  let step = $zone_step * (1 - 0.1 * $attempt)
+  set step = "$&step"
+  let to = from + 120u
+  set from = "$&from"
+  set to = "$&to"
+  dc vin $from $to $step
+  meas dc dn_top max v(dn)
+  let high = 0.9 * v(vdd)[0] + 10 * (dn_top gt $half)
+  let in_rise = v(in) - $from
+  meas dc in_up find in_rise when v(dp)=$&high cross=1
+  let grid = vector(length(in_rise)) * $step
+  let glitch = vecmax(abs(in_rise - grid)) gt 0.5 * $step
+  let count = $glitches + glitch
+  set glitches = "$&count"
+  set glitch = "$&glitch"
+  let next = $attempt + 1
+  set attempt = "$&next"
+end
+set up_from = $from
+set up_at = "$&in_up"
+
+set attempt = 0
+set glitch = 1
+while $glitch > 0
+  if $attempt > 2
+    echo "Error: the downward fine sweep of chain P left its grid three times"
+    quit 1
+  end
+  let from = $in_trip - 60u
+  let step = $zone_step * (1 - 0.1 * $attempt)
+  set step = "$&step"
+  let to = from + 120u
+  set from = "$&from"
+  set to = "$&to"
+  dc vin $to $from -$step
+  meas dc dn_top max v(dn)
+  let low = 0.1 * v(vdd)[0] + 10 * (dn_top gt $half)
+  let in_drop = $to - v(in)
+  meas dc in_down find in_drop when v(dp)=$&low cross=1
+  let grid = vector(length(in_drop)) * $step
+  let glitch = vecmax(abs(in_drop - grid)) gt 0.5 * $step
+  let count = $glitches + glitch
+  set glitches = "$&count"
+  set glitch = "$&glitch"
+  let next = $attempt + 1
+  set attempt = "$&next"
+end
+let zone_p_uv = 1e6 * $a_p * ($up_at + in_down + $up_from - $to)
 set zone_p_uv = "$&zone_p_uv"
 
 dc vfb 0.55 0.65 50u
@@ -155,30 +193,64 @@ set icrowbar_ua = "$&icrowbar_ua"
 let last = length(v(sn)) - 1
 let a_n = (v(sn)[last] - v(sn)[0]) / (v(fb)[last] - v(fb)[0])
 set a_n = "$&a_n"
-let fine_from = fb_trip - 150u
-let fine_to = fb_trip + 150u
-set fine_from = "$&fine_from"
-set fine_to = "$&fine_to"
-dc vfb $fine_from $fine_to $zone_step
-meas dc dp_top max v(dp)
-let high = 0.9 * v(vdd)[0] + 10 * (dp_top gt $half)
-let fb_rise = v(fb) - $fine_from
-meas dc fb_up find fb_rise when v(dn)=$&high cross=1
-set fb_up = "$&fb_up"
-let grid = vector(length(fb_rise)) * $zone_step
-let glitch = vecmax(abs(fb_rise - grid)) gt 0.5 * $zone_step
-set glitch_n_up = "$&glitch"
-dc vfb $fine_to $fine_from -$zone_step
-meas dc dp_top max v(dp)
-let low = 0.1 * v(vdd)[0] + 10 * (dp_top gt $half)
-let fb_rise = v(fb) - $fine_from
-meas dc fb_down find fb_rise when v(dn)=$&low cross=1
-let grid = (length(fb_rise) - 1 - vector(length(fb_rise))) * $zone_step
-let glitch = vecmax(abs(fb_rise - grid)) gt 0.5 * $zone_step
-let zone_n_uv = 1e6 * $a_n * ($fb_up - fb_down)
+
+set attempt = 0
+set glitch = 1
+while $glitch > 0
+  if $attempt > 2
+    echo "Error: the upward fine sweep of chain N left its grid three times"
+    quit 1
+  end
+  let from = $fb_trip - 60u
+  let step = $zone_step * (1 - 0.1 * $attempt)
+  set step = "$&step"
+  let to = from + 120u
+  set from = "$&from"
+  set to = "$&to"
+  dc vfb $from $to $step
+  meas dc dp_top max v(dp)
+  let high = 0.9 * v(vdd)[0] + 10 * (dp_top gt $half)
+  let fb_rise = v(fb) - $from
+  meas dc fb_up find fb_rise when v(dn)=$&high cross=1
+  let grid = vector(length(fb_rise)) * $step
+  let glitch = vecmax(abs(fb_rise - grid)) gt 0.5 * $step
+  let count = $glitches + glitch
+  set glitches = "$&count"
+  set glitch = "$&glitch"
+  let next = $attempt + 1
+  set attempt = "$&next"
+end
+set up_from = $from
+set up_at = "$&fb_up"
+
+set attempt = 0
+set glitch = 1
+while $glitch > 0
+  if $attempt > 2
+    echo "Error: the downward fine sweep of chain N left its grid three times"
+    quit 1
+  end
+  let from = $fb_trip - 60u
+  let step = $zone_step * (1 - 0.1 * $attempt)
+  set step = "$&step"
+  let to = from + 120u
+  set from = "$&from"
+  set to = "$&to"
+  dc vfb $to $from -$step
+  meas dc dp_top max v(dp)
+  let low = 0.1 * v(vdd)[0] + 10 * (dp_top gt $half)
+  let fb_drop = $to - v(fb)
+  meas dc fb_down find fb_drop when v(dn)=$&low cross=1
+  let grid = vector(length(fb_drop)) * $step
+  let glitch = vecmax(abs(fb_drop - grid)) gt 0.5 * $step
+  let count = $glitches + glitch
+  set glitches = "$&count"
+  set glitch = "$&glitch"
+  let next = $attempt + 1
+  set attempt = "$&next"
+end
+let zone_n_uv = 1e6 * $a_n * ($up_at + fb_down + $up_from - $to)
 set zone_n_uv = "$&zone_n_uv"
-let glitches = $glitch_p_up + $glitch_p_down + $glitch_n_up + glitch
-set glitches = "$&glitches"
 
 alterparam in_trip = $in_trip
 alterparam fb_trip = $fb_trip

@@ -1,6 +1,6 @@
 kombuf thd: 1 kHz sine about 0.6 V, 300 mVpk unless swept
 * ---------------------------------------------------------------
-* thd.sp  Distortion over one period after 0.5 ms
+* thd.sp  Distortion over one period after 0.3 ms
 * ---------------------------------------------------------------
 .include $ROOT/spice/kombuf.spice
 
@@ -19,10 +19,10 @@ cload out 0 50p
 * OUT and CMC start discharged
 .ic v(out)=0 v(xdut.CMC)=0
 
-* Points before 0.49 ms are not kept; the period from 0.5 to 1.5 ms is
+* Points before 0.29 ms are not kept; the period from 0.3 to 1.3 ms is
 * integrated from the raw points.
 .save v(out)
-.tran 10n 1.5m 0.49m
+.tran 10n 1.3m 0.29m
 
 .control
 run
