@@ -12,7 +12,10 @@ The plan was reviewed before any design work, against the requirements
 alone, by working concrete cases through it by hand. No circuit was
 simulated in the review. Findings 12 to 14 come from a second review,
 of the layout and extraction plan, which read the kit's rules, PCells
-and decks. The table below keeps each finding with the test or run that
+and decks. Findings 15 to 21 come from a third review of the drawn
+core, which ran its extraction outside the locked corners (commit
+badf76f) and read its netlists, benches, layout scripts and CI
+outputs. The table below keeps each finding with the test or run that
 now covers it in this project. The skew of finding 7
 and the S*t_dec of finding 11 come from ``make blocks`` in the CI run of
 commit 0ba211b (``CI=true bash .ci/run``), and the overshoot spread of
@@ -32,7 +35,7 @@ netlists of commit 923bf1c.
      - The offset row read a figure from the hold bench, which never
        printed it, so the row would fail as missing at every landing.
      - serious
-     - The row reads offset.offset_mv from a 0.4 ms offset bench.
+     - The row reads offset.offset_mv from a 0.3 ms offset bench.
      - benches/offset.sp, the offset row over 30 samples in
        ``signoff run``
    * - 2
@@ -116,7 +119,8 @@ netlists of commit 923bf1c.
      - serious
      - benches/step.sp makes seven edges in each direction, 50.37 us
        apart, so that each meets the dither at another phase, and
-       prints the overshoot of each. The case held: at ss the overshoot
+       prints the overshoot of each (four in each direction, 115.37 us
+       apart, since finding 17). The case held: at ss the overshoot
        spread from 0.2 to 7.95 mV over the edges. S*t_dec from the
        block benches is 7 to 11 mV, within 12 mV, at the three
        corners.
@@ -147,6 +151,76 @@ netlists of commit 923bf1c.
        layout script asserts a zero centroid residue.
      - layout/sum.py (the assertion runs at every ``make layout``),
        lvs of signoff/kombuf_sum.toml
+   * - 15
+     - THD at ff, 1.08 V, 70 C with best-case passives reads 1.56 % on
+       the extraction: at the positive peak the extractor's pull-down
+       (CMC near 0.21 V) and the output's push (0.18 V of headroom)
+       fill the whole period, and the cmx bench never swept CMC below
+       0.3 V. The schematic gave 0.65 %.
+     - serious
+     - The corner is locked as ff_1p08V_70C, and every configuration
+       runs it. The push stack is sized for the peak's need at that
+       corner (0.3/5 um), and the pull-down at CMC = 0.2 V is held by a
+       row (doc/failures.rst, item 12).
+     - the thd row at ff_1p08V_70C, row icmx_low of
+       signoff/kombuf_cmx.toml
+   * - 16
+     - The stability row is one-sided at ss: falling edges overshoot by
+       12.6 to 13.5 mV and rising ones by 1.6 to 1.8 mV, because the
+       pull (0.84 uA) outweighs the push (0.60 uA) there and the sizing
+       script checked the balance at tt only.
+     - serious
+     - The sizing script prints the balance at every locked corner and
+       sizes against the worst, with the pull held under the push at ss
+       (0.15/12 um) (doc/failures.rst, item 13).
+     - overshoot_rise_mv and overshoot_fall_mv of the step bench at
+       ss, the overshoot row at every corner
+   * - 17
+     - The rise figure takes its levels 30 to 50 us after each edge, so
+       an exponential with a 35.2 us rise reads 26.2 us, and a failed
+       measure keeps the previous edge's figures.
+     - serious
+     - Levels 100 us after each edge, the swing checked against the
+       source step, a failed edge fails the run, eight edges at
+       different dither phases (doc/failures.rst, item 14).
+     - tests/test_measure.py (a 16 us exponential reads 35.16 us), the
+       rise row
+   * - 18
+     - The start-up figure compares 500 to 700 us with the mean of 600
+       to 700 us, so a 1 ms tail 10 mV off at 500 us reads 1.4 mV, and
+       only OUT = CMC = 0 is started.
+     - serious
+     - A 1.5 ms hold run, a fitted tail, and a second start from OUT and
+       CMC at the supply (doc/failures.rst, item 14).
+     - tests/test_measure.py (the tail reads 10 mV), the startup row
+       with both starts at every corner and crossing
+   * - 19
+     - 58 pieces of the resistor array reach no device and the dummy
+       output stage floats, and held-out transient runs of the
+       extracted core stopped with "timestep too small".
+     - serious
+     - The dummy stage's nodes are tied to their rails. The 58 nets
+       are the rhigh bodies, which Magic extracts as nodes of their
+       own; they are no metal and stay listed as a tool row. Every
+       configuration runs with rshunt of 1e12 Ohm. The held-out runs
+       completed on the present core (doc/failures.rst, item 15).
+     - tests/test_extraction.py, every bench at the locked corners and
+       at the crossings (doc/crossings.rst)
+   * - 20
+     - The det bench ramps chain P upward only, and its dead zone is a
+       sweep artefact (0.8 times a times the 50 uV step).
+     - minor
+     - Both chains in both directions, the zone from 50 nV sweeps,
+       which halving moves by 0.2 % at tt; the model reads each chain's
+       law and zone.
+     - the det bench, model_thd at the four locked corners
+   * - 21
+     - Power is quoted without its corner: 12.9 uW at ff, 1.32 V, 70 C
+       and 1.86 uW at ss, where the README says less than 10 uW.
+     - minor
+     - The README and the datasheet give the hold bench's power at
+       every locked corner; the power row binds at tt alone.
+     - the datasheet's section 5.3, the README results
 
 
 2. Measurements behind the findings

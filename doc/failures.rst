@@ -230,3 +230,119 @@ signoff/kombuf_det.toml`` on commit 7dbbbd9 plus
 that change), within the 5 ns budget by 0.09 ns at ss. The figures of
 item 9 were taken with the schematic neighbours. The same run gives
 t_dec of 576 to 669 ns at tt and 745 to 962 ns at ss.
+
+12. THD at ff, 1.08 V and 70 C on the extraction
+------------------------------------------------
+
+Seen: with the fourth locked corner ff_1p08V_70C (fast MOS, low supply,
+hot, best-case passives), ``signoff sim signoff/kombuf.toml thd --corner
+ff_1p08V_70C`` on commit 3737416 read 1.56 % against 1 %, with a
+fundamental of 281.7 mVpk. The crossings had run on the schematic only,
+where the same point gave 0.65 %.
+
+Cause: a copy of the thd deck that saved CMC, DP, DN and DPB on the same
+commit showed the loop leaving its dither regime at the positive peak.
+Over the tenth of the period about the peak (source phase 0.65 to 0.75)
+the extractor pulled CMC down 53 % of the time and the output pushed up
+47 %, and state 00 never came, so the two shares filled the period. CMC
+sat at 0.206 to 0.213 V and OUT stayed 18 mV below IN. At 1.08 V the
+push stack has 0.18 V across it at OUT = 0.9 V, and the AND pull-down
+has only CMC across it. The pull-down cannot be made stronger at 0.2 V
+within the 2 uA limit at ff, because every NMOS stack of the tables
+carries 3.1 times as much at CMC = 0.65 V at ff_1p32V_70C as at 0.2 V at
+ff_1p08V_70C. The network needs 0.33 uA there, so the pull-down share
+stays near 0.55 and the push at 0.9 V is the lever.
+
+Fix: the sizing script reads tables at all four locked corners and
+chooses the push stack to carry the peak's need (370 nA at 0.9 V at
+ff_1p08V_70C within a share of 0.45), so the push stack went from 0.3/6
+to 0.3/5 um. The extractor's pull-down at CMC = 0.2 V is held by the
+new row icmx_low of signoff/kombuf_cmx.toml (0.6 uA, from 0.33 uA over
+a share of 0.55). The share sum at the peak stays near 1.0 against the
+budget of 0.7 (listed in signoff/pending as budget_shares), but the
+push now wins the part that the extractor leaves. Other sizes were
+tried on the extraction at that corner: 0.35/6 um gave 0.63 % and
+0.45/6 um 0.50 %, the latter with too much current at ss for the
+overshoot row, and 0.4/6 um did not fit beside the extractor stacks.
+
+13. One-sided overshoot at ss
+-----------------------------
+
+Seen: in the CI run of commit badf76f six of the seven falling edges at
+ss_1p08V_0C overshot by 12.6 to 13.5 mV and every rising edge by 1.6 to
+1.8 mV. The extracted out bench gave 0.84 uA down against 0.60 uA up at
+OUT = 0.6 V at ss, and the sizing script checked the balance at the
+typical corner only.
+
+Cause: the worst overshoot of each direction is about S*t_dec (16 mV a
+microampere at ss, with t_dec of 745 to 965 ns there). On falling edges
+the network drifts CMC upward, which is where the common-mode loop needs
+it, so the push still on after the decision counts in full. On rising
+edges CMC lags, and OUT first lands short of IN, which hid the push up.
+The schematic shows neither (0.6 mV rising and 2.8 mV falling), because
+its decision time is shorter.
+
+Fix: the sizing script prints push and pull at OUT = 0.3, 0.6 and 0.9 V
+and their balance at each locked corner, and holds the pull under the
+push at ss. The pull stack went from 0.15/10 to 0.15/12 um. With the
+push of item 12 alone (0.3/5 and 0.15/10 um) falling edges at ss still
+reached 13.2 mV against 8.75 mV rising. The balance at 0.6 V is now 1.5 %
+at ss and 14 % at tt but 29.6 % at ff_1p32V_70C, against the sizing
+budget of 20 % (budget_out_balance in signoff/pending), where the
+overshoot is small.
+
+Margin left: OVERSHOOT_MARGIN
+
+14. Benches whose figures could not fail
+----------------------------------------
+
+Seen: a read of the step and hold benches and of the measurement showed
+that an exponential step response with a 16 us time constant (a true
+10 to 90 % time of 35.2 us) read 26.2 us, because the levels came from
+30 to 50 us after each edge; that an edge whose meas failed kept the
+previous edge's figures; and that a start-up tail with a 1 ms time
+constant, 10 mV off at 500 us, read 1.4 mV, because the settled level
+was the mean of 600 to 700 us. The det bench ramped chain P upward only,
+and its dead zone was 0.8 times a times its 50 uV sweep step at every
+corner, a sweep artefact.
+
+Fix: the step figures are measured in benches/measure.py from each
+edge's level 100 to 110 us after it, with the swing checked within 10 %
+of the 100 mV source step, and a failed edge fails the run. The hold
+bench runs 1.5 ms and starts a second time with OUT and CMC precharged
+to the supply. The start-up figure is the larger of the distance to the
+last 100 us and to the final value of an exponential fitted from
+500 us on, because the last 100 us of a 1.5 ms run are still 3.9 mV off
+for that tail. tests/test_measure.py feeds both measurements the two
+waveforms above, which now read 35.16 us and 10 mV. The det bench
+measures t_dec in both directions on both chains, and the dead zone
+from fine sweeps in 50 nV steps up and down; halving the step moved the
+zone by 0.1 to 0.2 % at tt (doc/operation.rst, section 3).
+
+15. Fine sweeps that left their grid
+------------------------------------
+
+Seen: on the extracted detector at ff_1p08V_70C the fine sweeps of the
+dead zone read 16.7 and 11.6 uV, where clean sweeps give about 1.6 uV.
+A point failed to converge, ngspice wrote it 150 mV off the sweep, and
+the points after it followed another solution. The log warned of a
+singular matrix on nodes of kombuf_sum.
+
+Cause: Magic extracts the body of every rhigh unit as a node of its own
+that only capacitors reach (about 6.7 fF to VSS a unit), which signoff
+ties to ground with 1e15 Ohm (an Rfloat line). At DC those 58 nodes
+leave the matrix nearly singular. They are no metal and cannot be tied
+in the layout without shorting the unit (signoff/pending,
+rfloat_rhigh_bodies).
+
+Fix: every configuration runs ngspice with rshunt=1e12, 1e12 Ohm from
+every node to ground, which is 1 ppm of the megohm arms. A sweep that
+still leaves its grid is run again with a 10 % shorter step, and the run
+fails if the third sweep leaves it too. With the shunt the det bench at
+the four locked corners (tt, ss, ff_1p32V_70C, ff_1p08V_70C) gave
+zones of 0.635, 0.126, 3.41 and 1.62 uV on chain P and 0.635, 0.126,
+3.43 and 0.90 uV on chain N (``signoff sim`` of signoff/kombuf_det.toml
+with the shunt, on commit 1aa5f34 plus the change). Two sweeps were run
+again at ff_1p08V_70C, and chain N's zone there is still 45 % below
+chain P's, which a zone of a few microvolts against a band of about
+10 mV leaves without effect on the model.

@@ -27,16 +27,17 @@ The summing network gives, for a source src behind Rs = 100 kOhm,
 where L_in and L_cm are first-order lags with the time constants that
 the sum bench measures on each path (tau_sp from IN, tau_cmc from
 CMC). The arms are distributed RC lines, so the two differ by about
-12 %. Each chain is a relay on SP (or SN) with its trip point VT, a
-dead zone (the span of SP over which DP moves from 10 to 90 % of the
+12 %. Each chain is a relay on SP (or SN) with its trip point VT, its
+own dead zone (the span of SP over which DP moves from 10 to 90 % of the
 supply) and a decision time
 
 .. code-block:: text
 
    t_det(r) = t_d + k / sqrt(r)
 
-fitted through the three ramp rates r of the det bench. The second term
-is the Miller charge of the first stage drawn through the network. An
+fitted through the three ramp rates r of the det bench, for each chain
+and each direction of its output apart. The second term is the Miller
+charge of the first stage drawn through the network. An
 opposite crossing whose edge would come first cancels the pending edge.
 DPB reaches the output stage earlier than DN by the skew that the det
 bench measures in each direction. The two capacitors integrate
@@ -66,8 +67,10 @@ The table below lists what each block run gives to the model.
      - r1_mohm to r4_mohm, tau_sp_ns, tau_cmc_ns
      - arm weights, resistor mismatch, the two lags
    * - det
-     - vt_p_mv, vt_n_mv, dead_zone_mv, rate_mv_per_us, t_det_ns, skew_ns
-     - trip-point offset, dead zone, decision law, skew
+     - vt_p_mv, vt_n_mv, dead_zone_p_uv, dead_zone_n_uv,
+       rate_{p,n}_{up,down}_mv_per_us, t_det_{p,n}_{up,down}_ns, skew_ns
+     - trip-point offset, each chain's dead zone, each chain's decision
+       law in each direction, skew
    * - cmx
      - cmx_up.txt, cmx_dn.txt, ccm_pf
      - extractor current against CMC, Ccm (extractor time constant Ccm/I_cmx)
