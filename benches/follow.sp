@@ -8,7 +8,7 @@ kombuf follow: DC inputs 0.35, 0.6 and 0.85 V in turn
 * Stimulus and load
 * ---------------------------------------------------------------
 vdd  vdd 0 pwl(0 0 10u {vdd})
-vsrc src 0 pwl(0 0.35 330u 0.35 331u 0.6 660u 0.6 661u 0.85 1m 0.85)
+vsrc src 0 pwl(0 0.35 250u 0.35 251u 0.6 500u 0.6 501u 0.85 750u 0.85)
 rsrc src in 100k
 xdut in out vdd 0 kombuf
 cload out 0 50p
@@ -17,7 +17,7 @@ cload out 0 50p
 .ic v(out)=0 v(xdut.CMC)=0
 
 .save v(out) v(src)
-.tran 10n 1m
+.tran 10n 750u
 
 .control
 run
@@ -26,9 +26,9 @@ run
 * Error against the source, last 50 us of each level
 * ---------------------------------------------------------------
 let error = v(out) - v(src)
-meas tran low avg error from=280u to=330u
-meas tran middle avg error from=610u to=660u
-meas tran high avg error from=950u to=1000u
+meas tran low avg error from=200u to=250u
+meas tran middle avg error from=450u to=500u
+meas tran high avg error from=700u to=750u
 let track_low = 1000 * abs(low)
 let track_middle = 1000 * abs(middle)
 let track_high = 1000 * abs(high)

@@ -346,3 +346,25 @@ with the shunt, on commit 1aa5f34 plus the change). Two sweeps were run
 again at ff_1p08V_70C, and chain N's zone there is still 45 % below
 chain P's, which a zone of a few microvolts against a band of about
 10 mV leaves without effect on the model.
+
+16. Detector skew at ss after the output stage changed
+------------------------------------------------------
+
+Seen: the skew row of signoff/kombuf_det.toml read 5.44 and 5.13 ns at
+ss_1p08V_0C against 5 ns in a clean-clone ``CI=true bash .ci/run`` of
+commit 6aca185, where the det bench had given 4.89 ns on the same
+detector before the output stacks went from 0.3/6 and 0.15/10 um to
+0.3/5 and 0.15/12 um (items 12 and 13) and kombuf_out's NMOS gate
+contacts moved to clear the core's Metal3 drops.
+
+Cause: DN comes one late stage after DPB, so the skew is one stage's
+delay into the gates and wiring of the output stage and the extractor,
+and at ss it had 0.09 ns of margin. The new stacks keep the same gate
+area, but the pull devices are longer and their gate wiring changed,
+which DN and DPB drive through stage 4 and stage 3.
+
+Fix: none yet. The skew budget serves the systematic pushes at each
+sweep, and the binding rows that they feed (offset, ripple, function)
+are met in the same run. A wider stage 4 would both speed DN and load
+DPB, but it is not drawn yet, so the miss stays listed in
+signoff/pending.

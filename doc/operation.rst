@@ -126,17 +126,76 @@ corners is judged through the thd row alone.
 ------------------------------
 
 The push that is still on after a decision, S*t_dec, sets the
-overshoot of a large step. The step bench repeats each direction seven
-times at other phases of the dither and holds every overshoot.
+overshoot of a large step, and band A sets the loop's gain. The table
+below gives these quantities on the extracted cells at the four locked
+corners, from a clean-clone ``CI=true bash .ci/run`` of commit 6aca185:
+band A and the dither period from the hold bench of
+signoff/kombuf.toml, t_dec from the det bench of
+signoff/kombuf_det.toml (both chains, both directions, the three ramp
+rates), S = I_out/50 pF from the out bench of signoff/kombuf_out.toml at
+OUT = 0.6 V, and the worst overshoot of each direction from the step
+bench.
 
-In the CI run of commit 0ba211b (``CI=true bash .ci/run``) the out and
-det block benches of ``make blocks`` put S*t_dec at 8 to 10 mV at the
-typical corner, 8 to 11 mV at ss and about 7.5 mV at ff, which is
-within 12 mV at every corner. The overshoot in that run spread from
-0.47 to 5.2 mV over the fourteen edges at the typical corner. In the
-CI run of commit b19b1bb, which simulated the netlists of commit
-923bf1c, the overshoot at ss spread from 0.2 to 7.95 mV, so the phase
-of the dither at the edge does matter.
+.. list-table::
+   :header-rows: 1
+   :widths: 30 17 17 18 18
+
+   * - Quantity
+     - tt_1p20V_27C
+     - ss_1p08V_0C
+     - ff_1p32V_70C
+     - ff_1p08V_70C
+   * - band A at SP, mV pp
+     - 10.16
+     - 10.37
+     - 9.57
+     - 7.67
+   * - dither period, us
+     - 1.32
+     - 1.91
+     - 0.91
+     - 1.04
+   * - t_dec, ns
+     - 539 to 672
+     - 699 to 970
+     - 374 to 439
+     - 384 to 473
+   * - I_out up, down at 0.6 V, uA
+     - 1.03, 0.88
+     - 0.72, 0.71
+     - 1.30, 0.91
+     - 0.77, 0.72
+   * - S*t_dec up, mV
+     - 11.9 to 13.8
+     - 10.7 to 14.0
+     - 10.4 to 11.4
+     - 6.5 to 7.3
+   * - S*t_dec down, mV
+     - 9.5 to 11.6
+     - 9.9 to 12.9
+     - 6.8 to 7.9
+     - 5.5 to 6.6
+   * - worst overshoot rising, falling, mV
+     - 2.66, 9.40
+     - 8.77, 4.17
+     - 10.11, 5.89
+     - 0.95, 0.42
+
+S*t_dec bounds the overshoot, and the step bench reaches it only where
+an edge meets the dither at a bad phase. The step bench makes four
+edges in each direction, 115.37 us apart, so they meet the dither at
+four phases each. The worst edge therefore moves between designs and
+between corners. On the design of commit 12f7e9b, the former bench with
+seven edges in each direction found 11.77 mV rising at ss where the
+present one finds 8.77 mV.
+
+The dead zone is measured on fine sweeps of 50 nV up and down. At the
+typical corner on the extracted detector, with the sum, extractor and
+output stage extracted as well (``signoff sim signoff/kombuf_det.toml
+det --corner tt_1p20V_27C`` on commit 1aa5f34, and copies of its deck
+with the step changed), the zone of chain P was 0.6356 uV at 50 nV,
+0.6349 uV at 25 nV and 0.6365 uV at 100 nV, and of chain N 0.6348,
+0.6344 and 0.6368 uV. Halving the step moves it by 0.1 %.
 
 4. Noise
 --------
