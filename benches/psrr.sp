@@ -1,6 +1,6 @@
 kombuf psrr: 50 mVpk 1 kHz on the supply, 0.6 V in
 * ---------------------------------------------------------------
-* psrr.sp  Supply rejection over one period after 0.3 ms
+* psrr.sp  Supply rejection over one period after 0.2 ms
 * ---------------------------------------------------------------
 .include $ROOT/spice/kombuf.spice
 
@@ -19,7 +19,7 @@ cload out 0 50p
 .ic v(out)=0 v(xdut.CMC)=0
 
 .save v(out) v(vdd)
-.tran 10n 1.3m 0.29m
+.tran 10n 1.2m 0.19m
 
 .control
 run
