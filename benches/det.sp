@@ -50,7 +50,7 @@ xout  dpb dn dnb dp fb vdd 0 kombuf_out
 .control
 
 * IN or FB step of the fine sweeps for the dead zones
-set zone_step = 50n
+set zone_step = 100n
 
 * ---------------------------------------------------------------
 * Trip points
@@ -98,9 +98,9 @@ let i_p1 = 0.5 * (i_p_up + i_p_down)
 set i_p1 = "$&i_p1"
 
 * Dead zone of chain P. The chain passes from 10 to 90 % within one
-* step of the trip sweep, so it is swept again in 50 nV steps, up and
-* down, 60 uV about the trip, which holds the trip sweep's step either
-* side. The zone is taken on IN, from 10 % on the way down to
+* step of the trip sweep, so it is swept again in 100 nV steps, up and
+* down, 150 uV about the trip. At the ff crossings at 1.32 V a window of
+* 60 uV missed chain N's edge. The zone is taken on IN, from 10 % on the way down to
 * 90 % on the way up, so that a hysteresis would count, and referred to
 * SP by the arm's gain from the ends of the trip sweep.
 
@@ -122,10 +122,10 @@ while $glitch > 0
     echo "Error: the upward fine sweep of chain P left its grid three times"
     quit 1
   end
-  let from = $in_trip - 60u
+  let from = $in_trip - 150u
   let step = $zone_step * (1 - 0.1 * $attempt)
   set step = "$&step"
-  let to = from + 120u
+  let to = from + 300u
   set from = "$&from"
   set to = "$&to"
   dc vin $from $to $step
@@ -151,10 +151,10 @@ while $glitch > 0
     echo "Error: the downward fine sweep of chain P left its grid three times"
     quit 1
   end
-  let from = $in_trip - 60u
+  let from = $in_trip - 150u
   let step = $zone_step * (1 - 0.1 * $attempt)
   set step = "$&step"
-  let to = from + 120u
+  let to = from + 300u
   set from = "$&from"
   set to = "$&to"
   dc vin $to $from -$step
@@ -201,10 +201,10 @@ while $glitch > 0
     echo "Error: the upward fine sweep of chain N left its grid three times"
     quit 1
   end
-  let from = $fb_trip - 60u
+  let from = $fb_trip - 150u
   let step = $zone_step * (1 - 0.1 * $attempt)
   set step = "$&step"
-  let to = from + 120u
+  let to = from + 300u
   set from = "$&from"
   set to = "$&to"
   dc vfb $from $to $step
@@ -230,10 +230,10 @@ while $glitch > 0
     echo "Error: the downward fine sweep of chain N left its grid three times"
     quit 1
   end
-  let from = $fb_trip - 60u
+  let from = $fb_trip - 150u
   let step = $zone_step * (1 - 0.1 * $attempt)
   set step = "$&step"
-  let to = from + 120u
+  let to = from + 300u
   set from = "$&from"
   set to = "$&to"
   dc vfb $to $from -$step
