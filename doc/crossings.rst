@@ -8,16 +8,14 @@ kombuf crossings
 1. Crossings
 ------------
 
-The rows of kombuf are locked at three corners (tt_1p20V_27C,
-ss_1p08V_0C with wcs passives and ff_1p32V_70C with bcs passives). The
-specification's ranges, 1.08 to 1.32 V and 0 to 70 C, also allow
-corners in which supply, temperature, MOS and passives move apart.
-Before the corners are closed, the four block benches (sum, det, cmx,
-out) and the row benches hold, step and thd are run once at each of
-the crossings below, outside CI. ss_1p08V_0C is the locked slow corner
-itself and is run again for a complete table.
-
-The crossings are listed in the table below.
+The rows of kombuf are locked at four corners: tt_1p20V_27C,
+ss_1p08V_0C with wcs passives, and ff_1p32V_70C and ff_1p08V_70C with
+bcs passives. The specification's ranges, 1.08 to 1.32 V and 0 to 70 C,
+also allow corners in which supply, temperature, MOS and passives move
+apart. Before the corners are closed, the four block benches (sum, det,
+cmx, out) and the row benches hold, step and thd are run once on the
+extracted core at each crossing that is not a locked corner, outside
+CI. The crossings are listed in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -29,24 +27,12 @@ The crossings are listed in the table below.
      - Temp
      - res, cap, hbt
      - Moves apart
-   * - ss_1p08V_0C
-     - ss
-     - 1.08 V
-     - 0 C
-     - wcs
-     - locked slow corner
    * - ss_1p08V_70C
      - ss
      - 1.08 V
      - 70 C
      - wcs
      - temperature
-   * - ff_1p08V_70C
-     - ff
-     - 1.08 V
-     - 70 C
-     - bcs
-     - supply
    * - ff_1p32V_0C
      - ff
      - 1.32 V
@@ -81,486 +67,268 @@ The crossings are listed in the table below.
 2. Run
 ------
 
-The configuration ``crossings/kombuf_crossings.toml`` holds the eight
-corners, the schematic netlists and the rows of the benches run there
-(ripple, startup, thd, rise and overshoot) with the specification's
-limits, which tests/test_crossings.py holds equal to the locked rows.
-The figures below come from one run of ``make -f Makefile -f
-mk/crossings.mk crossings`` on commit 2862905, with no uncommitted
-change under spice/ or benches/. That run used an earlier form of the
-configuration, which included the locked limits, so signoff also
-judged the power row at every crossing and the target ended with an
-error for the two 1.32 V ff crossings. The power row is bound at the
-typical corner and 1.2 V alone, so power is only recorded here, and the
-configuration now leaves that row out. The target runs::
+The configuration ``crossings/kombuf_crossings.toml`` holds the six
+crossings, the core and the four leaves with their layouts, so that the
+row benches simulate the core's own flat extraction and each block bench
+its leaf's extraction, and the rows of the benches run there with the
+specification's limits (tests/test_crossings.py holds them equal to the
+locked rows). The figures below come from one run of ``make crossings``
+on commit 6aca185, with no uncommitted change under spice/ or benches/,
+which ran::
 
    signoff sim crossings/kombuf_crossings.toml hold step thd sum det cmx out
-     --corner ss_1p08V_0C,ss_1p08V_70C,ff_1p08V_70C,ff_1p32V_0C,sf_1p20V_27C,fs_1p20V_27C,ss_1p08V_0C_bcs,ff_1p32V_70C_wcs
+     --corner ss_1p08V_70C,ff_1p32V_0C,sf_1p20V_27C,fs_1p20V_27C,ss_1p08V_0C_bcs,ff_1p32V_70C_wcs
      -j 3 --out build/crossings/run
 
-with the default fixed seed, on three cores. The 56 runs took 1545 s
-of wall time. All figures are schematic figures of commit 2862905,
-which still carried the estimated wire loads and whole rhigh units of
-0.4 MOhm; the drawn core is not run at the crossings. Every run
-completed and printed all of its figures. The out bench at
-ff_1p32V_70C_wcs met a singular matrix at its first operating point,
-which ngspice resolved by gmin stepping, and its rail checks passed.
+on three cores, beside a CI run, in 3187 s of wall time. The hold bench
+starts twice, from OUT and CMC at 0 V and at the supply. Every hold,
+step, thd, sum, cmx and out run completed. The det bench of that commit
+swept the dead zone 60 uV about the trip, which missed chain N's edge at
+ff_1p32V_0C and ff_1p32V_70C_wcs, so those two runs failed. The det
+bench of commit b3d7483 sweeps 150 uV in 100 nV steps and completed at
+both, and at ss_1p08V_70C (``signoff sim crossings/kombuf_crossings.toml
+det --corner ff_1p32V_0C,ff_1p32V_70C_wcs,ss_1p08V_70C``). The det
+figures below come from that second run at those three crossings, and
+from the first at the other three. No netlist changed between the two
+commits.
 
 3. Rows of the specification
 ----------------------------
 
-The table below holds the row figures at each crossing. A figure that
-misses its limit is marked "miss". Rise and overshoot are the worst of
-the fourteen edges of the step bench.
+The table below holds the row figures at each crossing, every one on the
+extracted core. Rise and overshoot are the worst of the four edges of
+each direction of the step bench. Power is recorded, because the power
+row binds at the typical corner alone. Every row is met at every
+crossing.
 
 .. list-table::
    :header-rows: 1
-   :widths: 26 12 8 8 8 8 8 8 8 8 8
+   :widths: 30 14 9 9 9 9 9 9
 
    * - Figure
      - Limit
-     - ss_1p08V_0C
      - ss_1p08V_70C
-     - ff_1p08V_70C
      - ff_1p32V_0C
      - sf_1p20V_27C
      - fs_1p20V_27C
      - ss_1p08V_0C_bcs
      - ff_1p32V_70C_wcs
-     - Result
    * - ripple, mV pp (hold)
      - 10 or less
-     - 0.475
-     - 0.514
-     - 0.580
-     - 0.276
-     - 0.334
-     - 0.422
-     - 0.537
-     - 0.259
-     - pass
-   * - startup, mV (hold)
+     - 0.67
+     - 0.33
+     - 0.328
+     - 0.557
+     - 0.674
+     - 0.32
+   * - startup from 0 V, mV (hold)
      - 10 or less
-     - 0.267
-     - 0.304
-     - 0.354
-     - 0.213
-     - 0.220
-     - 0.265
-     - 0.306
-     - 0.209
-     - pass
-   * - THD, % (thd)
+     - 0.375
+     - 0.23
+     - 0.225
+     - 0.319
+     - 0.377
+     - 0.224
+   * - startup from VDD, mV (hold)
+     - 10 or less
+     - 0.375
+     - 0.229
+     - 0.225
+     - 0.318
+     - 0.376
+     - 0.224
+   * - THD at 300 mVpk, % (thd)
      - 1 or less
-     - 0.140
+     - 0.406
+     - 0.305
      - 0.279
-     - 0.651
-     - 0.138
-     - 0.125
-     - 0.126
-     - 0.363
-     - 0.149
-     - pass
-   * - rise, us, slowest of 14 edges (step)
+     - 0.286
+     - 0.478
+     - 0.293
+   * - rise, worst edge, us (step)
      - 35 or less
-     - 8.29
-     - 10.7
-     - 8.18
-     - 3.34
-     - 5.10
-     - 5.68
-     - 8.65
-     - 4.17
-     - pass
-   * - overshoot, mV, largest of 14 edges (step)
+     - 8.55
+     - 3.41
+     - 5.08
+     - 4.83
+     - 6.89
+     - 4.99
+   * - overshoot rising, mV (step)
      - 15 or less
-     - 5.72
-     - 1.37
-     - 1.46
-     - 4.08
-     - 2.18
-     - 4.34
-     - 1.76
-     - 6.76
-     - pass
-   * - power, uW (hold)
-     - 10 or less at tt only
-     - 1.95
-     - 2.19
-     - 5.51
-     - 11.3
-     - 4.97
-     - 5.21
-     - 1.99
-     - 11.9
+     - 0.935
+     - 7.82
+     - 1
+     - 5.7
+     - 2.67
+     - 4.17
+   * - overshoot falling, mV (step)
+     - 15 or less
+     - 5.73
+     - 7.29
+     - 2.54
+     - 10.3
+     - 0.267
+     - 3.63
+   * - supply power, uW (hold)
      - recorded
-
-Every row holds at every crossing. The largest THD, 0.65 % at
-ff_1p08V_70C, is five times that of most crossings but keeps 35 %
-margin. Ripple stays at 0.26 to 0.58 mV, far below the ripple of a limit
-cycle (2*S*t_dec, 9 to 23 mV at these crossings), so the dither regime
-holds at every crossing.
+     - 2.02
+     - 12
+     - 4.91
+     - 5.3
+     - 1.9
+     - 12.8
 
 4. Sizing budgets
 -----------------
 
-The table below holds the figures of the sizing budgets. S is taken
-from I_out up at OUT = 0.6 V over 50 pF, t_dec from the slowest of the
-three ramps of the det bench, and a from the sum bench. A budget bound
-at ss or ff is judged at those crossings only.
+The table below holds the figures of the sizing budgets on the
+extracted leaves. S is taken from I_out up at OUT = 0.6 V over 50 pF,
+t_dec from the slowest of the twelve decision times of the det bench
+(both chains, both directions, three ramps), and a is 0.357. A budget
+bound at ss or ff is judged at those crossings only.
 
 .. list-table::
    :header-rows: 1
-   :widths: 26 12 8 8 8 8 8 8 8 8 8
+   :widths: 30 14 9 9 9 9 9 9
 
    * - Figure
      - Limit
-     - ss_1p08V_0C
      - ss_1p08V_70C
-     - ff_1p08V_70C
      - ff_1p32V_0C
      - sf_1p20V_27C
      - fs_1p20V_27C
      - ss_1p08V_0C_bcs
      - ff_1p32V_70C_wcs
-     - Result
    * - band A at SP, mV pp (hold)
      - 20 or less at ss
-     - 6.94
-     - 5.70
-     - 6.12
-     - 9.18
-     - 7.82
-     - 7.33
-     - 7.21
-     - 7.60
-     - pass
-   * - 2*a*S*t_dec, mV (out, det)
-     -
-     - 5.55
-     - 4.06
-     - 3.24
-     - 7.10
-     - 6.35
-     - 5.52
-     - 3.82
-     - 8.09
-     - pass
+     - 8.66
+     - 11.5
+     - 10.6
+     - 9.63
+     - 11.3
+     - 9.19
    * - A over 2*a*S*t_dec
      - 2 or more
-     - 1.25 miss
-     - 1.41 miss
-     - 1.89 miss
-     - 1.29 miss
-     - 1.23 miss
-     - 1.33 miss
-     - 1.89 miss
-     - 0.940 miss
-     - miss
-   * - t_dec, ns, slowest ramp (det)
+     - 1.18
+     - 1.02
+     - 1.00
+     - 1.04
+     - 1.58
+     - 0.75
+   * - t_dec, ns, slowest (det)
      - 650 or less at ss
-     - 647
-     - 565
-     - 353
-     - 387
-     - 492
-     - 475
-     - 445
-     - 527
-     - pass
-   * - skew of DPB against DN, ns, larger (det)
-     - 5 or less
-     - 4.24
-     - 4.31
-     - 3.28
-     - 2.18
-     - 2.61
-     - 3.18
+     - 852
+     - 510
+     - 681
+     - 665
+     - 699
+     - 665
+   * - skew, ns, larger (det)
+     - -5 to 5
      - 4.27
-     - 2.50
-     - pass
-   * - I_out up at OUT = 0.3 V, uA (out)
+     - 3.73
+     - 3.74
+     - 4.68
+     - 3.78
+     - 4.63
+   * - I_out up at 0.3, 0.9 V, uA (out)
      - 0.3 or more at ss
-     - 0.623
-     - 0.530
-     - 0.725
-     - 1.35
-     - 0.957
-     - 0.843
-     - 0.623
-     - 1.14
-     - pass
-   * - I_out up at OUT = 0.9 V, uA (out)
+     - 0.64, 0.32
+     - 1.62, 1.14
+     - 1.15, 0.71
+     - 1.01, 0.66
+     - 0.75, 0.39
+     - 1.37, 0.95
+   * - I_out down at 0.3, 0.9 V, uA (out)
      - 0.3 or more at ss
-     - 0.328
-     - 0.267 miss
-     - 0.315
-     - 0.947
-     - 0.591
-     - 0.554
-     - 0.328
-     - 0.788
-     - miss
-   * - I_out down at OUT = 0.3 V, uA (out)
-     - 0.3 or more at ss
-     - 0.578
-     - 0.427
-     - 0.530
-     - 0.861
-     - 0.617
-     - 0.678
-     - 0.578
-     - 0.626
-     - pass
-   * - I_out down at OUT = 0.9 V, uA (out)
-     - 0.3 or more at ss
-     - 0.868
-     - 0.680
-     - 0.962
-     - 1.81
-     - 1.09
-     - 1.28
-     - 0.868
-     - 1.36
-     - pass
-   * - I_out flatness up, % (out)
+     - 0.36, 0.57
+     - 0.72, 1.51
+     - 0.52, 0.92
+     - 0.57, 1.07
+     - 0.48, 0.73
+     - 0.52, 1.13
+   * - I_out flatness up, down, % (out)
      - 55 or less
-     - 47.5
-     - 49.6
-     - 56.6 miss
-     - 29.8
-     - 38.3
-     - 34.4
-     - 47.5
-     - 31.0
-     - miss
-   * - I_out flatness down, % (out)
-     - 55 or less
-     - 33.5
-     - 37.3
-     - 44.9
-     - 52.3
-     - 43.6
-     - 47.1
-     - 33.5
-     - 53.8
-     - pass
-   * - I_cmx least, CMC 0.3 to 0.65 V, uA (cmx)
-     - 0.6 or more at ss
-     - 0.886
-     - 0.700
-     - 0.881
+     - 49.6, 37.5
+     - 29.7, 52.4
+     - 38.2, 43.8
+     - 34.4, 47.2
+     - 47.5, 33.7
+     - 31.0, 54.0
+   * - I_out balance at 0.6 V, % (out)
+     - 20 or less
+     - 10.0
+     - 19.4
+     - 23.5
+     - 4.0
+     - 1.5
+     - 29.6
+   * - I_cmx least at 0.3 to 0.65 V, uA (cmx)
+     - 0.6 or more
+     - 0.70
      - 1.43
      - 1.02
      - 1.12
-     - 0.886
+     - 0.89
      - 1.05
-     - pass
-   * - I_cmx greatest, CMC 0.3 to 0.65 V, uA (cmx)
+   * - I_cmx most at 0.3 to 0.65 V, uA (cmx)
      - 2 or less at ff
-     - 1.38
      - 1.07
-     - 1.48
-     - 2.59 miss
+     - 2.60
      - 1.68
      - 1.93
      - 1.38
      - 1.92
-     - miss
+   * - pull-down at CMC = 0.2 V, uA (cmx)
+     - 0.6 or more
+     - 0.50
+     - 0.99
+     - 0.72
+     - 0.79
+     - 0.68
+     - 0.72
+   * - dead zone P, N, uV (det)
+     - 
+     - 0.254, 0.254
+     - 1.83, 1.83
+     - 0.567, 0.568
+     - 0.717, 0.717
+     - 0.128, 0.0766
+     - 3.41, 34.6
+   * - a_match, % (sum)
+     - -0.25 to 0.25
+     - -7.8e-07
+     - -1.0e-07
+     - -2.2e-10
+     - 3.5e-07
+     - -4.3e-07
+     - 6.3e-07
 
-5. Other block figures
-----------------------
-
-The remaining figures of the block benches and of hold are recorded in
-the table below. The I_out balance is bound at the typical corner
-only.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 26 12 8 8 8 8 8 8 8 8 8
-
-   * - Figure
-     - Limit
-     - ss_1p08V_0C
-     - ss_1p08V_70C
-     - ff_1p08V_70C
-     - ff_1p32V_0C
-     - sf_1p20V_27C
-     - fs_1p20V_27C
-     - ss_1p08V_0C_bcs
-     - ff_1p32V_70C_wcs
-     - Result
-   * - I_out balance at 0.6 V, % (out)
-     - 20 or less at tt only
-     - 28.7
-     - 22.1
-     - 24.9
-     - 13.6
-     - 8.69
-     - 27.3
-     - 28.7
-     - 1.29
-     - recorded
-   * - R1, MOhm (sum)
-     -
-     - 2.66
-     - 2.26
-     - 1.36
-     - 1.60
-     - 2.00
-     - 2.00
-     - 1.60
-     - 2.26
-     - recorded
-   * - R3, MOhm (sum)
-     -
-     - 4.79
-     - 4.07
-     - 2.44
-     - 2.87
-     - 3.60
-     - 3.60
-     - 2.87
-     - 4.07
-     - recorded
-   * - a, SP arm (sum)
-     -
-     - 0.357
-     - 0.357
-     - 0.356
-     - 0.356
-     - 0.357
-     - 0.357
-     - 0.357
-     - 0.355
-     - recorded
-   * - SP time constant, ns (sum)
-     -
-     - 556
-     - 465
-     - 298
-     - 368
-     - 440
-     - 442
-     - 333
-     - 504
-     - recorded
-   * - trip point VT, mV, both chains (det)
-     -
-     - 451
-     - 451
-     - 454
-     - 554
-     - 529
-     - 480
-     - 451
-     - 564
-     - recorded
-   * - first-stage crowbar, uA (det)
-     -
-     - 1.03
-     - 1.11
-     - 2.11
-     - 4.24
-     - 2.31
-     - 2.25
-     - 1.03
-     - 3.79
-     - recorded
-   * - detector delay, ns, slowest ramp (det)
-     -
-     - 142
-     - 146
-     - 98.7
-     - 68.1
-     - 103
-     - 92.6
-     - 144
-     - 75.9
-     - recorded
-   * - dither period, us (hold)
-     -
-     - 1.34
-     - 1.28
-     - 0.818
-     - 0.754
-     - 0.996
-     - 0.989
-     - 0.982
-     - 1.01
-     - recorded
-   * - output share in hold (hold)
-     -
-     - 0.053
-     - 0.073
-     - 0.092
-     - 0.011
-     - 0.022
-     - 0.041
-     - 0.085
-     - 0.008
-     - recorded
-   * - extractor share in hold (hold)
-     -
-     - 0.004
-     - 0.065
-     - 0.134
-     - 0.004
-     - 0.044
-     - 0.008
-     - 0.027
-     - 0.029
-     - recorded
-
-6. Misses
+5. Misses
 ---------
 
-I_out up at OUT = 0.9 V is 0.267 uA at ss_1p08V_70C, against 0.3 uA or
-more at ss. The PMOS push stack of kombuf_out has only VDD - OUT =
-0.18 V across it there, so it works deep in triode and its current
-follows the carrier mobility, which falls as temperature rises. The
-same stack gives 0.328 uA at ss_1p08V_0C. The rows at this crossing
-all hold, with the slowest rise of the run (10.7 us).
+Every row of the specification is met at every crossing. The sizing
+budgets below are missed, and signoff/pending lists them
+(budget_crossings, budget_band, budget_tdec, det_dead_zone_ff).
 
-The upward I_out flatness is 56.6 % at ff_1p08V_70C, against 55 %.
-This is the same PMOS stack at 1.08 V: fast devices raise the current
-at OUT = 0.3 V (0.725 uA), while at 0.9 V it stays limited by the
-0.18 V of headroom (0.315 uA). The bcs resistors (R3 = 2.44 MOhm) also
-raise the current that the network draws, so both shares in hold are
-the largest of the run (0.092 and 0.134). The variation of I_out and
-the larger shares explain why THD at this crossing is the highest.
-
-I_cmx reaches 2.59 uA at ff_1p32V_0C (pull-down at CMC = 0.65 V), and
-the pull-up gives 2.07 to 2.24 uA, against 2 uA or less at ff. The
-extractor stacks of kombuf_cmx see the full 1.32 V of gate drive with
-cold fast devices. The budget protects band A and power at ff. Band A
-is 9.2 mV at this crossing, the largest of the run but well under
-20 mV, and power is 11.3 uW, of which the first stages' crowbar
-(4.24 uA) takes about half.
-
-Band A reaches 2*a*S*t_dec only 0.94 to 1.89 times, against twice or
-more. This budget is already open at the locked corners. At
-ff_1p32V_70C_wcs the ratio falls below 1, so the condition of the
-dither regime itself is not met by this estimate. That crossing joins
-the strongest push (fast MOS at 1.32 V, 1.08 uA at 0.6 V) to the
-slowest summing node (wcs rhigh, a time constant of 504 ns and t_dec of
-527 ns), so S*t_dec is 11.4 mV, the largest of the run. Ripple stays
-at 0.26 mV, but the overshoot of 6.8 mV is the largest of the run.
-
-Power is 11.3 uW at ff_1p32V_0C and 11.9 uW at ff_1p32V_70C_wcs. The
-power row is bound at the typical corner, so these figures are not
-misses, but they show that the first stages' crowbar current sets
-power at 1.32 V.
-
-The t_dec of 647 ns at ss_1p08V_0C meets its 650 ns budget by 0.5 %.
-
-7. Band A
----------
-
-The dither regime held at every crossing: ripple stayed at 0.26 to
-0.58 mV, where a limit cycle would give 9 to 23 mV, and THD stayed
-within 0.65 %. Band A is therefore left as it is, with Ccm at 20 pF. A
-smaller Ccm would widen A, which raises the tracking error (A/a times
-I_need/I_out), the THD and the step time at ss. The budget of twice
-2*a*S*t_dec stays unmet and is listed in signoff/pending with these
-figures.
+1. The pull-down at CMC = 0.2 V is 0.50 uA at ss_1p08V_70C against
+   0.6 uA. Hot slow NMOS with wcs resistors gives the AND stack the
+   least current. The THD row there reads 0.41 %, because the network
+   draws less from CMC through the wcs resistors.
+2. The extractor carries 2.60 uA at ff_1p32V_0C against 2 uA, since
+   cold fast MOS at the high supply is the strongest case and the
+   stacks are held at 2 uA at the two locked ff corners. Band A there is
+   11.5 mV and the ripple 0.33 mV.
+3. The output balance at 0.6 V is 23.5 % at sf_1p20V_27C and 29.6 % at
+   ff_1p32V_70C_wcs against 20 %. Slow NMOS and a pull held under the
+   push at ss (doc/failures.rst, item 13) weaken the pull there. The
+   overshoot rows at those crossings read 2.5 and 4.2 mV.
+4. t_dec reaches 852 ns at ss_1p08V_70C and 699 ns at ss_1p08V_0C_bcs
+   against 650 ns, as at the locked slow corner (budget_tdec).
+5. Band A is 0.75 to 1.58 times 2*a*S*t_dec against twice. The ripple
+   of 0.32 to 0.67 mV shows the dither regime at every crossing, where a
+   limit cycle would give 2*S*t_dec, 20 to 35 mV.
+6. The det bench's dead zone of chain N at ff_1p32V_70C_wcs reads
+   34.6 uV against 3.41 uV on chain P, after two sweeps that left their
+   grid were run again. The fine DC sweeps at the fast corners can follow
+   another solution (doc/failures.rst, item 15).

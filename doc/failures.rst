@@ -316,8 +316,8 @@ last 100 us and to the final value of an exponential fitted from
 for that tail. tests/test_measure.py feeds both measurements the two
 waveforms above, which now read 35.16 us and 10 mV. The det bench
 measures t_dec in both directions on both chains, and the dead zone
-from fine sweeps in 50 nV steps up and down; halving the step moved the
-zone by 0.1 to 0.2 % at tt (doc/operation.rst, section 3).
+from fine sweeps in 100 nV steps up and down; halving the step moved
+the zone by 0.15 to 0.3 % at tt (doc/operation.rst, section 3).
 
 15. Fine sweeps that left their grid
 ------------------------------------
@@ -338,14 +338,21 @@ rfloat_rhigh_bodies).
 Fix: every configuration runs ngspice with rshunt=1e12, 1e12 Ohm from
 every node to ground, which is 1 ppm of the megohm arms. A sweep that
 still leaves its grid is run again with a 10 % shorter step, and the run
-fails if the third sweep leaves it too. With the shunt the det bench at
+fails if the third sweep leaves it too. A window of 60 uV about the
+trip missed chain N's edge at two ff crossings at 1.32 V, so the sweeps
+span 150 uV in 100 nV steps. With the shunt and 50 nV steps over
+60 uV, the det bench at
 the four locked corners (tt, ss, ff_1p32V_70C, ff_1p08V_70C) gave
 zones of 0.635, 0.126, 3.41 and 1.62 uV on chain P and 0.635, 0.126,
 3.43 and 0.90 uV on chain N (``signoff sim`` of signoff/kombuf_det.toml
 with the shunt, on commit 1aa5f34 plus the change). Two sweeps were run
 again at ff_1p08V_70C, and chain N's zone there is still 45 % below
 chain P's, which a zone of a few microvolts against a band of about
-10 mV leaves without effect on the model.
+10 mV leaves without effect on the model. Sweeps can also follow
+another solution without leaving their grid: with 150 uV in 100 nV
+steps, chain P read 21.7 uV at ff_1p08V_70C and chain N 23.9 uV at
+ff_1p32V_70C, against about 1.6 and 3.4 uV on the other chain. This
+stays listed in signoff/pending (det_dead_zone_ff).
 
 16. Detector skew at ss after the output stage changed
 ------------------------------------------------------

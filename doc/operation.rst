@@ -189,13 +189,14 @@ between corners. On the design of commit 12f7e9b, the former bench with
 seven edges in each direction found 11.77 mV rising at ss where the
 present one finds 8.77 mV.
 
-The dead zone is measured on fine sweeps of 50 nV up and down. At the
-typical corner on the extracted detector, with the sum, extractor and
-output stage extracted as well (``signoff sim signoff/kombuf_det.toml
-det --corner tt_1p20V_27C`` on commit 1aa5f34, and copies of its deck
-with the step changed), the zone of chain P was 0.6356 uV at 50 nV,
-0.6349 uV at 25 nV and 0.6365 uV at 100 nV, and of chain N 0.6348,
-0.6344 and 0.6368 uV. Halving the step moves it by 0.1 %.
+The dead zone is measured on fine sweeps of 100 nV, up and down,
+150 uV about the trip. At the typical corner on the extracted detector,
+with the sum, extractor and output stage extracted as well (``signoff
+sim signoff/kombuf_det.toml det --corner tt_1p20V_27C`` on commit
+1aa5f34, and copies of its deck with the step changed), the zone of
+chain P was 0.6365 uV at 100 nV, 0.6356 uV at 50 nV and 0.6349 uV at
+25 nV, and of chain N 0.6368, 0.6348 and 0.6344 uV. Halving the step
+from 100 to 50 nV moves it by 0.15 % on chain P and 0.3 % on chain N.
 
 4. Noise
 --------
