@@ -3,12 +3,13 @@
 kombuf is a digital-based unity-gain buffer for the IHP SG13G2 1.2 V core,
 built from low-voltage MOS, rhigh and cap_cmim only. It holds the 50 pF
 electrode-bias and ADC common-mode net of a wearable ECG patch at the
-voltage of a 100 kOhm source for less than 10 uW. There is no bias
-current, reference or compensation capacitor: a megohm summing network
-adds a common-mode compensation voltage (CMC) to both inputs, two
-long-channel inverter chains read the signs of the summed inputs against
-their trip point, and AND/NOR gates turn those signs into pushes on the
-output or on CMC.
+voltage of a 100 kOhm source for 5 uW at the typical corner (1.2 V,
+27 C). Section 2 gives the supply power at every locked corner. There is
+no bias current, reference or compensation capacitor: a megohm summing
+network adds a common-mode compensation voltage (CMC) to both inputs,
+two long-channel inverter chains read the signs of the summed inputs
+against their trip point, and AND/NOR gates turn those signs into
+pushes on the output or on CMC.
 
 ## 1. Block diagram
 
