@@ -29,18 +29,8 @@ def write_wrdata(path, columns):
     return path
 
 
-def run_cli(*arguments):
-    command = [sys.executable, str(SCRIPT), *map(str, arguments)]
-    result = subprocess.run(command, capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return result, figures
-
-
 def run_cli_all(*arguments):
-    """Like run_cli, with every value of a repeated name in order."""
+    """Every value of each printed name, in order."""
     command = [sys.executable, str(SCRIPT), *map(str, arguments)]
     result = subprocess.run(command, capture_output=True, text=True)
     figures = {}
@@ -48,6 +38,12 @@ def run_cli_all(*arguments):
         name, value = line.split(" = ")
         figures.setdefault(name, []).append(float(value))
     return result, figures
+
+
+def run_cli(*arguments):
+    """The last value of each printed name."""
+    result, figures = run_cli_all(*arguments)
+    return result, {name: values[-1] for name, values in figures.items()}
 
 
 def grid(stop, count, burst_from, burst_to, seed, extra=()):
