@@ -255,3 +255,15 @@ of the extracted core at each corner) and the two circuit faults, the
 CI run of commit 4cba335, made the same way, took 24.2 minutes of wall
 time and 137 CPU-minutes (136 min user, 1 min system) on 8 cores, about
 68 minutes on two cores.
+
+The fourth locked corner, the 1.5 ms hold bench with its second start,
+the longer step bench and the det bench's both directions raised that
+to 209 CPU-minutes in the clean-clone CI run of commit 6aca185, which
+shared the machine with the crossings run. The offset bench now runs
+0.2 ms, the follow bench 0.75 ms and the thd and psrr benches 1.2 ms,
+each window starting where the loop had settled (the comments in the
+decks give the checks). The clean-clone CI run of commit b3d7483
+(``CI=true bash .ci/run``, empty HOME, nothing else running) then took
+28.5 minutes of wall time and 168 CPU-minutes (166.7 min user, 1.2 min
+system) on 8 cores, about 84 minutes on two cores, against the limit of
+120.

@@ -291,7 +291,17 @@ at ss and 14 % at tt but 29.6 % at ff_1p32V_70C, against the sizing
 budget of 20 % (budget_out_balance in signoff/pending), where the
 overshoot is small.
 
-Margin left: OVERSHOOT_MARGIN
+Margin left: in a clean-clone ``CI=true bash .ci/run`` of commit
+b3d7483 the worst overshoot is 10.11 mV rising at ff_1p32V_70C and
+9.40 mV falling at tt, 33 % below the 15 mV limit. At ss the two
+directions give 8.77 and 4.17 mV, 4.6 mV apart against the 3 mV aimed
+at, and on the design of commit 12f7e9b the former step bench with seven
+edges in each direction gave 11.77 and 7.87 mV there. The gap moves with
+the dither phases that the edges meet, so it stays listed in
+signoff/pending (budget_overshoot_sides). The stronger pull of 0.15/10 um
+gave 13.2 mV falling at ss on the former bench, and a weaker push
+returns THD at ff_1p08V_70C toward 1 %. The lever
+beyond the output stage is t_dec (budget_tdec).
 
 14. Benches whose figures could not fail
 ----------------------------------------
@@ -358,8 +368,8 @@ stays listed in signoff/pending (det_dead_zone_ff).
 ------------------------------------------------------
 
 Seen: the skew row of signoff/kombuf_det.toml read 5.44 and 5.13 ns at
-ss_1p08V_0C against 5 ns in a clean-clone ``CI=true bash .ci/run`` of
-commit 6aca185, where the det bench had given 4.89 ns on the same
+ss_1p08V_0C against 5 ns in clean-clone ``CI=true bash .ci/run`` runs of
+commits 6aca185 and b3d7483, where the det bench had given 4.89 ns on the same
 detector before the output stacks went from 0.3/6 and 0.15/10 um to
 0.3/5 and 0.15/12 um (items 12 and 13) and kombuf_out's NMOS gate
 contacts moved to clear the core's Metal3 drops.

@@ -128,7 +128,7 @@ corners is judged through the thd row alone.
 The push that is still on after a decision, S*t_dec, sets the
 overshoot of a large step, and band A sets the loop's gain. The table
 below gives these quantities on the extracted cells at the four locked
-corners, from a clean-clone ``CI=true bash .ci/run`` of commit 6aca185:
+corners, from a clean-clone ``CI=true bash .ci/run`` of commit b3d7483:
 band A and the dither period from the hold bench of
 signoff/kombuf.toml, t_dec from the det bench of
 signoff/kombuf_det.toml (both chains, both directions, the three ramp
