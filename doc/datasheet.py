@@ -791,7 +791,7 @@ def compose(run, staging, out):
                   " the hold bench, with a 0.6 V DC input, at every locked corner (tag extracted), from"
                   f" {run_text}."),
         table(["Corner", "VDD (V)", "Temp (C)", "Power (uW)"],
-              [[corner["name"], f"{corner['vdd']:.2f}", f"{corner['temp']:g}", f"{run.power(corner['name']):.3g}"]
+              [[corner["name"], f"{corner['vdd']:.2f}", f"{corner['temp']:g}", f"{run.power(corner['name']):.2f}"]
                for corner in run.locked.corners]),
         heading("5.4 Error model", "~"),
         paragraph("The error model takes its parameters from block runs at each corner and predicts the"

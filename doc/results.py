@@ -103,7 +103,7 @@ def power_table(folder=HOLD_LOG):
             power = float(found[0])
         except ValueError:
             sys.exit(f"results.py: {log}: power_uw '{found[0]}' is not a number")
-        lines.append(f"| {name} | {corners[name]['vdd']:g} V | {power:.3g} uW |")
+        lines.append(f"| {name} | {corners[name]['vdd']:g} V | {power:.2f} uW |")
     return lines
 
 
