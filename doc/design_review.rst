@@ -266,4 +266,6 @@ decks give the checks). The clean-clone CI run of commit b3d7483
 (``CI=true bash .ci/run``, empty HOME, nothing else running) then took
 28.5 minutes of wall time and 168 CPU-minutes (166.7 min user, 1.2 min
 system) on 8 cores, about 84 minutes on two cores, against the limit of
-120.
+120. The same run of commit 5246805, which changed no bench or netlist,
+took 29.0 minutes and 176 CPU-minutes, so the whole run sits within
+4 CPU-minutes of the 180 that a 2-core machine allows.
