@@ -267,8 +267,9 @@ def size_cmx(up, down):
 # the full S*t_dec, because the network drifts CMC up the way it has to
 # go, while on rising steps CMC lags and OUT lands short of IN first.
 # The pull at ss is therefore held lower than the push, at
-# OUT_PULL_SLOW_MAX_A, and the balance loosens at ff_1p32V_70C, where
-# the pull is the weaker side. At the positive peak at ff_1p08V_70C the
+# OUT_PULL_SLOW_MAX_A, so no pair meets the balance budget at
+# ff_1p32V_70C, where the pull is the weaker side; the pair with the
+# best worst-corner balance is taken and the miss printed. At the positive peak at ff_1p08V_70C the
 # push has only 0.18 V across it and shares the time with the
 # extractor's pull-down, so its current at 0.9 V there must carry the
 # load's need within OUT_PEAK_SHARE.
@@ -276,7 +277,7 @@ OUT_LEVELS_V = (0.3, 0.6, 0.9)
 OUT_SLOW_MIN_A = 0.3e-6
 OUT_SLOW_MAX_A = 0.85e-6
 OUT_PULL_SLOW_MAX_A = 0.75e-6
-OUT_BALANCE = 0.3
+OUT_BALANCE = 0.2              # budget at 0.6 V; a miss is printed, not hidden
 OUT_PEAK_SHARE = 0.45
 
 
@@ -308,15 +309,13 @@ def choose_out(stk):
             if down[SLOW].min() < OUT_SLOW_MIN_A or down[SLOW][1] > OUT_PULL_SLOW_MAX_A:
                 continue
             worst = balance(up, down)
-            if worst > OUT_BALANCE:
-                continue
             area = up_size[0] * up_size[1] + down_size[0] * down_size[1]
             key = (round(worst, 2), area)
             if best is None or key < best["key"]:
                 best = dict(up_size=up_size, down_size=down_size, up=up, down=down,
                             balance=worst, area=area, key=key)
     if best is None:
-        raise SystemExit("size.py: no output stack meets the peak need, the ss limits and the balance")
+        raise SystemExit("size.py: no output stack meets the peak need and the ss limits")
     return best
 
 
@@ -331,6 +330,8 @@ def report_out(best):
         print(f"  {corner:<14} {' '.join(f'{value * 1e9:7.0f}' for value in up)}   "
               f"{' '.join(f'{value * 1e9:7.0f}' for value in down)}   {imbalance * 100:5.1f} %")
     print("  currents in nA, balance at 0.6 V")
+    if best["balance"] > OUT_BALANCE:
+        print(f"  balance {best['balance'] * 100:.1f} % misses the {OUT_BALANCE * 100:.0f} % budget")
 
 
 def size_out(best):

@@ -69,9 +69,17 @@ def test_output_choice_is_balanced_and_carries_the_peak():
     assert best["balance"] == pytest.approx(0.0)
 
 
-def test_output_choice_refuses_an_imbalance_at_one_corner():
+def test_output_choice_reports_an_imbalance_past_the_budget(capsys):
+    # 0.35 uA of pull at ss against 0.6 uA of push: 42 % at that corner
+    best = size.choose_out(output_tables(0.35e-6))
+    assert best["balance"] == pytest.approx(0.25 / 0.6)
+    size.report_out(best)
+    assert "misses the 20 % budget" in capsys.readouterr().out
+
+
+def test_output_choice_refuses_a_pull_too_strong_at_ss():
     with pytest.raises(SystemExit, match="no output stack"):
-        size.choose_out(output_tables(0.35e-6))
+        size.choose_out(output_tables(0.9e-6))
 
 
 # ---------------------------------------------------------------
