@@ -267,5 +267,9 @@ decks give the checks). The clean-clone CI run of commit b3d7483
 28.5 minutes of wall time and 168 CPU-minutes (166.7 min user, 1.2 min
 system) on 8 cores, about 84 minutes on two cores, against the limit of
 120. The same run of commit 5246805, which changed no bench or netlist,
-took 29.0 minutes and 176 CPU-minutes, so the whole run sits within
-4 CPU-minutes of the 180 that a 2-core machine allows.
+took 29.0 minutes and 176 CPU-minutes, and of commit b26ad30, which
+changed no bench or netlist either, 30.1 minutes and 185 CPU-minutes
+(11023 s user, 80 s system) with identical figures. The same work thus
+spreads from 168 to 185 CPU-minutes between runs, and the larger figure
+is over the 180 that a 2-core machine allows (signoff/pending,
+ci_cpu_time).
