@@ -13,7 +13,8 @@ CORNER_typ     := tt_1p20V_27C
 CORNER_slow    := ss_1p08V_0C
 CORNER_fast    := ff_1p32V_70C
 CORNER_fastlow := ff_1p08V_70C
-CORNERS        := $(CORNER_typ) $(CORNER_slow) $(CORNER_fast) $(CORNER_fastlow)
+CORNER_skew    := fs_1p08V_70C
+CORNERS        := $(CORNER_typ) $(CORNER_slow) $(CORNER_fast) $(CORNER_fastlow) $(CORNER_skew)
 CORNER_NAME  = $(or $(CORNER_$(CORNER)),$(filter $(CORNER),$(CORNERS)))
 VIEW_FLAG_extracted :=
 VIEW_FLAG_schematic := --schematic
@@ -55,7 +56,7 @@ build/spice/kombuf.spice: $(TABLES_FILES) sizing/size.py sizing/netlist.py
 
 sim: layout
 	@if [ -z "$(CORNER_NAME)" ]; then \
-	  echo "make sim: unknown corner '$(CORNER)'; corners are typ slow fast fastlow" \
+	  echo "make sim: unknown corner '$(CORNER)'; corners are typ slow fast fastlow skew" \
 	       "($(CORNERS))" >&2; exit 2; fi
 	@if [ "$(VIEW)" != extracted ] && [ "$(VIEW)" != schematic ]; then \
 	  echo "make sim: unknown view '$(VIEW)'; views are extracted schematic" >&2; exit 2; fi
@@ -89,7 +90,7 @@ pytest: $(TABLES_FILES)
 # Each drawn cell's analog configuration runs its own block bench at
 # every corner; make blocks prints every figure of those benches.
 blocks:
-	@status=0; for corner in typ slow fast fastlow; do \
+	@status=0; for corner in typ slow fast fastlow skew; do \
 	  $(MAKE) -s --no-print-directory sim CORNER=$$corner BENCHES="$(BLOCKS)" || status=1; \
 	done; exit $$status
 

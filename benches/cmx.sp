@@ -84,12 +84,12 @@ echo "icmx_min_ua = $&icmx_min_ua"
 * Pull-down at the lowest CMC of the loop
 * ---------------------------------------------------------------
 
-* At the positive peak (IN = 0.9 V) the loop holds CMC near 0.2 V at
-* ff_1p08V_70C and ss_1p08V_0C, below the range above, and the
+* At the positive peak (IN = 0.9 V) the loop holds CMC near 0.27 V at
+* fs_1p08V_70C and ss_1p08V_0C, below the range above, and the
 * pull-down must still sink the network's current there.
 alterparam state = 1
 reset
-dc vcmc 0.2 0.3 0.1
+dc vcmc 0.25 0.35 0.1
 let rail = 0.95 * v(vdd)[0]
 if vecmin(v(dp)) < rail or vecmin(v(dn)) < rail
   echo "Error: DP or DN not high at the lowest CMC"

@@ -403,6 +403,33 @@ def measure_step(data, signal, source, settle, span, tolerance):
             "overshoot_fall_mv": float(np.max(overshoot_array[~rising]))}
 
 
+def measure_peak_shares(data, source, dp, dn, supply, f0, start):
+    """Time fractions of the pull-down (DP, DN high) and push (DP high, DN
+    low) states over the tenth of a period about the source's peak.
+
+    The peak is the source's highest raw point in the period from start,
+    and each segment between raw points takes the state at its middle.
+    """
+    if not f0 > 0:
+        raise MeasureError(f"f0 must be positive, got {f0:g}")
+    time = data["time"]
+    period = 1 / f0
+    source_time, source_values = window(time, column(data, source), start, start + period,
+                                        "source period")
+    peak = source_time[np.argmax(source_values)]
+    edges, _ = window(time, time, peak - period / 20, peak + period / 20, "peak window")
+
+    middle = (edges[:-1] + edges[1:]) / 2
+    half = np.interp(middle, time, column(data, supply)) / 2
+    p_high = np.interp(middle, time, column(data, dp)) > half
+    n_high = np.interp(middle, time, column(data, dn)) > half
+    span = np.diff(edges)
+    total = edges[-1] - edges[0]
+    pull_down = np.sum(span[p_high & n_high]) / total
+    push = np.sum(span[p_high & ~n_high]) / total
+    return {"peak_shares": pull_down + push, "peak_pull_down": pull_down, "peak_push": push}
+
+
 def measure_band(data, signal, start, stop, segments=10):
     if segments < 1:
         raise MeasureError("at least one segment is needed")
@@ -485,6 +512,15 @@ def parse_arguments(argv):
     step.add_argument("--span", type=float, default=10e-6)
     step.add_argument("--tolerance", type=float, default=0.1)
 
+    shares = commands.add_parser("shares", help="loop states about the positive peak")
+    shares.add_argument("file")
+    shares.add_argument("--source", default="v(src)")
+    shares.add_argument("--dp", default="v(xdut.DP)")
+    shares.add_argument("--dn", default="v(xdut.DN)")
+    shares.add_argument("--supply", default="v(vdd)")
+    shares.add_argument("--f0", type=float, default=1000.0)
+    shares.add_argument("--start", type=float, required=True)
+
     band = commands.add_parser("band", help="band at the summing node")
     band.add_argument("file")
     band.add_argument("--signal", default="v(sp)")
@@ -509,6 +545,9 @@ def run(arguments):
             precharged = read_wrdata(arguments.precharged)
         return measure_hold(data, arguments.signal, arguments.check_from,
                             arguments.span, precharged)
+    if arguments.command == "shares":
+        return measure_peak_shares(data, arguments.source, arguments.dp, arguments.dn,
+                                   arguments.supply, arguments.f0, arguments.start)
     if arguments.command == "step":
         return measure_step(data, arguments.signal, arguments.source,
                             arguments.settle, arguments.span, arguments.tolerance)

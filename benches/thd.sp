@@ -20,16 +20,17 @@ cload out 0 50p
 .ic v(out)=0 v(xdut.CMC)=0
 
 * Points before 0.19 ms are not kept; the period from 0.2 to 1.2 ms is
-* integrated from the raw points. The loop has settled by then: a window
+* integrated from the raw points, and DP and DN give the loop's states
+* about the positive peak at 0.25 ms. The loop has settled by then: a window
 * from 0.3 ms moved THD by 0.0001 % at ss_1p08V_0C and ff_1p08V_70C.
-.save v(out)
+.save v(out) v(src) v(vdd) v(xdut.DP) v(xdut.DN)
 .tran 10n 1.2m 0.19m
 
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata thd.txt v(out)
+wrdata thd.txt v(out) v(src) v(vdd) v(xdut.DP) v(xdut.DN)
 .endc
 
 .end

@@ -21,7 +21,7 @@ from measure import printed_figures, read_wrdata  # noqa: E402
 
 SPEC = ROOT / "build" / "signoff" / "kombuf" / "spec"
 SIM = ROOT / "build" / "sim"
-CORNERS = ("tt_1p20V_27C", "ss_1p08V_0C", "ff_1p32V_70C", "ff_1p08V_70C")
+CORNERS = ("tt_1p20V_27C", "ss_1p08V_0C", "ff_1p32V_70C", "ff_1p08V_70C", "fs_1p08V_70C")
 
 
 def commit():

@@ -7,7 +7,7 @@ import gdstk
 from draw import (GATPOLY, METAL1, METAL2, METAL3, METAL5, NWELL, TOPMETAL1, Devices, pin,
                   poly_contact, rect, top_via, via, wire)
 
-NMOS = ("nmos", {"w": "0.15u", "l": "6u", "ng": "1"})
+NMOS = ("nmos", {"w": "0.2u", "l": "9u", "ng": "1"})
 PMOS = ("pmos", {"w": "0.15u", "l": "2u", "ng": "1"})
 CMIM = ("cmim", {"w": "57.74u", "l": "57.74u"})
 NTAP = ("ntap1", {"w": "1u", "l": "1u"})
@@ -23,7 +23,9 @@ TOP_INSET = 0.52             # TopMetal1 inside the MIM
 
 # Stacks, placed under the upper right unit
 STACK_X, STACK_Y = 62.0, 112.0
-N_STEP, N_GATE = 6.44, 3.37
+# The NMOS gate contacts sit left of the gate centres, so that the two
+# gate tracks from the PMOS contacts do not overlap.
+N_STEP, N_GATE = 9.44, 3.37
 P_STEP, P_GATE = 2.44, 1.37
 CONTACT = 0.15
 P_ROW = 3.2

@@ -9,7 +9,7 @@ import gdstk
 from draw import GATPOLY, METAL1, METAL2, NWELL, Devices, pin, poly_contact, rect, via, wire
 
 FIRST_N = ("nmos", {"w": "0.3u", "l": "8u", "ng": "2"})
-FIRST_P = ("pmos", {"w": "0.6u", "l": "6u", "ng": "2"})
+FIRST_P = ("pmos", {"w": "1u", "l": "4u", "ng": "2"})
 SECOND_N = ("nmos", {"w": "0.15u", "l": "1u", "ng": "1"})
 SECOND_P = ("pmos", {"w": "0.3u", "l": "1u", "ng": "1"})
 LATE_N = ("nmos", {"w": "0.15u", "l": "0.13u", "ng": "1"})
@@ -26,9 +26,9 @@ PITCH = 16.88                # halves share their source diffusion
 N_SPAN = 17.18
 N_DRAIN = 8.59
 N_FINGERS = (4.37, 12.81)
-P_OFFSET = 2.06              # lines the PMOS drain up with the NMOS drain
-P_SOURCES = (0.15, 12.91)
-P_FINGERS = ((0.34, 6.34), (6.72, 12.72))
+P_OFFSET = 4.06              # lines the PMOS drain up with the NMOS drain
+P_SOURCES = (0.15, 8.91)
+P_STRIP = (2.4, 14.78)       # gate poly under the PMOS row, reaching both gate contacts
 
 # Gate contact offsets in a left-hand half, mirrored on the right. The A
 # halves are fed at their inner end and the B halves at their outer end,
@@ -64,7 +64,7 @@ WELL = (8.4, 23.0)
 PIN_GAP = 0.8                # SP and SN either side of the centre line
 SHIELD_X = 1.6
 FRAME_X = 5.5
-ESCAPE_X = 4.5
+ESCAPE_X = 4.7
 LATE_X = (6.0, 10.0, 14.0)   # stages 2 to 4, from the centre outwards
 
 
@@ -86,7 +86,7 @@ def first_rows(cell, devices):
 
         # gate poly joined outside the active area, towards the middle
         rect(cell, GATPOLY, x + 0.37, N_ROW + 0.405, x + 16.81, N_ROW + 0.95)
-        rect(cell, GATPOLY, xp + P_FINGERS[0][0], P_GATE_Y - 0.2, xp + P_FINGERS[1][1], P_ROW - 0.18)
+        rect(cell, GATPOLY, x + P_STRIP[0], P_GATE_Y - 0.2, x + P_STRIP[1], P_ROW - 0.18)
         poly_contact(cell, gate_x, N_GATE_Y)
 
         # PMOS sources to VDD

@@ -4,7 +4,7 @@
 PYTHON ?= python3
 
 TABLES_DIR     := build/tables
-TABLES_CORNERS := tt_1p20V_27C ss_1p08V_0C ff_1p32V_70C ff_1p08V_70C
+TABLES_CORNERS := tt_1p20V_27C ss_1p08V_0C ff_1p32V_70C ff_1p08V_70C fs_1p08V_70C
 TABLES_KINDS   := mos inverter stack
 TABLES_SOURCES := sizing/tables.py sizing/candidates.py
 TABLES_FILES   := $(foreach corner,$(TABLES_CORNERS),\

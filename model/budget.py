@@ -17,7 +17,7 @@ import sources  # noqa: E402
 from blocks import printed  # noqa: E402
 from loop import SOURCE_OHM, ModelError  # noqa: E402
 
-CORNERS = ("tt_1p20V_27C", "ss_1p08V_0C", "ff_1p32V_70C", "ff_1p08V_70C")
+CORNERS = ("tt_1p20V_27C", "ss_1p08V_0C", "ff_1p32V_70C", "ff_1p08V_70C", "fs_1p08V_70C")
 INPUT = 0.6
 
 

@@ -22,10 +22,13 @@ STACK_LENGTHS = (1.0, 1.5, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0, 8.0, 9.0, 10.0, 12.0)
 FIRST_LOAD_FF = 2.0
 LATER_LOAD_FF = 5.0
 
-FIRST_NMOS_WIDTHS  = (0.15, 0.3, 0.6)
-FIRST_NMOS_LENGTHS = (4.0, 6.0, 8.0, 10.0)
-FIRST_PMOS_WIDTHS  = (0.3, 0.45, 0.6, 0.8, 1.0, 1.2)
-FIRST_PMOS_LENGTHS = (6.0, 8.0, 10.0)
+# Each first-stage device is drawn as two halves of two fingers, so its
+# width is at least four minimum fingers, and the ABBA rows of six
+# halves fit the detector's 108 um up to an NMOS length of 8 um.
+FIRST_NMOS_WIDTHS  = (0.6,)
+FIRST_NMOS_LENGTHS = (4.0, 6.0, 8.0)
+FIRST_PMOS_WIDTHS  = (0.6, 0.8, 1.0, 1.2, 1.6, 2.0)
+FIRST_PMOS_LENGTHS = (4.0, 5.0, 6.0, 8.0, 10.0)
 
 # The pmos of a first stage is kept between 2 and 8 um2 of gate area,
 # which trims the full cross product.

@@ -20,8 +20,9 @@ TYPICAL = "tt_1p20V_27C"
 SLOW = "ss_1p08V_0C"
 FAST = "ff_1p32V_70C"
 FAST_LOW = "ff_1p08V_70C"
-CORNERS = (TYPICAL, SLOW, FAST, FAST_LOW)
-FAST_CORNERS = (FAST, FAST_LOW)
+SKEW_LOW = "fs_1p08V_70C"
+CORNERS = (TYPICAL, SLOW, FAST, FAST_LOW, SKEW_LOW)
+LOW_SUPPLY_FAST = (FAST_LOW, SKEW_LOW)
 
 
 # ---------------------------------------------------------------
@@ -38,6 +39,11 @@ RHIGH_HEAD = 80e-6 / 0.5e-6   # ohm, each contact head at 0.5 um
 UNIT_OHM = 0.2e6              # one interdigitated segment
 R1_UNITS = 10                 # 2.0 MOhm, CMC to SP and SN
 R3_UNITS = 18                 # 3.6 MOhm, IN to SP and FB to SN
+ARM_RATIO = R1_UNITS / (R1_UNITS + R3_UNITS)
+
+# Arm resistance over its typical value, as the sum bench reads it at
+# each corner (wcs at 0 C, bcs at 70 C, commit d5eee34)
+ARM_SCALE = {TYPICAL: 1.0, SLOW: 1.33, FAST: 0.68, FAST_LOW: 0.68, SKEW_LOW: 0.68}
 
 
 def unit_length_um():
@@ -68,10 +74,14 @@ def size_sum():
 # Sign detector
 # ---------------------------------------------------------------
 
-# First stage: both devices inside the offset area budget, and the
-# largest crowbar (the fastest decision) within its power share.
+# First stage: both devices inside the offset area budget, and the trip
+# point nearest half the supply at the corner where it sits lowest. A
+# low trip point pulls CMC towards VSS at the positive peak, where the
+# pull-down is weakest and the network and the load draw the most, so
+# the loop's shares fill the period there (fs at 1.08 V). The strong
+# PMOS this needs costs crowbar current, held within its power share.
 FIRST_AREA_UM2 = (4.0, 8.0)
-FIRST_CROWBAR_A = 1.2e-6
+FIRST_CROWBAR_A = 1.8e-6
 
 # Second stage: the least gate load on the first stage. Its crowbar
 # flows only while the first stage slews.
@@ -98,7 +108,11 @@ def inverter_row(table, name):
     raise SystemExit(f"size.py: inverter table has no {name}")
 
 
-def choose_first(inv):
+def trip_points(inv, name):
+    return {corner: inverter_row(inv[corner], name)["vt_v"] for corner in CORNERS}
+
+
+def choose_first(inv, vdd):
     best = None
     for row in rows(inv[TYPICAL], "first_"):
         areas = (row["wn_um"] * row["ln_um"], row["wp_um"] * row["lp_um"])
@@ -106,7 +120,11 @@ def choose_first(inv):
             continue
         if row["icrowbar_a"] > FIRST_CROWBAR_A:
             continue
-        if best is None or row["icrowbar_a"] > best["icrowbar_a"]:
+        trips = trip_points(inv, row["name"])
+        row["centring"] = min(trips[corner] / vdd[corner] for corner in CORNERS)
+        key = (round(row["centring"], 3), -row["icrowbar_a"])
+        if best is None or key > best["key"]:
+            row["key"] = key
             best = row
     if best is None:
         raise SystemExit("size.py: no first stage meets the area and crowbar budgets")
@@ -156,10 +174,10 @@ def inverter(cell, name, a, y, row, why, halves=False):
             cell.mos(f"{name}{kind}{half}", kind, y, a, rail, rail, width / 2, length, why, fingers=2)
 
 
-def size_det(inv, late_load_ff):
-    first, second, late = choose_first(inv), choose_second(inv), choose_late(inv, late_load_ff)
-    why_first = (f"area budget, crowbar {first['icrowbar_a'] * 1e9:.0f} nA, "
-                 f"VT {first['vt_v']:.3f} V, gain {first['gain']:.0f} at tt")
+def size_det(inv, first, late_load_ff):
+    second, late = choose_second(inv), choose_late(inv, late_load_ff)
+    why_first = (f"VT {first['centring']:.2f} of VDD at its lowest, crowbar "
+                 f"{first['icrowbar_a'] * 1e9:.0f} nA, VT {first['vt_v']:.3f} V at tt")
     why_second = f"least load on stage 1, crowbar {second['icrowbar_a'] * 1e6:.2f} uA at tt"
     why_late = f"{late['delay']:.2f} ns at ss into {late['load']:.0f} fF of gates"
 
@@ -194,54 +212,182 @@ def stack_sizes(stack, kind):
 
 
 # ---------------------------------------------------------------
+# Loop shares at the signal's peaks
+# ---------------------------------------------------------------
+
+# The loop holds SP at VT, so CMC = (VT - a*IN)/(1 - a), the network
+# draws 2*|IN - VT|/R3 through CMC and the load |IN - VT|/R4 from OUT.
+# The output takes f_out = I_need/I_push of the time, and the
+# common-mode dither splits the rest between states 11 and 00 in the
+# inverse ratio of the extractor's currents, their difference carrying
+# the network. At the positive peak the pull-down and push states so
+# hold 1 - f00 of the time, with
+#   f00 = ((1 - f_out) * I_down - I_net) / (I_down + I_up),
+# and the trough is the mirror image with the pull and the pull-up.
+MIDDLE_V = 0.6
+SWING_V = 0.3
+SHARES_MAX = 0.7
+
+
+def loop_points(vt, corner):
+    r3 = R3_UNITS * UNIT_OHM * ARM_SCALE[corner]
+    points = {}
+    for side, level in (("peak", MIDDLE_V + SWING_V), ("trough", MIDDLE_V - SWING_V)):
+        points[side] = {"input": level,
+                        "cmc": (vt - ARM_RATIO * level) / (1 - ARM_RATIO),
+                        "net": 2 * abs(level - vt) / r3,
+                        "need": abs(level - vt) / r3}
+    return points
+
+
+def cmc_span(vt, corner, count=8):
+    points = loop_points(vt, corner)
+    return np.linspace(points["peak"]["cmc"], points["trough"]["cmc"], count)
+
+
+def loop_shares(table, vt, corner, up, down, push, pull):
+    points = loop_points(vt, corner)
+    shares = {}
+    for side, (own, other), (stage_kind, stage) in (
+            ("peak", (("nmos", down), ("pmos", up)), ("pmos", push)),
+            ("trough", (("pmos", up), ("nmos", down)), ("nmos", pull))):
+        point = points[side]
+        sink = stack_current(table, own[0], *own[1], point["cmc"])
+        rival = stack_current(table, other[0], *other[1], point["cmc"])
+        drive = stack_current(table, stage_kind, *stage, point["input"])
+        output_share = min(point["need"] / drive, 1.0)
+        idle = max(((1 - output_share) * sink - point["net"]) / (sink + rival), 0.0)
+        shares[side] = float(1 - idle)
+    return shares
+
+
+# ---------------------------------------------------------------
+# Output stage
+# ---------------------------------------------------------------
+
+# The overshoot of a step is S*t_dec at its worst dither phase, with
+# S = I_out/50 pF, so both currents at 0.6 V at ss stay under
+# OUT_SLOW_MAX_A and balance at every corner. Falling steps at ss get
+# the full S*t_dec, because the network drifts CMC up the way it has to
+# go, while on rising steps CMC lags and OUT lands short of IN first.
+# The pull at ss is therefore held lower than the push, at
+# OUT_PULL_SLOW_MAX_A, so no pair meets the balance budget at
+# ff_1p32V_70C, where the pull is the weaker side; the pair with the
+# best worst-corner balance is taken and the miss printed. Each stack
+# device stays within OUT_GATE_MAX_UM2 of gate, because DN and DPB
+# drive them through the late stages, which hold the skew budget. At the
+# positive peak at the low supply and hot the push has only 0.18 V
+# across it, so its current at 0.9 V there must carry the load's need
+# within OUT_PEAK_SHARE, the extractor taking the rest.
+OUT_LEVELS_V = (0.3, 0.6, 0.9)
+OUT_SLOW_MIN_A = 0.3e-6
+OUT_SLOW_MAX_A = 0.85e-6
+OUT_PULL_SLOW_MAX_A = 0.75e-6
+OUT_BALANCE = 0.2              # budget at 0.6 V; a miss is printed, not hidden
+OUT_PEAK_SHARE = 0.5
+OUT_GATE_MAX_UM2 = 2.0
+
+
+def peak_need(trips, corner):
+    return loop_points(trips[corner], corner)["peak"]["need"]
+
+
+def output_currents(stk, kind, size):
+    return {corner: stack_current(stk[corner], kind, *size, np.array(OUT_LEVELS_V))
+            for corner in CORNERS}
+
+
+def balance(up, down):
+    return max(abs(up[corner][1] - down[corner][1]) / max(up[corner][1], down[corner][1])
+               for corner in CORNERS)
+
+
+def choose_out(stk, trips):
+    need = {corner: peak_need(trips, corner) / OUT_PEAK_SHARE for corner in LOW_SUPPLY_FAST}
+    pushes = {size: output_currents(stk, "pmos", size) for size in stack_sizes(stk[TYPICAL], "pmos")
+              if size[0] * size[1] <= OUT_GATE_MAX_UM2}
+    pulls = {size: output_currents(stk, "nmos", size) for size in stack_sizes(stk[TYPICAL], "nmos")
+             if size[0] * size[1] <= OUT_GATE_MAX_UM2}
+    best = None
+    for up_size, up in pushes.items():
+        if any(up[corner][2] < need[corner] for corner in LOW_SUPPLY_FAST):
+            continue
+        if up[SLOW].min() < OUT_SLOW_MIN_A or up[SLOW][1] > OUT_SLOW_MAX_A:
+            continue
+        for down_size, down in pulls.items():
+            if down[SLOW].min() < OUT_SLOW_MIN_A or down[SLOW][1] > OUT_PULL_SLOW_MAX_A:
+                continue
+            worst = balance(up, down)
+            area = up_size[0] * up_size[1] + down_size[0] * down_size[1]
+            key = (round(worst, 2), area)
+            if best is None or key < best["key"]:
+                best = dict(up_size=up_size, down_size=down_size, up=up, down=down,
+                            balance=worst, area=area, key=key, need=need)
+    if best is None:
+        raise SystemExit("size.py: no output stack meets the peak need and the ss limits")
+    return best
+
+
+# ---------------------------------------------------------------
 # Common-mode extractor
 # ---------------------------------------------------------------
 
-# Extractor: the least gate load on DP and DN that gives I_cmx over the
-# CMC range that the loop needs, within the limit at both ff corners.
+# Each stack gives I_cmx over the CMC range that the loop needs at every
+# corner and over the icmx row's range, within the limit at ff, and the
+# pair with the smallest worst share of the loop's time at the peaks is
+# taken. The pull-down must also sink the network at the lowest CMC
+# that the loop reaches, which the icmx_low row holds at CMX_LOW_V.
 CMX_RANGE_V = (0.3, 0.65)
-CMX_MIN_SS_A = 0.6e-6
-CMX_MAX_FF_A = 2.0e-6
+CMX_MIN_A = 0.6e-6
+CMX_MAX_A = 2.0e-6
+CMX_LOW_V = 0.25
 # Ccm is four units because MIM.g allows at most 5,625 um2 in one device
 CCM_UNITS = 4
 CCM_SIDE = 57.74              # um, 5 pF at 1.5 fF/um2
 
-# At the positive peak at ff_1p08V_70C the loop holds CMC near 0.2 V,
-# below the range above. The pull-down must still sink the network's
-# current there within its share of the time, because the output needs
-# the rest of it.
-CMX_LOW_V = 0.2
-PEAK_IN_V = 0.9
-CMX_LOW_SHARE = 0.55
+
+def extractor_stacks(stk, trips, kind):
+    fixed = np.linspace(*CMX_RANGE_V, 8)
+    sizes = []
+    for size in stack_sizes(stk[TYPICAL], kind):
+        low = min(stack_current(stk[corner], kind, *size, np.concatenate([fixed, cmc_span(trips[corner], corner)])).min()
+                  for corner in CORNERS)
+        high = max(stack_current(stk[corner], kind, *size, cmc_span(trips[corner], corner)).max()
+                   for corner in CORNERS)
+        if kind == "nmos":
+            low = min(low, min(float(stack_current(stk[corner], kind, *size, CMX_LOW_V)) for corner in CORNERS))
+        if low >= CMX_MIN_A and high <= CMX_MAX_A:
+            sizes.append((size, low, high))
+    return sizes
 
 
-def network_current(vt):
-    r3 = R3_UNITS * UNIT_OHM * RHIGH_SHEET_BCS / RHIGH_SHEET
-    return 2 * (PEAK_IN_V - vt) / r3
-
-
-def choose_cmx(stk, kind, need_low=0.0):
-    points = np.linspace(*CMX_RANGE_V, 8)
+def choose_cmx(stk, trips, out):
+    lowest = min(loop_points(trips[corner], corner)["peak"]["cmc"] for corner in CORNERS)
+    if lowest < CMX_LOW_V:
+        raise SystemExit(f"size.py: CMC reaches {lowest:.3f} V at the peak, below the "
+                         f"icmx_low point of {CMX_LOW_V} V")
     best = None
-    for width, length in stack_sizes(stk[SLOW], kind):
-        low = stack_current(stk[SLOW], kind, width, length, points).min()
-        high = max(stack_current(stk[corner], kind, width, length, points).max()
-                   for corner in FAST_CORNERS)
-        floor = float(stack_current(stk[FAST_LOW], kind, width, length, CMX_LOW_V))
-        if low < CMX_MIN_SS_A or high > CMX_MAX_FF_A or floor < need_low:
-            continue
-        area = width * length
-        if best is None or (area, high) < (best["area"], best["high"]):
-            best = dict(size=(width, length), low=low, high=high, floor=floor, area=area)
+    for up, up_low, up_high in extractor_stacks(stk, trips, "pmos"):
+        for down, down_low, down_high in extractor_stacks(stk, trips, "nmos"):
+            shares = {corner: loop_shares(stk[corner], trips[corner], corner, up, down,
+                                          out["up_size"], out["down_size"]) for corner in CORNERS}
+            worst = max(max(side.values()) for side in shares.values())
+            area = up[0] * up[1] + down[0] * down[1]
+            key = (round(worst, 2), area)
+            if best is None or key < best["key"]:
+                best = dict(key=key, worst=worst, shares=shares, lowest=lowest,
+                            up=dict(size=up, low=up_low, high=up_high, area=up[0] * up[1]),
+                            down=dict(size=down, low=down_low, high=down_high, area=down[0] * down[1]))
     if best is None:
-        raise SystemExit(f"size.py: no {kind} extractor stack meets I_cmx")
+        raise SystemExit("size.py: no extractor stacks meet I_cmx")
     return best
 
 
-def size_cmx(up, down):
-    why_up = f"I_cmx {up['low'] * 1e9:.0f} nA least at ss, {up['high'] * 1e9:.0f} nA most at ff"
-    why_down = (f"I_cmx {down['low'] * 1e9:.0f} nA least at ss, {down['high'] * 1e9:.0f} nA most at ff, "
-                f"{down['floor'] * 1e9:.0f} nA at {CMX_LOW_V:g} V at {FAST_LOW}")
+def size_cmx(cmx):
+    up, down = cmx["up"], cmx["down"]
+    why_up = f"I_cmx {up['low'] * 1e9:.0f} nA least, {up['high'] * 1e9:.0f} nA most over the loop's CMC"
+    why_down = (f"I_cmx {down['low'] * 1e9:.0f} nA least, {down['high'] * 1e9:.0f} nA most, "
+                f"shares at the peaks {cmx['worst']:.2f} at worst")
 
     cell = Subckt("kombuf_cmx", "AND/NOR common-mode extractor", ["DP", "DN", "CMC", "VDD", "VSS"])
     cell.section("NOR pull-up")
@@ -257,72 +403,9 @@ def size_cmx(up, down):
     return cell
 
 
-# ---------------------------------------------------------------
-# Output stage
-# ---------------------------------------------------------------
-
-# The overshoot of a step is S*t_dec at its worst dither phase, with
-# S = I_out/50 pF, so both currents at 0.6 V at ss stay under
-# OUT_SLOW_MAX_A and balance at every corner. Falling steps at ss get
-# the full S*t_dec, because the network drifts CMC up the way it has to
-# go, while on rising steps CMC lags and OUT lands short of IN first.
-# The pull at ss is therefore held lower than the push, at
-# OUT_PULL_SLOW_MAX_A, so no pair meets the balance budget at
-# ff_1p32V_70C, where the pull is the weaker side; the pair with the
-# best worst-corner balance is taken and the miss printed. At the positive peak at ff_1p08V_70C the
-# push has only 0.18 V across it and shares the time with the
-# extractor's pull-down, so its current at 0.9 V there must carry the
-# load's need within OUT_PEAK_SHARE.
-OUT_LEVELS_V = (0.3, 0.6, 0.9)
-OUT_SLOW_MIN_A = 0.3e-6
-OUT_SLOW_MAX_A = 0.85e-6
-OUT_PULL_SLOW_MAX_A = 0.75e-6
-OUT_BALANCE = 0.2              # budget at 0.6 V; a miss is printed, not hidden
-OUT_PEAK_SHARE = 0.45
-
-
-def peak_need():
-    # OUT at 0.9 V feeds R4 and R2 in series into CMC at its low point
-    arm = (R1_UNITS + R3_UNITS) * UNIT_OHM * RHIGH_SHEET_BCS / RHIGH_SHEET
-    return (PEAK_IN_V - CMX_LOW_V) / arm
-
-
-def output_currents(stk, kind, size):
-    return {corner: stack_current(stk[corner], kind, *size, np.array(OUT_LEVELS_V))
-            for corner in CORNERS}
-
-
-def balance(up, down):
-    return max(abs(up[corner][1] - down[corner][1]) / max(up[corner][1], down[corner][1])
-               for corner in CORNERS)
-
-
-def choose_out(stk):
-    need = peak_need() / OUT_PEAK_SHARE
-    pushes = {size: output_currents(stk, "pmos", size) for size in stack_sizes(stk[TYPICAL], "pmos")}
-    pulls = {size: output_currents(stk, "nmos", size) for size in stack_sizes(stk[TYPICAL], "nmos")}
-    best = None
-    for up_size, up in pushes.items():
-        if up[FAST_LOW][2] < need or up[SLOW].min() < OUT_SLOW_MIN_A or up[SLOW][1] > OUT_SLOW_MAX_A:
-            continue
-        for down_size, down in pulls.items():
-            if down[SLOW].min() < OUT_SLOW_MIN_A or down[SLOW][1] > OUT_PULL_SLOW_MAX_A:
-                continue
-            worst = balance(up, down)
-            area = up_size[0] * up_size[1] + down_size[0] * down_size[1]
-            key = (round(worst, 2), area)
-            if best is None or key < best["key"]:
-                best = dict(up_size=up_size, down_size=down_size, up=up, down=down,
-                            balance=worst, area=area, key=key)
-    if best is None:
-        raise SystemExit("size.py: no output stack meets the peak need and the ss limits")
-    return best
-
-
 def report_out(best):
     print(f"output stage: push {best['up_size'][0]:g}/{best['up_size'][1]:g} um, "
-          f"pull {best['down_size'][0]:g}/{best['down_size'][1]:g} um, "
-          f"push need at the peak {peak_need() / OUT_PEAK_SHARE * 1e9:.0f} nA")
+          f"pull {best['down_size'][0]:g}/{best['down_size'][1]:g} um")
     print(f"  {'corner':<14} {'push at 0.3/0.6/0.9 V':>23}   {'pull at 0.3/0.6/0.9 V':>23}   balance")
     for corner in CORNERS:
         up, down = best["up"][corner], best["down"][corner]
@@ -332,6 +415,20 @@ def report_out(best):
     print("  currents in nA, balance at 0.6 V")
     if best["balance"] > OUT_BALANCE:
         print(f"  balance {best['balance'] * 100:.1f} % misses the {OUT_BALANCE * 100:.0f} % budget")
+
+
+def report_loop(trips, cmx):
+    up, down = cmx["up"]["size"], cmx["down"]["size"]
+    print(f"extractor: pull-up {up[0]:g}/{up[1]:g} um, pull-down {down[0]:g}/{down[1]:g} um, "
+          f"lowest CMC {cmx['lowest']:.3f} V")
+    print(f"  {'corner':<14} {'VT':>6} {'CMC at peak/trough':>19} {'shares at peak/trough':>22}")
+    for corner in CORNERS:
+        points = loop_points(trips[corner], corner)
+        shares = cmx["shares"][corner]
+        print(f"  {corner:<14} {trips[corner]:6.3f} {points['peak']['cmc']:9.3f} "
+              f"{points['trough']['cmc']:9.3f} {shares['peak']:11.2f} {shares['trough']:10.2f}")
+    if cmx["worst"] > SHARES_MAX:
+        print(f"  shares {cmx['worst']:.2f} miss the {SHARES_MAX} budget")
 
 
 def size_out(best):
@@ -389,17 +486,19 @@ def main():
         raise SystemExit(f"size.py: {error}")
     inv = {corner: loaded[corner]["inverter"] for corner in CORNERS}
     stk = {corner: loaded[corner]["stack"] for corner in CORNERS}
-    vt = inverter_row(inv[FAST_LOW], choose_first(inv)["name"])["vt_v"]
-    cmx_up = choose_cmx(stk, "pmos")
-    cmx_down = choose_cmx(stk, "nmos", network_current(vt) / CMX_LOW_SHARE)
-    out = choose_out(stk)
+    vdd = {corner: tables.CORNERS[corner].vdd for corner in CORNERS}
+    first = choose_first(inv, vdd)
+    trips = trip_points(inv, first["name"])
+    out = choose_out(stk, trips)
+    cmx = choose_cmx(stk, trips, out)
     report_out(out)
+    report_loop(trips, cmx)
 
     # DN drives one device of each stack in kombuf_out and kombuf_cmx
-    gate_um2 = out["area"] + cmx_up["area"] + cmx_down["area"]
+    gate_um2 = out["area"] + cmx["up"]["area"] + cmx["down"]["area"]
     late_load_ff = COX_FF_UM2 * gate_um2 + LATE_WIRE_FF
 
-    cells = (size_sum(), size_det(inv, late_load_ff), size_cmx(cmx_up, cmx_down),
+    cells = (size_sum(), size_det(inv, first, late_load_ff), size_cmx(cmx),
              size_out(out), size_top())
 
     folder = Path(args.out)

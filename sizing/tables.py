@@ -35,6 +35,7 @@ CORNERS = {corner.name: corner for corner in (
     Corner("ss_1p08V_0C",  "mos_ss", 1.08,  0.0),
     Corner("ff_1p32V_70C", "mos_ff", 1.32, 70.0),
     Corner("ff_1p08V_70C", "mos_ff", 1.08, 70.0),
+    Corner("fs_1p08V_70C", "mos_fs", 1.08, 70.0),
 )}
 
 KIT = "ihp-sg13g2"

@@ -421,3 +421,64 @@ def test_printed_figures_fail_on_a_garbled_value(tmp_path, line):
 def test_printed_figures_fail_on_a_missing_log(tmp_path):
     with pytest.raises(measure.MeasureError):
         measure.printed_figures(tmp_path / "run.log")
+
+
+# ---------------------------------------------------------------
+# Loop states about the positive peak
+# ---------------------------------------------------------------
+
+def states_run(path, p_duty, n_duty, period=5e-6, supply=1.08):
+    """A 1 kHz source from 0 with DP and DN square waves about its peak.
+
+    DP is high for p_duty of each dither period, DN for n_duty of it,
+    both starting together, so DP and DN are high together for the
+    shorter of the two and DP alone for the rest of DP's time.
+    """
+    time = np.arange(0.15e-3, 1.25e-3, period / 200)
+    phase = (time / period) % 1.0
+    dp = np.where(phase < p_duty, supply, 0.0)
+    dn = np.where(phase < n_duty, supply, 0.0)
+    source = 0.6 + 0.3 * np.sin(2 * np.pi * 1e3 * time)
+    return write_wrdata(path, {"time": time, "v(src)": source, "v(vdd)": np.full_like(time, supply),
+                               "v(xdut.DP)": dp, "v(xdut.DN)": dn})
+
+
+@pytest.mark.parametrize("p_duty, n_duty, pull_down, push", [
+    (0.6, 0.3, 0.3, 0.3),
+    (0.3, 0.6, 0.3, 0.0),
+    (0.9, 0.1, 0.1, 0.8),
+])
+def test_peak_shares_from_the_states(tmp_path, p_duty, n_duty, pull_down, push):
+    path = states_run(tmp_path / "thd.txt", p_duty, n_duty)
+    result, figures = run_cli("shares", path, "--start", 0.2e-3)
+    assert result.returncode == 0, result.stderr
+    assert figures["peak_pull_down"] == pytest.approx(pull_down, abs=0.01)
+    assert figures["peak_push"] == pytest.approx(push, abs=0.01)
+    assert figures["peak_shares"] == pytest.approx(pull_down + push, abs=0.01)
+
+
+def test_peak_shares_window_sits_on_the_peak(tmp_path):
+    # DP high only in 0.24 to 0.26 ms: a fifth of the window about 0.25 ms
+    time = np.arange(0.15e-3, 1.25e-3, 50e-9)
+    dp = np.where((time > 0.24e-3) & (time < 0.26e-3), 1.2, 0.0)
+    path = write_wrdata(tmp_path / "thd.txt", {
+        "time": time, "v(src)": 0.6 + 0.3 * np.sin(2 * np.pi * 1e3 * time),
+        "v(vdd)": np.full_like(time, 1.2), "v(xdut.DP)": dp, "v(xdut.DN)": np.zeros_like(time)})
+    result, figures = run_cli("shares", path, "--start", 0.2e-3)
+    assert result.returncode == 0, result.stderr
+    assert figures["peak_push"] == pytest.approx(0.2, abs=0.01)
+
+
+@pytest.mark.parametrize("case", ["missing column", "window outside", "missing file"])
+def test_peak_shares_bad_runs_fail(tmp_path, case):
+    path = states_run(tmp_path / "thd.txt", 0.6, 0.3)
+    arguments = ["shares", path, "--start", 0.2e-3]
+    if case == "missing column":
+        arguments += ["--dn", "v(xdut.dn)"]
+    elif case == "window outside":
+        arguments[3] = 0.5e-3
+    else:
+        arguments[1] = tmp_path / "none.txt"
+    result, figures = run_cli(*arguments)
+    assert result.returncode != 0
+    assert not figures

@@ -140,8 +140,8 @@ def test_make_sim_unknown_corner():
     result = subprocess.run(["make", "-s", "sim", "CORNER=nokit"], cwd=ROOT,
                             capture_output=True, text=True, timeout=120)
     assert result.returncode != 0
-    for name in ("typ", "slow", "fast", "fastlow", "tt_1p20V_27C", "ss_1p08V_0C", "ff_1p32V_70C",
-                 "ff_1p08V_70C"):
+    for name in ("typ", "slow", "fast", "fastlow", "skew", "tt_1p20V_27C", "ss_1p08V_0C",
+                 "ff_1p32V_70C", "ff_1p08V_70C", "fs_1p08V_70C"):
         assert name in result.stderr
     assert "signoff" not in result.stdout
 

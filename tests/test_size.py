@@ -49,6 +49,9 @@ def test_balance_takes_the_worst_corner_in_either_order():
 # Output stage
 # ---------------------------------------------------------------
 
+TRIPS = {corner: 0.5 for corner in size.CORNERS}
+
+
 def output_tables(pull_at_ss):
     tables = {}
     for corner in size.CORNERS:
@@ -63,7 +66,7 @@ def output_tables(pull_at_ss):
 
 
 def test_output_choice_is_balanced_and_carries_the_peak():
-    best = size.choose_out(output_tables(0.6e-6))
+    best = size.choose_out(output_tables(0.6e-6), TRIPS)
     assert best["up_size"] == (0.3, 5.0)
     assert best["down_size"] == (0.15, 10.0)
     assert best["balance"] == pytest.approx(0.0)
@@ -71,7 +74,7 @@ def test_output_choice_is_balanced_and_carries_the_peak():
 
 def test_output_choice_reports_an_imbalance_past_the_budget(capsys):
     # 0.35 uA of pull at ss against 0.6 uA of push: 42 % at that corner
-    best = size.choose_out(output_tables(0.35e-6))
+    best = size.choose_out(output_tables(0.35e-6), TRIPS)
     assert best["balance"] == pytest.approx(0.25 / 0.6)
     size.report_out(best)
     assert "misses the 20 % budget" in capsys.readouterr().out
@@ -79,26 +82,109 @@ def test_output_choice_reports_an_imbalance_past_the_budget(capsys):
 
 def test_output_choice_refuses_a_pull_too_strong_at_ss():
     with pytest.raises(SystemExit, match="no output stack"):
-        size.choose_out(output_tables(0.9e-6))
+        size.choose_out(output_tables(0.9e-6), TRIPS)
+
+
+def test_output_push_need_follows_the_trip_point():
+    # (0.9 - 0.1) V over 3.6 MOhm * 0.68 is 327 nA, more than half the
+    # time of the 0.6 uA push
+    with pytest.raises(SystemExit, match="no output stack"):
+        size.choose_out(output_tables(0.6e-6), {corner: 0.1 for corner in size.CORNERS})
+
+
+# ---------------------------------------------------------------
+# Loop shares
+# ---------------------------------------------------------------
+
+def shares_table(up, down, drive=1.0e-6):
+    return stack({("pmos", 0.2, 2.0): flat(up), ("nmos", 0.2, 9.0): flat(down),
+                  ("pmos", 0.3, 5.0): flat(drive), ("nmos", 0.15, 12.0): flat(drive)})
+
+
+@pytest.mark.parametrize("up, down, peak, trough", [
+    (1.0e-6, 1.0e-6, 1 - (8 / 9 - 2 / 9) / 2, 1 - (17 / 18 - 1 / 9) / 2),
+    (1.0e-6, 2.0e-6, 1 - (16 / 9 - 2 / 9) / 3, 1 - (17 / 18 - 1 / 9) / 3),
+    (2.0e-6, 1.0e-6, 1 - (8 / 9 - 2 / 9) / 3, 1 - (17 / 9 - 1 / 9) / 3),
+])
+def test_loop_shares_split_the_dither_by_the_extractor_currents(up, down, peak, trough):
+    # VT 0.5 V at tt: the peak needs 0.4 V / 3.6 MOhm from a 1 uA push
+    # (1/9 of the time) and twice that through CMC; the trough half as much
+    shares = size.loop_shares(shares_table(up, down), 0.5, size.TYPICAL,
+                              (0.2, 2.0), (0.2, 9.0), (0.3, 5.0), (0.15, 12.0))
+    assert shares["peak"] == pytest.approx(peak, rel=1e-3)
+    assert shares["trough"] == pytest.approx(trough, rel=1e-3)
+
+
+def test_loop_shares_saturate_at_one():
+    shares = size.loop_shares(shares_table(1.0e-6, 0.1e-6), 0.5, size.TYPICAL,
+                              (0.2, 2.0), (0.2, 9.0), (0.3, 5.0), (0.15, 12.0))
+    assert shares["peak"] == 1.0
+
+
+def test_loop_points_hold_sp_at_the_trip_point():
+    points = size.loop_points(0.5, size.TYPICAL)
+    for side in ("peak", "trough"):
+        point = points[side]
+        summed = size.ARM_RATIO * point["input"] + (1 - size.ARM_RATIO) * point["cmc"]
+        assert summed == pytest.approx(0.5)
+    assert points["peak"]["cmc"] < points["trough"]["cmc"]
+
+
+# ---------------------------------------------------------------
+# First stage
+# ---------------------------------------------------------------
+
+def inverters(entries):
+    """Inverter tables from {name: (VT at every corner, crowbar)}."""
+    tables = {}
+    for corner in size.CORNERS:
+        names = list(entries)
+        tables[corner] = {
+            "name": np.array(names),
+            "wn_um": np.full(len(names), 0.6), "ln_um": np.full(len(names), 8.0),
+            "wp_um": np.full(len(names), 1.0), "lp_um": np.full(len(names), 6.0),
+            "vt_v": np.array([entries[name][0] for name in names]),
+            "icrowbar_a": np.array([entries[name][1] for name in names]),
+        }
+    return tables
+
+
+def test_first_stage_takes_the_trip_point_nearest_half_the_supply():
+    vdd = {corner: 1.0 for corner in size.CORNERS}
+    tables = inverters({"first_low": (0.40, 1.0e-6), "first_centred": (0.48, 1.5e-6),
+                        "first_costly": (0.50, 2.5e-6)})
+    assert size.choose_first(tables, vdd)["name"] == "first_centred"
+    tables = inverters({"first_costly": (0.50, 2.5e-6)})
+    with pytest.raises(SystemExit, match="no first stage"):
+        size.choose_first(tables, vdd)
 
 
 # ---------------------------------------------------------------
 # Extractor
 # ---------------------------------------------------------------
 
-def test_extractor_pull_down_must_sink_the_network_at_low_cmc():
-    # Both stacks meet the range; only the short one keeps its current
-    # at 0.2 V
-    tables = {corner: stack({
-        ("nmos", 0.15, 6.0): np.array([0.7e-6, 0.9e-6, 1.5e-6, 1.8e-6, 1.9e-6]),
-        ("nmos", 0.15, 4.0): np.array([0.5e-6, 0.9e-6, 1.5e-6, 1.8e-6, 1.9e-6]),
+def extractor_tables(low_current):
+    """Two pull-downs over the loop's range; one is weak at CMX_LOW_V."""
+    levels = [low_current, 0.9e-6, 1.5e-6, 1.8e-6, 1.9e-6]
+    return {corner: stack({
+        ("pmos", 0.15, 2.0): flat(1.0e-6),
+        ("nmos", 0.2, 9.0): np.array([0.7e-6, 0.9e-6, 1.5e-6, 1.8e-6, 1.9e-6]),
+        ("nmos", 0.15, 4.0): np.array(levels),
+        ("pmos", 0.3, 5.0): flat(0.6e-6),
+        ("nmos", 0.15, 12.0): flat(0.6e-6),
     }) for corner in size.CORNERS}
-    assert size.choose_cmx(tables, "nmos")["size"] == (0.15, 4.0)
-    assert size.choose_cmx(tables, "nmos", 0.6e-6)["size"] == (0.15, 6.0)
-    with pytest.raises(SystemExit, match="extractor"):
-        size.choose_cmx(tables, "nmos", 0.8e-6)
 
 
-def test_network_current_at_the_peak():
-    # 3.6 MOhm at 1360 ohm/sq is 2.7 MOhm at bcs: 2 * 0.45 V / 2.7 MOhm
-    assert size.network_current(0.45) == pytest.approx(0.333e-6, rel=0.01)
+def test_extractor_pull_down_must_sink_the_network_at_low_cmc():
+    out = {"up_size": (0.3, 5.0), "down_size": (0.15, 12.0)}
+    # the narrow stack is the smaller gate but falls under 0.6 uA at 0.25 V
+    best = size.choose_cmx(extractor_tables(0.1e-6), TRIPS, out)
+    assert best["down"]["size"] == (0.2, 9.0)
+    best = size.choose_cmx(extractor_tables(0.7e-6), TRIPS, out)
+    assert best["down"]["size"] == (0.15, 4.0)
+
+
+def test_extractor_refuses_a_trip_point_that_drives_cmc_too_low():
+    out = {"up_size": (0.3, 5.0), "down_size": (0.15, 12.0)}
+    with pytest.raises(SystemExit, match="icmx_low"):
+        size.choose_cmx(extractor_tables(0.7e-6), {corner: 0.4 for corner in size.CORNERS}, out)
