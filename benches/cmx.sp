@@ -12,6 +12,13 @@ kombuf_cmx bench
 * state 1 to the supply (DP, DN high, pull-down)
 .param state = 0
 
+* With IN and FB at ground SP = (1-a)*CMC, which reaches the trip point
+* below CMC = 0.65 V at fs and low supply. The range sweeps therefore tie
+* DP, DN, DPB and DNB to the state's rails through rforce, so the state
+* holds at every corner while SP, SN and the current they draw stay as
+* they were. The wide sweeps and the ac run leave the gates free.
+.param rforce = 1
+
 * ---------------------------------------------------------------
 * Sources and blocks
 * ---------------------------------------------------------------
@@ -20,6 +27,12 @@ vdd   vdd  0  {vdd}
 vin   in   0  {state*vdd}
 vfb   fb   0  {state*vdd}
 vcmc  cmc  0  dc 0.475 ac 1
+vhigh high 0    {state*vdd}
+vlow  low  0    {(1-state)*vdd}
+rfdp  dp   high {rforce}
+rfdn  dn   high {rforce}
+rfdpb dpb  low  {rforce}
+rfdnb dnb  low  {rforce}
 
 xsum  in fb cmc sp sn 0 kombuf_sum
 xdet  sp sn dp dpb dn dnb vdd 0 kombuf_det
@@ -105,6 +118,8 @@ echo "icmx_low_ua = $&icmx_low_ua"
 
 * The sweeps run wider than the state holds; the model keeps only the
 * points where DP and DN sit at their rails.
+alterparam rforce = 1e15
+reset
 set wr_singlescale
 set wr_vecnames
 dc vcmc 0.05 1.15 10m
