@@ -3,6 +3,7 @@
 # bench.py  Model bench: block runs, model, transistor THD
 # ---------------------------------------------------------------
 
+import argparse
 import json
 import math
 import os
@@ -16,7 +17,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 
 from blocks import measure, read_blocks  # noqa: E402
-from loop import CASES, ModelError, constant, simulate, sine  # noqa: E402
+from loop import CASES, ModelError, constant, peak_shares, simulate, sine  # noqa: E402
 
 BLOCK_DECKS = ("sum", "det", "cmx", "out")
 THD_AMPLITUDE = 0.3
@@ -74,16 +75,22 @@ def finish(process, folder):
         raise ModelError(f"{folder.name} run failed: {reason}")
 
 
-def run_transistors(work, header, netlist):
-    """The thd deck beside the four block decks, two ngspice runs at a time."""
-    for name in (*BLOCK_DECKS, "thd"):
+def run_transistors(work, header, netlist, thd=True):
+    """The thd deck beside the four block decks, two ngspice runs at a time.
+
+    Without the thd deck the block decks run one at a time, so a map
+    over many corners keeps one ngspice run for each corner it runs.
+    """
+    decks = (*BLOCK_DECKS, "thd") if thd else BLOCK_DECKS
+    for name in decks:
         write_deck(name, work / name, header, netlist)
-    thd = start(work / "thd")
+    running = start(work / "thd") if thd else None
     try:
         for name in BLOCK_DECKS:
             finish(start(work / name), work / name)
     finally:
-        finish(thd, work / "thd")
+        if running:
+            finish(running, work / "thd")
 
 
 # ---------------------------------------------------------------
@@ -102,8 +109,10 @@ def predict(blocks):
     for amplitude in CURVE_AMPLITUDES:
         trace = simulate(blocks, sine(amplitude), stop, keep_from=SETTLE_S - 10e-6)
         thd, gain = thd_of(trace.time, trace.out, amplitude)
+        shares = peak_shares(trace.gates, PERIOD_S, SETTLE_S, stop)
         curve.append({"amplitude_mvpk": 1e3 * amplitude, "thd_pct": thd, "gain": gain,
-                      "share_out": trace.share_out, "share_cmx": trace.share_cmx})
+                      "peak_shares": shares["sum"], "peak_pull_down": shares["pull_down"],
+                      "peak_push": shares["push"], "outside": trace.outside})
         outside += trace.outside
     main = next(point for point in curve if point["amplitude_mvpk"] == 1e3 * THD_AMPLITUDE)
 
@@ -129,8 +138,10 @@ def predict(blocks):
         "ripple_mvpp": ripple["ripple_mvpp"],
         "band_mvpp": band["band_mvpp"],
         "dither_us": band["dither_us"],
-        "share_out": main["share_out"],
-        "share_cmx": main["share_cmx"],
+        "peak_shares": main["peak_shares"],
+        "peak_pull_down": main["peak_pull_down"],
+        "peak_push": main["peak_push"],
+        "outside_main": main["outside"],
         "outside_curves": outside,
         "thd_curve": {"amplitude_mvpk": [point["amplitude_mvpk"] for point in curve],
                       "thd_pct": [point["thd_pct"] for point in curve]},
@@ -168,7 +179,12 @@ def block_figures(blocks):
 # Bench
 # ---------------------------------------------------------------
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="The model bench, run by signoff at one corner")
+    parser.add_argument("--no-thd", action="store_true",
+                        help="run the four block decks alone, without the transistor thd run")
+    args = parser.parse_args(argv)
+
     try:
         header = environment("SIGNOFF_HEADER")
         netlist = environment("SIGNOFF_NETLIST")
@@ -177,25 +193,30 @@ def main():
         vdd = float(environment("SIGNOFF_VDD"))
 
         view = view_of(netlist)
-        run_transistors(work, header, netlist)
+        run_transistors(work, header, netlist, thd=not args.no_thd)
         blocks = read_blocks(work, vdd)
         predicted = predict(blocks)
-        transistor = measure.measure_thd(measure.read_wrdata(work / "thd" / "thd.txt"),
-                                         "v(out)", 1 / PERIOD_S, SETTLE_S)
+        transistor = None
+        if not args.no_thd:
+            transistor = measure.measure_thd(measure.read_wrdata(work / "thd" / "thd.txt"),
+                                             "v(out)", 1 / PERIOD_S, SETTLE_S)
     except (ModelError, measure.MeasureError, OSError, ValueError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
 
-    agree_db = abs(20 * math.log10(predicted["thd_pct"] / transistor["thd_pct"]))
     record = {"corner": corner, "view": view, "blocks": block_figures(blocks),
-              "predicted": predicted, "transistor": transistor, "thd_agree_db": agree_db}
+              "predicted": predicted}
+    if transistor:
+        record["transistor"] = transistor
+        record["thd_agree_db"] = abs(20 * math.log10(predicted["thd_pct"] / transistor["thd_pct"]))
     (work / "model.json").write_text(json.dumps(record, indent=1) + "\n")
 
     for name in ("thd_pct", "gain_error_pct", "offset_mv", "track_mv", "ripple_mvpp",
-                 "band_mvpp", "dither_us"):
+                 "band_mvpp", "dither_us", "peak_shares"):
         print(f"model_{name} = {predicted[name]:.5g}")
-    print(f"transistor_thd_pct = {transistor['thd_pct']:.5g}")
-    print(f"thd_agree_db = {agree_db:.4g}")
+    if transistor:
+        print(f"transistor_thd_pct = {transistor['thd_pct']:.5g}")
+        print(f"thd_agree_db = {record['thd_agree_db']:.4g}")
     return 0
 
 

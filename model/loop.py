@@ -11,6 +11,10 @@ SOURCE_OHM = 100e3
 LOAD_F = 50e-12
 STEP_S = 2e-9
 
+# The tenth of the source period about its positive peak, for a sine
+# that starts at zero phase
+PEAK_PHASES = (0.2, 0.3)
+
 
 class ModelError(Exception):
     pass
@@ -173,8 +177,7 @@ class Trace:
     out: np.ndarray
     sp: np.ndarray
     cmc: np.ndarray
-    share_out: float               # time fraction of output pushes
-    share_cmx: float               # time fraction of extractor pushes
+    gates: tuple                   # (time, DP, DN) at each change of either
     outside: int                   # curve look-ups beyond the block runs
 
 
@@ -238,7 +241,7 @@ def simulate(blocks, source, stop, keep_from=0.0, step=STEP_S, keep_every=5, sta
     count = int(round(stop / step))
     keep_start = int(round(keep_from / step))
     kept = []
-    pushes_out = pushes_cmx = 0
+    gates = [(0.0, dp.level, dn.level)]
 
     for index in range(1, count + 1):
         time = index * step
@@ -254,9 +257,8 @@ def simulate(blocks, source, stop, keep_from=0.0, step=STEP_S, keep_every=5, sta
             i_cmx = -cmx_down(cmc)
         else:
             i_cmx = 0.0
-        if index > keep_start:
-            pushes_out += i_out != 0.0
-            pushes_cmx += i_cmx != 0.0
+        if (dp.level, dn.level) != gates[-1][1:]:
+            gates.append((time, dp.level, dn.level))
 
         # nodes
         i_r1 = (cmc - sp) / r1
@@ -279,11 +281,71 @@ def simulate(blocks, source, stop, keep_from=0.0, step=STEP_S, keep_every=5, sta
         if index >= keep_start and (index - keep_start) % keep_every == 0:
             kept.append((time, out, sp, cmc))
 
-    window = max(count - keep_start, 1)
     data = np.array(kept)
     outside = sum(curve.outside for curve in curves)
     return Trace(data[:, 0], data[:, 1], data[:, 2], data[:, 3],
-                 pushes_out / window, pushes_cmx / window, outside)
+                 tuple(np.array(column) for column in zip(*gates)), outside)
+
+
+# ---------------------------------------------------------------
+# Gate states
+# ---------------------------------------------------------------
+
+def state_shares(gates, windows, stop):
+    """Time share of each state DP DN ("00", "01", "10", "11") over the windows.
+
+    gates is (time, DP, DN): each pair of levels holds from its time to
+    the next, the last one to stop.
+    """
+    try:
+        time, dp, dn = (np.asarray(values, dtype=float) for values in gates)
+    except (TypeError, ValueError):
+        raise ModelError("gate states must be three sequences of numbers") from None
+    if time.ndim != 1 or len(time) == 0 or dp.shape != time.shape or dn.shape != time.shape:
+        raise ModelError("gate states need equal, non-empty sequences of time, DP and DN")
+    if not np.all(np.isfinite(time)) or np.any(np.diff(time) <= 0):
+        raise ModelError("gate state times must be finite and rising")
+    for name, levels in (("DP", dp), ("DN", dn)):
+        if not np.all((levels == 0) | (levels == 1)):
+            raise ModelError(f"{name} holds a level other than 0 and 1")
+    if not windows:
+        raise ModelError("no window to take the state shares over")
+    if not stop >= time[-1]:
+        raise ModelError(f"the gate record ends at {stop}, before its last change")
+    for start, end in windows:
+        if not time[0] <= start < end <= stop:
+            raise ModelError(f"window {start} to {end} lies outside the gate record")
+
+    begins = time
+    ends = np.append(time[1:], stop)
+    spans = np.zeros_like(time)
+    for start, end in windows:
+        spans += np.clip(np.minimum(ends, end) - np.maximum(begins, start), 0.0, None)
+    total = sum(end - start for start, end in windows)
+    codes = (2 * dp + dn).astype(int)
+    return {f"{code >> 1}{code & 1}": float(np.sum(spans[codes == code]) / total) for code in range(4)}
+
+
+def peak_windows(period, start, stop, phases=PEAK_PHASES):
+    """Every whole window of the given phases of the period within start to stop."""
+    if not period > 0 or not stop > start:
+        raise ModelError("peak windows need a positive period and a span")
+    # a window that meets start or stop to rounding is whole
+    slack = 1e-9 * period
+    windows = []
+    for cycle in range(math.floor(start / period), math.ceil(stop / period) + 1):
+        begin, end = ((cycle + phase) * period for phase in phases)
+        if begin >= start - slack and end <= stop + slack:
+            windows.append((max(begin, start), min(end, stop)))
+    if not windows:
+        raise ModelError(f"no whole peak window between {start} and {stop} s")
+    return windows
+
+
+def peak_shares(gates, period, start, stop):
+    """Pull-down (DP = DN = 1) and push (DP = 1, DN = 0) shares about the positive peak."""
+    shares = state_shares(gates, peak_windows(period, start, stop), stop)
+    return {"pull_down": shares["11"], "push": shares["10"], "sum": shares["11"] + shares["10"]}
 
 
 def sine(amplitude, frequency=1e3, middle=0.6):

@@ -14,7 +14,8 @@ sys.path.insert(0, str(ROOT / "model"))
 
 import bench  # noqa: E402
 from blocks import measure, read_blocks  # noqa: E402
-from loop import CASES, Blocks, Curve, ModelError, constant, simulate, sine  # noqa: E402
+from loop import (CASES, Blocks, Curve, ModelError, constant, peak_shares, peak_windows,  # noqa: E402
+                  simulate, sine, state_shares)
 
 
 # ---------------------------------------------------------------
@@ -80,7 +81,8 @@ def test_relay_limit_cycle(delay, dead_zone):
     assert figures["band_mvpp"] == pytest.approx(1e3 * (dead_zone + 2 * slope * delay), rel=0.03)
     assert figures["dither_us"] == pytest.approx(1e6 * (4 * delay + 2 * dead_zone / slope), rel=0.03)
     # the two chains see the same node, so they push at most at rounding
-    assert trace.share_out < 2e-3
+    shares = state_shares(trace.gates, [(20e-6, 40e-6)], 40e-6)
+    assert shares["10"] + shares["01"] < 2e-3
 
 
 # With unequal delays the triangle overshoots the upper threshold by
@@ -165,6 +167,92 @@ def test_curve_holds_its_ends_and_counts_them():
     assert curve.outside == 2
     with pytest.raises(ModelError):
         Curve([0.0, 0.5, 1.5], [1.0, 2.0, 4.0])
+
+
+# ---------------------------------------------------------------
+# Peak shares
+# ---------------------------------------------------------------
+
+def gate_record(*changes):
+    """(time, DP, DN) arrays from (time, "DP DN") pairs."""
+    return tuple(np.array(column, dtype=float) for column in
+                 zip(*((time, int(state[0]), int(state[1])) for time, state in changes)))
+
+
+# Over 0.2 to 0.3 ms: state 11 for 30 us, 10 for 20 us and 01 for 10 us.
+# The same states about the negative peak, and a push before the
+# window, must not count.
+KNOWN_RECORD = gate_record((0.0, "00"), (0.15e-3, "10"), (0.19e-3, "00"), (0.22e-3, "11"),
+                           (0.25e-3, "10"), (0.27e-3, "00"), (0.28e-3, "01"), (0.29e-3, "00"),
+                           (0.72e-3, "11"), (0.78e-3, "10"), (0.79e-3, "00"))
+
+
+def test_peak_shares_of_a_known_record():
+    shares = peak_shares(KNOWN_RECORD, 1e-3, 0.2e-3, 1.2e-3)
+    assert shares["pull_down"] == pytest.approx(0.3, abs=1e-9)
+    assert shares["push"] == pytest.approx(0.2, abs=1e-9)
+    assert shares["sum"] == pytest.approx(0.5, abs=1e-9)
+
+
+def test_peak_shares_tell_dp_from_dn():
+    time, dp, dn = KNOWN_RECORD
+    shares = peak_shares((time, dn, dp), 1e-3, 0.2e-3, 1.2e-3)
+    assert shares["pull_down"] == pytest.approx(0.3, abs=1e-9)
+    assert shares["push"] == pytest.approx(0.1, abs=1e-9)
+
+
+def test_peak_shares_average_every_whole_window():
+    # pull-down over the whole first window and a quarter of the second;
+    # the window of the third period is cut by stop and left out
+    record = gate_record((0.0, "00"), (0.2e-3, "11"), (0.3e-3, "00"), (1.2e-3, "11"),
+                         (1.225e-3, "00"), (2.2e-3, "11"))
+    assert peak_windows(1e-3, 0.1e-3, 2.25e-3) == [(pytest.approx(0.2e-3), pytest.approx(0.3e-3)),
+                                                    (pytest.approx(1.2e-3), pytest.approx(1.3e-3))]
+    shares = peak_shares(record, 1e-3, 0.1e-3, 2.25e-3)
+    assert shares["pull_down"] == pytest.approx(0.625, abs=1e-9)
+    assert shares["push"] == 0.0
+
+
+def test_state_shares_add_to_one():
+    shares = state_shares(KNOWN_RECORD, [(0.0, 1.2e-3)], 1.2e-3)
+    assert sum(shares.values()) == pytest.approx(1.0)
+    assert shares["01"] == pytest.approx(0.01e-3 / 1.2e-3)
+
+
+@pytest.mark.parametrize("garble", ["level 2", "nan time", "falling time", "short DN", "empty",
+                                    "start before record", "no whole window", "stop before last"])
+def test_garbled_gate_record_fails(garble):
+    time, dp, dn = (column.copy() for column in KNOWN_RECORD)
+    start, stop = 0.2e-3, 1.2e-3
+    if garble == "level 2":
+        dp[3] = 2
+    elif garble == "nan time":
+        time[4] = np.nan
+    elif garble == "falling time":
+        time[4], time[5] = time[5], time[4]
+    elif garble == "short DN":
+        dn = dn[:-1]
+    elif garble == "empty":
+        time, dp, dn = np.array([]), np.array([]), np.array([])
+    elif garble == "start before record":
+        time = time + 0.25e-3
+    elif garble == "no whole window":
+        start, stop = 0.25e-3, 0.35e-3
+    else:
+        stop = 0.75e-3
+        start = 0.1e-3
+    with pytest.raises(ModelError):
+        peak_shares((time, dp, dn), 1e-3, start, stop)
+
+
+def test_simulation_records_its_gates():
+    blocks = buffer_blocks()
+    trace = simulate(blocks, sine(0.3), 0.5e-3, keep_from=0.19e-3)
+    time, dp, dn = trace.gates
+    assert time[0] == 0.0 and np.all(np.diff(time) > 0)
+    assert np.all((np.diff(dp) != 0) | (np.diff(dn) != 0))
+    shares = peak_shares(trace.gates, 1e-3, 0.2e-3, 0.5e-3)
+    assert 0.0 < shares["sum"] <= 1.0
 
 
 # ---------------------------------------------------------------
@@ -271,3 +359,19 @@ def test_view_from_netlist_head(tmp_path):
     netlist.write_text(".subckt kombuf IN OUT VDD VSS\n")
     with pytest.raises(ModelError):
         bench.view_of(netlist)
+
+
+@pytest.mark.parametrize("thd", [True, False])
+def test_block_decks_run_one_at_a_time_beside_the_thd_deck(tmp_path, monkeypatch, thd):
+    events = []
+    monkeypatch.setattr(bench, "start", lambda folder: events.append(("start", folder.name)) or folder.name)
+    monkeypatch.setattr(bench, "finish", lambda name, folder: events.append(("finish", name)))
+    bench.run_transistors(tmp_path, "/h/header.spice", "/n/cells.spice", thd=thd)
+
+    blocks = [event for event in events if event[1] != "thd"]
+    assert blocks == [(step, name) for name in bench.BLOCK_DECKS for step in ("start", "finish")]
+    if thd:
+        assert events[0] == ("start", "thd") and events[-1] == ("finish", "thd")
+    else:
+        assert len(events) == len(blocks)
+    assert (tmp_path / "thd" / "run.sp").is_file() == thd
