@@ -35,6 +35,7 @@ setup:
 include mk/tables.mk
 include mk/crossings.mk
 include mk/thd_sweep.mk
+include mk/pvt_map.mk
 include mk/datasheet.mk
 
 # ---------------------------------------------------------------
