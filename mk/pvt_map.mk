@@ -13,9 +13,14 @@ PVT_MAP_CORES   ?= 3
 
 # The second step reads the first step's table, so make pvt-map runs
 # them in order. Each step keeps the commit it ran on, its log, and its
-# wall and CPU time, because neither is part of CI.
-pvt-map: pvt-map-model
-	@$(MAKE) --no-print-directory pvt-map-spice
+# wall and CPU time, because neither is part of CI. A vertex without a
+# model figure fails the first step, and the second still runs on the
+# other vertices and then fails too, naming it.
+pvt-map:
+	@status=0; \
+	$(MAKE) --no-print-directory pvt-map-model || status=1; \
+	$(MAKE) --no-print-directory pvt-map-spice || status=1; \
+	exit $$status
 
 # The map bench runs the four block decks of each vertex one at a time,
 # so three cores carry three ngspice runs.

@@ -132,7 +132,7 @@ def write_table(path, header, rows, comments):
 
 
 def read_map(path):
-    """Points of a map table, every one with its figures."""
+    """Points of a map table; a vertex whose run failed has None figures."""
     if not Path(path).is_file():
         raise MapError(f"{rel(path)} missing")
     lines = [line for line in Path(path).read_text().splitlines() if not line.startswith("#")]
@@ -143,24 +143,36 @@ def read_map(path):
     for line, row in enumerate(reader, 2):
         if None in row or None in row.values():
             raise MapError(f"{rel(path)}: row {line} does not hold {len(MAP_HEADER)} fields")
+        figures = (row["model_thd_pct"], row["model_peak_shares"])
+        if row["status"] == "run failed" and figures == ("", ""):
+            points.append({**row, "model_thd_pct": None, "model_peak_shares": None})
+            continue
         try:
-            thd = float(row["model_thd_pct"])
-            shares = float(row["model_peak_shares"])
+            thd, shares = (float(figure) for figure in figures)
         except ValueError:
-            raise MapError(f"{rel(path)}: {row['corner']} has no model figure ({row['status']})") from None
-        if not math.isfinite(thd) or thd <= 0 or not math.isfinite(shares):
-            raise MapError(f"{rel(path)}: {row['corner']} has THD {row['model_thd_pct']} %")
+            raise MapError(f"{rel(path)}: {row['corner']} holds {figures}, not two numbers") from None
+        if not math.isfinite(thd) or thd <= 0 or not math.isfinite(shares) or not 0 <= shares <= 1:
+            raise MapError(f"{rel(path)}: {row['corner']} has THD {thd} % and peak shares {shares}")
         points.append({**row, "model_thd_pct": thd, "model_peak_shares": shares})
     if not points:
         raise MapError(f"{rel(path)} holds no point")
     return points
 
 
+def missing(points):
+    return [point["corner"] for point in points if point["model_thd_pct"] is None]
+
+
 def worst(points, count):
-    """The count points of highest model THD, highest first; ties go by corner name."""
-    if count < 1 or count > len(points):
-        raise MapError(f"{count} worst points asked of a map of {len(points)}")
-    ranked = sorted(points, key=lambda point: (-point["model_thd_pct"], point["corner"]))
+    """The count points of highest model THD, highest first; ties go by corner name.
+
+    Vertices without a figure are left out here, and the spice step fails
+    on them after its runs.
+    """
+    complete = [point for point in points if point["model_thd_pct"] is not None]
+    if count < 1 or count > len(complete):
+        raise MapError(f"{count} worst points asked of a map with {len(complete)} figures")
+    ranked = sorted(complete, key=lambda point: (-point["model_thd_pct"], point["corner"]))
     return ranked[:count]
 
 
@@ -279,9 +291,9 @@ def command_table(args):
     write_table(args.csv, MAP_HEADER, points, comments)
     plot(args.png, points, f"make pvt-map | bench {MAP_BENCH} of {rel(args.config)} | {commit}")
 
-    complete = [point for point in points if point["model_thd_pct"] is not None]
-    failed = [point["corner"] for point in points if point["model_thd_pct"] is None]
-    for point in worst(complete, min(5, len(complete))) if complete else []:
+    failed = missing(points)
+    complete = len(points) - len(failed)
+    for point in worst(points, min(5, complete)) if complete else []:
         print(f"{point['corner']}: model THD {point['model_thd_pct']:.4g} %,"
               f" peak shares {point['model_peak_shares']:.3g}")
     print(f"wrote {rel(args.csv)} and {rel(args.png)}: {len(points)} vertices,"
@@ -291,11 +303,16 @@ def command_table(args):
 
 
 def command_worst(args):
-    print(",".join(point["corner"] for point in worst(read_map(args.csv), args.count)))
+    points = read_map(args.csv)
+    if failed := missing(points):
+        print(f"pvt_map.py: worst points taken without {', '.join(failed)}, which have no figure",
+              file=sys.stderr)
+    print(",".join(point["corner"] for point in worst(points, args.count)))
 
 
 def command_spice(args):
-    points = worst(read_map(args.csv), args.count)
+    every = read_map(args.csv)
+    points = worst(every, args.count)
     commit = read_commit(args.commit)
     rows = worst_points(points, args.thd)
     samples = sample_points(args.samples, points[0]["corner"], args.sample_count)
@@ -303,6 +320,8 @@ def command_spice(args):
                 f"model from {rel(args.csv)}, bench {THD_BENCH} from {rel(args.thd)} and {rel(args.samples)},"
                 f" {commit}",
                 "model_error_db = 20 log10(model THD / transistor THD)"]
+    if missing(every):
+        comments.append(f"worst points taken without {', '.join(missing(every))}, which have no model figure")
     write_table(args.worst_csv, WORST_HEADER, rows, comments)
     write_table(args.samples_csv, SAMPLES_HEADER, samples, comments[:2])
 
@@ -314,8 +333,11 @@ def command_spice(args):
     print(f"wrote {rel(args.worst_csv)} and {rel(args.samples_csv)}")
     failed = [row["corner"] for row in rows if row["transistor_thd_pct"] is None]
     failed += [f"{row['corner']} sample {row['sample']}" for row in samples if row["thd_pct"] is None]
-    if failed:
-        raise MapError(f"no transistor figure at {', '.join(failed)}")
+    problems = [f"no transistor figure at {', '.join(failed)}"] if failed else []
+    if missing(every):
+        problems.append(f"no model figure at {', '.join(missing(every))}, so the worst points may be others")
+    if problems:
+        raise MapError("; ".join(problems))
 
 
 def main(argv=None):

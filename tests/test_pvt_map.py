@@ -154,15 +154,26 @@ def test_missing_or_garbled_map_figure_fails(tmp_path, capsys, garble):
     if table.is_file():
         # a vertex without a figure stands in the table, and no worst point is taken from it
         assert "ss_1p32V_0C_wcs,ss,1.32,0,wcs,,,run failed" in table.read_text()
+        points = pvt_map.read_map(table)
+        assert pvt_map.missing(points) == ["ss_1p32V_0C_wcs"]
+        assert [point["corner"] for point in pvt_map.worst(points, 2)] == ["fs_1p08V_70C_bcs", "tt_1p08V_0C"]
         with pytest.raises(pvt_map.MapError):
-            pvt_map.read_map(table)
+            pvt_map.worst(points, 3)
 
 
-def test_garbled_table_fails(tmp_path):
+@pytest.mark.parametrize("text", ["corner,thd\ntt_1p08V_0C,0.3\n",
+                                  ",".join(pvt_map.MAP_HEADER) + "\ntt_1p08V_0C,tt,1.08,0,typ,0.3,,met\n",
+                                  ",".join(pvt_map.MAP_HEADER) + "\ntt_1p08V_0C,tt,1.08,0,typ,,,met\n",
+                                  ",".join(pvt_map.MAP_HEADER) + "\ntt_1p08V_0C,tt,1.08,0,typ,0.3,1.4,met\n",
+                                  ",".join(pvt_map.MAP_HEADER) + "\ntt_1p08V_0C,tt,1.08,0\n"])
+def test_garbled_table_fails(tmp_path, text):
     table = tmp_path / "map.csv"
-    table.write_text("corner,thd\ntt_1p08V_0C,0.3\n")
+    table.write_text(text)
     with pytest.raises(pvt_map.MapError):
         pvt_map.read_map(table)
+
+
+def test_missing_table_fails(tmp_path):
     with pytest.raises(pvt_map.MapError):
         pvt_map.read_map(tmp_path / "none.csv")
 
@@ -226,3 +237,26 @@ def test_missing_transistor_run_fails(tmp_path, missing):
         del samples[2]
     assert spice_run(tmp_path, transistor, samples) == 1
     assert "run failed" in (tmp_path / ("worst.csv" if missing == "worst point" else "samples.csv")).read_text()
+
+
+def test_spice_step_fails_on_a_map_with_a_missing_vertex(tmp_path, capsys):
+    config = write_config(tmp_path / "map.toml", NAMES)
+    write_map_run(tmp_path / "run", {"tt_1p08V_0C": map_lines(0.5, 0.4), "fs_1p08V_70C_bcs": map_lines(2.0, 1.0)})
+    (tmp_path / "commit.txt").write_text("abc1234\n")
+    table = tmp_path / "map.csv"
+    assert pvt_map.main(["table", str(tmp_path / "run"), "--config", str(config), "--commit",
+                         str(tmp_path / "commit.txt"), "--csv", str(table), "--png", str(tmp_path / "map.png")]) == 1
+    for corner in ("fs_1p08V_70C_bcs", "tt_1p08V_0C"):
+        write_thd(tmp_path / "thd" / "spec" / "thd" / corner, 1.0)
+    for sample in (1, 2, 3):
+        write_thd(tmp_path / "samples" / "spec" / "thd" / f"fs_1p08V_70C_bcs_sample_{sample}", 1.0)
+    capsys.readouterr()
+    assert pvt_map.main(["worst", str(table), "--count", "2"]) == 0
+    out, err = capsys.readouterr()
+    assert out.strip() == "fs_1p08V_70C_bcs,tt_1p08V_0C" and "ss_1p32V_0C_wcs" in err
+    assert pvt_map.main(["spice", str(table), "--thd", str(tmp_path / "thd"), "--samples",
+                         str(tmp_path / "samples"), "--commit", str(tmp_path / "commit.txt"), "--count", "2",
+                         "--sample-count", "3", "--worst-csv", str(tmp_path / "worst.csv"),
+                         "--samples-csv", str(tmp_path / "samples.csv")]) == 1
+    assert "ss_1p32V_0C_wcs" in capsys.readouterr().err
+    assert "without ss_1p32V_0C_wcs" in (tmp_path / "worst.csv").read_text()
