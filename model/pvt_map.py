@@ -200,7 +200,7 @@ def plot(path, points, footer):
     image = axis.imshow(grid, cmap="viridis", norm=LogNorm(0.1, 10), aspect="auto")
     for row, cells in enumerate(grid):
         for column, value in enumerate(cells):
-            text = "failed" if math.isnan(value) else f"{value:.2g}"
+            text = "run failed" if math.isnan(value) else f"{value:.2g}"
             weight = "bold" if math.isnan(value) or value > LIMIT_PCT else "normal"
             shade = "0.3" if math.isnan(value) else "white" if value < 1 else "black"
             axis.text(column, row, text, ha="center", va="center", fontsize=7, color=shade, fontweight=weight)
