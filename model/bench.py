@@ -206,7 +206,7 @@ def main(argv=None):
 
     record = {"corner": corner, "view": view, "blocks": block_figures(blocks),
               "predicted": predicted}
-    if transistor:
+    if transistor is not None:
         record["transistor"] = transistor
         record["thd_agree_db"] = abs(20 * math.log10(predicted["thd_pct"] / transistor["thd_pct"]))
     (work / "model.json").write_text(json.dumps(record, indent=1) + "\n")
@@ -214,7 +214,7 @@ def main(argv=None):
     for name in ("thd_pct", "gain_error_pct", "offset_mv", "track_mv", "ripple_mvpp",
                  "band_mvpp", "dither_us", "peak_shares"):
         print(f"model_{name} = {predicted[name]:.5g}")
-    if transistor:
+    if transistor is not None:
         print(f"transistor_thd_pct = {transistor['thd_pct']:.5g}")
         print(f"thd_agree_db = {record['thd_agree_db']:.4g}")
     return 0
