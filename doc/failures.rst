@@ -385,3 +385,69 @@ sweep, and the binding rows that they feed (offset, ripple, function)
 are met in the same run. A wider stage 4 would both speed DN and load
 DPB, but it is not drawn yet, so the miss stays listed in
 signoff/pending.
+
+17. THD at fs, 1.08 V and 70 C
+------------------------------
+
+Seen: with the fifth locked corner fs_1p08V_70C (fast NMOS, slow PMOS,
+low supply, hot, best-case passives), a copy of the thd deck that also
+saved CMC, DP, DN, DPB, SP and SN read THD of 5.93 % on the extracted
+core of commit d5eee34, with a fundamental of 271.7 mVpk (``signoff
+sim`` of a scratch configuration that includes signoff/kombuf.toml).
+
+Cause: over the tenth of the period about the positive peak (0.2 to
+0.3 ms) the extractor pulled CMC down 62 % of the time and the output
+pushed up 38 %, and states 00 and 01 never came, so the loop left its
+dither regime. CMC sat at 0.18 to 0.19 V, SP at 0.434 V and OUT 58 to
+76 mV below the source. The first stage trips at 0.428 V there (0.40 of
+VDD, in the sizing tables), and the loop holds SP at the trip point, so
+CMC = (VT - a*IN)/(1 - a) falls to about 0.17 V at IN = 0.9 V, where
+the pull-down has only CMC across it. The network draws
+2*(0.9 V - VT)/R3 = 0.39 uA through CMC and the load (0.9 V - VT)/R4 =
+0.19 uA from a push of 0.34 uA, which with 0.59 uA of pull-down asks
+for 1.2 of the time. This is the mechanism of item 12; fs is worse than
+ff because its trip point is lower and its push weaker.
+
+Fix: the first stage is chosen for the trip point nearest half the
+supply at the corner where it sits lowest. Its PMOS went from 1.2/6 to
+2.0/4 um (two halves of 1/4 um, the NMOS unchanged), which moves the
+trip point from 0.504 to 0.576 V at tt and from 0.428 to 0.494 V at fs.
+CMC then stays at 0.26 V or above at the peak, and the network and the
+load need 14 % less. The extractor's pull-down went from 0.15/6 to
+0.2/9 um, sized over the CMC span of the loop at all five corners,
+where CMC now reaches 0.87 V at the trough at ff_1p32V_70C. The same
+deck on the drawn core of commit 527dc4a (before the detector's escape
+was moved for M1.b) read 0.427 % at fs, 0.165 % at ff_1p08V_70C and
+0.170 % at tt. The crowbar current of each first stage rose from 1.14
+to 1.75 uA in the tables, and the hold bench reads 6.84 uW at tt.
+
+The extractor's pull-down at the lowest CMC is now held at 0.25 V (the
+icmx_low row of signoff/kombuf_cmx.toml), because the loop no longer
+reaches 0.2 V. No stack meets 0.6 uA at 0.2 V at fs_1p08V_70C within
+2 uA at 0.87 V at ff_1p32V_70C: the ratio is 3.8 for every NMOS stack
+of the tables.
+
+18. Peak shares above 0.7 by the dither
+---------------------------------------
+
+Seen: with the fix of item 17 the thd bench's peak_shares (the time in
+states 11 and 10 over the tenth of the period about the positive peak)
+reads 0.95 at fs_1p08V_70C, 0.87 at ff_1p08V_70C and 0.65 at tt on the
+drawn core, against the budget of 0.7, while THD is 0.43 % or less.
+
+Cause: the output pushes in state 10 for f_out = I_need/I_push of the
+time, and the common-mode dither splits the rest between states 11 and
+00 in the inverse ratio of the extractor's currents, their difference
+carrying the network's current. So the time left to state 00 is
+f00 = ((1 - f_out) * I_down - I_net)/(I_down + I_up). At the peak CMC
+is at its lowest, where the pull-down is in triode and the pull-up in
+saturation, so even with no need at all f00 is only
+I_down/(I_down + I_up), about 0.45 at fs. At the trough the same holds
+mirrored, so a stronger pull-down moves the excess to the trough. The
+formula, which sizing/size.py prints for each corner, gives 0.99 at fs
+and 0.67 at tt, where the thd bench reads 0.95 and 0.65.
+
+Fix: none yet. The formula with the arms at R3 = R4 = 5.6 MOhm
+(a = 0.26) still gives 0.75 at fs, at 1.36 times the offset and noise;
+that design was estimated, not built. The row stays in signoff/pending
+with its attempts in signoff/attempts/.
