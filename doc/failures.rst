@@ -415,11 +415,13 @@ trip point from 0.504 to 0.576 V at tt and from 0.428 to 0.494 V at fs.
 CMC then stays at 0.26 V or above at the peak, and the network and the
 load need 14 % less. The extractor's pull-down went from 0.15/6 to
 0.2/9 um, sized over the CMC span of the loop at all five corners,
-where CMC now reaches 0.87 V at the trough at ff_1p32V_70C. The same
-deck on the drawn core of commit 527dc4a (before the detector's escape
-was moved for M1.b) read 0.427 % at fs, 0.165 % at ff_1p08V_70C and
-0.170 % at tt. The crowbar current of each first stage rose from 1.14
-to 1.75 uA in the tables, and the hold bench reads 6.84 uW at tt.
+where CMC now reaches 0.87 V at the trough at ff_1p32V_70C. On the
+drawn core of commit 2dcbb66 the thd bench reads 0.428 % at fs,
+0.165 % at ff_1p08V_70C and 0.170 % at tt (``signoff sim
+signoff/kombuf.toml thd step hold follow --corner`` with the five
+locked corners), and every binding row is met at the five corners. The
+crowbar current of each first stage rose from 1.14 to 1.75 uA in the
+tables, and the hold bench reads 6.84 uW at tt.
 
 The extractor's pull-down at the lowest CMC is now held at 0.25 V (the
 icmx_low row of signoff/kombuf_cmx.toml), because the loop no longer
@@ -433,7 +435,8 @@ of the tables.
 Seen: with the fix of item 17 the thd bench's peak_shares (the time in
 states 11 and 10 over the tenth of the period about the positive peak)
 reads 0.95 at fs_1p08V_70C, 0.87 at ff_1p08V_70C and 0.65 at tt on the
-drawn core, against the budget of 0.7, while THD is 0.43 % or less.
+drawn core of commit 2dcbb66, against the budget of 0.7, while THD is
+0.43 % or less.
 
 Cause: the output pushes in state 10 for f_out = I_need/I_push of the
 time, and the common-mode dither splits the rest between states 11 and
