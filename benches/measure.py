@@ -349,20 +349,97 @@ def first_crossing(time, values, level, direction, start, stop):
     return time[index - 1] + share * (time[index] - time[index - 1])
 
 
-def measure_step(data, signal, source, settle, span, tolerance):
-    """Transition time and overshoot of every edge of the source.
+def upward_crossings(time, values, low, high):
+    """Times at which values rise through the middle of low and high.
+
+    A crossing counts only after the signal has been in the lower quarter,
+    so that a wiggle about the middle is not counted twice.
+    """
+    middle = (low + high) / 2
+    armed = False
+    crossings = []
+    for index in range(1, len(values)):
+        if values[index] < low + (high - low) / 4:
+            armed = True
+        elif armed and values[index - 1] < middle <= values[index]:
+            share = (middle - values[index - 1]) / (values[index] - values[index - 1])
+            crossings.append(time[index - 1] + share * (time[index] - time[index - 1]))
+            armed = False
+    return np.array(crossings)
+
+
+def last_push_end(time, dp, dn, middle):
+    """End of the last span in which DP and DN lie on opposite sides of middle.
+
+    The output stage pushes while exactly one chain has switched. The end
+    is interpolated on the signal that closed the push; a push still on at
+    the last point ends there.
+    """
+    push = (dp > middle) != (dn > middle)
+    if not push.any():
+        return None
+    last = int(np.flatnonzero(push)[-1])
+    if last == len(time) - 1:
+        return time[-1]
+    ends = []
+    for signal in (dp, dn):
+        before, after = signal[last], signal[last + 1]
+        if (before > middle) != (after > middle):
+            share = (middle - before) / (after - before)
+            ends.append(time[last] + share * (time[last + 1] - time[last]))
+    return max(ends)
+
+
+def dither_phase(time, dp, dn, start, span, where):
+    """Phase of the dither at an edge, from DP and DN over span before it.
+
+    The phase is the time from the last rise of DP to the edge over the
+    mean period of DP in that span; the push time is the time from the end
+    of the output stage's last push to the edge.
+    """
+    window_time, dp_part = window(time, dp, start - span, start, f"{where}, dither window")
+    _, dn_part = window(time, dn, start - span, start, f"{where}, dither window")
+    low, high = np.min(dp_part), np.max(dp_part)
+    if not high - low > 0:
+        raise MeasureError(f"{where}: DP does not switch in the {1e6 * span:g} us before it")
+    rises = upward_crossings(window_time, dp_part, low, high)
+    if len(rises) < 3:
+        raise MeasureError(f"{where}: {len(rises)} rises of DP in the {1e6 * span:g} us "
+                           "before it, at least 3 needed")
+    period = (rises[-1] - rises[0]) / (len(rises) - 1)
+    push_end = last_push_end(window_time, dp_part, dn_part, (low + high) / 2)
+    if push_end is None:
+        raise MeasureError(f"{where}: no push of the output stage in the "
+                           f"{1e6 * span:g} us before it")
+    return (start - rises[-1]) / period, start - push_end, period
+
+
+def largest_gap(phases):
+    """Largest gap between phases on the unit circle."""
+    ordered = np.sort(np.mod(phases, 1.0))
+    return float(np.max(np.diff(np.append(ordered, ordered[0] + 1))))
+
+
+def measure_step(data, signal, source, settle, span, tolerance,
+                 dp="v(xdut.DP)", dn="v(xdut.DN)", max_gap=0.5):
+    """Transition time, overshoot and dither phase of every edge of the source.
 
     The levels before and after an edge are the means over span just
     before it and span from settle after it. An edge whose swing lies
-    further than tolerance from the source's own step did not arrive.
+    further than tolerance from the source's own step did not arrive. The
+    phases of each direction must leave no gap wider than max_gap of the
+    dither period.
     """
     time = data["time"]
     values = column(data, signal)
+    dp_values = column(data, dp)
+    dn_values = column(data, dn)
     edges = source_edges(time, column(data, source))
     if len(edges) < 2:
         raise MeasureError(f"{len(edges)} edges on '{source}', at least 2 needed")
 
     rise, overshoot, rising = [], [], []
+    phases, pushes, periods = [], [], []
     for index, (start, size) in enumerate(edges):
         where = f"edge at {1e6 * start:.6g} us"
         stop = edges[index + 1][0] if index + 1 < len(edges) else time[-1]
@@ -390,17 +467,29 @@ def measure_step(data, signal, source, settle, span, tolerance):
                                f"{1e6 * settle:g} us")
         _, response = window(time, values, start, stop, f"{where}, response")
         extreme = np.max(response) if direction > 0 else np.min(response)
+        phase, push, period = dither_phase(time, dp_values, dn_values, start, span, where)
         rise.append(1e6 * (t_90 - t_10))
         overshoot.append(1e3 * direction * (extreme - after))
         rising.append(direction > 0)
+        phases.append(phase)
+        pushes.append(1e9 * push)
+        periods.append(1e6 * period)
 
     rising = np.array(rising)
     overshoot_array = np.array(overshoot)
+    phase_array = np.array(phases)
     if rising.all() or not rising.any():
         raise MeasureError("the edges all move one way")
+    gaps = {"phase_gap_rise": largest_gap(phase_array[rising]),
+            "phase_gap_fall": largest_gap(phase_array[~rising])}
+    for name, gap in gaps.items():
+        if gap > max_gap:
+            raise MeasureError(f"{name} is {gap:.3g} of the dither period, more than "
+                               f"{max_gap:g}: the edges miss part of the dither")
     return {"rise_us": rise, "overshoot_mv": overshoot,
             "overshoot_rise_mv": float(np.max(overshoot_array[rising])),
-            "overshoot_fall_mv": float(np.max(overshoot_array[~rising]))}
+            "overshoot_fall_mv": float(np.max(overshoot_array[~rising])),
+            "phase": phases, "push_ns": pushes, "dither_us": periods, **gaps}
 
 
 def measure_band(data, signal, start, stop, segments=10):
@@ -484,6 +573,9 @@ def parse_arguments(argv):
     step.add_argument("--settle", type=float, default=100e-6)
     step.add_argument("--span", type=float, default=10e-6)
     step.add_argument("--tolerance", type=float, default=0.1)
+    step.add_argument("--dp", default="v(xdut.DP)")
+    step.add_argument("--dn", default="v(xdut.DN)")
+    step.add_argument("--max-gap", type=float, default=0.5)
 
     band = commands.add_parser("band", help="band at the summing node")
     band.add_argument("file")
@@ -511,7 +603,8 @@ def run(arguments):
                             arguments.span, precharged)
     if arguments.command == "step":
         return measure_step(data, arguments.signal, arguments.source,
-                            arguments.settle, arguments.span, arguments.tolerance)
+                            arguments.settle, arguments.span, arguments.tolerance,
+                            arguments.dp, arguments.dn, arguments.max_gap)
     return measure_band(data, arguments.signal, arguments.start,
                         arguments.stop, arguments.segments)
 

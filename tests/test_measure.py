@@ -192,6 +192,9 @@ def test_hold_bad_runs_fail(tmp_path, case):
 # ---------------------------------------------------------------
 
 EDGES_US = (100.0, 215.37, 330.74, 446.11)
+PHASES = (0.1, 0.35, 0.6, 0.85)
+DITHER_US = 1.25
+SKEW_NS = 10
 
 
 def step_source(time, edges=EDGES_US, low=0.55, step=0.1):
@@ -207,13 +210,57 @@ def step_source(time, edges=EDGES_US, low=0.55, step=0.1):
     return np.interp(time, vertex_time, vertex_value), np.array(vertex_time[1:-1])
 
 
-def exponential_steps(tau_us, gain=0.973, swings=None):
+def dither_vertices(stop_us, phases, period_us=DITHER_US, skew_ns=SKEW_NS, vdd=1.2):
+    """DP and DN square waves that put edge k at phases[k] after a rise of DP.
+
+    DN follows DP by skew_ns, so the output stage pushes for skew_ns at
+    each sweep. The dither stops from 5 to 20 us after each edge.
+    """
+    us, ns = 1e-6, 1e-9
+    segments = zip((0.0,) + tuple(edge + 20 for edge in EDGES_US[:-1]),
+                   tuple(edge + 5 for edge in EDGES_US[:-1]) + (stop_us,),
+                   EDGES_US, phases)
+    rises = []
+    for first, last, edge, phase in segments:
+        anchor = edge - phase * period_us
+        count = np.arange(np.ceil((first - anchor) / period_us),
+                          np.floor((last - anchor - period_us) / period_us) + 1)
+        rises += list((anchor + count * period_us) * us)
+    vertex_time, dp, dn = [0.0], [0.0], [0.0]
+    for rise in rises:
+        for at, level in ((rise, 1), (rise + period_us * us / 2, 0)):
+            for corner in (at - 1 * ns, at + 1 * ns, at + skew_ns * ns - 1 * ns,
+                           at + skew_ns * ns + 1 * ns):
+                vertex_time.append(corner)
+            dp += [1 - level, level, level, level]
+            dn += [1 - level, 1 - level, 1 - level, level]
+    vertex_time.append(stop_us * us)
+    dp.append(0.0)
+    dn.append(0.0)
+    return np.array(vertex_time), vdd * np.array(dp), vdd * np.array(dn)
+
+
+def add_dither(time, stop_us, phases=PHASES, **options):
+    vertex_time, dp, dn = dither_vertices(stop_us, phases, **options)
+    time = np.unique(np.concatenate((time, vertex_time)))
+    return time, np.interp(time, vertex_time, dp), np.interp(time, vertex_time, dn)
+
+
+def push_ns(phase, period_us=DITHER_US, skew_ns=SKEW_NS):
+    """Time from the end of the last push to an edge at phase."""
+    since_rise = 1e3 * phase * period_us
+    half = 1e3 * period_us / 2
+    return since_rise - skew_ns - (half if since_rise >= half + skew_ns else 0)
+
+
+def exponential_steps(tau_us, gain=0.973, swings=None, phases=PHASES):
     us = 1e-6
     stop = EDGES_US[-1] + 115.37
     time = np.unique(np.concatenate((grid(stop * us, 20000, 0, 0, seed=9),
                                      np.arange(0, stop, 0.05) * us)))
     source, vertices = step_source(time)
     time = np.unique(np.concatenate((time, vertices)))
+    time, dp, dn = add_dither(time, stop, phases)
     source, _ = step_source(time)
     out = np.full_like(time, 0.6 - 0.05 * gain)
     for index, edge in enumerate(EDGES_US):
@@ -222,14 +269,19 @@ def exponential_steps(tau_us, gain=0.973, swings=None):
             swing = swings[index]
         after = time > (edge + 0.5) * us
         out[after] += swing * (1 - np.exp(-(time[after] - (edge + 0.5) * us) / (tau_us * us)))
-    return time, source, out
+    return time, source, out, dp, dn
+
+
+def step_columns(time, source, out, dp, dn):
+    return {"time": time, "v(out)": out, "v(src)": source,
+            "v(xdut.DP)": dp, "v(xdut.DN)": dn}
 
 
 def test_step_exponential_rise(tmp_path):
-    time, source, out = exponential_steps(16)
+    time, source, out, dp, dn = exponential_steps(16)
     ripple = 0.2e-3 * np.sin(2 * np.pi * time / 1.07e-6)
-    path = write_wrdata(tmp_path / "step.txt", {"time": time, "v(out)": out + ripple, "v(src)": source})
-    result, figures = run_cli_all("step", path)
+    path = write_wrdata(tmp_path / "step.txt", step_columns(time, source, out + ripple, dp, dn))
+    result, figures = run_cli_all("step", path, "--max-gap", 0.6)
     assert result.returncode == 0, result.stderr
     assert len(figures["rise_us"]) == len(EDGES_US)
     for rise in figures["rise_us"]:
@@ -261,11 +313,12 @@ def test_step_overshoot_by_direction(tmp_path, overshoots, worst_rise, worst_fal
     time, out = triangle(base, np.array(vertex_time), np.array(vertex_value))
     source, vertices = step_source(time)
     time = np.unique(np.concatenate((time, vertices)))
+    time, dp, dn = add_dither(time, stop)
     out = np.interp(time, vertex_time, vertex_value)
     source, _ = step_source(time)
-    path = write_wrdata(tmp_path / "step.txt", {"time": time, "v(out)": out, "v(src)": source})
+    path = write_wrdata(tmp_path / "step.txt", step_columns(time, source, out, dp, dn))
 
-    result, figures = run_cli_all("step", path)
+    result, figures = run_cli_all("step", path, "--max-gap", 0.6)
     assert result.returncode == 0, result.stderr
     assert figures["overshoot_mv"] == [pytest.approx(extra, abs=1e-6) for extra in overshoots]
     assert figures["rise_us"] == [pytest.approx(32 * swing / (swing + extra), rel=1e-5)
@@ -274,8 +327,42 @@ def test_step_overshoot_by_direction(tmp_path, overshoots, worst_rise, worst_fal
     assert figures["overshoot_fall_mv"] == [pytest.approx(worst_fall, abs=1e-6)]
 
 
+# An edge 6 ns after a rise of DP falls inside the 10 ns push that the
+# rise opens, so its push time is zero.
+@pytest.mark.parametrize("phases", [(0.1, 0.45, 0.7, 0.95), (0.95, 0.7, 0.45, 0.005),
+                                    (0.6, 0.25, 0.1, 0.8)])
+def test_step_phase_of_each_edge(tmp_path, phases):
+    time, source, out, dp, dn = exponential_steps(3, phases=phases)
+    path = write_wrdata(tmp_path / "step.txt", step_columns(time, source, out, dp, dn))
+    result, figures = run_cli_all("step", path, "--max-gap", 1)
+    assert result.returncode == 0, result.stderr
+    assert figures["phase"] == [pytest.approx(phase, abs=1e-4) for phase in phases]
+    assert figures["dither_us"] == [pytest.approx(DITHER_US, rel=1e-4)] * len(phases)
+    assert figures["push_ns"] == [pytest.approx(max(push_ns(phase), 0), abs=0.05)
+                                  for phase in phases]
+
+
+# Rising edges at 0.1 and 0.3 leave 0.8 of the period unmet.
+@pytest.mark.parametrize("phases, gap_rise, gap_fall", [
+    ((0.1, 0.2, 0.3, 0.7), 0.8, 0.5),
+    ((0.2, 0.1, 0.7, 0.3), 0.5, 0.8),
+])
+def test_step_phase_gap_by_direction(tmp_path, phases, gap_rise, gap_fall):
+    time, source, out, dp, dn = exponential_steps(3, phases=phases)
+    path = write_wrdata(tmp_path / "step.txt", step_columns(time, source, out, dp, dn))
+    result, figures = run_cli_all("step", path, "--max-gap", 0.9)
+    assert result.returncode == 0, result.stderr
+    assert figures["phase_gap_rise"] == [pytest.approx(gap_rise, abs=1e-4)]
+    assert figures["phase_gap_fall"] == [pytest.approx(gap_fall, abs=1e-4)]
+
+    result, figures = run_cli_all("step", path)
+    assert result.returncode != 0
+    assert "phase_gap" in result.stderr
+
+
 @pytest.mark.parametrize("case", ["half swing", "no swing", "wrong way", "missing", "garbled",
-                                  "no source", "one edge", "edges too close"])
+                                  "no source", "one edge", "edges too close", "no DP",
+                                  "DP stuck", "no push", "slow dither"])
 def test_step_bad_runs_fail(tmp_path, case):
     swings = [0.0973, -0.0973, 0.0973, -0.0973]
     if case == "half swing":
@@ -284,10 +371,21 @@ def test_step_bad_runs_fail(tmp_path, case):
         swings[1] = 0.0
     elif case == "wrong way":
         swings[3] = 0.0973
-    time, source, out = exponential_steps(16, swings=swings)
-    columns = {"time": time, "v(out)": out, "v(src)": source}
+    time, source, out, dp, dn = exponential_steps(16, swings=swings)
+    columns = step_columns(time, source, out, dp, dn)
     if case == "no source":
         del columns["v(src)"]
+    if case == "no DP":
+        del columns["v(xdut.DP)"]
+    if case == "DP stuck":
+        columns["v(xdut.DP)"] = np.full_like(time, 1.2)
+    if case == "no push":
+        columns["v(xdut.DN)"] = dp
+    if case == "slow dither":
+        stop = EDGES_US[-1] + 115.37
+        time, dp, dn = add_dither(time, stop, period_us=4.5)
+        source, _ = step_source(time)
+        columns = step_columns(time, source, np.interp(time, columns["time"], out), dp, dn)
     if case == "one edge":
         keep = time < 200e-6
         columns = {name: values[keep] for name, values in columns.items()}
@@ -299,7 +397,7 @@ def test_step_bad_runs_fail(tmp_path, case):
     if case == "garbled":
         path.write_text(path.read_text().replace("e-04", "x-04", 1))
 
-    result = subprocess.run([sys.executable, str(SCRIPT), "step", str(path)],
+    result = subprocess.run([sys.executable, str(SCRIPT), "step", str(path), "--max-gap", "0.6"],
                             capture_output=True, text=True)
     assert result.returncode != 0, case
     assert "= " not in result.stdout
