@@ -13,18 +13,27 @@ rsrc src in 100k
 xdut in out vdd 0 kombuf
 cload out 0 50p
 
-* OUT and CMC start discharged, then precharged to the supply. Without
-* the .ic the operating point at VDD = 0 would put them near IN through
-* the well diodes.
-.param precharge = 0
-.ic v(out)={precharge*vdd} v(xdut.CMC)={precharge*vdd}
+* OUT and CMC start discharged. Without the .ic the operating point at
+* VDD = 0 would put them near IN through the well diodes.
+.ic v(out)=0 v(xdut.CMC)=0
 
-.save v(out) v(vdd) i(vdd) v(xdut.SP) v(xdut.DP) v(xdut.DN)
+* An .ic alone does not precharge: it applies while VDD is still 0, and
+* OUT and CMC then discharge through the PMOS junctions into the rail.
+* The clamps below are open (1e15 Ohm) in the first start. For the
+* second the control block sets them to 100 Ohm, which holds OUT and CMC
+* at a copy of the supply through the ramp, and opens them at 10 us.
+* rclcmc is joined to the flattened net xdut.CMC.
+vpre   pre      0 pwl(0 0 10u {vdd})
+rclout pre      out      1e15
+rclcmc pre      xdut.CMC 1e15
+
+.save v(out) v(vdd) i(vdd) v(xdut.SP) v(xdut.DP) v(xdut.DN) v(xdut.CMC)
 * Points before 490 us are not kept, which keeps the raw file small.
 .tran 10n 1.5m 490u
 
 .control
 run
+rusage time
 
 * ---------------------------------------------------------------
 * Supply power
@@ -63,10 +72,19 @@ wrdata hold.txt v(out) v(xdut.SP)
 * ---------------------------------------------------------------
 * This start is checked from 500 us on against the settled level of the
 * discharged start, so it stops at 600 us instead of running to 1.5 ms.
-alterparam precharge = 1
+* Its points are kept from 0, so that the post step sees OUT and CMC at
+* the supply where the ramp ends.
 reset
-tran 10n 600u 490u
-wrdata hold_pre.txt v(out)
+alter rclout = 100
+alter rclcmc = 100
+stop when time > 10u
+tran 10n 600u
+alter rclout = 1e15
+alter rclcmc = 1e15
+delete all
+resume
+rusage time
+wrdata hold_pre.txt v(out) v(xdut.CMC) v(vdd)
 .endc
 
 .end

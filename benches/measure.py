@@ -288,12 +288,35 @@ def measure_ripple(data, signal, span):
     return {"ripple_mvpp": 1e3 * (np.max(ripple) - np.min(ripple))}
 
 
-def measure_hold(data, signal, check_from, span, precharged=None):
+def precharge_drops(data, nodes, supply, ramp_end, tolerance):
+    """How far each node lies below the supply where the supply ramp ends.
+
+    A precharged start must begin with its nodes at the supply; a node
+    further than tolerance from it was not precharged.
+    """
+    time = data["time"]
+    if not time[0] <= ramp_end <= time[-1]:
+        raise MeasureError(f"precharged start: the ramp's end at {1e6 * ramp_end:g} us is "
+                           f"not covered by the data [{time[0]:g}, {time[-1]:g}] s")
+    level = np.interp(ramp_end, time, column(data, supply))
+    drops = []
+    for node in nodes:
+        drop = level - np.interp(ramp_end, time, column(data, node))
+        if abs(drop) > tolerance:
+            raise MeasureError(f"precharged start: {node} lies {1e3 * drop:.4g} mV below "
+                               f"{supply} at {1e6 * ramp_end:g} us")
+        drops.append(1e3 * drop)
+    return drops
+
+
+def measure_hold(data, signal, check_from, span, precharged=None,
+                 cmc="v(xdut.CMC)", supply="v(vdd)", ramp_end=10e-6, tolerance=10e-3):
     """Start-up error of one or two starts, and the settled ripple.
 
     The settled level is the mean of the last span, or where the fitted tail
     heads if that lies further off. Each start's error is its largest
-    distance from either, from check_from to the end of its run.
+    distance from either, from check_from to the end of its run. A second,
+    precharged start must hold the signal and CMC at the supply at ramp_end.
     """
     time = data["time"]
     values = column(data, signal)
@@ -310,9 +333,14 @@ def measure_hold(data, signal, check_from, span, precharged=None):
         startup.append(1e3 * max(np.max(np.abs(checked - settled)),
                                  np.max(np.abs(checked - final))))
 
-    return {"startup_mv": startup,
-            "tail_mv": 1e3 * (final - settled),
-            **measure_ripple(data, signal, span)}
+    figures = {"startup_mv": startup,
+               "tail_mv": 1e3 * (final - settled),
+               **measure_ripple(data, signal, span)}
+    if precharged is not None:
+        out_drop, cmc_drop = precharge_drops(precharged, (signal, cmc), supply,
+                                             ramp_end, tolerance)
+        figures |= {"start_out_mv": out_drop, "start_cmc_mv": cmc_drop}
+    return figures
 
 
 # ---------------------------------------------------------------
@@ -565,6 +593,10 @@ def parse_arguments(argv):
     hold.add_argument("--signal", default="v(out)")
     hold.add_argument("--check-from", type=float, default=500e-6)
     hold.add_argument("--span", type=float, default=100e-6)
+    hold.add_argument("--cmc", default="v(xdut.CMC)")
+    hold.add_argument("--supply", default="v(vdd)")
+    hold.add_argument("--ramp-end", type=float, default=10e-6)
+    hold.add_argument("--precharge-tolerance", type=float, default=10e-3)
 
     step = commands.add_parser("step", help="transition time and overshoot of each edge")
     step.add_argument("file")
@@ -600,7 +632,8 @@ def run(arguments):
         if arguments.precharged:
             precharged = read_wrdata(arguments.precharged)
         return measure_hold(data, arguments.signal, arguments.check_from,
-                            arguments.span, precharged)
+                            arguments.span, precharged, arguments.cmc, arguments.supply,
+                            arguments.ramp_end, arguments.precharge_tolerance)
     if arguments.command == "step":
         return measure_step(data, arguments.signal, arguments.source,
                             arguments.settle, arguments.span, arguments.tolerance,

@@ -156,18 +156,59 @@ def test_hold_settled_run_reads_its_ripple(tmp_path):
     assert figures["ripple_mvpp"] == pytest.approx(2.2, rel=0.01)
 
 
+def precharged_run(stop, tail_mv, tail_us, out_drop_mv=0.4, cmc_drop_mv=0.2, seed=8):
+    """A precharged start: OUT and CMC below the 1.2 V supply by the drops
+    through the 10 us ramp, then OUT as in hold_run and CMC at 0.4 V."""
+    us = 1e-6
+    base_time, base_out = hold_run(stop, tail_mv, tail_us, seed=seed)
+    time = np.unique(np.concatenate((base_time, [10 * us, 10.05 * us])))
+    out = np.interp(time, base_time, base_out)
+    supply = np.minimum(1.2, 1.2 * time / (10 * us))
+    clamped = time <= 10.05 * us
+    out = np.where(clamped, supply - 1e-3 * out_drop_mv, out)
+    cmc = np.where(clamped, supply - 1e-3 * cmc_drop_mv, 0.4)
+    return {"time": time, "v(out)": out, "v(xdut.CMC)": cmc, "v(vdd)": supply}
+
+
 # The precharged start runs to 600 us only and is judged against the
 # level where the discharged start settles.
-@pytest.mark.parametrize("first, second", [(4, 8), (8, 4)])
-def test_hold_judges_both_starts(tmp_path, first, second):
+@pytest.mark.parametrize("first, second, out_drop, cmc_drop",
+                         [(4, 8, 0.4, 2.5), (8, 4, 2.5, 0.4)])
+def test_hold_judges_both_starts(tmp_path, first, second, out_drop, cmc_drop):
     time, out = hold_run(1500, first, 100)
-    short_time, short_out = hold_run(600, -second, 300, seed=8)
     path = write_wrdata(tmp_path / "hold.txt", {"time": time, "v(out)": out})
-    pre = write_wrdata(tmp_path / "hold_pre.txt", {"time": short_time, "v(out)": short_out})
+    pre = write_wrdata(tmp_path / "hold_pre.txt",
+                       precharged_run(600, -second, 300, out_drop, cmc_drop))
     result, figures = run_cli_all("hold", path, "--precharged", pre)
     assert result.returncode == 0, result.stderr
     assert figures["startup_mv"] == [pytest.approx(first + 0.2, rel=0.02),
                                      pytest.approx(second + 0.2, rel=0.02)]
+    assert figures["start_out_mv"] == [pytest.approx(out_drop, abs=1e-6)]
+    assert figures["start_cmc_mv"] == [pytest.approx(cmc_drop, abs=1e-6)]
+
+
+# The figures of a start whose .ic was lost to the supply ramp: OUT at
+# 0.832 V and CMC at 0.507 V where the ramp ends.
+@pytest.mark.parametrize("case", ["OUT discharged", "CMC discharged", "no CMC", "no supply",
+                                  "kept from 490 us"])
+def test_hold_precharge_missed_fails(tmp_path, case):
+    time, out = hold_run(1500, 4, 100)
+    path = write_wrdata(tmp_path / "hold.txt", {"time": time, "v(out)": out})
+    columns = precharged_run(600, 4, 300, out_drop_mv=1200 - 832 if case == "OUT discharged" else 0.4,
+                             cmc_drop_mv=1200 - 507 if case == "CMC discharged" else 0.2)
+    if case == "no CMC":
+        del columns["v(xdut.CMC)"]
+    if case == "no supply":
+        del columns["v(vdd)"]
+    if case == "kept from 490 us":
+        keep = columns["time"] >= 490e-6
+        columns = {name: values[keep] for name, values in columns.items()}
+    pre = write_wrdata(tmp_path / "hold_pre.txt", columns)
+    result = subprocess.run([sys.executable, str(SCRIPT), "hold", str(path), "--precharged", str(pre)],
+                            capture_output=True, text=True)
+    assert result.returncode != 0, case
+    assert "= " not in result.stdout
+    assert "error" in result.stderr
 
 
 @pytest.mark.parametrize("case", ["missing precharged", "short run", "precharged too short"])
@@ -176,8 +217,7 @@ def test_hold_bad_runs_fail(tmp_path, case):
     path = write_wrdata(tmp_path / "hold.txt", {"time": time, "v(out)": out})
     arguments = ["hold", path, "--precharged", tmp_path / "hold_pre.txt"]
     if case == "precharged too short":
-        short_time, short_out = hold_run(450, 5, 100)
-        write_wrdata(tmp_path / "hold_pre.txt", {"time": short_time, "v(out)": short_out})
+        write_wrdata(tmp_path / "hold_pre.txt", precharged_run(450, 5, 100))
     if case == "short run":
         arguments = arguments[:2]
     result = subprocess.run([sys.executable, str(SCRIPT), *map(str, arguments)],
