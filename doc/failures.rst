@@ -385,3 +385,159 @@ sweep, and the binding rows that they feed (offset, ripple, function)
 are met in the same run. A wider stage 4 would both speed DN and load
 DPB, but it is not drawn yet, so the miss stays listed in
 signoff/pending.
+
+17. Step edges at one or two phases of the dither
+-------------------------------------------------
+
+Seen: the step bench placed its eight edges 115.37 us apart. A copy of
+it that saved DP and DN (``signoff sim`` at tt_1p20V_27C on commit
+d5eee34) met the dither at 0.45, 0.18, 0.50 and 0.18 of its 1.32 us
+period on the rising edges and at 0.28, 0.65, 0.26 and 0.65 on the
+falling ones, counted from a rise of DP. The falling overshoot read
+7.70, 9.40, 7.52 and 9.40 mV, two values twice each. On the same commit
+the bench read 8.77 mV rising (the first edge, after start-up) and
+4.17 mV falling at ss_1p08V_0C, and 0.95 and 0.42 mV at ff_1p08V_70C.
+
+Cause: the common-mode dither runs free, and each edge restarts it, so
+the phase that an edge meets is set by the time since the edge before.
+A fixed spacing repeats one or two phases in each direction. A spacing
+swept by a fixed amount does not cure this with four edges a direction,
+because the period is 0.9 us at ff_1p32V_70C and 1.9 us at ss_1p08V_0C.
+A random search over the spacings of eight edges found no set that
+leaves less than 0.64 of the period unmet in either direction at every
+period from 0.4 to 2 us.
+
+Fix: benches/step.sp places each edge during the run. Its control block
+stops 2 us before an edge is due, takes the dither period and the last
+rise of DP from the 10 us before, and starts edge k (k - 0.5)/8 of a
+period after a rise of DP. The rising edges thus meet the dither at
+1/16, 5/16, 9/16 and 13/16 of its period and the falling ones at 3/16,
+7/16, 11/16 and 15/16. Each edge is a 1 us ramp of its own PWL source,
+set with alter. Each level is still taken 100 to 110 us after its edge,
+and the run stops 110.5 us after the last edge, at 985 to 993 us
+instead of 1023 us. measure.py step prints each edge's phase, the time
+from the end of the output stage's last push (push_ns) and the period
+(dither_us), and fails a run that leaves more than half the period
+unmet in either direction. The table below gives the worst edge of
+each direction from ``signoff sim signoff/kombuf.toml step hold
+--corner tt_1p20V_27C,ss_1p08V_0C,ff_1p32V_70C,ff_1p08V_70C,fs_1p08V_70C
+-j 2`` on commit d33742e. Every phase came within 0.012 of its target.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 20 20 20
+
+   * - Corner
+     - Dither period
+     - Worst rising overshoot
+     - Worst falling overshoot
+     - Longest rise time
+   * - tt_1p20V_27C
+     - 1.32 us
+     - 2.22 mV at 0.56
+     - 9.37 mV at 0.68
+     - 4.88 us
+   * - ss_1p08V_0C
+     - 1.91 us
+     - 8.84 mV at 0.06
+     - 8.92 mV at 0.19
+     - 6.70 us
+   * - ff_1p32V_70C
+     - 0.89 to 0.91 us
+     - 10.07 mV at 0.05
+     - 7.11 mV at 0.93
+     - 4.44 us
+   * - ff_1p08V_70C
+     - 1.03 to 1.05 us
+     - 0.94 mV at 0.06
+     - 5.25 mV at 0.69
+     - 7.06 us
+   * - fs_1p08V_70C
+     - 1.16 to 1.19 us
+     - 3.41 mV at 0.56
+     - 2.63 mV at 0.94
+     - 9.30 us
+
+The former bench missed the worst falling edge at ss_1p08V_0C (4.17
+against 8.92 mV) and at ff_1p08V_70C (0.42 against 5.25 mV). The step
+run took 184 to 291 CPU-seconds over the corners. The former bench on
+commit d5eee34 took 254, 192 and 304 s at tt_1p20V_27C, ss_1p08V_0C
+and ff_1p08V_70C, where the new one took 245, 184 and 291 s.
+
+18. Precharged start that was not precharged
+--------------------------------------------
+
+Seen: the second start of the hold bench set OUT and CMC to VDD with an
+.ic. A copy of that start that kept its points from 0 (``signoff sim``
+at tt_1p20V_27C on commit d5eee34) read OUT at 0.865 V and CMC at
+0.819 V after 1 us, and 0.832 V and 0.507 V where the supply ramp ends
+at 10 us, against 1.2 V.
+
+Cause: the .ic applies to the initial operating point, which is solved
+with VDD at 0. From t = 0 both nets are free, and they discharge
+through the PMOS junctions into the unpowered rail before the supply
+comes up.
+
+Fix: the second start holds OUT and CMC at a copy of the supply ramp
+through 100 Ohm clamps, and its control block opens them (1e15 Ohm, as
+in the first start) at the first point after 10 us. The CMC clamp joins
+the flattened net name xdut.CMC, which is the extracted net itself: the
+run lists a single node xdut.cmc. The start's points are kept from 0,
+and measure.py hold fails a precharged start whose OUT or CMC lies more
+than 10 mV from the supply at 10 us, and prints both drops
+(start_out_mv, start_cmc_mv). In the run of item 17 on commit d33742e
+OUT lay 0.54 to 0.66 mV and CMC 0.36 to 0.50 mV below the supply there,
+and the two starts gave start-up figures within 0.5 uV of each other at
+every corner (0.273 mV at tt_1p20V_27C, 0.506 mV at fs_1p08V_70C). The
+precharged OUT stays within 1 mV of the settled level from 58 us on at
+every corner, and its figure from 300 us equals its figure from 500 us.
+The hold run took 408 to 694 CPU-seconds over the corners, 546 s at
+tt_1p20V_27C.
+
+19. Simulator stop with a coarse time step
+------------------------------------------
+
+Seen: a 300 mVpk, 100 Hz sine about 0.6 V through 100 kOhm into the
+extracted kombuf with 50 pF, after the benches' 10 us supply ramp, was
+run with ``.tran 200n 300u`` under the project's options (method=gear
+reltol=1e-4 klu rshunt=1e12) through ``signoff sim`` of a scratch
+configuration that includes signoff/kombuf.toml, on commit d5eee34. At
+tt_1p20V_27C ngspice stopped at 89.8 us with "Timestep too small; time
+= 8.97786e-05, timestep = 2.5e-19: trouble with node "in"". At
+ff_1p08V_70C the same deck ran 1 ms. The deck held these lines::
+
+   vdd  vdd 0 pwl(0 0 10u {vdd})
+   vsrc src 0 sin(0.6 0.3 100)
+   rsrc src in 100k
+   xdut in out vdd 0 kombuf
+   cload out 0 50p
+   .save v(out) v(src)
+   .tran 200n 300u
+
+Cause: without a fourth field, .tran limits the step to the print
+step, here 200 ns. Between two sweeps of the dither both chains sit
+still while CMC ramps, so the step grows toward that limit. The last
+accepted step was 163 ns long, taken with both chains high and SP about
+4 mV above the lower trip point. A Newton iterate of the next step
+turned NaN (with ``set ngdebug`` ngspice reports "node in is nan"), and
+no shorter step converged, down to 2.5e-19 s. The same stop came with
+method=trap (at 171.9 us), with Sparse in place of KLU (72.5 us),
+without the shunt (rshunt=1e20, 95.2 us), with itl4=100 (unchanged) and
+with ideal resistors in place of the rhigh units (143.3 us), so neither
+the integration method, the solver, the shunt nor the rhigh model is
+the cause. The MOS and rhigh models run through ngspice's OSDI
+interface, which evaluates each device at the last Newton iterate
+(src/osdi/osdiload.c of ngspice), so a retry after a NaN iterate starts
+from NaN again. That last point is read from the ngspice source and was
+not measured.
+
+Fix: no option was found that removes the stop, so the step is limited
+instead. With a 20 ns print step (``.tran 20n 1m``) the deck completed
+1 ms at all five locked corners, taking 181 to 336 CPU-seconds per
+simulated millisecond, and ``.tran 200n 300u 0 20n`` completed at
+tt_1p20V_27C. The stop is a chance event at one sweep, so a longer
+limit is not safe even where it completes: a 50 ns limit stopped at
+47.2 us at tt_1p20V_27C, while a 100 ns limit ran the 300 us there.
+The benches of this project take 10 ns steps. A bench of kombuf must
+therefore limit the step to 20 ns or less, either with the print step
+or with the fourth field of .tran.
