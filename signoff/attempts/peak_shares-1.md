@@ -46,4 +46,4 @@ Kept: THD at fs_1p08V_70C fell from 5.93 % to 0.43 % and every binding
 row is met at the five corners. peak_shares is still missed at
 ff_1p08V_70C and fs_1p08V_70C, because the common-mode dither gives the
 pull-down state most of the time that the push leaves, in the ratio of
-the extractor's currents at the peak's CMC (doc/failures.rst, item 18).
+the extractor's currents at the peak's CMC (doc/failures.rst, item 21).
