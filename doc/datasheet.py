@@ -29,7 +29,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "doc"))
 
-from measure import MeasureError, printed_figures, read_wrdata, window  # noqa: E402
+from measure import MeasureError, printed_figures, read_wrdata, source_edges, window  # noqa: E402
 from results import limit_text, margin  # noqa: E402
 
 LOCKED = "kombuf"
@@ -38,7 +38,7 @@ OUTPUT_STAGE = "kombuf_out"
 THD_AMPLITUDE_MVPK = 300
 OUT_VOLTS = (0.3, 0.6, 0.9)
 HOLD_WINDOW = (1450e-6, 1456e-6)
-STEP_EDGES_US = (561.48, 676.85)    # a rising and a falling edge of the step bench
+STEP_EDGES_SHOWN = (5, 6)    # a rising and a falling edge of the step bench, counted from 1
 FIGURE_SIZE = (5, 3.5)
 DPI = 100
 COLOURS = ("C0", "C3", "C2", "C1", "C4")
@@ -556,7 +556,12 @@ def plot_steps(run, limit, path):
     figure, axes = plt.subplots(1, 2, figsize=FIGURE_SIZE, sharey=True)
     for corner in run.corners:
         data = run.step_wave(corner)
-        for axis, start in zip(axes, STEP_EDGES_US):
+        edges = source_edges(data["time"], data["v(src)"]) if "v(src)" in data else []
+        if len(edges) < max(STEP_EDGES_SHOWN):
+            raise SheetError(f"step at {corner}: {len(edges)} source edges, "
+                             f"edge {max(STEP_EDGES_SHOWN)} is shown")
+        for axis, number in zip(axes, STEP_EDGES_SHOWN):
+            start = 1e6 * edges[number - 1][0]
             try:
                 time, values = window(data["time"], data["v(out)"], 1e-6 * (start - 5), 1e-6 * (start + 35))
             except MeasureError as error:
@@ -808,10 +813,11 @@ def compose(run, staging, out):
                      f" {run_text}. The open circles are the THD sweep of doc/thd_sweep.csv (tag extracted,"
                      " made by make thd-sweep outside CI, whose first lines name its commits)."),
         heading("6.2 Step response", "~"),
-        paragraph("The step bench moves the source by 100 mV about 0.6 V eight times, and the edges fall at"
-                  " different phases of the dither. The figure shows the rising edge at"
-                  f" {STEP_EDGES_US[0]:g} us and the falling edge at {STEP_EDGES_US[1]:g} us at each corner. The"
-                  " rows table holds the worst transition time and overshoot over all eight edges."),
+        paragraph("The step bench moves the source by 100 mV about 0.6 V eight times, each edge placed at its"
+                  " own eighth of the dither period. The figure shows the rising edge"
+                  f" {STEP_EDGES_SHOWN[0]} and the falling edge {STEP_EDGES_SHOWN[1]} at each corner, from the"
+                  " times where the source moves. The rows table holds the worst transition time and overshoot"
+                  " over all eight edges."),
         figure_block(names["step"], f"Figure 2. Step response (tag extracted), from {run_text}. The dashed"
                      f" lines lie {overshoot_spec['max']:g} mV beyond the ideal levels of +-50 mV. The overshoot"
                      " row measures from the settled level, which the gain error puts a few millivolts inside."),
