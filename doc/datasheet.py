@@ -769,6 +769,19 @@ def compose(run, staging, out):
                ["load capacitance", "", f"{load * 1e12:g}", "", "pF"]]),
         paragraph("Every row is held at the locked corners given in the table below."),
         corner_table(run.locked),
+        heading("3.1 Simulation in a system bench", "~"),
+        paragraph("kombuf switches its detector chains within a few nanoseconds twice in every period of its"
+                  " common-mode dither (0.9 to 1.9 us over the locked corners), however slowly its input moves,"
+                  " so a transient of kombuf must take short steps throughout. With a 200 ns print step"
+                  " ngspice stopped with \"Timestep too small\" after 89.8 us of a 100 Hz sine at"
+                  " tt_1p20V_27C. The settings in the table below completed a 300 mVpk, 100 Hz sine from a"
+                  " 100 kOhm source into 50 pF over 1 ms at each of the five locked corners on the extracted"
+                  " core (tag extracted, signoff sim of the deck of doc/failures.rst, item 19, at commit"
+                  " d5eee34). Such a run takes 3 to 6 CPU-minutes per simulated millisecond on one core."),
+        table(["Setting", "Value"],
+              [["options", "method=gear reltol=1e-4 klu rshunt=1e12"],
+               ["largest time step", "20 ns, as the print step (.tran 20n TSTOP) or as TMAX"],
+               ["saved nets", "only those that the bench reads, because every accepted step is stored"]]),
         heading("4. Sign-off run"),
         paragraph(f"Every figure of this datasheet but the noise budget (section 6.6) comes from one run of"
                   f" {run_text}, which runs ``signoff run`` on each configuration in signoff/. Each table and"
