@@ -15,8 +15,11 @@ of the layout and extraction plan, which read the kit's rules, PCells
 and decks. Findings 15 to 21 come from a third review of the drawn
 core, which ran its extraction outside the locked corners (commit
 badf76f) and read its netlists, benches, layout scripts and CI
-outputs. The table below keeps each finding with the test or run that
-now covers it in this project. The skew of finding 7
+outputs. Findings 22 to 27 come from a fourth review, which ran the
+extracted core of commit eaf5eea at the vertices of the ranges that no
+locked corner or crossing covered and from a 0.6 V supply, and read
+its benches, measurements and model. The table below keeps each
+finding with the test or run that now covers it in this project. The skew of finding 7
 and the S*t_dec of finding 11 come from ``make blocks`` in the CI run of
 commit 0ba211b (``CI=true bash .ci/run``), and the overshoot spread of
 finding 11 from the CI run of commit b19b1bb, which simulated the
@@ -35,7 +38,8 @@ netlists of commit 923bf1c.
      - The offset row read a figure from the hold bench, which never
        printed it, so the row would fail as missing at every landing.
      - serious
-     - The row reads offset.offset_mv from a 0.3 ms offset bench.
+     - The row reads offset.offset_mv from a short offset bench of its
+       own.
      - benches/offset.sp, the offset row over 30 samples in
        ``signoff run``
    * - 2
@@ -221,6 +225,65 @@ netlists of commit 923bf1c.
      - The README and the datasheet give the hold bench's power at
        every locked corner; the power row binds at tt alone.
      - the datasheet's section 5.3, the README results
+   * - 22
+     - THD at fs, 1.08 V, 70 C with best-case passives is 5.93 %: CMC
+       sits at 0.18 to 0.20 V at the positive peak, where the extractor
+       pulls down 60 to 62 % of the time and the output pushes 38 to
+       40 %, so states 00 and 01 never come.
+     - serious
+     - The corner is locked as fs_1p08V_70C. The first stage is chosen
+       for the trip point nearest half the supply (0.494 V at fs against
+       0.428 V), which raises CMC at the peak and cuts the network's and
+       the load's needs; the pull-down is sized over the loop's CMC span
+       at five corners (doc/failures.rst, item 20). The budgets are
+       worked through again in section 3 below. The shares stay above
+       0.7 at two corners (item 21, signoff/pending).
+     - the thd row and the peak_shares row at fs_1p08V_70C, make
+       pvt-map (doc/crossings.rst, section 6)
+   * - 23
+     - From a 0.6 V supply the unchanged core gives 13 % THD with
+       150 mVpk about 0.3 V, because CMC sits at 0.12 V at the peak.
+     - minor here
+     - None asked. The trip point now sits at 0.46 to 0.50 of the
+       supply at the locked corners, which centres the CMC span at any
+       supply; the core was not run from 0.6 V again.
+     - nothing yet
+   * - 24
+     - The step bench's edges meet one or two phases of the dither a
+       direction, so the worst figure at ss comes from one edge.
+     - minor
+     - Each edge is placed during the run at its own eighth of the
+       dither period, measured from DP just before it, and each edge's
+       phase is printed (doc/failures.rst, item 17).
+     - tests/test_measure.py (known phases, both orders), the overshoot
+       row, phase_gap_rise and phase_gap_fall in the step bench
+   * - 25
+     - The precharged start of the hold bench is not precharged, because
+       its .ic applies while VDD is 0.
+     - minor
+     - OUT and CMC are clamped to a copy of the supply ramp through
+       100 Ohm and released at 10 us; the measurement checks them at
+       the supply there (doc/failures.rst, item 18).
+     - tests/test_measure.py (start_out_mv, start_cmc_mv), the startup
+       row with both starts
+   * - 26
+     - The THD sweep and its curve predate the output stage's resizing,
+       this document gave the offset bench's old window, and the model's
+       two share figures always add to one.
+     - minor
+     - The sweep is run again on the final design, the window is no
+       longer quoted here, and the model prints model_peak_shares, the
+       same figure as the thd bench's peak_shares.
+     - doc/thd_sweep.csv (its first lines name its commit),
+       tests/test_model.py
+   * - 27
+     - A 100 Hz sine run with a 200 ns print step stops with "Timestep
+       too small" at IN on the extracted core.
+     - minor
+     - No option removes it; the datasheet gives the options and the
+       20 ns step with which a slow sine completed at every locked
+       corner (doc/failures.rst, item 19).
+     - the datasheet's section 3.1
 
 
 2. Measurements behind the findings
@@ -273,3 +336,107 @@ changed no bench or netlist either, 30.1 minutes and 185 CPU-minutes
 spreads from 168 to 185 CPU-minutes between runs, and the larger figure
 is over the 180 that a 2-core machine allows (signoff/pending,
 ci_cpu_time).
+
+
+3. Budgets after the trip point change
+--------------------------------------
+
+Finding 22 changed the first stage's trip point, which is an
+architecture change, so the budgets of the plan's sections 2 and 4
+were worked through again on the drawn core of commit 2dcbb66. The
+first stage's PMOS went from 1.2/6 to 2.0/4 um and the extractor's
+pull-down from 0.15/6 to 0.2/9 um; the arms, the output stage and Ccm
+are unchanged. The loop holds SP at the trip point, so CMC =
+(VT - a*IN)/(1 - a) spans 0.33 V for IN from 0.3 to 0.9 V at
+a = 0.357, and the trip point places that span.
+
+The table below gives, at each locked corner, the trip point of the
+sizing tables, the CMC span that sizing/size.py computes from it, the
+CMC that the extracted thd run holds about each peak, and the loop's
+shares at the positive peak from the formula of doc/failures.rst,
+item 21, against the thd bench's peak_shares. The runs are ``signoff
+sim`` of the thd deck with CMC, DP and DN saved, and of
+signoff/kombuf.toml (thd).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VT (V)
+     - CMC at peak and trough, formula (V)
+     - CMC at peak and trough, extracted (V)
+     - Shares at the peak, formula
+     - peak_shares, extracted
+   * - tt_1p20V_27C
+     - 0.576
+     - 0.396, 0.730
+     - 0.395 to 0.440, 0.704 to 0.750
+     - 0.67
+     - 0.651
+   * - ss_1p08V_0C
+     - 0.499
+     - 0.277, 0.610
+     - not saved
+     - 0.73
+     - 0.693
+   * - ff_1p32V_70C
+     - 0.665
+     - 0.534, 0.868
+     - not saved
+     - 0.65
+     - 0.635
+   * - ff_1p08V_70C
+     - 0.529
+     - 0.323, 0.656
+     - 0.318 to 0.343, 0.621 to 0.651
+     - 0.90
+     - 0.871
+   * - fs_1p08V_70C
+     - 0.494
+     - 0.269, 0.602
+     - 0.264 to 0.285, 0.566 to 0.596
+     - 0.99
+     - 0.950
+
+At the low supply CMC now spans 0.26 to 0.66 V, so the pull-down keeps
+at least 0.26 V and the pull-up 0.42 V across it. At 1.32 V the span
+moves up to 0.53 to 0.87 V, where the pull-up keeps 0.45 V and the
+pull-down reaches 1.97 uA in the tables, inside the 2 uA limit at ff.
+The shares budget of 0.7 is still missed at ff_1p08V_70C and
+fs_1p08V_70C, for the reason of doc/failures.rst, item 21, and
+signoff/pending lists it.
+
+The other budgets that the change touches were measured on the same
+commit at the typical corner (``signoff sim signoff/kombuf.toml psrr
+noise offset --corner tt_1p20V_27C --samples 30``, and hold).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Budget
+     - Before (CI run of commit b3d7483)
+     - After (commit 2dcbb66)
+     - Reason
+   * - Supply power at tt
+     - 5.04 uW
+     - 6.84 uW
+     - each first stage's crowbar current rose from 1.14 to 1.75 uA
+   * - Offset, 30 samples
+     - -18.98 mV
+     - -18.93 mV
+     - the mean moved to -1.3 mV as VT came to the input's 0.6 V; sigma
+       rose to 5.87 mV
+   * - Input noise (estimate)
+     - 69.2 uVrms
+     - 67.6 uVrms
+     - the first stages' flicker noise stays the main part; the rhigh
+       arms give 7.2 uVrms
+   * - PSRR at tt
+     - 33.9 dB
+     - 32.8 dB
+     - not split by mechanism here; the stretch row stays listed
+   * - Skew of DPB against DN at ss
+     - 5.44 ns
+     - 8.03 ns
+     - DN drives the larger pull-down gate (1.8 against 0.9 um2)
+       through stage 4; not separated from the first stage's change
