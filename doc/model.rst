@@ -94,6 +94,14 @@ in hold. ``make budget`` sets them against the rows of the same sign-off
 run, with the offset and noise by source (model/budget.py,
 model/sources.py).
 
+It also prints model_peak_shares, the time that states 11 (the
+extractor's pull-down) and 10 (the output's push) take over the tenth
+of the period about the positive peak of the 300 mVpk sine, which is
+the thd bench's peak_shares on the transistors. With ``--no-thd`` the
+bench makes the four block runs and the predictions without the thd
+run of the core; ``make pvt-map`` runs it so at every vertex of the
+ranges (doc/crossings.rst, section 6).
+
 4. Known deviations
 -------------------
 
