@@ -114,10 +114,11 @@ The other targets are listed below.
 | `make layout`                 | draws the four leaves and the core into build/gds/      |
 | `make drc`, `make lvs`        | the kit's KLayout DRC deck, and Magic and netgen LVS, on every drawn cell |
 | `make pex`                    | Magic's capacitance extraction of every drawn cell into build/extracted/ |
-| `make sim CORNER=slow`        | one corner's benches (`typ`, `slow`, `fast`, `fastlow`), on the extracted core by default or with `VIEW=schematic` |
+| `make sim CORNER=slow`        | one corner's benches (`typ`, `slow`, `fast`, `fastlow`, `skew`), on the extracted core by default or with `VIEW=schematic` |
 | `make blocks`                 | the four block benches at every corner                  |
 | `make schematic-rows`         | every row bench on the schematic, which `make results` sets beside the extracted figures |
 | `make crossings`              | the benches once at the six crossings of the ranges that are not locked corners, on the extracted core, outside CI (doc/crossings.rst) |
+| `make pvt-map`                | the model's THD at 300 mVpk at the 36 vertices of the ranges from block runs at each, then the thd bench at the model's five worst and 10 mismatch samples at the worst, outside CI (doc/crossings.rst, section 6) |
 | `make budget`                 | the error and noise budget by source at every corner, from the model bench and rows of the last `make test` |
 | `make datasheet`              | doc/datasheet.rst and its curves from the last `make test` |
 | `make thd-sweep`              | THD against amplitude (50 to 500 mVpk) at the three corners on the extracted core, beside the model, outside CI (doc/thd_sweep.csv) |
@@ -159,7 +160,7 @@ reason, and CI prints that list.
 | doc/crossings.rst      | the figures at the six crossings of the ranges |
 | doc/design_review.rst  | the review findings and the test covering each  |
 | doc/failures.rst       | the design failures met, with cause and fix     |
-| doc/*.png              | one thd period, the dither in hold, and I_out against OUT, made by `make plots`; the core (doc/layout.png) |
+| doc/*.png              | one thd period, the dither in hold, and I_out against OUT, made by `make plots`; the THD map of `make pvt-map` (doc/pvt_map.png); the core (doc/layout.png) |
 
 `make results` writes the table of section 2 from the last `signoff
 run`, and `make plots` the curves, each naming the commit it ran on.
