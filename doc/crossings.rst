@@ -360,18 +360,18 @@ peak, and the loop can no longer follow the source there.
 ~~~~~~~~~~~~~
 
 The figures below come from the first step of ``make pvt-map`` on commit
-af427d3, with no uncommitted change under spice/, benches/, layout/,
+1bff867, with no uncommitted change under spice/, benches/, layout/,
 model/ or crossings/, which ran::
 
    signoff sim crossings/kombuf_pvt_map.toml map
      --corner $(python3 model/pvt_map.py corners crossings/kombuf_pvt_map.toml)
      -j 3 --out build/pvt_map/map
 
-on three cores beside other jobs, in 779 s of wall time and 35.2
-CPU-minutes (34.9 user, 0.2 system), about 59 CPU-seconds a vertex. The
-step writes the map to build/pvt_map/map.csv and doc/pvt_map.png, each
-naming its commit. The table below gives model THD in % at each vertex,
-with the peak shares in parentheses.
+on three cores beside other jobs, in 523 s of wall time and 23.2
+CPU-minutes (23.0 user, 0.2 system). The step writes the map to
+build/pvt_map/map.csv and doc/pvt_map.png, each naming its commit. The
+table below gives model THD in % at each vertex, with the peak shares
+in parentheses.
 
 .. list-table::
    :header-rows: 1
@@ -385,78 +385,82 @@ with the peak shares in parentheses.
      - 1.32 V, 70 C
    * - tt
      - typ
-     - 0.264 (0.80)
-     - 0.597 (0.91)
-     - 0.380 (0.62)
-     - 0.464 (0.68)
+     - 0.202 (0.73)
+     - 0.219 (0.81)
+     - 0.235 (0.57)
+     - 0.234 (0.61)
    * - ss
      - bcs
-     - 0.504 (0.86)
-     - 1.94 (1.00)
-     - 0.544 (0.64)
-     - 0.638 (0.71)
+     - 0.263 (0.79)
+     - 0.625 (0.92)
+     - 0.328 (0.59)
+     - 0.274 (0.64)
    * - ss
      - wcs
-     - 0.288 (0.74)
-     - 0.470 (0.86)
-     - 0.395 (0.60)
-     - 0.475 (0.65)
-   * - ff
-     - bcs
-     - 0.296 (0.86)
-     - 0.736 (0.99)
-     - 0.369 (0.66)
-     - 0.455 (0.72)
-   * - ff
-     - wcs
-     - 0.190 (0.77)
+     - 0.229 (0.69)
+     - 0.247 (0.78)
      - no figure
-     - 0.262 (0.63)
-     - 0.320 (0.67)
+     - 0.271 (0.59)
+   * - ff
+     - bcs
+     - 0.17 (0.77)
+     - 0.217 (0.87)
+     - 0.208 (0.59)
+     - 0.162 (0.63)
+   * - ff
+     - wcs
+     - 0.154 (0.70)
+     - 0.163 (0.77)
+     - no figure
+     - no figure
    * - sf
      - bcs
-     - 0.336 (0.81)
-     - 0.857 (0.94)
-     - 0.466 (0.64)
-     - 0.548 (0.69)
+     - 0.236 (0.75)
+     - 0.263 (0.85)
+     - 0.25 (0.59)
+     - no figure
    * - sf
      - wcs
-     - 0.278 (0.73)
-     - 0.331 (0.81)
-     - 0.337 (0.61)
-     - 0.415 (0.65)
+     - 0.218 (0.68)
+     - 0.212 (0.75)
+     - 0.2 (0.57)
+     - 0.21 (0.59)
    * - fs
      - bcs
-     - 0.663 (0.92)
-     - 5.77 (1.00)
-     - 0.424 (0.67)
-     - 0.532 (0.74)
+     - no figure
+     - 0.538 (0.95)
+     - 0.268 (0.60)
+     - 0.245 (0.65)
    * - fs
      - wcs
-     - 0.223 (0.81)
-     - 0.497 (0.92)
-     - 0.306 (0.63)
-     - 0.370 (0.68)
+     - 0.164 (0.72)
+     - 0.182 (0.80)
+     - no figure
+     - no figure
 
 .. figure:: pvt_map.png
    :width: 60 %
 
    Model THD at 300 mVpk, 1 kHz at every vertex (``make pvt-map``,
-   commit af427d3).
+   commit 1bff867).
 
-Model THD exceeds 1 % at two vertices, fs_1p08V_70C_bcs (5.77 %) and
-ss_1p08V_70C_bcs (1.94 %). Both are at the low supply and hot with bcs
-passives, and both have peak shares of 1.00. Every vertex at 1.08 V and
-70 C with bcs passives has peak shares of 0.93 or more. With the other
-conditions held, 70 C gives more THD than 0 C, and bcs passives more
-than wcs, at every vertex of the map.
+Model THD is 0.625 % or less at every vertex with a figure. The highest
+figures lie at 1.08 V and 70 C with bcs passives, ss_1p08V_70C_bcs
+(0.625 %) and fs_1p08V_70C_bcs (0.538 %), where the peak shares reach
+0.92 and 0.95. The trip point of commit 527dc4a (doc/failures.rst,
+item 20) took those two vertices from 1.94 % and 5.77 % in the map of
+commit af427d3.
 
-At ff_1p08V_70C_wcs the det deck failed with "the downward fine sweep of
-chain N left its grid three times", so the map has no figure there and
-``make pvt-map`` ends with an error. The failure repeats in a det run of
-its own at that vertex. A diagnosis run with the Sparse solver in place
-of KLU, outside the map, completed the det deck but gave chain N a dead
-zone of -9.3 uV, which the model refuses.
+Seven vertices have no model figure, because the det deck failed there
+and the model needs its figures. At ss_1p32V_0C_wcs, sf_1p32V_70C_bcs and
+fs_1p08V_0C_bcs it gave chain P a negative dead zone (-5.3, -28.5 and
+-0.89 uV), which the model refuses. At ff_1p32V_0C_wcs and
+fs_1p32V_0C_wcs chain P's fine sweep missed the 90 % point ("measure
+in_up find(AT): out of interval"), and at ff_1p32V_70C_wcs and
+fs_1p32V_70C_wcs it left its grid three times. The fine DC sweeps can
+follow another solution at the high supply (doc/failures.rst, item 15),
+and signoff/pending lists the seven (pvt_map_det). Section 6.3 gives the
+transistors' THD at each of them, so every vertex has a figure.
 
 6.2 Transistors at the worst vertices
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -464,69 +468,114 @@ zone of -9.3 uV, which the model refuses.
 The second step of ``make pvt-map`` reads the map table and runs the thd
 bench on the extracted core at the five vertices of highest model THD,
 and 10 fixed-seed mismatch samples (seeds 1 to 10) at the worst of
-them. ff_1p08V_70C_wcs, which has no model figure, is not a candidate.
-Commit 52ece5c, which differs from af427d3 in model/pvt_map.py,
-mk/pvt_map.mk and their tests only, ran::
+them. The same commit ran::
 
    signoff sim crossings/kombuf_pvt_map.toml thd
-     --corner fs_1p08V_70C_bcs,ss_1p08V_70C_bcs,sf_1p08V_70C_bcs,ff_1p08V_70C_bcs,fs_1p08V_0C_bcs
+     --corner ss_1p08V_70C_bcs,fs_1p08V_70C_bcs,ss_1p32V_0C_bcs,ss_1p32V_70C_bcs,ss_1p32V_70C_wcs
      -j 3 --out build/pvt_map/thd
-   signoff sim crossings/kombuf_pvt_map.toml thd --corner fs_1p08V_70C_bcs
+   signoff sim crossings/kombuf_pvt_map.toml thd --corner ss_1p08V_70C_bcs
      --samples 10 -j 3 --out build/pvt_map/samples
 
-in 1973 s of wall time and 74.9 CPU-minutes, and wrote
+in 2044 s of wall time and 83.5 CPU-minutes beside other jobs, and wrote
 build/pvt_map/worst.csv and build/pvt_map/samples.csv. The table below
-sets the transistors' THD against the model at the five vertices. The
-model error is 20 log10 of the model's THD over the transistors'.
+sets the transistors' THD and peak shares against the model's at the
+five vertices. The model error is 20 log10 of the model's THD over the
+transistors'.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 17 17 17 19
+   :widths: 26 14 14 14 16 16
 
    * - Vertex
      - Model THD, %
      - Transistor THD, %
      - Model error, dB
      - Model peak shares
-   * - fs_1p08V_70C_bcs
-     - 5.77
-     - 5.93
-     - -0.23
-     - 1.00
+     - Transistor peak shares
    * - ss_1p08V_70C_bcs
-     - 1.94
-     - 2.17
-     - -0.97
-     - 1.00
-   * - sf_1p08V_70C_bcs
-     - 0.857
-     - 0.656
-     - +2.33
-     - 0.94
-   * - ff_1p08V_70C_bcs
-     - 0.736
-     - 0.597
-     - +1.81
-     - 0.99
+     - 0.625
+     - 0.448
+     - +2.89
+     - 0.924
+     - 0.930
+   * - fs_1p08V_70C_bcs
+     - 0.538
+     - 0.428
+     - +1.99
+     - 0.948
+     - 0.950
+   * - ss_1p32V_0C_bcs
+     - 0.328
+     - 0.225
+     - +3.26
+     - 0.591
+     - 0.593
+   * - ss_1p32V_70C_bcs
+     - 0.274
+     - 0.172
+     - +4.07
+     - 0.638
+     - 0.640
+   * - ss_1p32V_70C_wcs
+     - 0.271
+     - 0.214
+     - +2.06
+     - 0.592
+     - 0.595
+
+Every transistor figure is met, 0.448 % at most. fs_1p08V_70C_bcs is the
+locked corner fs_1p08V_70C. The model reads high at all five, by 2.0 to
+4.1 dB. Its error exceeds the 3 dB of the model_thd row at
+ss_1p32V_0C_bcs and ss_1p32V_70C_bcs, two vertices that are not locked
+corners, where the transistors read 0.23 and 0.17 %. The model's peak
+shares lie within 0.006 of the transistors' at all five.
+
+6.3 Transistors at the vertices without a model figure
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The thd bench was run on the extracted core of the same commit at the
+seven vertices of section 6.1 that have no model figure::
+
+   signoff sim crossings/kombuf_pvt_map.toml thd
+     --corner ss_1p32V_0C_wcs,ff_1p32V_0C_wcs,ff_1p32V_70C_wcs,sf_1p32V_70C_bcs,fs_1p08V_0C_bcs,fs_1p32V_0C_wcs,fs_1p32V_70C_wcs
+     -j 3 --out build/pvt_map/unmapped
+
+The table below gives the figures. Every one is met.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20
+
+   * - Vertex
+     - THD, %
+     - peak_shares
+   * - ss_1p32V_0C_wcs
+     - 0.220
+     - 0.559
+   * - ff_1p32V_0C_wcs
+     - 0.175
+     - 0.570
+   * - ff_1p32V_70C_wcs
+     - 0.157
+     - 0.596
+   * - sf_1p32V_70C_bcs
+     - 0.132
+     - 0.628
    * - fs_1p08V_0C_bcs
-     - 0.663
-     - 0.540
-     - +1.78
-     - 0.92
+     - 0.193
+     - 0.821
+   * - fs_1p32V_0C_wcs
+     - 0.203
+     - 0.569
+   * - fs_1p32V_70C_wcs
+     - 0.194
+     - 0.604
 
-fs_1p08V_70C_bcs is the locked corner fs_1p08V_70C. The thd row's 1 %
-is missed there (5.93 %) and at ss_1p08V_70C_bcs (2.17 %), which is
-neither a locked corner nor one of the crossings of section 1. The
-model's error at the five vertices lies from -0.97 to +2.33 dB, within
-the 3 dB of the model_thd row. It reads low at the two vertices whose
-peak shares are 1 and high at the other three. The thd bench of commit
-52ece5c prints no peak shares, so none is given for the transistors.
-
-6.3 Mismatch at the worst vertex
+6.4 Mismatch at the worst vertex
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The table below gives THD on the extracted core at fs_1p08V_70C_bcs for
-each mismatch sample, from the second run above.
+The table below gives THD on the extracted core at ss_1p08V_70C_bcs for
+each mismatch sample, from the second run of section 6.2.
 
 .. list-table::
    :header-rows: 1
@@ -535,41 +584,37 @@ each mismatch sample, from the second run above.
    * - Sample
      - THD, %
    * - 1
-     - 6.45
+     - 0.429
    * - 2
-     - 6.52
+     - 0.480
    * - 3
-     - 5.80
+     - 0.414
    * - 4
-     - 6.59
+     - 0.431
    * - 5
-     - 6.24
+     - 0.417
    * - 6
-     - 5.16
+     - 0.469
    * - 7
-     - 6.37
+     - 0.462
    * - 8
-     - 7.06
+     - 0.412
    * - 9
-     - 6.21
+     - 0.423
    * - 10
-     - 6.12
+     - 0.498
 
-The mean is 6.25 % with a sigma of 0.51 %, from 5.16 to 7.06 %, against
-5.93 % without mismatch. Every sample misses the 1 % row.
+The mean is 0.443 % with a sigma of 0.031 %, from 0.412 to 0.498 %,
+against 0.448 % without mismatch. Every sample meets the 1 % row.
 
-6.4 Extractor bench at the vertices
+6.5 Extractor bench at the vertices
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With IN and FB at ground SP = (1-a)*CMC, which reaches the trip point
-below CMC = 0.65 V at fs, 1.08 V and 70 C. The cmx deck therefore ties
-DP, DN, DPB and DNB to the state's rails through 1 Ohm in its sweeps over
-0.3 to 0.65 V and at 0.2 V. Its wide sweeps for the model and its ac run
-leave the gates free, as before. The deck held its states at all 36
-vertices, at 35 within the map run above and at ff_1p08V_70C_wcs in a
-cmx run of its own (``signoff sim`` of a configuration that adds bench
-cmx to crossings/kombuf_pvt_map.toml, commit 52ece5c). The pull-down at
-CMC = 0.2 V (icmx_low_ua) is below its 0.6 uA sizing budget at four
-vertices, all at 1.08 V and 70 C: 0.504 uA at ss, 0.534 uA at sf,
-0.564 uA at tt and 0.593 uA at fs, the same within 1 nA for bcs and wcs
-passives.
+With IN and FB at ground SP = (1-a)*CMC, which reached the trip point
+below CMC = 0.65 V at fs, 1.08 V and 70 C with the trip point of commit
+eaf5eea. The cmx deck therefore ties DP, DN, DPB and DNB to the state's
+rails through 1 Ohm in its sweeps over 0.3 to 0.65 V and at the lowest
+CMC of the loop. Its wide sweeps for the model and its ac run leave the
+gates free, as before. The lowest CMC of the loop is now about 0.27 V
+(section 3 of doc/design_review.rst), so the icmx_low row reads the
+pull-down at 0.25 V.
