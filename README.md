@@ -138,7 +138,10 @@ extracted core. Each drawn cell also has a configuration of kind analog
 LVS, extraction and rows on that cell from its own block bench,
 whose limits are sizing budgets. The error model is the command bench
 `model` of `signoff/kombuf.toml` (doc/model.rst), held by the
-model_thd row. Three planted faults are patches under tests/cases/
+model_thd row. A row of the project's own, peak_shares, holds the
+time that the extractor's pull-down and the output's push take about
+the positive peak of the thd run (printed by the thd bench) at 0.7 or
+less, the sizing budget of the loop's shares. Three planted faults are patches under tests/cases/
 that signoff applies to a copy: a VSS shield touching SP (caught by
 LVS), one R4 unit shorted (caught by the a_match row of kombuf_sum, and
 it moves the arm resistance that the model reads) and the output
