@@ -13,18 +13,19 @@ rsrc src in 100k
 xdut in out vdd 0 kombuf
 cload out 0 50p
 
-* OUT and CMC start discharged. The output settles well before 100 us:
-* on the nominal core the mean from 100 to 200 us and from 200 to 300 us
-* differ by 0.7 uV or less at tt_1p20V_27C, ss_1p08V_0C and ff_1p08V_70C.
+* OUT and CMC start discharged. The output comes within 2 mV of its
+* level by 60 us at every locked corner (58 us at fs_1p08V_70C), and on
+* the nominal core the mean from 80 to 120 us lies within 2.3 uV of the
+* mean from 100 to 200 us at each of them.
 .ic v(out)=0 v(xdut.CMC)=0
 
 .save v(out) v(src)
-.tran 10n 200u
+.tran 10n 120u
 
 .control
 run
 let error = v(out) - v(src)
-meas tran offset avg error from=100u to=200u
+meas tran offset avg error from=80u to=120u
 let offset_mv = 1000 * offset
 echo "offset_mv = $&offset_mv"
 .endc
