@@ -14,10 +14,11 @@ xdut in out vdd 0 kombuf
 cload out 0 50p
 
 * OUT and CMC start discharged. The first two levels settle within
-* 45 us of their edge at every locked corner, and their means from 80 to
+* 55 us of their edge at every locked corner, and their means from 80 to
 * 120 us after it lie within 2 uV of those from 200 to 250 us. The last
-* level keeps 250 us, because at fs_1p08V_70C its mean error from 80 to
-* 120 us after the edge is still 8 mV larger than from 200 to 250 us.
+* level keeps 250 us, because on earlier sizes its mean error at
+* fs_1p08V_70C from 80 to 120 us after the edge was still 8 mV larger
+* than from 200 to 250 us.
 .ic v(out)=0 v(xdut.CMC)=0
 
 .save v(out) v(src)

@@ -14,9 +14,9 @@ xdut in out vdd 0 kombuf
 cload out 0 50p
 
 * OUT and CMC start discharged. The output comes within 2 mV of its
-* level by 60 us at every locked corner (58 us at fs_1p08V_70C), and on
-* the nominal core the mean from 80 to 120 us lies within 2.3 uV of the
-* mean from 100 to 200 us at each of them.
+* level by 60 us at every locked corner, and on the nominal core the
+* mean from 80 to 120 us lies within 2.3 uV of the mean from 100 to
+* 200 us at each of them.
 .ic v(out)=0 v(xdut.CMC)=0
 
 .save v(out) v(src)
