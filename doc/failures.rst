@@ -610,3 +610,26 @@ Fix: none yet. The formula with the arms at R3 = R4 = 5.6 MOhm
 (a = 0.26) still gives 0.75 at fs, at 1.36 times the offset and noise;
 that design was estimated, not built. The row stays in signoff/pending
 with its attempts in signoff/attempts/.
+
+22. Overshoot margin at ss after the trip point moved
+-----------------------------------------------------
+
+Seen: in the clean-clone ``CI=true bash .ci/run`` of commit edd2baf the
+overshoot row reads 11.82 mV at ss_1p08V_0C against 15 mV, 21 % of
+margin against the 30 % aimed at, on the rising edges (10.22 to
+11.82 mV at three of the four phases; falling 3.37 mV). Before the trip
+point moved it read 8.77 mV there (clean-clone CI of commit b3d7483).
+At tt the falling edges now lead with 10.65 mV.
+
+Cause: the overshoot is the push still on after the decision, about
+S*t_dec. The push at 0.6 V is unchanged (0.72 uA at ss), and t_dec at ss
+is 714 to 973 ns against 699 to 970 ns before, so the rise comes from
+where CMC and SP sit when the edge arrives with the trip point near
+half the supply, not from the output stage. This was not split further.
+
+Fix: none made. A weaker push would cut S at ss, but the push at 0.9 V
+at fs_1p08V_70C is the one that carries the positive peak there (item
+20), and every push stack of the tables gives 0.467 times its current at
+0.6 V at ss, so the two cannot be traded apart by sizing. The row is
+met at every locked corner and crossing (13.3 mV at ff_1p32V_0C, the
+least margin, doc/crossings.rst).
