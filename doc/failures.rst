@@ -621,11 +621,10 @@ margin against the 30 % aimed at, on the rising edges (10.22 to
 point moved it read 8.77 mV there (clean-clone CI of commit b3d7483).
 At tt the falling edges now lead with 10.65 mV.
 
-Cause: the overshoot is the push still on after the decision, about
-S*t_dec. The push at 0.6 V is unchanged (0.72 uA at ss), and t_dec at ss
-is 714 to 973 ns against 699 to 970 ns before, so the rise comes from
-where CMC and SP sit when the edge arrives with the trip point near
-half the supply, not from the output stage. This was not split further.
+Cause: not isolated. The overshoot is the push still on after the
+decision, about S*t_dec. The push at 0.6 V is unchanged (0.72 uA at ss),
+and t_dec at ss is 714 to 973 ns against 699 to 970 ns before, so
+neither the output stage nor the decision time explains the rise alone.
 
 Fix: none made. A weaker push would cut S at ss, but the push at 0.9 V
 at fs_1p08V_70C is the one that carries the positive peak there (item
