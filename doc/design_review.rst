@@ -337,6 +337,17 @@ spreads from 168 to 185 CPU-minutes between runs, and the larger figure
 is over the 180 that a 2-core machine allows (signoff/pending,
 ci_cpu_time).
 
+With the fifth locked corner, the step bench's placed edges, the hold
+bench's clamped second start, and offset and follow runs 45 and 40 %
+shorter, the clean-clone CI run of commit edd2baf (``CI=true bash
+.ci/run``, empty HOME) took 32.9 minutes of wall time and 186
+CPU-minutes (11128 s user, 48 s system) on 8 cores, while two ngspice
+runs of another worktree shared the machine. By the run folders' times
+the hold bench took 30 % of the simulation, the thd bench 18 %, the
+model bench's own thd run 15 %, step 13 %, offset 7 %, follow 7 % and
+psrr 3 %. The run is over the 180 CPU-minutes that a 2-core machine
+allows, and signoff/pending lists it.
+
 
 3. Budgets after the trip point change
 --------------------------------------
