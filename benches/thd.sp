@@ -1,6 +1,6 @@
 kombuf thd: 1 kHz sine about 0.6 V, 300 mVpk unless swept
 * ---------------------------------------------------------------
-* thd.sp  Distortion over one period after 0.2 ms
+* thd.sp  Distortion over one period after 0.1 ms
 * ---------------------------------------------------------------
 .include $ROOT/spice/kombuf.spice
 
@@ -19,12 +19,13 @@ cload out 0 50p
 * OUT and CMC start discharged
 .ic v(out)=0 v(xdut.CMC)=0
 
-* Points before 0.19 ms are not kept; the period from 0.2 to 1.2 ms is
+* Points before 0.09 ms are not kept. The period from 0.1 to 1.1 ms is
 * integrated from the raw points, and DP and DN give the loop's states
-* about the positive peak at 0.25 ms. The loop has settled by then: a window
-* from 0.3 ms moved THD by 0.0001 % at ss_1p08V_0C and ff_1p08V_70C.
+* about the positive peak at 0.25 ms. The loop has settled by then: on
+* the extracted core of commit c034588 the windows from 0.1 and 0.2 ms
+* of one run differ in THD by 0.00024 % at most over the five corners.
 .save v(out) v(src) v(vdd) v(xdut.DP) v(xdut.DN)
-.tran 10n 1.2m 0.19m
+.tran 10n 1.1m 0.09m
 
 .control
 run

@@ -24,8 +24,8 @@ THD_AMPLITUDE = 0.3
 CURVE_AMPLITUDES = (0.05, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5)
 FOLLOW_LEVELS = (0.35, 0.6, 0.85)
 
-# The transistor run's window: 0.2 ms to settle, then one period
-SETTLE_S = 0.2e-3
+# The transistor run's window: 0.1 ms to settle, then one period
+SETTLE_S = 0.1e-3
 PERIOD_S = 1e-3
 
 
