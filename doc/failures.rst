@@ -606,10 +606,17 @@ mirrored, so a stronger pull-down moves the excess to the trough. The
 formula, which sizing/size.py prints for each corner, gives 0.99 at fs
 and 0.67 at tt, where the thd bench reads 0.95 and 0.65.
 
-Fix: none yet. The formula with the arms at R3 = R4 = 5.6 MOhm
-(a = 0.26) still gives 0.75 at fs, at 1.36 times the offset and noise;
-that design was estimated, not built. The row stays in signoff/pending
-with its attempts in signoff/attempts/.
+Fix: none landed. Longer arms cut I_net and the output's need, and a
+smaller a lifts CMC at the peak, so two drawn attempts lengthened them
+and let the extractor reach 4 uA at ff (signoff/attempts/peak_shares-2.md
+and -3.md). With 0.26 MOhm units (R3 = 5.2 MOhm, a = 0.286) the row read
+0.728 at fs_1p08V_70C with every binding row met, but the push that
+sizing/size.py then chose gave 0.284 uA at 0.9 V there, under the output
+stage's iout row. With 0.3 MOhm units and the push of 0.3/5 um held at
+0.3 uA or more at every corner, the row read 0.690, and the falling
+overshoot at ss_1p08V_0C 16.1 mV against 15 mV (item 23). The formula
+read 0.03 to 0.04 above the bench in every attempt. The row stays in
+signoff/pending with the three records.
 
 22. Overshoot margin at ss after the trip point moved
 -----------------------------------------------------
@@ -632,3 +639,24 @@ at fs_1p08V_70C is the one that carries the positive peak there (item
 0.6 V at ss, so the two cannot be traded apart by sizing. The row is
 met at every locked corner and crossing (13.3 mV at ff_1p32V_0C, the
 least margin, doc/crossings.rst).
+
+23. Overshoot at ss with longer arms
+------------------------------------
+
+Seen: with 0.3 MOhm rhigh units (R1 = 2.4, R3 = 6.0 MOhm) and the push
+of 0.3/5 um, the step bench on the drawn core (branch ps3, commit
+bd62720) read a falling overshoot of 16.10 mV at ss_1p08V_0C against
+15 mV, 14.52 mV rising at ff_1p32V_70C and 12.58 mV falling at tt.
+The clean-clone CI run of commit edd2baf read 11.82 mV at ss and
+10.65 mV at tt on the landed design.
+
+Cause: the overshoot is the push still on after the decision, about
+S*t_dec. The arms' body capacitance and resistance both grow with the
+unit's length, so the summing-node pole, and with it t_dec, grows about
+as the square of the length. The attempt with 0.26 MOhm units and a push
+of 0.25/5 um read 8.12 mV at ss, so the push's strength at ss and the
+arms' length share one budget with the peak shares at fs.
+
+Fix: the attempt was not kept. The next step between the two attempts is
+0.26 MOhm units with the push of 0.3/5 um, which sizing/size.py puts at
+0.73 (about 0.70 on the bench, by the formula's bias); it was not run.
