@@ -40,9 +40,16 @@ worktree's root:
 
 The overshoot is the worse of the rising and falling edges (10.08 and
 12.58 mV at tt, 8.62 and 16.10 at ss, 14.52 and 9.31 at ff_1p32V_70C).
-The offset is |mean| + 3 sigma of 30 samples (sigma 7.43 mV). PSRR read
-33.98 dB and the noise estimate 84.2 uVrms. model_thd and the block
-benches were not part of this record.
+The offset is |mean| + 3 sigma of 30 samples (mean -2.63 mV, sigma
+7.43 mV). PSRR read 33.98 dB and the noise estimate 84.2 uVrms (83.5 of
+it from the first stages' flicker noise). model_thd was not run. The
+block benches (`signoff sim signoff/kombuf.toml det cmx out sum` at the
+five corners) read t_dec of 1104 to 1424 ns at ss (714 to 973 ns on the
+landed design), a skew of 9.34 and 10.28 ns at ss, the extractor and
+output currents within their rows, and the det bench failed at
+ff_1p32V_70C (its downward fine sweep of chain N left its grid three
+times). The drawn core is 138.09 x 149.43 um, 20,635 um2 against the
+0.02 mm2 of the floor plan.
 
 ## Result
 
