@@ -36,9 +36,9 @@ RHIGH_DW = 0.08               # um, width loss of the cell plus the model
 RHIGH_HEAD = 80e-6 / 0.5e-6   # ohm, each contact head at 0.5 um
 # Even unit counts, so that each pair of arms (R1 with R2, R3 with R4)
 # can share an exact centroid in the drawn row; odd counts leave one pitch.
-UNIT_OHM = 0.2e6              # one interdigitated segment
-R1_UNITS = 10                 # 2.0 MOhm, CMC to SP and SN
-R3_UNITS = 18                 # 3.6 MOhm, IN to SP and FB to SN
+UNIT_OHM = 0.26e6             # one interdigitated segment
+R1_UNITS = 8                  # 2.08 MOhm, CMC to SP and SN
+R3_UNITS = 20                 # 5.2 MOhm, IN to SP and FB to SN
 ARM_RATIO = R1_UNITS / (R1_UNITS + R3_UNITS)
 
 # Arm resistance over its typical value, as the sum bench reads it at
@@ -54,8 +54,8 @@ def size_sum():
     cell = Subckt("kombuf_sum", "rhigh summing network", ["IN", "FB", "CMC", "SP", "SN", "VSS"])
     length = round(unit_length_um(), 2)
     ratio = R1_UNITS / (R1_UNITS + R3_UNITS)
-    why_r3 = f"{R3_UNITS} units, 3.6 MOhm signal arm, a = {ratio:.3f}"
-    why_r1 = f"{R1_UNITS} units, 2.0 MOhm CMC arm"
+    why_r3 = f"{R3_UNITS} units, {R3_UNITS * UNIT_OHM / 1e6:.2f} MOhm signal arm, a = {ratio:.3f}"
+    why_r1 = f"{R1_UNITS} units, {R1_UNITS * UNIT_OHM / 1e6:.2f} MOhm CMC arm"
 
     for arm, start, end, units, why in (
             ("R3", "IN", "SP", R3_UNITS, why_r3),
@@ -158,6 +158,14 @@ def choose_late(inv, load_ff):
     if best is None:
         raise SystemExit("size.py: no late stage meets the skew budget")
     return best
+
+
+def late_fits(inv, gate_um2):
+    try:
+        choose_late(inv, COX_FF_UM2 * gate_um2 + LATE_WIRE_FF)
+    except SystemExit:
+        return False
+    return True
 
 
 def inverter(cell, name, a, y, row, why, halves=False):
@@ -335,11 +343,14 @@ def choose_out(stk, trips):
 # Each stack gives I_cmx over the CMC range that the loop needs at every
 # corner and over the icmx row's range, within the limit at ff, and the
 # pair with the smallest worst share of the loop's time at the peaks is
-# taken. The pull-down must also sink the network at the lowest CMC
+# taken, as long as a late stage still drives its gates within the skew
+# budget. I_cmx at ff may reach 4 uA, twice the first budget, because
+# the extractor's current against the network's sets the shares at the
+# peaks at the low supply. The pull-down must also sink the network at the lowest CMC
 # that the loop reaches, which the icmx_low row holds at CMX_LOW_V.
 CMX_RANGE_V = (0.3, 0.65)
 CMX_MIN_A = 0.6e-6
-CMX_MAX_A = 2.0e-6
+CMX_MAX_A = 4.0e-6
 CMX_LOW_V = 0.25
 # Ccm is four units because MIM.g allows at most 5,625 um2 in one device
 CCM_UNITS = 4
@@ -361,7 +372,7 @@ def extractor_stacks(stk, trips, kind):
     return sizes
 
 
-def choose_cmx(stk, trips, out):
+def choose_cmx(stk, trips, out, fits):
     lowest = min(loop_points(trips[corner], corner)["peak"]["cmc"] for corner in CORNERS)
     if lowest < CMX_LOW_V:
         raise SystemExit(f"size.py: CMC reaches {lowest:.3f} V at the peak, below the "
@@ -369,6 +380,8 @@ def choose_cmx(stk, trips, out):
     best = None
     for up, up_low, up_high in extractor_stacks(stk, trips, "pmos"):
         for down, down_low, down_high in extractor_stacks(stk, trips, "nmos"):
+            if not fits(up[0] * up[1] + down[0] * down[1]):
+                continue
             shares = {corner: loop_shares(stk[corner], trips[corner], corner, up, down,
                                           out["up_size"], out["down_size"]) for corner in CORNERS}
             worst = max(max(side.values()) for side in shares.values())
@@ -490,7 +503,7 @@ def main():
     first = choose_first(inv, vdd)
     trips = trip_points(inv, first["name"])
     out = choose_out(stk, trips)
-    cmx = choose_cmx(stk, trips, out)
+    cmx = choose_cmx(stk, trips, out, lambda area: late_fits(inv, out["area"] + area))
     report_out(out)
     report_loop(trips, cmx)
 
