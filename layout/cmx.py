@@ -7,32 +7,33 @@ import gdstk
 from draw import (GATPOLY, METAL1, METAL2, METAL3, METAL5, NWELL, TOPMETAL1, Devices, pin,
                   poly_contact, rect, top_via, via, wire)
 
-NMOS = ("nmos", {"w": "0.2u", "l": "9u", "ng": "1"})
-PMOS = ("pmos", {"w": "0.15u", "l": "2u", "ng": "1"})
+NMOS = ("nmos", {"w": "0.2u", "l": "5u", "ng": "1"})
+PMOS = ("pmos", {"w": "0.15u", "l": "1.5u", "ng": "1"})
 CMIM = ("cmim", {"w": "57.74u", "l": "57.74u"})
 NTAP = ("ntap1", {"w": "1u", "l": "1u"})
 PTAP = ("ptap1", {"w": "1u", "l": "1u"})
 
 # Ccm: 2 x 2 units; the cell origin is the core origin
-MIM_X = 8.61                 # puts the vertical gap over the detector's axis
+MIM_X = 15.81                # puts the vertical gap over the detector's axis
 MIM_SIDE = 57.74
 MIM_PITCH = 59.74
 MIM_ARRAY = MIM_PITCH + MIM_SIDE
 PLATE = 0.6                  # Metal5 beyond the MIM
 TOP_INSET = 0.52             # TopMetal1 inside the MIM
 
-# Stacks, placed under the upper right unit
-STACK_X, STACK_Y = 62.0, 112.0
+# Stacks, placed above the upper right unit
+STACK_X, STACK_Y = 69.2, 130.53
 # The NMOS gate contacts sit left of the gate centres, so that the two
 # gate tracks from the PMOS contacts do not overlap.
-N_STEP, N_GATE = 9.44, 3.37
-P_STEP, P_GATE = 2.44, 1.37
+N_STEP, N_GATE = 5.44, 2.37
+P_STEP, P_GATE = 1.94, 1.12
 CONTACT = 0.15
 P_ROW = 3.2
 N_GATE_Y, P_GATE_Y, TRACK_Y, M2_Y = 0.9, 2.3, 1.5, 2.0
 VSS_Y, VDD_Y = -1.0, 5.2
 
 DROP_X = MIM_X + MIM_ARRAY + 3.0   # CMC from TopMetal1 down to Metal3
+TAB_Y = 114.0                      # CMC tab off the upper right top plate
 
 
 def draw(library):
@@ -57,9 +58,10 @@ def draw(library):
         rect(cell, METAL5, x - 5.0, MIM_SIDE, x + 5.0, MIM_PITCH)
         rect(cell, METAL5, gap[0], k - 5.0, gap[1], k + 5.0)
 
-    # CMC leaves the top plate at the right edge
+    # CMC leaves the top plate at the right edge and rises to the stacks
     drop_y = STACK_Y + M2_Y
-    rect(cell, TOPMETAL1, MIM_X + MIM_ARRAY - TOP_INSET - 2.0, drop_y - 1.0, DROP_X + 1.0, drop_y + 1.0)
+    rect(cell, TOPMETAL1, MIM_X + MIM_ARRAY - TOP_INSET - 2.0, TAB_Y - 1.0, DROP_X + 1.0, TAB_Y + 1.0)
+    rect(cell, TOPMETAL1, DROP_X - 1.0, TAB_Y - 1.0, DROP_X + 1.0, drop_y + 1.0)
     top_via(cell, DROP_X, drop_y)
     via(cell, DROP_X, drop_y, 3, 5)
 
@@ -114,6 +116,7 @@ def draw(library):
 
     # bottom plates tied to VSS from the rail
     via(cell, right - 0.5, y0 + VSS_Y, 1, 5)
+    rect(cell, METAL5, right - 1.0, MIM_ARRAY - 1.0, right, y0 + VSS_Y)
 
     library.add(cell)
     return cell
