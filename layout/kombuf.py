@@ -21,17 +21,17 @@ LEAVES = {"kombuf_sum": "sum", "kombuf_det": "det", "kombuf_cmx": "cmx", "kombuf
 # Floorplan (um)
 # ---------------------------------------------------------------
 # The sum lies at the origin and the cmx cell shares that origin. Its
-# Ccm covers the detector and the sum but for the sum's left 15 um, and
-# the gap between its units lies on the detector's axis. The detector
-# sits over the sum with its SP and SN shields centred on the sum's;
-# the output stage and the extractor stacks lie above the detector and
-# above Ccm.
+# Ccm covers the sum but for the sum's left 15 um, and the lower part of
+# the detector, and the gap between its units lies on the detector's
+# axis. The detector sits over the sum with its SP and SN shields
+# centred on the sum's; the output stage and the extractor stacks lie
+# above the detector and above Ccm.
 
 GAP = 2.5                    # sum top to detector bottom
-OUT_AT = (17.2, 130.53)
-TRACKS = {"DPB": 118.53, "DP": 120.53, "DNB": 122.53, "DN": 124.53}
-OUT_TRACK = 127.03
-SUPPLY_PIN_Y = 118.53
+OUT_AT = (17.2, 142.88)
+TRACKS = {"DPB": 130.88, "DP": 132.88, "DNB": 134.88, "DN": 136.88}
+OUT_TRACK = 139.38
+SUPPLY_PIN_Y = 130.88
 RIGHT_CMC = 130.2
 RIGHT_OUT = 132.7
 JOG = 1.25                   # SP and SN jog this far above the sum

@@ -88,7 +88,7 @@ def test_output_choice_refuses_a_pull_too_strong_at_ss():
 def test_output_push_need_follows_the_trip_point(monkeypatch):
     # (0.9 - 0.1) V over 3.6 MOhm * 0.68 is 327 nA, more than half the
     # time of the 0.6 uA push. The arm is set here because the product's
-    # 5.2 MOhm arm would need a trip point below 0 V to fail.
+    # 6.0 MOhm arm would need a trip point below 0 V to fail.
     monkeypatch.setattr(size, "UNIT_OHM", 0.2e6)
     monkeypatch.setattr(size, "R3_UNITS", 18)
     size.choose_out(output_tables(0.6e-6), TRIPS)
@@ -106,13 +106,13 @@ def shares_table(up, down, drive=1.0e-6):
 
 
 @pytest.mark.parametrize("up, down, peak, trough", [
-    (1.0e-6, 1.0e-6, 1 - (12 / 13 - 2 / 13) / 2, 1 - (25 / 26 - 1 / 13) / 2),
-    (1.0e-6, 2.0e-6, 1 - (24 / 13 - 2 / 13) / 3, 1 - (25 / 26 - 1 / 13) / 3),
-    (2.0e-6, 1.0e-6, 1 - (12 / 13 - 2 / 13) / 3, 1 - (25 / 13 - 1 / 13) / 3),
+    (1.0e-6, 1.0e-6, 1 - (14 / 15 - 2 / 15) / 2, 1 - (29 / 30 - 1 / 15) / 2),
+    (1.0e-6, 2.0e-6, 1 - (28 / 15 - 2 / 15) / 3, 1 - (29 / 30 - 1 / 15) / 3),
+    (2.0e-6, 1.0e-6, 1 - (14 / 15 - 2 / 15) / 3, 1 - (29 / 15 - 1 / 15) / 3),
 ])
 def test_loop_shares_split_the_dither_by_the_extractor_currents(up, down, peak, trough):
-    # VT 0.5 V at tt: the peak needs 0.4 V / 5.2 MOhm from a 1 uA push
-    # (1/13 of the time) and twice that through CMC; the trough half as much
+    # VT 0.5 V at tt: the peak needs 0.4 V / 6.0 MOhm from a 1 uA push
+    # (1/15 of the time) and twice that through CMC; the trough half as much
     shares = size.loop_shares(shares_table(up, down), 0.5, size.TYPICAL,
                               (0.2, 2.0), (0.2, 9.0), (0.3, 5.0), (0.15, 12.0))
     assert shares["peak"] == pytest.approx(peak, rel=1e-3)
