@@ -190,7 +190,7 @@ class Config:
         self.name = path.stem
         data = self._load(path)
         if "include" in data:
-            data = self._load(path.parent.parent / data["include"]) | data
+            data = self.merged(self._load(path.parent.parent / data["include"]), data)
         self.kind = data.get("kind", "")
         self.corners = data.get("corner", [])
         self.specs = data.get("spec", [])
@@ -198,6 +198,15 @@ class Config:
         self.cells = {cell["name"] for cell in data.get("cell", [])}
         if not self.corners:
             raise SheetError(f"{rel(path)} names no corner")
+
+    # Included files add up, so lists of tables join rather than replace
+    @staticmethod
+    def merged(included, own):
+        data = included | own
+        for key in set(included) & set(own):
+            if isinstance(included[key], list) and isinstance(own[key], list):
+                data[key] = included[key] + own[key]
+        return data
 
     @staticmethod
     def _load(path):

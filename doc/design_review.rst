@@ -237,7 +237,9 @@ netlists of commit 923bf1c.
        the load's needs; the pull-down is sized over the loop's CMC span
        at five corners (doc/failures.rst, item 20). The budgets are
        worked through again in section 3 below. The shares stay above
-       0.7 at two corners (item 21, signoff/pending).
+       0.7 at two corners (item 21, signoff/pending). Two drawn
+       attempts with longer arms read 0.728 and 0.690 at fs, and were
+       not kept (signoff/attempts/, items 21 and 23).
      - the thd row and the peak_shares row at fs_1p08V_70C, make
        pvt-map (doc/crossings.rst, section 6)
    * - 23
@@ -334,8 +336,8 @@ took 29.0 minutes and 176 CPU-minutes, and of commit b26ad30, which
 changed no bench or netlist either, 30.1 minutes and 185 CPU-minutes
 (11023 s user, 80 s system) with identical figures. The same work thus
 spreads from 168 to 185 CPU-minutes between runs, and the larger figure
-is over the 180 that a 2-core machine allows (signoff/pending,
-ci_cpu_time).
+was over the 180 that a 2-core machine allows, and signoff/pending
+listed it until the run below.
 
 With the fifth locked corner, the step bench's placed edges, the hold
 bench's clamped second start, and offset and follow runs 45 and 40 %
@@ -346,7 +348,20 @@ runs of another worktree shared the machine. By the run folders' times
 the hold bench took 30 % of the simulation, the thd bench 18 %, the
 model bench's own thd run 15 %, step 13 %, offset 7 %, follow 7 % and
 psrr 3 %. The run is over the 180 CPU-minutes that a 2-core machine
-allows, and signoff/pending lists it.
+allows.
+
+The thd and psrr benches, and the model bench's own thd run, then took
+their period from 0.1 ms instead of 0.2 ms and stop at 1.1 ms. On the
+extracted core of commit c034588 the two windows of one run differ in
+THD by 0.00024 % at most over the five corners and in PSRR by 0.0003 dB,
+and the model's own THD moves by 0.3 % of its value at most. A print
+step of 20 ns instead of 10 ns saved only 4 to 9 % of the thd bench's
+time and was not taken. The clean-clone CI run of commit 289d3d8
+(``CI=true bash .ci/run``, empty HOME, nothing else running) took
+26.3 minutes of wall time and 177 CPU-minutes (10586 s user, 43 s
+system) on 8 cores, about 89 minutes on two cores. Identical work has
+spread by about 10 % between runs, so the margin of 3 CPU-minutes is
+smaller than that spread.
 
 
 3. Budgets after the trip point change

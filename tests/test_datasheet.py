@@ -96,6 +96,16 @@ def test_row_table_names_worst_corner_and_view(tmp_path, order):
     assert row.margin == pytest.approx(9.41)
 
 
+def test_included_rows_join_the_own_rows(tmp_path):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "demo.limits.toml").write_text(CONFIG)
+    own = 'include = "signoff/demo.limits.toml"\n[[spec]]\nname = "shares"\nfigure = "thd.peak_shares"\nmax = 0.7\n'
+    (tmp_path / "signoff" / "demo.toml").write_text(own)
+    config = datasheet.Config(tmp_path / "signoff" / "demo.toml")
+    assert [spec["name"] for spec in config.specs] == ["ripple", "shares"]
+    assert config.corner_names == ["tt", "ss"]
+
+
 def test_cells_view(tmp_path):
     path = tmp_path / "cells.spice"
     for text, view in ((EXTRACTED, "extracted"), (SCHEMATIC, "schematic"),
