@@ -237,9 +237,9 @@ netlists of commit 923bf1c.
        the load's needs; the pull-down is sized over the loop's CMC span
        at five corners (doc/failures.rst, item 20). The budgets are
        worked through again in section 3 below. The shares stay above
-       0.7 at two corners (item 21, signoff/pending). Two drawn
-       attempts with longer arms read 0.728 and 0.690 at fs, and were
-       not kept (signoff/attempts/, items 21 and 23).
+       0.7 at two corners (item 21, signoff/pending). Three drawn
+       attempts with longer arms read 0.728, 0.690 and 0.705 at fs, and
+       were not kept (signoff/attempts/, items 21 and 23).
      - the thd row and the peak_shares row at fs_1p08V_70C, make
        pvt-map (doc/crossings.rst, section 6)
    * - 23
@@ -359,9 +359,12 @@ step of 20 ns instead of 10 ns saved only 4 to 9 % of the thd bench's
 time and was not taken. The clean-clone CI run of commit 289d3d8
 (``CI=true bash .ci/run``, empty HOME, nothing else running) took
 26.3 minutes of wall time and 177 CPU-minutes (10586 s user, 43 s
-system) on 8 cores, about 89 minutes on two cores. Identical work has
-spread by about 10 % between runs, so the margin of 3 CPU-minutes is
-smaller than that spread.
+system) on 8 cores, about 89 minutes on two cores. The same run of
+commit 3617904, which changed no bench or netlist, while three ngspice
+runs of another worktree shared the machine, took 36.1 minutes and
+173 CPU-minutes (10328 s user, 43 s system) with identical figures.
+Identical work has spread by about 10 % between runs, so the margin of
+3 to 7 CPU-minutes is smaller than that spread.
 
 
 3. Budgets after the trip point change

@@ -615,8 +615,9 @@ sizing/size.py then chose gave 0.284 uA at 0.9 V there, under the output
 stage's iout row. With 0.3 MOhm units and the push of 0.3/5 um held at
 0.3 uA or more at every corner, the row read 0.690, and the falling
 overshoot at ss_1p08V_0C 16.1 mV against 15 mV (item 23). The formula
-read 0.03 to 0.04 above the bench in every attempt. The row stays in
-signoff/pending with the three records.
+read 0.03 to 0.04 above the bench in every attempt. A fourth attempt
+between them read 0.705 (item 23). The row stays in signoff/pending with
+the four records.
 
 22. Overshoot margin at ss after the trip point moved
 -----------------------------------------------------
@@ -657,6 +658,8 @@ as the square of the length. The attempt with 0.26 MOhm units and a push
 of 0.25/5 um read 8.12 mV at ss, so the push's strength at ss and the
 arms' length share one budget with the peak shares at fs.
 
-Fix: the attempt was not kept. The next step between the two attempts is
-0.26 MOhm units with the push of 0.3/5 um, which sizing/size.py puts at
-0.73 (about 0.70 on the bench, by the formula's bias); it was not run.
+Fix: the attempt was not kept. The step between the two, 0.26 MOhm
+units with the push of 0.3/5 um (signoff/attempts/peak_shares-4.md),
+read 0.705 at fs_1p08V_70C with the overshoot at 11.37 mV, and the
+offset at -28.41 mV against 30 mV, because the smaller a raises the
+trip points' mismatch at the input (sigma 8.65 mV against 5.87 mV).

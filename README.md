@@ -87,7 +87,7 @@ In that run (`CI=true bash .ci/run` on a fresh clone with an empty HOME,
 kombuf_cmx, kombuf_out and kombuf_core end SIGNOFF PASS. kombuf ends
 SIGNOFF OPEN, because the project's own row peak_shares reads 0.950 at
 fs_1p08V_70C and 0.871 at ff_1p08V_70C against 0.7 (doc/failures.rst,
-item 21, with three recorded attempts in signoff/attempts/), and
+item 21, with four recorded attempts in signoff/attempts/), and
 kombuf_det ends SIGNOFF OPEN, because its skew budget reads 8.03 ns at
 ss against 5 ns (item 16). Every binding row is met on the extracted
 core at the five locked corners. The overshoot row has the least margin,

@@ -56,6 +56,7 @@ times). The drawn core is 138.09 x 149.43 um, 20,635 um2 against the
 Not kept. peak_shares is met at every locked corner (0.690 at
 fs_1p08V_70C, 1.4 % of margin), but the overshoot row is missed at
 ss_1p08V_0C with 16.10 mV against 15 mV (doc/failures.rst, item 23).
-The best attempt that leaves every binding row met is attempt 2, with
-0.728. The landed design stays that of attempt 1, because attempt 2's
-push misses the output stage's iout row at fs_1p08V_70C.
+Attempt 2 left every binding row met with 0.728 but its push misses the
+output stage's iout row at fs_1p08V_70C, so the landed design stays
+that of attempt 1. Attempt 4 (signoff/attempts/peak_shares-4.md) lies
+between attempts 2 and 3.
