@@ -607,17 +607,17 @@ formula, which sizing/size.py prints for each corner, gives 0.99 at fs
 and 0.67 at tt, where the thd bench reads 0.95 and 0.65.
 
 Fix: none landed. Longer arms cut I_net and the output's need, and a
-smaller a lifts CMC at the peak, so two drawn attempts lengthened them
+smaller a lifts CMC at the peak, so three drawn attempts lengthened them
 and let the extractor reach 4 uA at ff (signoff/attempts/peak_shares-2.md
-and -3.md). With 0.26 MOhm units (R3 = 5.2 MOhm, a = 0.286) the row read
+to -4.md). With 0.26 MOhm units (R3 = 5.2 MOhm, a = 0.286) the row read
 0.728 at fs_1p08V_70C with every binding row met, but the push that
 sizing/size.py then chose gave 0.284 uA at 0.9 V there, under the output
 stage's iout row. With 0.3 MOhm units and the push of 0.3/5 um held at
 0.3 uA or more at every corner, the row read 0.690, and the falling
 overshoot at ss_1p08V_0C 16.1 mV against 15 mV (item 23). The formula
-read 0.03 to 0.04 above the bench in every attempt. A fourth attempt
-between them read 0.705 (item 23). The row stays in signoff/pending with
-the four records.
+read 0.03 to 0.04 above the bench in every attempt. The attempt between
+the two read 0.705 (item 23). The row stays in signoff/pending with the
+four records.
 
 22. Overshoot margin at ss after the trip point moved
 -----------------------------------------------------
