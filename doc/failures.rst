@@ -663,3 +663,51 @@ units with the push of 0.3/5 um (signoff/attempts/peak_shares-4.md),
 read 0.705 at fs_1p08V_70C with the overshoot at 11.37 mV, and the
 offset at -28.41 mV against 30 mV, because the smaller a raises the
 trip points' mismatch at the input (sigma 8.65 mV against 5.87 mV).
+
+24. Supply rejection against the overshoot
+------------------------------------------
+
+Seen: the psrr stretch row reads 32.81 dB at tt_1p20V_27C on the drawn
+core against 35 dB. Three drawn attempts lengthened the rhigh arms at
+a = 0.357 (signoff/attempts/psrr-1.md to -3.md). With 0.32 MOhm units
+the row read 35.82 dB with the push of 0.25/5 um that sizing/size.py
+chose and 36.08 dB with the push of 0.3/5 um held for the iout rows,
+and the overshoot row read 18.45 mV at tt and 19.31 mV at ss_1p08V_0C
+against 15 mV. With 0.28 MOhm units and a push of 0.27/5 um the row read
+34.997 dB and the overshoot 15.90 mV at tt.
+
+Cause: IN follows the trip point through R3, which gives 0.78 of the
+1.14 mVpk that the tone leaves on OUT (doc/operation.rst, section 5),
+so the row needs R3 of about 5 MOhm. The summing node's resistance and
+the arms' body capacitance both grow with the unit's length, so t_dec,
+and with it the push still on after each decision (S*t_dec), grows
+about as the square of the length: 1.7 times at 0.32 MOhm with the
+same push and pull. The push must still carry 0.3 uA at 0.9 V at
+fs_1p08V_70C, and every push stack of the tables gives 0.467 times its
+current at 0.6 V at ss there, so S cannot fall to make up for it, and
+the weaker push of attempt 1 left its iout row at 0.284 uA.
+
+Fix: none landed. The psrr row stays missed in signoff/pending with the
+three records.
+
+25. Input noise against the decision time
+-----------------------------------------
+
+Seen: the noise stretch row reads 67.6 uVrms at tt against 20 uVrms,
+and the first stages' flicker noise gives 67.2 uVrms of it, 60.1 from
+the PMOS. Three drawn attempts enlarged the first-stage PMOS at
+constant W/L (signoff/attempts/noise-1.md to -3.md): twice its area
+read 52.68 uVrms, four times 43.11 uVrms, and twice its area on the
+0.32 MOhm arms of psrr attempt 1 52.65 uVrms. At four times the area
+the overshoot row read 18.38 mV at tt against 15 mV.
+
+Cause: the flicker noise at the input goes as 1/(a sqrt(W*L)), and the
+gate area that lowers it loads SP and SN. Each um2 added to a chain's
+first stage added about 21 ns of t_dec at tt, and the overshoot is the
+push still on after the decision. 20 uVrms needs about 161 um2 of first
+stage a chain against 12.8 um2 (doc/operation.rst, section 4.1), and a
+cannot rise past 0.375 because CMC at the positive peak at
+fs_1p08V_70C would fall under the extractor's 0.25 V.
+
+Fix: none landed. The noise row stays missed in signoff/pending with
+the three records.

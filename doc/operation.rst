@@ -254,3 +254,163 @@ sides, referred by 1/a, and a lone rhigh unit gives exactly 4kTRB, so
 the kit's rhigh does make noise in .noise. The CI run of commit 0ba211b
 gave 64 uVrms at tt with FB held at 0.6 V, which set chain N 97 mV off
 its trip point, and with the band cut at 141 Hz by the decade sweep.
+
+4.1 Noise floor
+^^^^^^^^^^^^^^^
+
+The first stages' flicker noise is nearly all of the figure, and the
+first-stage PMOS gives most of it. A copy of the noise bench that also
+printed each first-stage device's flicker noise at the input (extracted
+kombuf_sum and kombuf_det of commit 30e7a7e at tt_1p20V_27C) gave
+21.25 uVrms for each of the eight PMOS fingers and 10.62 uVrms for each
+of the eight NMOS fingers, so 60.1 uVrms from the PMOS (80 % of the
+power) and 30.0 uVrms from the NMOS in the total of 67.6 uVrms.
+
+The table below sets the parts of the floor against the 20 uVrms of
+the stretch row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 18 38
+
+   * - Part
+     - uVrms at tt
+     - Scales as
+   * - first-stage PMOS, flicker
+     - 60.1
+     - 1/(a sqrt(W L)) of the PMOS
+   * - first-stage NMOS, flicker
+     - 30.0
+     - 1/(a sqrt(W L)) of the NMOS
+   * - rhigh arms, thermal
+     - 7.2
+     - sqrt(R1 parallel R3)/a
+   * - first stages, thermal
+     - 1.5
+     - 1/(a sqrt(gm))
+   * - source and rhigh flicker
+     - 0.5
+     - fixed
+
+With the thermal parts unchanged, 20 uVrms leaves 18.6 uVrms for the
+flicker noise, 13.1 times less power than now. At constant W/L, which
+holds the trip point and the crowbar current, the flicker power falls
+as the gate area grows. Per chain the PMOS holds 28,900 uV2 um2 and the
+NMOS 4,330 uV2 um2 of flicker power times area, so the least total area
+for a given power puts 2.6 times as much area in the PMOS as in the
+NMOS (1.7 now), and 20 uVrms needs about 161 um2 of first-stage gate
+per chain against 12.8 um2 now. That is about 2.5 pF of gate on SP and
+on SN against 0.2 pF now.
+
+Three drawn attempts tested the estimate (signoff/attempts/noise-1.md to
+-3.md). With the PMOS at twice and at four times its area at constant
+W/L the bench read 52.68 and 43.11 uVrms, where 1/sqrt(area) of the
+PMOS part gives 52.0 and 42.5. Their det benches read the longest t_dec
+at tt as 852 and 1,202 ns against 691 ns (runs of commits 6ba360a and
+cd85b77 and of 30e7a7e), about 21 ns for every um2 added per chain, so
+the 148 um2 that 20 uVrms needs would add about 3 us at tt. The
+overshoot, the push still on after the decision (S*t_dec), grows with
+it, and already at four times the PMOS area it read 18.38 mV at tt
+against 15 mV. The first-stage current stays at about 2 uA per chain at
+constant W/L (1,733 nA against 1,750 nA in the sizing tables at twice
+the PMOS area), so the power row does not move with the area, and THD
+stayed at 0.15 to 0.48 % over the five locked corners at twice the
+area.
+
+A closer to one half would cut every first-stage part by a. The CMC
+loop must keep CMC = (VT - a*IN)/(1 - a) at or above 0.25 V, where the
+extractor's pull-down is budgeted, at the positive peak of 0.9 V with
+VT = 0.494 V at fs_1p08V_70C, so a can rise to 0.375 at most (0.357
+now), which is worth 5 % of noise. sizing/size.py refuses R1 = 12 and
+R3 = 16 units (a = 0.43): CMC would reach 0.190 V at the peak.
+
+5. Supply rejection
+-------------------
+
+The loops hold SP at chain P's trip point VT and SN at chain N's, so the
+source sees R3 to a node that follows the supply. A 50 mVpk tone moves
+VT by 0.578 of its amplitude (29 mV), which draws (dVT/R3) through the
+100 kOhm source and moves IN by dVT*Rs/(Rs + R3). The output follows IN,
+and adds (SN - SP)/a wherever the two chains' trip points move apart.
+
+The split below comes from copies of the psrr deck that saved IN, SP,
+SN and CMC and, in the schematic rows, fed the chosen devices from a
+clean 1.2 V source while the rest kept the tone (commit 30e7a7e,
+tt_1p20V_27C, the 1 kHz components over the deck's window). All
+components are in phase with the supply to within 1 degree, so they
+add.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Run
+     - OUT (mVpk)
+     - IN (mVpk)
+     - OUT - IN (mVpk)
+   * - extracted core
+     - 1.144 (32.8 dB)
+     - 0.781
+     - 0.363
+   * - schematic
+     - 1.055 (33.5 dB)
+     - 0.782
+     - 0.273
+   * - schematic, output stage on a clean supply
+     - 1.020
+     - 0.782
+     - 0.239
+   * - schematic, extractor on a clean supply
+     - 1.058
+     - 0.776
+     - 0.283
+   * - schematic, detector stages 2 to 4, extractor and output on a clean supply
+     - 1.039
+     - 0.785
+     - 0.254
+   * - schematic, first stages on a clean supply
+     - 0.019
+     - 0.009
+     - 0.010
+   * - schematic, detector on a clean supply
+     - 0.032
+     - 0.006
+     - 0.026
+
+The first stages carry the whole path. Of the 1.144 mV on the
+extraction, 0.781 mV is IN following VT through R3, as the formula gives
+(29 mV times 0.1/3.7), and 0.363 mV is the two trip points moving apart
+by 0.13 mV, multiplied by 1/a = 2.8. That difference is 0.097 mV on the
+schematic, where the chains are identical, so about three quarters of
+it arise in identical chains at their own operating points and the
+drawn wiring adds the rest. The gain from a difference
+of the chains' supply sensitivities to OUT is large: with the tone on
+chain P's first stage alone, OUT moved by 1.61 times the tone.
+
+The levers, with what each is worth:
+
+* R3. The IN part goes as Rs/(Rs + R3). 35 dB asks for 0.889 mVpk in
+  all, so with the present difference part R3 must reach about
+  5.4 MOhm. R1 must grow with it to hold a, because the difference part
+  goes as 1/a. Both raise the summing node's resistance and its rhigh
+  body capacitance together, so its pole grows as the square of the
+  unit length.
+* The trip point's supply sensitivity. Over 210 first-stage sizings at
+  tt (a sweep of self-biased inverters, one per size, at 1.2 and
+  1.21 V) dVT/dVDD is 0.550 to 0.565 for the twelve whose VT lies at
+  0.476 to 0.484 of VDD, and falls only with VT itself (0.519 to 0.542
+  at 0.46 to 0.47 of VDD). A lower
+  trip point lowers CMC at the positive peak, which the loop's shares at
+  fs_1p08V_70C do not allow, so this lever is worth well under 1 dB.
+* The difference part. It falls with a larger a, which CMC at the
+  positive peak limits to 0.375 (section 4.1), and with supply and
+  ground wiring that is the same for both chains.
+
+Three drawn attempts lengthened the arms at a = 0.357
+(signoff/attempts/psrr-1.md to -3.md). With 0.32 MOhm units the row
+read 35.82 and 36.08 dB on the extraction, and with 0.28 MOhm units
+34.997 dB, where the formulas above give 35.3, 35.3 and 34.7 dB with the
+difference part of the landed design, so the difference part itself fell
+with the longer arms. Every one of them missed the
+overshoot row (15.90 to 19.31 mV against 15 mV) for the reason of
+doc/failures.rst, item 24.

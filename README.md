@@ -95,8 +95,14 @@ core at the five locked corners. The overshoot row has the least margin,
 with 2.33 dB against 3 dB at ff_1p08V_70C (22 %) and power with 6.84 uW
 against 10 uW (32 %). THD at fs_1p08V_70C, the fifth locked corner,
 reads 0.43 % against 1 % (item 20). The two stretch rows are missed and
-listed in `signoff/pending`, with the sizing budgets that the extraction
-or the crossings miss. The crossings and the THD map over the ranges
+listed in `signoff/pending`, each with three recorded attempts in
+signoff/attempts/. Arms long enough for 35 dB of PSRR (36.08 dB with
+0.32 MOhm units) push the overshoot past its row (item 24), and the
+first-stage gate area that the noise row needs (about 161 um2 a chain,
+where 43 uVrms was reached with 4/8 um PMOS) lengthens the decision
+time in the same way (item 25; doc/operation.rst, sections 4.1 and 5).
+The sizing budgets that the extraction or the crossings miss are listed
+there too. The crossings and the THD map over the ranges
 (doc/crossings.rst) ran on the same netlists at earlier commits. The
 datasheet (doc/datasheet.rst) and `make budget` are made from the same
 run.
