@@ -7,8 +7,8 @@ import gdstk
 from draw import (GATPOLY, METAL1, METAL2, METAL3, METAL5, NWELL, TOPMETAL1, Devices, pin,
                   poly_contact, rect, top_via, via, wire)
 
-NMOS = ("nmos", {"w": "0.2u", "l": "9u", "ng": "1"})
-PMOS = ("pmos", {"w": "0.15u", "l": "2u", "ng": "1"})
+NMOS = ("nmos", {"w": "0.15u", "l": "7u", "ng": "1"})
+PMOS = ("pmos", {"w": "0.3u", "l": "5u", "ng": "1"})
 CMIM = ("cmim", {"w": "57.74u", "l": "57.74u"})
 NTAP = ("ntap1", {"w": "1u", "l": "1u"})
 PTAP = ("ptap1", {"w": "1u", "l": "1u"})
@@ -21,18 +21,19 @@ MIM_ARRAY = MIM_PITCH + MIM_SIDE
 PLATE = 0.6                  # Metal5 beyond the MIM
 TOP_INSET = 0.52             # TopMetal1 inside the MIM
 
-# Stacks, placed under the upper right unit
-STACK_X, STACK_Y = 62.0, 112.0
+# Stacks, placed above the upper right unit
+STACK_X, STACK_Y = 62.0, 149.05
 # The NMOS gate contacts sit left of the gate centres, so that the two
 # gate tracks from the PMOS contacts do not overlap.
-N_STEP, N_GATE = 9.44, 3.37
-P_STEP, P_GATE = 2.44, 1.37
+N_STEP, N_GATE = 7.44, 3.37
+P_STEP, P_GATE = 5.38, 2.84
 CONTACT = 0.15
 P_ROW = 3.2
 N_GATE_Y, P_GATE_Y, TRACK_Y, M2_Y = 0.9, 2.3, 1.5, 2.0
 VSS_Y, VDD_Y = -1.0, 5.2
 
 DROP_X = MIM_X + MIM_ARRAY + 3.0   # CMC from TopMetal1 down to Metal3
+TAB_Y = 114.0                      # CMC tab off the upper right top plate
 
 
 def draw(library):
@@ -57,9 +58,10 @@ def draw(library):
         rect(cell, METAL5, x - 5.0, MIM_SIDE, x + 5.0, MIM_PITCH)
         rect(cell, METAL5, gap[0], k - 5.0, gap[1], k + 5.0)
 
-    # CMC leaves the top plate at the right edge
+    # CMC leaves the top plate at the right edge and rises to the stacks
     drop_y = STACK_Y + M2_Y
-    rect(cell, TOPMETAL1, MIM_X + MIM_ARRAY - TOP_INSET - 2.0, drop_y - 1.0, DROP_X + 1.0, drop_y + 1.0)
+    rect(cell, TOPMETAL1, MIM_X + MIM_ARRAY - TOP_INSET - 2.0, TAB_Y - 1.0, DROP_X + 1.0, TAB_Y + 1.0)
+    rect(cell, TOPMETAL1, DROP_X - 1.0, TAB_Y - 1.0, DROP_X + 1.0, drop_y + 1.0)
     top_via(cell, DROP_X, drop_y)
     via(cell, DROP_X, drop_y, 3, 5)
 
@@ -108,12 +110,13 @@ def draw(library):
     right = x0 + 2 * N_STEP + 0.5
     devices.place(cell, *PTAP, x0 + 8.0, y0 + VSS_Y - 0.5)
     devices.place(cell, *NTAP, x0 + 6.5, y0 + VDD_Y - 0.5)
-    rect(cell, NWELL, x0 - 0.5, y0 + P_ROW - 0.31, x0 + 9.5, y0 + VDD_Y + 0.75)
+    rect(cell, NWELL, x0 - 0.5, y0 + P_ROW - 0.31, x0 + 2 * P_STEP + 0.51, y0 + VDD_Y + 0.75)
     pin(cell, "VSS", x0 - 0.5, y0 + VSS_Y - 0.2, right, y0 + VSS_Y + 0.2)
     pin(cell, "VDD", x0 - 0.5, y0 + VDD_Y - 0.2, right, y0 + VDD_Y + 0.2)
 
     # bottom plates tied to VSS from the rail
     via(cell, right - 0.5, y0 + VSS_Y, 1, 5)
+    rect(cell, METAL5, right - 1.0, MIM_ARRAY - 1.0, right, y0 + VSS_Y)
 
     library.add(cell)
     return cell

@@ -21,15 +21,17 @@ LEAVES = {"kombuf_sum": "sum", "kombuf_det": "det", "kombuf_cmx": "cmx", "kombuf
 # Floorplan (um)
 # ---------------------------------------------------------------
 # The sum lies at the origin and the cmx cell shares that origin. Its
-# Ccm covers the detector and the sum but for the sum's left 8 um, and
-# the gap between its units lies on the detector's axis. The detector
-# sits over the sum with its SP and SN shields centred on the sum's;
-# the output stage and the extractor stacks lie above the detector.
+# Ccm covers the sum but for the sum's left 8 um, and the lower part of
+# the detector, and the gap between its units lies on the detector's
+# axis. The detector sits over the sum with its SP and SN shields
+# centred on the sum's; the output stage and the extractor stacks lie
+# above the detector and above Ccm.
 
 GAP = 2.5                    # sum top to detector bottom
-OUT_AT = (10.0, 112.0)
-TRACKS = {"DPB": 100.0, "DP": 102.0, "DNB": 104.0, "DN": 106.0}
-OUT_TRACK = 108.5
+OUT_AT = (10.0, 149.05)
+TRACKS = {"DPB": 137.05, "DP": 139.05, "DNB": 141.05, "DN": 143.05}
+OUT_TRACK = 145.55
+SUPPLY_PIN_Y = 137.05
 RIGHT_CMC = 123.0
 RIGHT_OUT = 125.5
 JOG = 1.25                   # SP and SN jog this far above the sum
@@ -136,8 +138,8 @@ def core(leaves):
     wire(cell, METAL3, [(x_vdd, det_vdd), (x_vdd, out_vdd)], 0.4)
     for y in (det_vdd, out_vdd):
         via(cell, x_vdd, y, 1, 3)
-    pin(cell, "VSS", x_vss - 0.2, 100.0, x_vss + 0.2, 100.4, metal=3)
-    pin(cell, "VDD", x_vdd - 0.2, 100.0, x_vdd + 0.2, 100.4, metal=3)
+    pin(cell, "VSS", x_vss - 0.2, SUPPLY_PIN_Y, x_vss + 0.2, SUPPLY_PIN_Y + 0.4, metal=3)
+    pin(cell, "VDD", x_vdd - 0.2, SUPPLY_PIN_Y, x_vdd + 0.2, SUPPLY_PIN_Y + 0.4, metal=3)
     return cell
 
 

@@ -6,7 +6,7 @@ import gdstk
 
 from draw import METAL1, METAL2, Devices, pin, rect, via, wire
 
-UNIT = ("rhigh", {"w": "0.5u", "l": "61.67u", "b": "0"})
+UNIT = ("rhigh", {"w": "0.5u", "l": "98.72u", "b": "0"})
 PTAP = ("ptap1", {"w": "1u", "l": "1u"})
 LENGTH = float(UNIT[1]["l"].rstrip("u"))   # equals l in spice/kombuf_sum.spice
 
@@ -28,15 +28,16 @@ FIRST      = 3.0             # centre of the left dummy's heads
 ROW_Y      = 3.6             # start of the resistor bodies
 HEAD       = 0.28            # head centre beyond the body
 HEAD_WIDTH = 0.26
+TOP        = ROW_Y + LENGTH  # end of the resistor bodies
 WIDTH      = 108.0
-HEIGHT     = 68.5
+HEIGHT     = TOP + 3.23
 
 FB_Y       = 0.5             # Metal2, FB along the bottom
 RAIL_LOW   = (1.0, 2.2)      # Metal1 VSS rail over the substrate ties
 LOW_TRACK  = 2.75            # Metal1 links under the row
-TOP_TRACK  = 66.2            # Metal1 links over the row
-PORT_TRACK = 66.9            # Metal2, IN and CMC
-RAIL_HIGH  = (67.35, 67.85)  # Metal1 VSS rail
+TOP_TRACK  = TOP + 0.93      # Metal1 links over the row
+PORT_TRACK = TOP + 1.63      # Metal2, IN and CMC
+RAIL_HIGH  = (TOP + 2.08, TOP + 2.58)   # Metal1 VSS rail
 RAIL_LEFT  = 1.0
 RAIL_RIGHT = 107.1
 FB_GUTTER  = 1.9
