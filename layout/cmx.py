@@ -7,8 +7,8 @@ import gdstk
 from draw import (GATPOLY, METAL1, METAL2, METAL3, METAL5, NWELL, TOPMETAL1, Devices, pin,
                   poly_contact, rect, top_via, via, wire)
 
-NMOS = ("nmos", {"w": "0.15u", "l": "7u", "ng": "1"})
-PMOS = ("pmos", {"w": "0.3u", "l": "5u", "ng": "1"})
+NMOS = ("nmos", {"w": "0.2u", "l": "9u", "ng": "1"})
+PMOS = ("pmos", {"w": "0.25u", "l": "4u", "ng": "1"})
 CMIM = ("cmim", {"w": "57.74u", "l": "57.74u"})
 NTAP = ("ntap1", {"w": "1u", "l": "1u"})
 PTAP = ("ptap1", {"w": "1u", "l": "1u"})
@@ -25,8 +25,8 @@ TOP_INSET = 0.52             # TopMetal1 inside the MIM
 STACK_X, STACK_Y = 62.0, 149.05
 # The NMOS gate contacts sit left of the gate centres, so that the two
 # gate tracks from the PMOS contacts do not overlap.
-N_STEP, N_GATE = 7.44, 3.37
-P_STEP, P_GATE = 5.38, 2.84
+N_STEP, N_GATE = 9.44, 3.37
+P_STEP, P_GATE = 4.44, 2.37
 CONTACT = 0.15
 P_ROW = 3.2
 N_GATE_Y, P_GATE_Y, TRACK_Y, M2_Y = 0.9, 2.3, 1.5, 2.0

@@ -12,8 +12,8 @@ FIRST_N = ("nmos", {"w": "0.3u", "l": "8u", "ng": "2"})
 FIRST_P = ("pmos", {"w": "1u", "l": "4u", "ng": "2"})
 SECOND_N = ("nmos", {"w": "0.15u", "l": "1u", "ng": "1"})
 SECOND_P = ("pmos", {"w": "0.3u", "l": "1u", "ng": "1"})
-LATE_N = ("nmos", {"w": "0.15u", "l": "0.13u", "ng": "1"})
-LATE_P = ("pmos", {"w": "0.3u", "l": "0.13u", "ng": "1"})
+LATE_N = ("nmos", {"w": "0.3u", "l": "0.13u", "ng": "1"})
+LATE_P = ("pmos", {"w": "0.6u", "l": "0.13u", "ng": "1"})
 NTAP = ("ntap1", {"w": "1u", "l": "1u"})
 PTAP = ("ptap1", {"w": "1u", "l": "1u"})
 
@@ -59,7 +59,7 @@ TRACK_Y = 23.7
 LATE_N_GATE = 24.15
 LATE_N_ROW = 24.6
 VSS_HIGH = (25.5, 26.5)
-WELL = (8.4, 23.0)
+WELL = (8.4, 23.3)
 
 PIN_GAP = 0.8                # SP and SN either side of the centre line
 SHIELD_X = 1.6
@@ -168,16 +168,19 @@ def late_stages(cell, devices, side, nets):
 
     # chain P is the mirror image of chain N
     flip = dict(rotation=math.pi, x_reflection=True) if side < 0 else {}
-    kinds = ((SECOND_N, SECOND_P, 0.82), (LATE_N, LATE_P, 0.0), (LATE_N, LATE_P, 0.0))
+    # The stage 2 NMOS is 0.06 um longer than its PMOS and is shifted so
+    # that the drains line up.
+    kinds = ((SECOND_N, SECOND_P, 0.82, -0.06, 0.37), (LATE_N, LATE_P, 0.0, 0.0, 0.34),
+             (LATE_N, LATE_P, 0.0, 0.0, 0.34))
     drains = []
-    for (nmos, pmos, gate_u), u0, (gate_net, drain_net) in zip(kinds, LATE_X, zip(nets, nets[1:])):
+    for (nmos, pmos, gate_u, shift, poly), u0, (gate_net, drain_net) in zip(kinds, LATE_X, zip(nets, nets[1:])):
         devices.place(cell, *pmos, at(u0), LATE_P_ROW, **flip)
-        devices.place(cell, *nmos, at(u0 - 0.06), LATE_N_ROW, **flip)
+        devices.place(cell, *nmos, at(u0 + shift), LATE_N_ROW, **flip)
         gate_length = float(pmos[1]["l"].rstrip("u"))
 
         # gates: poly out of the rows to one contact each, Metal1 between
         gp = (u0 + 0.34, u0 + 0.34 + gate_length)
-        gn = (u0 + 0.31, u0 + 0.31 + gate_length)
+        gn = (u0 + shift + poly, u0 + shift + poly + gate_length)
         rect(cell, GATPOLY, at(gp[0]), LATE_P_ROW + 0.48, at(gp[1]), LATE_P_GATE)
         rect(cell, GATPOLY, at(gn[0]), LATE_N_GATE, at(gn[1]), LATE_N_ROW - 0.105)
         if gate_u == 0.0:
@@ -190,7 +193,8 @@ def late_stages(cell, devices, side, nets):
 
         # sources to the rails
         wire(cell, METAL1, [(at(u0 + 0.15), LATE_P_ROW + 0.15), (at(u0 + 0.15), VDD_RAIL[1] - 0.3)], 0.16)
-        wire(cell, METAL1, [(at(u0 + 0.09), LATE_N_ROW + 0.15), (at(u0 + 0.09), VSS_HIGH[0] + 0.3)], 0.16)
+        source = at(u0 + shift + 0.15)
+        wire(cell, METAL1, [(source, LATE_N_ROW + 0.15), (source, VSS_HIGH[0] + 0.3)], 0.16)
 
         # drain column, then the track to the next gate
         span = 1.68 if gate_u else 0.81

@@ -280,7 +280,7 @@ def loop_shares(table, vt, corner, up, down, push, pull):
 # across it, so its current at 0.9 V there must carry the load's need
 # within OUT_PEAK_SHARE, the extractor taking the rest.
 OUT_LEVELS_V = (0.3, 0.6, 0.9)
-OUT_SLOW_MIN_A = 0.3e-6
+OUT_MIN_A = 0.3e-6              # iout rows, every level and corner
 OUT_SLOW_MAX_A = 0.85e-6
 OUT_PULL_SLOW_MAX_A = 0.75e-6
 OUT_BALANCE = 0.2              # budget at 0.6 V; a miss is printed, not hidden
@@ -312,10 +312,10 @@ def choose_out(stk, trips):
     for up_size, up in pushes.items():
         if any(up[corner][2] < need[corner] for corner in LOW_SUPPLY_FAST):
             continue
-        if up[SLOW].min() < OUT_SLOW_MIN_A or up[SLOW][1] > OUT_SLOW_MAX_A:
+        if min(up[corner].min() for corner in CORNERS) < OUT_MIN_A or up[SLOW][1] > OUT_SLOW_MAX_A:
             continue
         for down_size, down in pulls.items():
-            if down[SLOW].min() < OUT_SLOW_MIN_A or down[SLOW][1] > OUT_PULL_SLOW_MAX_A:
+            if min(down[corner].min() for corner in CORNERS) < OUT_MIN_A or down[SLOW][1] > OUT_PULL_SLOW_MAX_A:
                 continue
             worst = balance(up, down)
             area = up_size[0] * up_size[1] + down_size[0] * down_size[1]
