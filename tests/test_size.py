@@ -85,6 +85,20 @@ def test_output_choice_refuses_a_pull_too_strong_at_ss():
         size.choose_out(output_tables(0.9e-6), TRIPS)
 
 
+def test_output_choice_holds_the_iout_rows_at_every_corner():
+    # The balanced 0.3/5 push falls to 0.28 uA at OUT = 0.9 V at
+    # fs_1p08V_70C alone, under the 0.3 uA of the iout rows.
+    tables = output_tables(0.6e-6)
+    for corner in size.CORNERS:
+        low = corner == size.SKEW_LOW
+        tables[corner] = stack({
+            ("pmos", 0.3, 5.0): np.array([0.6e-6, 0.6e-6, 0.6e-6, 0.28e-6 if low else 0.6e-6, 0.6e-6]),
+            ("pmos", 0.3, 4.0): flat(0.7e-6),
+            ("nmos", 0.15, 10.0): flat(0.6e-6),
+        })
+    assert size.choose_out(tables, TRIPS)["up_size"] == (0.3, 4.0)
+
+
 def test_output_push_need_follows_the_trip_point(monkeypatch):
     # (0.9 - 0.1) V over 3.6 MOhm * 0.68 is 327 nA, more than half the
     # time of the 0.6 uA push. The arm is set here because the product's
