@@ -22,7 +22,7 @@ PLATE = 0.6                  # Metal5 beyond the MIM
 TOP_INSET = 0.52             # TopMetal1 inside the MIM
 
 # Stacks, placed above the upper right unit
-STACK_X, STACK_Y = 62.0, 149.05
+STACK_X, STACK_Y = 62.0, 136.7
 # The NMOS gate contacts sit left of the gate centres, so that the two
 # gate tracks from the PMOS contacts do not overlap.
 N_STEP, N_GATE = 9.44, 3.37

@@ -28,10 +28,10 @@ LEAVES = {"kombuf_sum": "sum", "kombuf_det": "det", "kombuf_cmx": "cmx", "kombuf
 # above the detector and above Ccm.
 
 GAP = 2.5                    # sum top to detector bottom
-OUT_AT = (10.0, 149.05)
-TRACKS = {"DPB": 137.05, "DP": 139.05, "DNB": 141.05, "DN": 143.05}
-OUT_TRACK = 145.55
-SUPPLY_PIN_Y = 137.05
+OUT_AT = (10.0, 136.7)
+TRACKS = {"DPB": 124.7, "DP": 126.7, "DNB": 128.7, "DN": 130.7}
+OUT_TRACK = 133.2
+SUPPLY_PIN_Y = 124.7
 RIGHT_CMC = 123.0
 RIGHT_OUT = 125.5
 JOG = 1.25                   # SP and SN jog this far above the sum

@@ -7,7 +7,7 @@ import gdstk
 from draw import GATPOLY, METAL1, METAL2, NWELL, Devices, pin, poly_contact, rect, via, wire
 
 NMOS = ("nmos", {"w": "0.15u", "l": "12u", "ng": "1"})
-PMOS = ("pmos", {"w": "0.3u", "l": "5u", "ng": "1"})
+PMOS = ("pmos", {"w": "0.27u", "l": "5u", "ng": "1"})
 NTAP = ("ntap1", {"w": "1u", "l": "1u"})
 PTAP = ("ptap1", {"w": "1u", "l": "1u"})
 
@@ -16,7 +16,7 @@ PTAP = ("ptap1", {"w": "1u", "l": "1u"})
 # pins stay clear of the detector's outputs, not at the gate centres.
 N_STEP = 12.44
 N_GATE = {"DPB": 5.37, "DN": 15.81, "DNB": 1.37, "DP": 13.31}
-P_STEP, P_GATE = 5.38, 2.84
+P_STEP, P_GATE = 5.44, 2.87
 CONTACT = 0.15
 
 P_ROW = 3.2

@@ -6,7 +6,7 @@ import gdstk
 
 from draw import METAL1, METAL2, Devices, pin, rect, via, wire
 
-UNIT = ("rhigh", {"w": "0.5u", "l": "98.72u", "b": "0"})
+UNIT = ("rhigh", {"w": "0.5u", "l": "86.37u", "b": "0"})
 PTAP = ("ptap1", {"w": "1u", "l": "1u"})
 LENGTH = float(UNIT[1]["l"].rstrip("u"))   # equals l in spice/kombuf_sum.spice
 

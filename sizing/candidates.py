@@ -12,7 +12,7 @@ MOS_WIDTH   = 1.0
 MOS_LENGTHS = (0.5, 1.0, 2.0, 4.0, 6.0, 8.0, 10.0)
 
 # Fine steps, because the output pair must balance at every corner
-STACK_WIDTHS  = (0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.6)
+STACK_WIDTHS  = (0.15, 0.2, 0.25, 0.27, 0.3, 0.35, 0.4, 0.45, 0.5, 0.6)
 STACK_LENGTHS = (1.0, 1.5, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0, 8.0, 9.0, 10.0, 12.0)
 
 

@@ -36,9 +36,9 @@ RHIGH_DW = 0.08               # um, width loss of the cell plus the model
 RHIGH_HEAD = 80e-6 / 0.5e-6   # ohm, each contact head at 0.5 um
 # Even unit counts, so that each pair of arms (R1 with R2, R3 with R4)
 # can share an exact centroid in the drawn row; odd counts leave one pitch.
-UNIT_OHM = 0.32e6             # one interdigitated segment, long for the supply rejection
-R1_UNITS = 10                 # 3.2 MOhm, CMC to SP and SN
-R3_UNITS = 18                 # 5.76 MOhm, IN to SP and FB to SN
+UNIT_OHM = 0.28e6             # one interdigitated segment, long for the supply rejection
+R1_UNITS = 10                 # 2.8 MOhm, CMC to SP and SN
+R3_UNITS = 18                 # 5.04 MOhm, IN to SP and FB to SN
 ARM_RATIO = R1_UNITS / (R1_UNITS + R3_UNITS)
 
 # Arm resistance over its typical value, as the sum bench reads it at

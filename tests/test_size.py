@@ -102,7 +102,7 @@ def test_output_choice_holds_the_iout_rows_at_every_corner():
 def test_output_push_need_follows_the_trip_point(monkeypatch):
     # (0.9 - 0.1) V over 3.6 MOhm * 0.68 is 327 nA, more than half the
     # time of the 0.6 uA push. The arm is set here because the product's
-    # 5.76 MOhm arm would need a trip point below 0 V to fail.
+    # 5.04 MOhm arm would need a trip point below 0 V to fail.
     monkeypatch.setattr(size, "UNIT_OHM", 0.2e6)
     size.choose_out(output_tables(0.6e-6), TRIPS)
     with pytest.raises(SystemExit, match="no output stack"):
@@ -119,13 +119,13 @@ def shares_table(up, down, drive=1.0e-6):
 
 
 @pytest.mark.parametrize("up, down, peak, trough", [
-    (1.0e-6, 1.0e-6, 1 - (67 / 72 - 10 / 72) / 2, 1 - (139 / 144 - 5 / 72) / 2),
-    (1.0e-6, 2.0e-6, 1 - (134 / 72 - 10 / 72) / 3, 1 - (139 / 144 - 5 / 72) / 3),
-    (2.0e-6, 1.0e-6, 1 - (67 / 72 - 10 / 72) / 3, 1 - (139 / 72 - 5 / 72) / 3),
+    (1.0e-6, 1.0e-6, 1 - (58 / 63 - 10 / 63) / 2, 1 - (121 / 126 - 5 / 63) / 2),
+    (1.0e-6, 2.0e-6, 1 - (116 / 63 - 10 / 63) / 3, 1 - (121 / 126 - 5 / 63) / 3),
+    (2.0e-6, 1.0e-6, 1 - (58 / 63 - 10 / 63) / 3, 1 - (121 / 63 - 5 / 63) / 3),
 ])
 def test_loop_shares_split_the_dither_by_the_extractor_currents(up, down, peak, trough):
-    # VT 0.5 V at tt: the peak needs 0.4 V / 5.76 MOhm from a 1 uA push
-    # (5/72 of the time) and twice that through CMC; the trough half as much
+    # VT 0.5 V at tt: the peak needs 0.4 V / 5.04 MOhm from a 1 uA push
+    # (5/63 of the time) and twice that through CMC; the trough half as much
     shares = size.loop_shares(shares_table(up, down), 0.5, size.TYPICAL,
                               (0.2, 2.0), (0.2, 9.0), (0.3, 5.0), (0.15, 12.0))
     assert shares["peak"] == pytest.approx(peak, rel=1e-3)

@@ -80,7 +80,7 @@ def test_first_stage_sizes():
 
 
 def test_arm_units():
-    assert sources.arm_units() == {"r1": 10, "r3": 18, "w": 0.5, "l": 98.72}
+    assert sources.arm_units() == {"r1": 10, "r3": 18, "w": 0.5, "l": 86.37}
 
 
 @pytest.mark.parametrize("text, value", [("0.3u", 0.3), ("61.67u", 61.67), ("150n", 0.15), ("2e-6", 2.0)])
