@@ -9,7 +9,7 @@ import gdstk
 from draw import GATPOLY, METAL1, METAL2, NWELL, Devices, pin, poly_contact, rect, via, wire
 
 FIRST_N = ("nmos", {"w": "0.3u", "l": "8u", "ng": "2"})
-FIRST_P = ("pmos", {"w": "1u", "l": "4u", "ng": "2"})
+FIRST_P = ("pmos", {"w": "2u", "l": "8u", "ng": "2"})
 SECOND_N = ("nmos", {"w": "0.15u", "l": "1u", "ng": "1"})
 SECOND_P = ("pmos", {"w": "0.3u", "l": "1u", "ng": "1"})
 LATE_N = ("nmos", {"w": "0.15u", "l": "0.13u", "ng": "1"})
@@ -18,7 +18,7 @@ NTAP = ("ntap1", {"w": "1u", "l": "1u"})
 PTAP = ("ptap1", {"w": "1u", "l": "1u"})
 
 WIDTH = 108.0
-HEIGHT = 27.0
+HEIGHT = 27.5
 CENTRE = WIDTH / 2
 
 # PCell geometry of one first-stage half (S G D G S)
@@ -26,9 +26,15 @@ PITCH = 16.88                # halves share their source diffusion
 N_SPAN = 17.18
 N_DRAIN = 8.59
 N_FINGERS = (4.37, 12.81)
-P_OFFSET = 4.06              # lines the PMOS drain up with the NMOS drain
-P_SOURCES = (0.15, 8.91)
-P_STRIP = (2.4, 14.78)       # gate poly under the PMOS row, reaching both gate contacts
+P_DRAIN = 8.53
+P_SOURCES = (0.15, 16.91)
+P_STRIP = (0.34, 16.72)      # gate poly under the PMOS row, across both gates
+
+# The PMOS halves are 17.06 um long, too long for the NMOS pitch, so they
+# share their source diffusion on a pitch of their own. Their drains then
+# sit up to 0.3 um off the NMOS drains, and each drain column jogs by that
+# much between the rows.
+P_PITCH = 16.76
 
 # Gate contact offsets in a left-hand half, mirrored on the right. The A
 # halves are fed at their inner end and the B halves at their outer end,
@@ -48,18 +54,21 @@ VSS_LOW = (4.6, 5.6)
 N_ROW = 6.2
 N_GATE_Y = 6.95
 P_GATE_Y = 8.95
+DRAIN_JOG_Y = 7.95
 P_ROW = 9.4
-N1_Y = 15.6                  # joins kept clear of the PMOS gates
-P1_Y = 19.25
-ESCAPE_Y = 19.8
-VDD_RAIL = (20.5, 21.5)
-LATE_P_ROW = 22.3
-LATE_P_GATE = 23.3
-TRACK_Y = 23.7
-LATE_N_GATE = 24.15
-LATE_N_ROW = 24.6
-VSS_HIGH = (25.5, 26.5)
-WELL = (8.4, 23.0)
+# The heights from the joins up follow the PMOS finger width, which keeps
+# the joins 5.4 um above the PMOS gate poly.
+N1_Y = 16.1                  # joins kept clear of the PMOS gates
+P1_Y = 19.75
+ESCAPE_Y = 20.3
+VDD_RAIL = (21.0, 22.0)
+LATE_P_ROW = 22.8
+LATE_P_GATE = 23.8
+TRACK_Y = 24.2
+LATE_N_GATE = 24.65
+LATE_N_ROW = 25.1
+VSS_HIGH = (26.0, 27.0)
+WELL = (8.4, 23.5)
 
 PIN_GAP = 0.8                # SP and SN either side of the centre line
 SHIELD_X = 1.6
@@ -80,13 +89,14 @@ def first_rows(cell, devices):
             inner = offset if k < 3 else N_SPAN - offset
         gate_x = x + inner
         drain_x = x + N_DRAIN
-        xp = x + P_OFFSET
+        p_drain_x = CENTRE + (k - 2.5) * P_PITCH
+        xp = p_drain_x - P_DRAIN
         devices.place(cell, *FIRST_N, x, N_ROW)
         devices.place(cell, *FIRST_P, xp, P_ROW)
 
         # gate poly joined outside the active area, towards the middle
         rect(cell, GATPOLY, x + 0.37, N_ROW + 0.405, x + 16.81, N_ROW + 0.95)
-        rect(cell, GATPOLY, x + P_STRIP[0], P_GATE_Y - 0.2, x + P_STRIP[1], P_ROW - 0.18)
+        rect(cell, GATPOLY, xp + P_STRIP[0], P_GATE_Y - 0.2, xp + P_STRIP[1], P_ROW - 0.18)
         poly_contact(cell, gate_x, N_GATE_Y)
 
         # PMOS sources to VDD
@@ -100,7 +110,7 @@ def first_rows(cell, devices):
             other = x + N_FINGERS[0] if k < 3 else x + N_FINGERS[1]
             poly_contact(cell, other, P_GATE_Y)
             wire(cell, METAL1, [(other, P_GATE_Y), (other, VDD_RAIL[0] + 0.3)], 0.16)
-            wire(cell, METAL1, [(drain_x, P_ROW + 0.15), (drain_x, VDD_RAIL[0] + 0.3)], 0.16)
+            wire(cell, METAL1, [(p_drain_x, P_ROW + 0.15), (p_drain_x, VDD_RAIL[0] + 0.3)], 0.16)
             continue
 
         # gate feed from the input trunks, over the half's own poly
@@ -110,10 +120,11 @@ def first_rows(cell, devices):
         via(cell, gate_x, N_GATE_Y, 1, 2)
         wire(cell, METAL2, [(gate_x, trunk), (gate_x, N_GATE_Y)], 0.2)
 
-        # drain straight up through both rows to its join
+        # drain up through both rows to its join
         join = P1_Y if net == "P" else N1_Y
-        wire(cell, METAL1, [(drain_x, N_ROW + 0.15), (drain_x, join)], 0.16)
-        via(cell, drain_x, join, 1, 2)
+        wire(cell, METAL1, [(drain_x, N_ROW + 0.15), (drain_x, DRAIN_JOG_Y),
+                            (p_drain_x, DRAIN_JOG_Y), (p_drain_x, join)], 0.16)
+        via(cell, p_drain_x, join, 1, 2)
 
     # NMOS sources to VSS, every shared diffusion and both ends
     for k in range(7):
@@ -124,7 +135,7 @@ def first_rows(cell, devices):
     # The joins stay 5 um or more above the PMOS gates because the extraction
     # couples Metal2 to poly up to 8 um away and the first stage multiplies a
     # drain-to-gate term about 87 times. Equal lengths keep the p1 and n1 loads equal.
-    a_drain = 2 * PITCH + 0.15 - N_DRAIN
+    a_drain = 1.5 * P_PITCH
     wire(cell, METAL2, [(CENTRE - a_drain, P1_Y), (CENTRE + a_drain, P1_Y)], 0.2)
     wire(cell, METAL2, [(CENTRE - a_drain, N1_Y), (CENTRE + a_drain, N1_Y)], 0.2)
     return left

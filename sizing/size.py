@@ -80,7 +80,7 @@ def size_sum():
 # pull-down is weakest and the network and the load draw the most, so
 # the loop's shares fill the period there (fs at 1.08 V). The strong
 # PMOS this needs costs crowbar current, held within its power share.
-FIRST_AREA_UM2 = (4.0, 8.0)
+FIRST_AREA_UM2 = (4.0, 32.0)        # widened for the 4/8 um noise attempt
 FIRST_CROWBAR_A = 1.8e-6
 
 # Second stage: the least gate load on the first stage. Its crowbar
@@ -345,6 +345,12 @@ CMX_LOW_V = 0.25
 CCM_UNITS = 4
 CCM_SIDE = 57.74              # um, 5 pF at 1.5 fF/um2
 
+# The 4/8 um first-stage attempt holds the extractor at its drawn stacks.
+# Its trip points sit up to 3 mV lower, where the 0.2/9 um pull-down
+# (worst share 0.998) and the 0.15/7 um one (1.000) both round to 1.00
+# and the tie would go to the smaller gate.
+CMX_HELD = ((0.15, 2.0), (0.2, 9.0))
+
 
 def extractor_stacks(stk, trips, kind):
     fixed = np.linspace(*CMX_RANGE_V, 8)
@@ -361,7 +367,7 @@ def extractor_stacks(stk, trips, kind):
     return sizes
 
 
-def choose_cmx(stk, trips, out):
+def choose_cmx(stk, trips, out, held=None):
     lowest = min(loop_points(trips[corner], corner)["peak"]["cmc"] for corner in CORNERS)
     if lowest < CMX_LOW_V:
         raise SystemExit(f"size.py: CMC reaches {lowest:.3f} V at the peak, below the "
@@ -369,6 +375,8 @@ def choose_cmx(stk, trips, out):
     best = None
     for up, up_low, up_high in extractor_stacks(stk, trips, "pmos"):
         for down, down_low, down_high in extractor_stacks(stk, trips, "nmos"):
+            if held is not None and (up, down) != held:
+                continue
             shares = {corner: loop_shares(stk[corner], trips[corner], corner, up, down,
                                           out["up_size"], out["down_size"]) for corner in CORNERS}
             worst = max(max(side.values()) for side in shares.values())
@@ -490,7 +498,7 @@ def main():
     first = choose_first(inv, vdd)
     trips = trip_points(inv, first["name"])
     out = choose_out(stk, trips)
-    cmx = choose_cmx(stk, trips, out)
+    cmx = choose_cmx(stk, trips, out, held=CMX_HELD)
     report_out(out)
     report_loop(trips, cmx)
 
