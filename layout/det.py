@@ -9,7 +9,7 @@ import gdstk
 from draw import GATPOLY, METAL1, METAL2, NWELL, Devices, pin, poly_contact, rect, via, wire
 
 FIRST_N = ("nmos", {"w": "0.3u", "l": "8u", "ng": "2"})
-FIRST_P = ("pmos", {"w": "1u", "l": "4u", "ng": "2"})
+FIRST_P = ("pmos", {"w": "1.4u", "l": "5.6u", "ng": "2"})
 SECOND_N = ("nmos", {"w": "0.15u", "l": "1u", "ng": "1"})
 SECOND_P = ("pmos", {"w": "0.3u", "l": "1u", "ng": "1"})
 LATE_N = ("nmos", {"w": "0.15u", "l": "0.13u", "ng": "1"})
@@ -18,7 +18,7 @@ NTAP = ("ntap1", {"w": "1u", "l": "1u"})
 PTAP = ("ptap1", {"w": "1u", "l": "1u"})
 
 WIDTH = 108.0
-HEIGHT = 27.0
+HEIGHT = 27.2
 CENTRE = WIDTH / 2
 
 # PCell geometry of one first-stage half (S G D G S)
@@ -26,8 +26,8 @@ PITCH = 16.88                # halves share their source diffusion
 N_SPAN = 17.18
 N_DRAIN = 8.59
 N_FINGERS = (4.37, 12.81)
-P_OFFSET = 4.06              # lines the PMOS drain up with the NMOS drain
-P_SOURCES = (0.15, 8.91)
+P_OFFSET = 2.46              # lines the PMOS drain up with the NMOS drain
+P_SOURCES = (0.15, 12.11)
 P_STRIP = (2.4, 14.78)       # gate poly under the PMOS row, reaching both gate contacts
 
 # Gate contact offsets in a left-hand half, mirrored on the right. The A
@@ -49,17 +49,19 @@ N_ROW = 6.2
 N_GATE_Y = 6.95
 P_GATE_Y = 8.95
 P_ROW = 9.4
-N1_Y = 15.6                  # joins kept clear of the PMOS gates
-P1_Y = 19.25
-ESCAPE_Y = 19.8
-VDD_RAIL = (20.5, 21.5)
-LATE_P_ROW = 22.3
-LATE_P_GATE = 23.3
-TRACK_Y = 23.7
-LATE_N_GATE = 24.15
-LATE_N_ROW = 24.6
-VSS_HIGH = (25.5, 26.5)
-WELL = (8.4, 23.0)
+# The heights from the joins up follow the PMOS finger width, which keeps
+# the joins 5.4 um above the PMOS gate poly.
+N1_Y = 15.8                  # joins kept clear of the PMOS gates
+P1_Y = 19.45
+ESCAPE_Y = 20.0
+VDD_RAIL = (20.7, 21.7)
+LATE_P_ROW = 22.5
+LATE_P_GATE = 23.5
+TRACK_Y = 23.9
+LATE_N_GATE = 24.35
+LATE_N_ROW = 24.8
+VSS_HIGH = (25.7, 26.7)
+WELL = (8.4, 23.2)
 
 PIN_GAP = 0.8                # SP and SN either side of the centre line
 SHIELD_X = 1.6

@@ -25,14 +25,17 @@ LATER_LOAD_FF = 5.0
 # Each first-stage device is drawn as two halves of two fingers, so its
 # width is at least four minimum fingers, and the ABBA rows of six
 # halves fit the detector's 108 um up to an NMOS length of 8 um.
+# The first stage is held at one pair for a flicker noise attempt. The
+# 2.8/5.6 um PMOS has twice the gate area of the 2/4 um one at the same
+# W/L, so the trip point stays where it was.
 FIRST_NMOS_WIDTHS  = (0.6,)
-FIRST_NMOS_LENGTHS = (4.0, 6.0, 8.0)
-FIRST_PMOS_WIDTHS  = (0.6, 0.8, 1.0, 1.2, 1.6, 2.0)
-FIRST_PMOS_LENGTHS = (4.0, 5.0, 6.0, 8.0, 10.0)
+FIRST_NMOS_LENGTHS = (8.0,)
+FIRST_PMOS_WIDTHS  = (2.8,)
+FIRST_PMOS_LENGTHS = (5.6,)
 
-# The pmos of a first stage is kept between 2 and 8 um2 of gate area,
-# which trims the full cross product.
-FIRST_PMOS_AREA_UM2 = (2.0, 8.0)
+# The pmos of a first stage is kept between 2 and 15.68 um2 of gate
+# area, which drops the 2.8/8 um pairing with the NMOS length.
+FIRST_PMOS_AREA_UM2 = (2.0, 15.68)
 
 LATER_STAGES = (
     # wn    ln    wp    lp

@@ -80,7 +80,7 @@ def size_sum():
 # pull-down is weakest and the network and the load draw the most, so
 # the loop's shares fill the period there (fs at 1.08 V). The strong
 # PMOS this needs costs crowbar current, held within its power share.
-FIRST_AREA_UM2 = (4.0, 8.0)
+FIRST_AREA_UM2 = (4.0, 15.68)       # widened for the 2.8/5.6 um noise attempt
 FIRST_CROWBAR_A = 1.8e-6
 
 # Second stage: the least gate load on the first stage. Its crowbar

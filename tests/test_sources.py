@@ -75,7 +75,7 @@ def test_missing_kit_fails(monkeypatch, tmp_path):
 # Sizes
 # ---------------------------------------------------------------
 def test_first_stage_sizes():
-    assert sources.first_stage() == {"nmos": [(0.3, 8.0, 2)] * 2, "pmos": [(1.0, 4.0, 2)] * 2}
+    assert sources.first_stage() == {"nmos": [(0.3, 8.0, 2)] * 2, "pmos": [(1.4, 5.6, 2)] * 2}
     assert sources.first_stage(gate="SN") == sources.first_stage()
 
 
