@@ -80,7 +80,7 @@ def size_sum():
 # pull-down is weakest and the network and the load draw the most, so
 # the loop's shares fill the period there (fs at 1.08 V). The strong
 # PMOS this needs costs crowbar current, held within its power share.
-FIRST_AREA_UM2 = (4.0, 8.0)
+FIRST_AREA_UM2 = (4.0, 15.68)       # widened for the 2.8/5.6 um noise attempt
 FIRST_CROWBAR_A = 1.8e-6
 
 # Second stage: the least gate load on the first stage. Its crowbar
@@ -193,6 +193,12 @@ def size_det(inv, first, late_load_ff):
         inverter(cell, f"{chain}3", nodes[2], nodes[3], late, why_late)
         inverter(cell, f"{chain}4", nodes[3], nodes[4], late, why_late)
     return cell
+
+
+# The first-stage noise attempt on the long arms holds the extractor at
+# its drawn stacks. Its trip points sit 2 to 3 mV lower, which moves the
+# extractor choice to another pair of stacks of the same worst share.
+CMX_HELD = ((0.3, 5.0), (0.15, 7.0))
 
 
 # ---------------------------------------------------------------
@@ -361,7 +367,7 @@ def extractor_stacks(stk, trips, kind):
     return sizes
 
 
-def choose_cmx(stk, trips, out):
+def choose_cmx(stk, trips, out, held=None):
     lowest = min(loop_points(trips[corner], corner)["peak"]["cmc"] for corner in CORNERS)
     if lowest < CMX_LOW_V:
         raise SystemExit(f"size.py: CMC reaches {lowest:.3f} V at the peak, below the "
@@ -369,6 +375,8 @@ def choose_cmx(stk, trips, out):
     best = None
     for up, up_low, up_high in extractor_stacks(stk, trips, "pmos"):
         for down, down_low, down_high in extractor_stacks(stk, trips, "nmos"):
+            if held is not None and (up, down) != held:
+                continue
             shares = {corner: loop_shares(stk[corner], trips[corner], corner, up, down,
                                           out["up_size"], out["down_size"]) for corner in CORNERS}
             worst = max(max(side.values()) for side in shares.values())
@@ -490,7 +498,7 @@ def main():
     first = choose_first(inv, vdd)
     trips = trip_points(inv, first["name"])
     out = choose_out(stk, trips)
-    cmx = choose_cmx(stk, trips, out)
+    cmx = choose_cmx(stk, trips, out, held=CMX_HELD)
     report_out(out)
     report_loop(trips, cmx)
 
