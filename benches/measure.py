@@ -520,31 +520,72 @@ def measure_step(data, signal, source, settle, span, tolerance,
             "phase": phases, "push_ns": pushes, "dither_us": periods, **gaps}
 
 
-def measure_peak_shares(data, source, dp, dn, supply, f0, start):
-    """Time fractions of the pull-down (DP, DN high) and push (DP high, DN
-    low) states over the tenth of a period about the source's peak.
-
-    The peak is the source's highest raw point in the period from start,
-    and each segment between raw points takes the state at its middle.
-    """
+def extreme_window(data, source, f0, start, sign):
+    """Raw time points over the tenth of a period about the source's peak
+    (sign 1) or trough (sign -1), taken from the period that begins at start."""
     if not f0 > 0:
         raise MeasureError(f"f0 must be positive, got {f0:g}")
+    if sign not in (1, -1):
+        raise MeasureError(f"sign must be 1 or -1, got {sign}")
     time = data["time"]
     period = 1 / f0
     source_time, source_values = window(time, column(data, source), start, start + period,
                                         "source period")
-    peak = source_time[np.argmax(source_values)]
-    edges, _ = window(time, time, peak - period / 20, peak + period / 20, "peak window")
+    extreme = source_time[np.argmax(sign * source_values)]
+    what = "peak window" if sign > 0 else "trough window"
+    edges, _ = window(time, time, extreme - period / 20, extreme + period / 20, what)
+    return edges
 
+
+def state_fractions(data, edges, dp, dn, supply):
+    """Time fractions of the four loop states (DP, DN) over the window edges.
+
+    Each segment between raw points takes the state at its middle.
+    """
+    time = data["time"]
     middle = (edges[:-1] + edges[1:]) / 2
     half = np.interp(middle, time, column(data, supply)) / 2
     p_high = np.interp(middle, time, column(data, dp)) > half
     n_high = np.interp(middle, time, column(data, dn)) > half
     span = np.diff(edges)
     total = edges[-1] - edges[0]
-    pull_down = np.sum(span[p_high & n_high]) / total
-    push = np.sum(span[p_high & ~n_high]) / total
-    return {"peak_shares": pull_down + push, "peak_pull_down": pull_down, "peak_push": push}
+    return {state: np.sum(span[(p_high == (state[0] == "1")) & (n_high == (state[1] == "1"))]) / total
+            for state in ("00", "01", "10", "11")}
+
+
+def measure_peak_shares(data, source, dp, dn, supply, f0, start):
+    """Time fractions of the pull-down (DP, DN high) and push (DP high, DN
+    low) states over the tenth of a period about the source's peak.
+
+    The peak is the source's highest raw point in the period from start.
+    """
+    edges = extreme_window(data, source, f0, start, 1)
+    states = state_fractions(data, edges, dp, dn, supply)
+    return {"peak_shares": states["11"] + states["10"], "peak_pull_down": states["11"],
+            "peak_push": states["10"]}
+
+
+def measure_trough_shares(data, source, dp, dn, supply, f0, start):
+    """Time fractions of the extractor's pull-up (DP, DN low) and the output's
+    pull-down (DP low, DN high) over the tenth of a period about the trough."""
+    edges = extreme_window(data, source, f0, start, -1)
+    states = state_fractions(data, edges, dp, dn, supply)
+    return {"trough_shares": states["00"] + states["01"], "trough_pull_up": states["00"],
+            "trough_pull": states["01"]}
+
+
+def measure_extreme_levels(data, source, signal, f0, start):
+    """Mean of a signal over the tenth of a period about the source's peak
+    and about its trough, with the signal's extremes over the whole period."""
+    time = data["time"]
+    values = column(data, signal)
+    levels = {}
+    for name, sign in (("peak", 1), ("trough", -1)):
+        edges = extreme_window(data, source, f0, start, sign)
+        levels[name] = mean(*window(time, values, edges[0], edges[-1], f"{name} window"))
+    _, whole = window(time, values, start, start + 1 / f0, "signal period")
+    return {"at_peak": levels["peak"], "at_trough": levels["trough"],
+            "lowest": float(np.min(whole)), "highest": float(np.max(whole))}
 
 
 def measure_band(data, signal, start, stop, segments=10):
@@ -636,7 +677,7 @@ def parse_arguments(argv):
     step.add_argument("--dn", default="v(xdut.DN)")
     step.add_argument("--max-gap", type=float, default=0.5)
 
-    shares = commands.add_parser("shares", help="loop states about the positive peak")
+    shares = commands.add_parser("shares", help="loop states about the peak and the trough")
     shares.add_argument("file")
     shares.add_argument("--source", default="v(src)")
     shares.add_argument("--dp", default="v(xdut.DP)")
@@ -671,8 +712,9 @@ def run(arguments):
                             arguments.span, precharged, arguments.cmc, arguments.supply,
                             arguments.ramp_end, arguments.precharge_tolerance)
     if arguments.command == "shares":
-        return measure_peak_shares(data, arguments.source, arguments.dp, arguments.dn,
-                                   arguments.supply, arguments.f0, arguments.start)
+        picks = (arguments.source, arguments.dp, arguments.dn, arguments.supply,
+                 arguments.f0, arguments.start)
+        return measure_peak_shares(data, *picks) | measure_trough_shares(data, *picks)
     if arguments.command == "step":
         return measure_step(data, arguments.signal, arguments.source,
                             arguments.settle, arguments.span, arguments.tolerance,

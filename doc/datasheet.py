@@ -391,7 +391,7 @@ class Run:
         paths = [self.signoff(name) / "report.json" for name in self.configs]
         paths += [self.signoff(name) / "spec" / "values.csv" for name, config in self.configs.items() if config.specs]
         for corner in self.corners:
-            paths += [self.spec("model", corner) / "model.json", self.spec("hold", corner) / "hold.txt",
+            paths += [self.spec("thd", corner) / "model.json", self.spec("hold", corner) / "hold.txt",
                       self.spec("step", corner) / "step.txt", self.spec("out", corner, OUTPUT_STAGE) / "run.log"]
         return paths + [self.folder / "budget" / "budget.json", ROOT / "doc" / "layout.png"]
 
@@ -406,7 +406,7 @@ class Run:
         return row_table(self.configs[name], read_values(folder / "values.csv"), folder)
 
     def models(self):
-        return {corner: read_model(self.spec("model", corner) / "model.json", corner) for corner in self.corners}
+        return {corner: read_model(self.spec("thd", corner) / "model.json", corner) for corner in self.corners}
 
     def budget(self):
         return read_budget(self.folder / "budget" / "budget.json", self.corners)
@@ -823,7 +823,7 @@ def compose(run, staging, out):
         heading("5.4 Error model", "~"),
         paragraph("The error model takes its parameters from block runs at each corner and predicts the"
                   " figures below. The table sets each prediction (tag model) beside the transistor figure"
-                  f" (tag {model_view} for the model bench's own THD run, extracted for the hold bench), all"
+                  f" (tag {model_view} for the thd bench's transistor run, extracted for the hold bench), all"
                   f" from {run_text}."),
         model_table(run, models, holds),
         heading("6. Curves"),
@@ -852,7 +852,7 @@ def compose(run, staging, out):
         paragraph("The push and pull current of the output stage against OUT sets the slew and the gain of the"
                   f" differential loop. The sizing budget asks {iout_budget:g} uA or more in each direction"
                   " (dotted line)."),
-        figure_block(names["iout"], "Figure 4. I_out against OUT. The lines are the model bench's block run"
+        figure_block(names["iout"], "Figure 4. I_out against OUT. The lines are the thd bench's block run"
                      f" of kombuf_out (tag {model_view}), and the dots the out bench of the kombuf_out"
                      f" configuration (tag extracted), both from {run_text}."),
         heading("6.5 Offset", "~"),

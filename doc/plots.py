@@ -48,7 +48,7 @@ def two_panels(time, time_label, upper, lower, title, path):
 # ---------------------------------------------------------------
 
 def plot_thd(corner, label, path):
-    data = read_wrdata(SPEC / "thd" / corner / "thd.txt")
+    data = read_wrdata(SPEC / "thd" / corner / "thd" / "thd.txt")
     time, out = data["time"], data["v(out)"]
     keep = (time >= 0.1e-3) & (time <= 1.1e-3)
     time, out = time[keep], out[keep]

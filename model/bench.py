@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------
-# bench.py  Model bench: block runs, model, transistor THD
+# bench.py  thd bench: transistor THD, loop shares and the model
 # ---------------------------------------------------------------
 
 import argparse
@@ -11,6 +11,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import re
+
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -20,6 +22,7 @@ from blocks import measure, read_blocks  # noqa: E402
 from loop import CASES, ModelError, constant, peak_shares, simulate, sine  # noqa: E402
 
 BLOCK_DECKS = ("sum", "det", "cmx", "out")
+AMP_LINE = re.compile(r"^\.param\s+amp\s*=", re.IGNORECASE)
 THD_AMPLITUDE = 0.3
 CURVE_AMPLITUDES = (0.05, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5)
 FOLLOW_LEVELS = (0.35, 0.6, 0.85)
@@ -40,11 +43,19 @@ def environment(name):
     return value
 
 
-def write_deck(name, folder, header, netlist):
-    """The bench deck with signoff's header and netlist in place of its includes."""
+def write_deck(name, folder, header, netlist, amplitude=None):
+    """The bench deck with signoff's header and netlist in place of its includes.
+
+    An amplitude replaces the deck's own .param amp.
+    """
     lines = (ROOT / "benches" / f"{name}.sp").read_text().splitlines()
     body = [line for line in lines[1:]
             if not line.lower().startswith(".include $root/spice/")]
+    if amplitude is not None:
+        found = [index for index, line in enumerate(body) if AMP_LINE.match(line)]
+        if len(found) != 1:
+            raise ModelError(f"benches/{name}.sp: {len(found)} '.param amp' lines, expected 1")
+        body[found[0]] = f".param amp = {amplitude:.9g}"
     deck = [lines[0], f".include {header}", f".include {netlist}", *body]
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text("\n".join(deck) + "\n")
@@ -75,15 +86,16 @@ def finish(process, folder):
         raise ModelError(f"{folder.name} run failed: {reason}")
 
 
-def run_transistors(work, header, netlist, thd=True):
+def run_transistors(work, header, netlist, thd=True, amplitude=None):
     """The thd deck beside the four block decks, two ngspice runs at a time.
 
     Without the thd deck the block decks run one at a time, so a map
     over many corners keeps one ngspice run for each corner it runs.
     """
-    decks = (*BLOCK_DECKS, "thd") if thd else BLOCK_DECKS
-    for name in decks:
+    for name in BLOCK_DECKS:
         write_deck(name, work / name, header, netlist)
+    if thd:
+        write_deck("thd", work / "thd", header, netlist, amplitude)
     running = start(work / "thd") if thd else None
     try:
         for name in BLOCK_DECKS:
@@ -102,11 +114,13 @@ def thd_of(time, out, amplitude):
     return 100 * math.sqrt(np.sum(amplitudes[1:] ** 2)) / amplitudes[0], amplitudes[0] / amplitude
 
 
-def predict(blocks):
+def predict(blocks, amplitude=THD_AMPLITUDE):
+    """Model figures at the run's amplitude, with the curve over CURVE_AMPLITUDES."""
+    main_amplitude = amplitude
     stop = SETTLE_S + PERIOD_S
     curve = []
     outside = 0
-    for amplitude in CURVE_AMPLITUDES:
+    for amplitude in sorted({*CURVE_AMPLITUDES, main_amplitude}):
         trace = simulate(blocks, sine(amplitude), stop, keep_from=SETTLE_S - 10e-6)
         thd, gain = thd_of(trace.time, trace.out, amplitude)
         shares = peak_shares(trace.gates, PERIOD_S, SETTLE_S, stop)
@@ -114,7 +128,7 @@ def predict(blocks):
                       "peak_shares": shares["sum"], "peak_pull_down": shares["pull_down"],
                       "peak_push": shares["push"], "outside": trace.outside})
         outside += trace.outside
-    main = next(point for point in curve if point["amplitude_mvpk"] == 1e3 * THD_AMPLITUDE)
+    main = next(point for point in curve if point["amplitude_mvpk"] == 1e3 * main_amplitude)
 
     # hold at 0.6 V, from the settled start over the hold bench's 100 us windows
     hold = simulate(blocks, constant(0.6), 700e-6, keep_from=590e-6)
@@ -176,13 +190,51 @@ def block_figures(blocks):
 
 
 # ---------------------------------------------------------------
+# Transistor figures of the thd run
+# ---------------------------------------------------------------
+
+def transistor_figures(path):
+    """THD, the loop's shares about both extremes, and CMC there."""
+    data = measure.read_wrdata(path)
+    picks = ("v(src)", "v(xdut.DP)", "v(xdut.DN)", "v(vdd)", 1 / PERIOD_S, SETTLE_S)
+    figures = measure.measure_thd(data, "v(out)", 1 / PERIOD_S, SETTLE_S)
+    figures |= measure.measure_peak_shares(data, *picks)
+    figures |= measure.measure_trough_shares(data, *picks)
+    levels = measure.measure_extreme_levels(data, "v(src)", "v(xdut.CMC)", 1 / PERIOD_S, SETTLE_S)
+    figures |= {"cmc_peak_v": levels["at_peak"], "cmc_trough_v": levels["at_trough"],
+                "cmc_low_v": levels["lowest"], "cmc_high_v": levels["highest"]}
+    return figures
+
+
+# ---------------------------------------------------------------
 # Bench
 # ---------------------------------------------------------------
 
+TRANSISTOR_PRINTS = ("thd_pct", "fund_mvpk", "peak_shares", "peak_pull_down", "peak_push",
+                     "trough_shares", "trough_pull_up", "trough_pull",
+                     "cmc_peak_v", "cmc_trough_v", "cmc_low_v", "cmc_high_v")
+MODEL_PRINTS = ("thd_pct", "gain_error_pct", "offset_mv", "track_mv", "ripple_mvpp",
+                "band_mvpp", "dither_us", "peak_shares")
+
+
+def amplitude_of(environ):
+    """The sine's amplitude: signoff's --at amp=..., else the thd row's."""
+    text = environ.get("SIGNOFF_AMP")
+    if not text:
+        return THD_AMPLITUDE
+    try:
+        amplitude = float(text)
+    except ValueError:
+        raise ModelError(f"SIGNOFF_AMP={text!r} is not a number") from None
+    if not 0 < amplitude < 0.6:
+        raise ModelError(f"SIGNOFF_AMP={text!r} V leaves the supply range about 0.6 V")
+    return amplitude
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="The model bench, run by signoff at one corner")
+    parser = argparse.ArgumentParser(description="The thd bench, run by signoff at one corner")
     parser.add_argument("--no-thd", action="store_true",
-                        help="run the four block decks alone, without the transistor thd run")
+                        help="run the four block decks and the model alone, without the transistor thd run")
     args = parser.parse_args(argv)
 
     try:
@@ -191,31 +243,32 @@ def main(argv=None):
         work = Path(environment("SIGNOFF_DIR"))
         corner = environment("SIGNOFF_CORNER")
         vdd = float(environment("SIGNOFF_VDD"))
+        amplitude = amplitude_of(os.environ)
 
         view = view_of(netlist)
-        run_transistors(work, header, netlist, thd=not args.no_thd)
+        run_transistors(work, header, netlist, thd=not args.no_thd, amplitude=amplitude)
         blocks = read_blocks(work, vdd)
-        predicted = predict(blocks)
+        predicted = predict(blocks, amplitude)
         transistor = None
         if not args.no_thd:
-            transistor = measure.measure_thd(measure.read_wrdata(work / "thd" / "thd.txt"),
-                                             "v(out)", 1 / PERIOD_S, SETTLE_S)
+            transistor = transistor_figures(work / "thd" / "thd.txt")
     except (ModelError, measure.MeasureError, OSError, ValueError) as error:
-        print(f"model bench: {error}", file=sys.stderr)
+        print(f"thd bench: {error}", file=sys.stderr)
         return 1
 
-    record = {"corner": corner, "view": view, "blocks": block_figures(blocks),
-              "predicted": predicted}
+    record = {"corner": corner, "view": view, "amplitude_mvpk": 1e3 * amplitude,
+              "blocks": block_figures(blocks), "predicted": predicted}
     if transistor is not None:
         record["transistor"] = transistor
         record["thd_agree_db"] = abs(20 * math.log10(predicted["thd_pct"] / transistor["thd_pct"]))
     (work / "model.json").write_text(json.dumps(record, indent=1) + "\n")
 
-    for name in ("thd_pct", "gain_error_pct", "offset_mv", "track_mv", "ripple_mvpp",
-                 "band_mvpp", "dither_us", "peak_shares"):
+    if transistor is not None:
+        for name in TRANSISTOR_PRINTS:
+            print(f"{name} = {transistor[name]:.6g}")
+    for name in MODEL_PRINTS:
         print(f"model_{name} = {predicted[name]:.5g}")
     if transistor is not None:
-        print(f"transistor_thd_pct = {transistor['thd_pct']:.5g}")
         print(f"thd_agree_db = {record['thd_agree_db']:.4g}")
     return 0
 

@@ -59,9 +59,9 @@ def offset_row(values, corner):
 
 
 def model_record(run, corner):
-    path = run / "spec" / "model" / corner / "model.json"
+    path = run / "spec" / "thd" / corner / "model.json"
     if not path.is_file():
-        raise ModelError(f"{path}: no such file; the model bench has not run at {corner}")
+        raise ModelError(f"{path}: no such file; the thd bench has not run at {corner}")
     return json.loads(path.read_text())
 
 
@@ -149,7 +149,7 @@ def text(value, digits=3):
 
 def report(budgets, commit):
     lines = [f"kombuf error and noise budget, from the sign-off run of {commit}",
-             "Model figures come from the model bench's block runs on the extracted cells;",
+             "Model figures come from the thd bench's block runs on the extracted cells;",
              "bench figures are the rows of the same run. Noise figures are estimates",
              "from .noise of the linearised input stage.", ""]
     for budget in budgets:

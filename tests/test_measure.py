@@ -620,3 +620,60 @@ def test_peak_shares_bad_runs_fail(tmp_path, case):
     result, figures = run_cli(*arguments)
     assert result.returncode != 0
     assert not figures
+
+
+# ---------------------------------------------------------------
+# Loop states about the trough, and levels at both extremes
+# ---------------------------------------------------------------
+
+def extremes_run(path, columns=("v(xdut.CMC)",)):
+    """DP high in 0.24 to 0.26 ms (about the peak) and in 0.72 to 0.73 ms,
+    DN high in 0.74 to 0.77 ms (about the trough), CMC against the source."""
+    time = np.arange(0.15e-3, 1.25e-3, 50e-9)
+    source = 0.6 + 0.3 * np.sin(2 * np.pi * 1e3 * time)
+    dp = np.where(((time > 0.24e-3) & (time < 0.26e-3)) | ((time > 0.72e-3) & (time < 0.73e-3)), 1.2, 0.0)
+    dn = np.where((time > 0.74e-3) & (time < 0.77e-3), 1.2, 0.0)
+    data = {"time": time, "v(src)": source, "v(vdd)": np.full_like(time, 1.2),
+            "v(xdut.DP)": dp, "v(xdut.DN)": dn}
+    if "v(xdut.CMC)" in columns:
+        data["v(xdut.CMC)"] = 0.5 - 0.5 * np.sin(2 * np.pi * 1e3 * time)
+    return write_wrdata(path, data)
+
+
+def test_trough_shares_from_the_states(tmp_path):
+    path = extremes_run(tmp_path / "thd.txt")
+    result, figures = run_cli("shares", path, "--start", 0.2e-3)
+    assert result.returncode == 0, result.stderr
+
+    # trough window 0.7 to 0.8 ms: 00 for 0.6, 01 for 0.3, 10 for 0.1
+    assert figures["trough_pull_up"] == pytest.approx(0.6, abs=0.01)
+    assert figures["trough_pull"] == pytest.approx(0.3, abs=0.01)
+    assert figures["trough_shares"] == pytest.approx(0.9, abs=0.01)
+
+    # the peak window sees DP alone for 0.2
+    assert figures["peak_push"] == pytest.approx(0.2, abs=0.01)
+    assert figures["peak_shares"] == pytest.approx(0.2, abs=0.01)
+
+
+def test_extreme_levels_of_a_known_signal(tmp_path):
+    data = measure.read_wrdata(extremes_run(tmp_path / "thd.txt"))
+    levels = measure.measure_extreme_levels(data, "v(src)", "v(xdut.CMC)", 1e3, 0.2e-3)
+
+    # mean of sin over 18 degrees either side of its peak is sin(pi/10)/(pi/10)
+    bulge = np.sin(np.pi / 10) / (np.pi / 10)
+    assert levels["at_peak"] == pytest.approx(0.5 - 0.5 * bulge, abs=1e-4)
+    assert levels["at_trough"] == pytest.approx(0.5 + 0.5 * bulge, abs=1e-4)
+    assert levels["lowest"] == pytest.approx(0.0, abs=1e-4)
+    assert levels["highest"] == pytest.approx(1.0, abs=1e-4)
+
+
+def test_extreme_levels_fail_without_the_signal(tmp_path):
+    data = measure.read_wrdata(extremes_run(tmp_path / "thd.txt", columns=()))
+    with pytest.raises(measure.MeasureError, match="v\\(xdut.CMC\\)"):
+        measure.measure_extreme_levels(data, "v(src)", "v(xdut.CMC)", 1e3, 0.2e-3)
+
+
+def test_extreme_window_takes_only_a_sign(tmp_path):
+    data = measure.read_wrdata(extremes_run(tmp_path / "thd.txt"))
+    with pytest.raises(measure.MeasureError, match="sign"):
+        measure.extreme_window(data, "v(src)", 1e3, 0.2e-3, 0)

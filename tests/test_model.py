@@ -375,3 +375,56 @@ def test_block_decks_run_one_at_a_time_beside_the_thd_deck(tmp_path, monkeypatch
     else:
         assert len(events) == len(blocks)
     assert (tmp_path / "thd" / "run.sp").is_file() == thd
+
+
+def test_deck_takes_the_amplitude(tmp_path):
+    bench.write_deck("thd", tmp_path, "/h/header.spice", "/n/cells.spice", 0.33)
+    lines = (tmp_path / "run.sp").read_text().splitlines()
+    assert [line for line in lines if line.lower().startswith(".param amp")] == [".param amp = 0.33"]
+
+
+@pytest.mark.parametrize("environ, amplitude", [({}, 0.3), ({"SIGNOFF_AMP": "0.36"}, 0.36),
+                                                ({"SIGNOFF_AMP": "0.05"}, 0.05)])
+def test_amplitude_from_signoff(environ, amplitude):
+    assert bench.amplitude_of(environ) == amplitude
+
+
+@pytest.mark.parametrize("text", ["high", "0.7", "-0.3"])
+def test_garbled_amplitude_fails(text):
+    with pytest.raises(ModelError, match="SIGNOFF_AMP"):
+        bench.amplitude_of({"SIGNOFF_AMP": text})
+
+
+def write_thd_run(path, second=0.003, columns=("v(out)", "v(src)", "v(vdd)", "v(xdut.DP)", "v(xdut.DN)",
+                                                  "v(xdut.CMC)")):
+    """A 300 mVpk output with a second harmonic, DP high about the peak for
+    0.02 ms and DN about the trough for 0.03 ms, CMC against the source."""
+    time = np.arange(0.09e-3, 1.1e-3, 50e-9)
+    phase = 2 * np.pi * 1e3 * time
+    data = {"time": time, "v(out)": 0.6 + 0.3 * np.sin(phase) + second * np.sin(2 * phase),
+            "v(src)": 0.6 + 0.3 * np.sin(phase), "v(vdd)": np.full_like(time, 1.2),
+            "v(xdut.DP)": np.where((time > 0.24e-3) & (time < 0.26e-3), 1.2, 0.0),
+            "v(xdut.DN)": np.where((time > 0.74e-3) & (time < 0.77e-3), 1.2, 0.0),
+            "v(xdut.CMC)": 0.5 - 0.5 * np.sin(phase)}
+    names = ["time", *columns]
+    with open(path, "w") as stream:
+        stream.write(" ".join(names) + "\n")
+        np.savetxt(stream, np.column_stack([data[name] for name in names]), fmt="%.15e")
+    return path
+
+
+def test_transistor_figures_of_a_known_run(tmp_path):
+    figures = bench.transistor_figures(write_thd_run(tmp_path / "thd.txt"))
+    assert figures["thd_pct"] == pytest.approx(1.0, rel=1e-3)
+    assert figures["fund_mvpk"] == pytest.approx(300, rel=1e-4)
+    assert figures["peak_push"] == pytest.approx(0.2, abs=0.01)
+    assert figures["trough_pull"] == pytest.approx(0.3, abs=0.01)
+    assert figures["trough_shares"] == pytest.approx(1.0, abs=0.01)
+    assert figures["cmc_trough_v"] > 0.99 > 0.01 > figures["cmc_peak_v"]
+    assert figures["cmc_high_v"] == pytest.approx(1.0, abs=1e-4)
+
+
+def test_transistor_figures_fail_without_cmc(tmp_path):
+    path = write_thd_run(tmp_path / "thd.txt", columns=("v(out)", "v(src)", "v(vdd)", "v(xdut.DP)", "v(xdut.DN)"))
+    with pytest.raises(measure.MeasureError, match="CMC"):
+        bench.transistor_figures(path)

@@ -61,8 +61,9 @@ def test_map_simulates_the_extraction_without_the_thd_run():
         assert cells[name].get("layout") == f"build/gds/{name}.gds", f"{name} has no layout key"
     benches = {bench["name"]: bench for bench in config["bench"]}
     assert benches["map"]["command"].split() == ["python3", "model/bench.py", "--no-thd"]
-    model = next(bench for bench in load(ROOT / "signoff" / "kombuf.toml")["bench"] if bench["name"] == "model")
-    assert benches["map"]["cell"] == model["cell"]
+    thd = next(bench for bench in load(ROOT / "signoff" / "kombuf.toml")["bench"] if bench["name"] == "thd")
+    assert thd["command"].split() == ["python3", "model/bench.py"]
+    assert benches["map"]["cell"] == thd["cell"]
 
 
 # ---------------------------------------------------------------
