@@ -25,7 +25,7 @@ DRAWN   := kombuf_sum:signoff/kombuf_sum.toml kombuf_det:signoff/kombuf_det.toml
            kombuf:signoff/kombuf_core.toml
 CONFIGS := $(CONFIG) $(foreach pair,$(DRAWN),$(word 2,$(subst :, ,$(pair))))
 
-.PHONY: all setup netlist sim table test pytest blocks signoff pending plots results schematic-rows \
+.PHONY: all setup netlist sim table test pytest blocks signoff span pending plots results schematic-rows \
         layout drc lvs pex budget datasheet thd-sweep clean
 
 all: setup tables sim table
@@ -83,7 +83,7 @@ table:
 # Tests and sign-off
 # ---------------------------------------------------------------
 
-test: setup pytest signoff
+test: setup pytest signoff span
 
 pytest: $(TABLES_FILES)
 	$(PYTHON) -m pytest -q tests
@@ -112,6 +112,16 @@ signoff: build/spice/kombuf.spice layout pending
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
+# CI's budget is the simulated span of the extracted core, the sum of the
+# decks' .tran spans over corners and samples, because CPU time differs
+# twofold between machines.
+SPAN_CONFIGS := kombuf kombuf_core
+SPAN_BUDGET  := 28
+
+span:
+	$(PYTHON) benches/span.py build/signoff $(foreach config,$(SPAN_CONFIGS),--config $(config)) \
+	  --budget-ms $(SPAN_BUDGET)
+
 # ---------------------------------------------------------------
 # Layout and its checks
 # ---------------------------------------------------------------
@@ -138,7 +148,7 @@ plots:
 
 # The README sets the extracted figures of the last signoff run against
 # the schematic ones of every row, from this run outside CI.
-ROWS := follow hold offset step thd psrr noise model
+ROWS := follow hold offset step thd psrr noise
 
 schematic-rows:
 	signoff sim $(CONFIG) $(ROWS) --schematic --out build/sim/schematic
@@ -147,7 +157,7 @@ schematic-rows:
 results:
 	$(PYTHON) doc/results.py
 
-# The error and noise budget reads the model bench and the rows of the
+# The error and noise budget reads the thd bench's model and the rows of the
 # last signoff run, so make test must have run first.
 budget:
 	$(PYTHON) model/budget.py --run build
