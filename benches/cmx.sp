@@ -94,6 +94,33 @@ end
 echo "icmx_min_ua = $&icmx_min_ua"
 
 * ---------------------------------------------------------------
+* Pull-up at the highest CMC of the loop
+* ---------------------------------------------------------------
+
+* At the trough (IN = 0.3 V) the loop holds CMC at its highest, and the
+* pull-up must still source the network's current there. Over one
+* period of the thd run on the extracted core of commit f1aa9a6, dither
+* included, CMC peaked at 0.750 V at tt_1p20V_27C, 0.643 V at
+* ss_1p08V_0C, 0.870 V at ff_1p32V_70C, 0.651 V at ff_1p08V_70C and
+* 0.596 V at fs_1p08V_70C, never above 0.66 of the supply. The level
+* follows the supply at 0.68 of it, because no fixed level serves every
+* corner. One above 0.87 V leaves the stack under 0.2 V at 1.08 V, and
+* at 0.9 V it carried only 0.42 to 0.51 uA there.
+let cmc_high = 0.68 * v(vdd)[0]
+let cmc_stop = cmc_high + 0.1
+alterparam state = 0
+reset
+dc vcmc $&cmc_high $&cmc_stop 0.1
+let rail = 0.05 * v(vdd)[0]
+if vecmax(v(dp)) > rail or vecmax(v(dn)) > rail
+  echo "Error: DP or DN not low at the highest CMC"
+  quit 1
+end
+let icmx_high = 1e6 * (i(vcmc) + i(vin) + i(vfb))
+let icmx_high_ua = icmx_high[0]
+echo "icmx_high_ua = $&icmx_high_ua"
+
+* ---------------------------------------------------------------
 * Pull-down at the lowest CMC of the loop
 * ---------------------------------------------------------------
 
