@@ -29,7 +29,11 @@ rclcmc pre      xdut.CMC 1e15
 
 .save v(out) v(vdd) i(vdd) v(xdut.SP) v(xdut.DP) v(xdut.DN) v(xdut.CMC)
 * Points before 490 us are not kept, which keeps the raw file small.
-.tran 10n 1.5m 490u
+* Every figure has settled by 0.9 ms. A copy of the first start run to
+* 1.5 ms on the extracted core of commit f1aa9a6 gave the same figures
+* taken as if it ended at 1.0 ms, within 0.13 % (power at ss_1p08V_0C)
+* at every locked corner, and the fitted tail still reads a 1 ms tail.
+.tran 10n 1.0m 490u
 
 .control
 run
@@ -39,7 +43,7 @@ rusage time
 * Supply power
 * ---------------------------------------------------------------
 let supply_w = 0 - v(vdd) * vdd#branch
-meas tran power avg supply_w from=1.4m to=1.5m
+meas tran power avg supply_w from=0.9m to=1.0m
 let power_uw = 1e6 * power
 echo "power_uw = $&power_uw"
 
@@ -51,10 +55,10 @@ let up_state = (v(xdut.DP) gt half) * (v(xdut.DN) lt half)
 let down_state = (v(xdut.DP) lt half) * (v(xdut.DN) gt half)
 let cm_high = (v(xdut.DP) gt half) * (v(xdut.DN) gt half)
 let cm_low = (v(xdut.DP) lt half) * (v(xdut.DN) lt half)
-meas tran up_time avg up_state from=1.4m to=1.5m
-meas tran down_time avg down_state from=1.4m to=1.5m
-meas tran high_time avg cm_high from=1.4m to=1.5m
-meas tran low_time avg cm_low from=1.4m to=1.5m
+meas tran up_time avg up_state from=0.9m to=1.0m
+meas tran down_time avg down_state from=0.9m to=1.0m
+meas tran high_time avg cm_high from=0.9m to=1.0m
+meas tran low_time avg cm_low from=0.9m to=1.0m
 let share_out = abs(up_time - down_time)
 let share_cmx = abs(low_time - high_time)
 echo "share_out = $&share_out"
@@ -71,7 +75,7 @@ wrdata hold.txt v(out) v(xdut.SP)
 * Precharged start
 * ---------------------------------------------------------------
 * This start is checked from 500 us on against the settled level of the
-* discharged start, so it stops at 600 us instead of running to 1.5 ms.
+* discharged start, so it stops at 600 us instead of running to 1.0 ms.
 * Its points are kept from 0, so that the post step sees OUT and CMC at
 * the supply where the ramp ends.
 reset

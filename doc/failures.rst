@@ -319,11 +319,13 @@ corner, a sweep artefact.
 Fix: the step figures are measured in benches/measure.py from each
 edge's level 100 to 110 us after it, with the swing checked within 10 %
 of the 100 mV source step, and a failed edge fails the run. The hold
-bench runs 1.5 ms and starts a second time with OUT and CMC precharged
-to the supply. The start-up figure is the larger of the distance to the
-last 100 us and to the final value of an exponential fitted from
-500 us on, because the last 100 us of a 1.5 ms run are still 3.9 mV off
-for that tail. tests/test_measure.py feeds both measurements the two
+bench ran 1.5 ms (1.0 ms once the CI span was cut, where its
+figures were shown settled, doc/design_review.rst, section 2) and
+starts a second time with OUT and CMC precharged to the supply. The
+start-up figure is the larger of the distance to the last 100 us and to
+the final value of an exponential fitted from 500 us on, because the
+last 100 us of a 1.5 ms run are still 3.9 mV off for that tail (6.4 mV
+of a 1.0 ms run). tests/test_measure.py feeds both measurements the two
 waveforms above, which now read 35.16 us and 10 mV. The det bench
 measures t_dec in both directions on both chains, and the dead zone
 from fine sweeps in 100 nV steps up and down; halving the step moved

@@ -134,17 +134,19 @@ def hold_run(stop, tail_mv, tail_us, ripple_mv=0.4, seed=6):
     return time, 0.6 + tail + ripple
 
 
-# A tail with a 1 ms time constant is still 3.9 mV off in the last 100 us
-# of a 1.5 ms run. Taken from there alone, the start-up error would read
-# 6.1 mV instead of 10 mV (plus half the ripple).
+# A tail with a 1 ms time constant is still 6.4 mV off in the last 100 us
+# of the hold bench's 1.0 ms run (3.9 mV of a 1.5 ms run). Taken from
+# there alone, the start-up error would read 3.6 mV instead of 10 mV
+# (plus half the ripple).
+@pytest.mark.parametrize("stop, left", [(1000, 0.6376), (1500, 0.3867)])
 @pytest.mark.parametrize("tail_mv", [10, -10])
-def test_hold_sees_a_slow_tail(tmp_path, tail_mv):
-    time, out = hold_run(1500, tail_mv, 1000)
+def test_hold_sees_a_slow_tail(tmp_path, tail_mv, stop, left):
+    time, out = hold_run(stop, tail_mv, 1000)
     path = write_wrdata(tmp_path / "hold.txt", {"time": time, "v(out)": out})
     result, figures = run_cli("hold", path)
     assert result.returncode == 0, result.stderr
     assert figures["startup_mv"] == pytest.approx(10.2, rel=0.1)
-    assert figures["tail_mv"] == pytest.approx(-0.3867 * tail_mv, rel=0.05)
+    assert figures["tail_mv"] == pytest.approx(-left * tail_mv, rel=0.05)
 
 
 def test_hold_settled_run_reads_its_ripple(tmp_path):
