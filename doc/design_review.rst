@@ -18,7 +18,11 @@ badf76f) and read its netlists, benches, layout scripts and CI
 outputs. Findings 22 to 27 come from a fourth review, which ran the
 extracted core of commit eaf5eea at the vertices of the ranges that no
 locked corner or crossing covered and from a 0.6 V supply, and read
-its benches, measurements and model. The table below keeps each
+its benches, measurements and model. Findings 28 to 33 come from a
+fifth review, which ran the extracted core of commit f1aa9a6 with the
+thd deck at 330 and 360 mVpk, from a 0.6 V supply at four corners, and
+through a clean-clone CI run whose run folders gave the CPU time and
+simulated span of each bench. The table below keeps each
 finding with the test or run that now covers it in this project. The skew of finding 7
 and the S*t_dec of finding 11 come from ``make blocks`` in the CI run of
 commit 0ba211b (``CI=true bash .ci/run``), and the overshoot spread of
@@ -194,8 +198,9 @@ netlists of commit 923bf1c.
        to 700 us, so a 1 ms tail 10 mV off at 500 us reads 1.4 mV, and
        only OUT = CMC = 0 is started.
      - serious
-     - A 1.5 ms hold run, a fitted tail, and a second start from OUT and
-       CMC at the supply (doc/failures.rst, item 14).
+     - A longer hold run (1.5 ms, now 1.0 ms, section 2), a fitted
+       tail, and a second start from OUT and CMC at the supply
+       (doc/failures.rst, item 14).
      - tests/test_measure.py (the tail reads 10 mV), the startup row
        with both starts at every corner and crossing
    * - 19
@@ -286,6 +291,67 @@ netlists of commit 923bf1c.
        20 ns step with which a slow sine completed at every locked
        corner (doc/failures.rst, item 19).
      - the datasheet's section 3.1
+   * - 28
+     - THD at fs_1p08V_70C is 0.43 % at 300 mVpk, 1.13 % at 330 mVpk
+       and 3.97 % at 360 mVpk, with the pull-down and push states taking
+       0.95, 0.998 and 1.0 of the time about the peak, so the row's
+       57 % margin hides an amplitude margin under 10 %. Near 0.93 V the
+       push, a stack of two PMOS, has 0.15 V across it.
+     - serious
+     - A push whose strength rises at the top of the swing without
+       rising at mid-swing, and a project row of THD at 330 mVpk at
+       every locked corner. This belongs to the work on the push and
+       the 0.6 V range, which has not landed.
+     - nothing yet (signoff/pending, review_thd_amplitude)
+   * - 29
+     - No row watches the trough. The states 00 and 01 take 0.69 to
+       0.78 of the time about the negative peak, and CMC reaches about
+       0.87 V at ff_1p32V_70C, above the cmx bench's sweep.
+     - serious
+     - The thd bench prints trough_shares and CMC at both extremes, and
+       the cmx bench holds the pull-up at the highest CMC of the loop.
+     - trough_shares of the thd bench, the icmx_high row of
+       signoff/kombuf_cmx.toml
+   * - 30
+     - Band A breaks the plan's dither condition at tt and ss (8.47
+       and 8.57 mV against 2*a*S*t_dec of up to 10.2 and 10.0 mV) with
+       no limit cycle, so the criterion that sizes Ccm does not describe
+       the loop.
+     - minor
+     - The onset of the limit cycle is found directly with hold runs
+       over Ccm at tt and ss, and the band budget is restated from it
+       (doc/operation.rst, section 1).
+     - ``make band-onset``, recorded in doc/operation.rst, section 1
+   * - 31
+     - doc/operation.rst gave a trip point of 504.1 mV and a crowbar of
+       2.27 uA where the det bench reads 582 mV and 4.25 uA at tt and
+       10.45 uA at ff_1p32V_70C, and the power at the worst corner
+       (17.6 uW) was quoted nowhere beside the typical one.
+     - minor
+     - doc/operation.rst, section 2, is regenerated from a recorded run,
+       the crowbar's miss is listed, and the README gives the worst
+       corner's power beside the typical one.
+     - the det bench (icrowbar_ua), the datasheet's power table,
+       signoff/pending (budget_crowbar)
+   * - 32
+     - From a 0.6 V supply the landed core holds half the supply but
+       not the swing (an input of 0.45 V stalls OUT at 0.232 V at fs,
+       0.54 V, 70 C; 6.6 % THD at 150 mVpk, 150 Hz at tt).
+     - serious for the 0.6 V version
+     - An architecture change in which one drawn core serves both
+       ranges, reviewed before design. It belongs to the work on the
+       push and the 0.6 V range, which has not landed.
+     - nothing yet (signoff/pending, version_0v6)
+   * - 33
+     - CI simulated the transistors' THD twice, once in the thd bench
+       and once in the model bench, 34.4 ms of the extracted core in
+       all.
+     - minor
+     - One thd bench runs the thd deck and the block decks and prints
+       the THD, the shares and the model's agreement; the budget is the
+       simulated span, which CI counts and holds at 28 ms.
+     - ``make span`` in CI (benches/span.py, tests/test_span.py), the
+       README's section 5
 
 
 2. Measurements behind the findings
@@ -365,6 +431,57 @@ runs of another worktree shared the machine, took 36.1 minutes and
 173 CPU-minutes (10328 s user, 43 s system) with identical figures.
 Identical work has spread by about 10 % between runs, so the margin of
 3 to 7 CPU-minutes is smaller than that spread.
+
+
+The clean-clone CI run of commit 405a3a5 simulated 34.4 ms of the
+extracted core, counted as the sum of each deck's .tran span over
+corners and samples, and the model bench ran the thd deck a second time
+at every corner. The thd bench now runs the thd deck and the block
+decks itself and prints the THD, the shares and the model's agreement,
+which saves 5.5 ms. The hold bench was cut from 1.5 to 1.0 ms on its
+own waveforms: a copy of its first start, run to 1.5 ms at the five
+locked corners on the extracted core of commit f1aa9a6 (``signoff sim``
+of a scratch configuration holding that deck), gave the figures below
+when the run was taken as if it had ended at 1.0 ms, with every window
+moved to the new end. No figure moved by more than 0.13 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Power, uW (1.5 / 1.0 ms)
+     - Start-up, mV
+     - Ripple, mV pp
+     - Band A, mV pp
+   * - tt_1p20V_27C
+     - 6.8361 / 6.8366
+     - 0.1543 / 0.1540
+     - 0.2177 / 0.2170
+     - 8.4716 / 8.4717
+   * - ss_1p08V_0C
+     - 2.4736 / 2.4769
+     - 0.2220 / 0.2219
+     - 0.3859 / 0.3860
+     - 8.5685 / 8.5688
+   * - ff_1p32V_70C
+     - 17.5988 / 17.5958
+     - 0.2857 / 0.2856
+     - 0.3980 / 0.3981
+     - 6.7936 / 6.7936
+   * - ff_1p08V_70C
+     - 7.9122 / 7.9123
+     - 0.2404 / 0.2401
+     - 0.4098 / 0.4096
+     - 6.1425 / 6.1423
+   * - fs_1p08V_70C
+     - 4.9683 / 4.9692
+     - 0.2981 / 0.2978
+     - 0.5471 / 0.5473
+     - 6.4409 / 6.4405
+
+The start-up figure's fitted tail still reads a 1 ms tail, 10 mV off at
+500 us, as 10 mV in a 1.0 ms run (tests/test_measure.py). Simulator
+options were not changed.
 
 
 3. Budgets after the trip point change

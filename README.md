@@ -114,7 +114,7 @@ Two commands do all the set-up on a fresh machine and run the design:
 | Command     | What it does                                                        |
 |-------------|---------------------------------------------------------------------|
 | `make`      | installs the Python packages, builds the tables, draws the core and runs every bench at the typical corner on the extracted core, then prints the table |
-| `make test` | what CI runs: tables, pytest, the rebuilt netlists, the layout, signoff/pending and `signoff run` on every configuration in signoff/ |
+| `make test` | what CI runs: tables, pytest, the rebuilt netlists, the layout, signoff/pending, `signoff run` on every configuration in signoff/, and the simulated span of the core (`make span`) |
 
 The other targets are listed below.
 
@@ -127,11 +127,13 @@ The other targets are listed below.
 | `make sim CORNER=slow`        | one corner's benches (`typ`, `slow`, `fast`, `fastlow`, `skew`), on the extracted core by default or with `VIEW=schematic` |
 | `make blocks`                 | the four block benches at every corner                  |
 | `make schematic-rows`         | every row bench on the schematic, which `make results` sets beside the extracted figures |
+| `make span`                   | the simulated span of the extracted core in the last `signoff run`, by bench, held at 28 ms |
 | `make crossings`              | the benches once at the six crossings of the ranges that are not locked corners, on the extracted core, outside CI (doc/crossings.rst) |
 | `make pvt-map`                | the model's THD at 300 mVpk at the 36 vertices of the ranges from block runs at each, then the thd bench at the model's five worst and 10 mismatch samples at the worst, outside CI (doc/crossings.rst, section 6) |
-| `make budget`                 | the error and noise budget by source at every corner, from the model bench and rows of the last `make test` |
+| `make band-onset`             | hold runs at tt and ss with Ccm scaled from 1/8 to 8 times, for the onset of the limit cycle, outside CI (doc/operation.rst, section 1) |
+| `make budget`                 | the error and noise budget by source at every corner, from the thd bench's model and the rows of the last `make test` |
 | `make datasheet`              | doc/datasheet.rst and its curves from the last `make test` |
-| `make thd-sweep`              | THD against amplitude (50 to 500 mVpk) at the three corners on the extracted core, beside the model, outside CI (doc/thd_sweep.csv) |
+| `make thd-sweep`              | THD against amplitude (50 to 500 mVpk) at the three corners on the extracted core, with the model's curve from the same runs, outside CI (doc/thd_sweep.csv) |
 
 The Python packages are pinned in requirements.txt,
 gdstk among them, all served by PyPI under the names the specification
@@ -146,12 +148,15 @@ extracted core. Each drawn cell also has a configuration of kind analog
 (`signoff/kombuf_sum.toml`, `kombuf_det.toml`, `kombuf_cmx.toml`,
 `kombuf_out.toml` and `kombuf_core.toml` for the whole core) with DRC,
 LVS, extraction and rows on that cell from its own block bench,
-whose limits are sizing budgets. The error model is the command bench
-`model` of `signoff/kombuf.toml` (doc/model.rst), held by the
-model_thd row. A row of the project's own, peak_shares, holds the
-time that the extractor's pull-down and the output's push take about
-the positive peak of the thd run (printed by the thd bench) at 0.7 or
-less, the sizing budget of the loop's shares. Three planted faults are patches under tests/cases/
+whose limits are sizing budgets. The thd bench of `signoff/kombuf.toml`
+is a command bench: it runs the thd deck on the core and the four block
+decks on their leaves, and prints the transistors' THD for the thd row,
+the loop's shares about the peak and the trough, and the error model's
+figures (doc/model.rst) with their agreement for the model_thd row. A
+row of the project's own, peak_shares, holds the time that the
+extractor's pull-down and the output's push take about the positive
+peak of that run at 0.7 or less, the sizing budget of the loop's
+shares. Three planted faults are patches under tests/cases/
 that signoff applies to a copy: a VSS shield touching SP (caught by
 LVS), one R4 unit shorted (caught by the a_match row of kombuf_sum, and
 it moves the arm resistance that the model reads) and the output
