@@ -150,9 +150,12 @@ plots:
 # the schematic ones of every row, from this run outside CI.
 ROWS := follow hold offset step thd psrr noise
 
+# signoff sim exits non-zero when a row is missed, as the stretch rows
+# are, so the commit is written first.
 schematic-rows:
-	signoff sim $(CONFIG) $(ROWS) --schematic --out build/sim/schematic
+	@mkdir -p build/sim/schematic
 	git rev-parse --short HEAD > build/sim/schematic/commit.txt
+	signoff sim $(CONFIG) $(ROWS) --schematic --out build/sim/schematic
 
 results:
 	$(PYTHON) doc/results.py

@@ -44,6 +44,7 @@ DPI = 100
 COLOURS = ("C0", "C3", "C2", "C1", "C4")
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 MODEL_FIGURES = ("thd_pct", "gain_error_pct", "ripple_mvpp", "band_mvpp", "dither_us")
+MODEL_ROWS = ("thd_agree_db",)      # figures of a command bench that compare the model
 
 PORTS = {
     "IN":  ("input",  "signal input, driven through the 100 kOhm source"),
@@ -245,7 +246,10 @@ def row_view(config, spec, figures, spec_folder):
         return "extracted"
     if bench not in config.benches:
         raise SheetError(f"row {spec['name']}: {rel(config.path)} has no bench {bench}")
-    if "command" in config.benches[bench]:
+    # A command bench may print transistor figures beside the model's, as
+    # the thd bench does, so only the model's own figures are tagged model.
+    name = spec["figure"].split(".", 1)[1]
+    if "command" in config.benches[bench] and (name.startswith("model_") or name in MODEL_ROWS):
         return "model"
     netlists = {figure.netlist for figure in figures}
     if netlists == {"schematic"}:

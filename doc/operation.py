@@ -28,15 +28,17 @@ CASES = ("p_up", "p_down", "n_up", "n_down")
 # ---------------------------------------------------------------
 
 def corner_figures(spec, corner):
-    """Every figure that the budget table reads, from the benches' own logs."""
+    """Every figure that the budget table reads, from the benches' own logs.
+
+    The block figures come from the block decks that the thd bench runs
+    beside its thd deck, which the model reads too.
+    """
+    thd = spec / "thd" / corner
     logs = {
         "hold": [spec / "hold" / corner / "run.log", spec / "hold" / corner / "post.log"],
         "step": [spec / "step" / corner / "post.log"],
-        "thd": [spec / "thd" / corner / "command.log"],
-        "sum": [spec / "sum" / corner / "run.log"],
-        "det": [spec / "det" / corner / "run.log"],
-        "out": [spec / "out" / corner / "run.log"],
-        "cmx": [spec / "cmx" / corner / "run.log"],
+        "thd": [thd / "command.log"],
+        **{block: [thd / block / "run.log"] for block in ("sum", "det", "out", "cmx")},
     }
     wanted = {
         "hold": ("power_uw", "share_out", "share_cmx", "band_mvpp", "dither_us"),

@@ -96,6 +96,24 @@ def test_row_table_names_worst_corner_and_view(tmp_path, order):
     assert row.margin == pytest.approx(9.41)
 
 
+COMMAND_CONFIG = CONFIG.replace('deck = "benches/hold.sp"', 'command = "python3 model/bench.py"\ncell = ["kombuf"]')
+
+
+@pytest.mark.parametrize("figure, view", [("hold.thd_pct", "extracted"), ("hold.peak_shares", "extracted"),
+                                          ("hold.thd_agree_db", "model"), ("hold.model_thd_pct", "model")])
+def test_command_bench_tags_only_the_model_figures_model(tmp_path, figure, view):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "demo.toml").write_text(COMMAND_CONFIG.replace('figure = "hold.ripple_mvpp"',
+                                                                           f'figure = "{figure}"'))
+    spec = tmp_path / "spec"
+    (spec / "hold" / "tt").mkdir(parents=True)
+    (spec / "hold" / "tt" / "cells.spice").write_text(EXTRACTED)
+    (spec / "values.csv").write_text("row,where,value,unit,netlist\nripple,tt,0.45,mV,configured\n")
+    config = datasheet.Config(tmp_path / "signoff" / "demo.toml")
+    [row] = datasheet.row_table(config, datasheet.read_values(spec / "values.csv"), spec)
+    assert row.view == view
+
+
 def test_included_rows_join_the_own_rows(tmp_path):
     (tmp_path / "signoff").mkdir()
     (tmp_path / "signoff" / "demo.limits.toml").write_text(CONFIG)

@@ -31,11 +31,17 @@ LOGS = {
 }
 
 
+def folder_of(spec, bench, corner):
+    if bench in ("sum", "det", "out", "cmx"):
+        return spec / "thd" / corner / bench
+    return spec / bench / corner
+
+
 def write_corner(spec, corner, skip=None):
     for (bench, name), text in LOGS.items():
         if (bench, name) == skip:
             continue
-        folder = spec / bench / corner
+        folder = folder_of(spec, bench, corner)
         folder.mkdir(parents=True, exist_ok=True)
         (folder / name).write_text(text)
 
@@ -81,7 +87,7 @@ def test_missing_log_fails(tmp_path, skip):
 
 def test_missing_figure_fails(tmp_path):
     write_corner(tmp_path, "tt")
-    (tmp_path / "cmx" / "tt" / "run.log").write_text("icmx_up_ua = 1.4\n")
+    (folder_of(tmp_path, "cmx", "tt") / "run.log").write_text("icmx_up_ua = 1.4\n")
     with pytest.raises(SheetError, match="icmx_high_ua"):
         operation.table(tmp_path, ["tt"], "a test run")
 
