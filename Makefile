@@ -38,6 +38,7 @@ include mk/crossings.mk
 include mk/thd_sweep.mk
 include mk/pvt_map.mk
 include mk/datasheet.mk
+include mk/band_onset.mk
 
 # ---------------------------------------------------------------
 # Sizing

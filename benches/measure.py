@@ -92,6 +92,23 @@ def read_wrdata(path, scale="time"):
 
 
 # ---------------------------------------------------------------
+# SPICE numbers
+# ---------------------------------------------------------------
+
+SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
+               "meg": 1e6, "g": 1e9, "t": 1e12, "mil": 25.4e-6}
+SPICE_NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|mil|[fpnumkgt])?[a-z]*$")
+
+
+def spice_number(text):
+    """A SPICE number with its scale suffix, such as 1.02m or 490u."""
+    match = SPICE_NUMBER.match(text.strip().lower())
+    if not match:
+        raise MeasureError(f"'{text}' is not a SPICE number")
+    return float(match[1]) * SPICE_SCALE.get(match[2], 1.0)
+
+
+# ---------------------------------------------------------------
 # Printed figures
 # ---------------------------------------------------------------
 

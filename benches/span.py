@@ -4,26 +4,17 @@
 # ---------------------------------------------------------------
 
 import argparse
-import re
 import sys
 from collections import defaultdict
 from pathlib import Path
 
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
-         "meg": 1e6, "g": 1e9, "t": 1e12, "mil": 25.4e-6}
-NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|mil|[fpnumkgt])?[a-z]*$")
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from measure import MeasureError, spice_number  # noqa: E402
 
 
 class SpanError(Exception):
     pass
-
-
-def spice_number(text):
-    """A SPICE number with its scale suffix, such as 1.02m or 490u."""
-    match = NUMBER.match(text.strip().lower())
-    if not match:
-        raise SpanError(f"'{text}' is not a SPICE number")
-    return float(match[1]) * SCALE.get(match[2], 1.0)
 
 
 # ---------------------------------------------------------------
@@ -133,7 +124,7 @@ def main(argv=None):
         found = [run for run in runs(folder, args.cell) if run[0] in args.config]
         if not found:
             raise SpanError(f"no deck under {folder} simulates {args.cell}")
-    except (SpanError, OSError) as error:
+    except (SpanError, MeasureError, OSError) as error:
         print(f"span.py: error: {error}", file=sys.stderr)
         return 1
 

@@ -89,7 +89,7 @@ def span(low, high, digits=3):
 
 
 ROWS = (
-    ("band A at SP, mV pp", "20 or less at ss", "hold",
+    ("band A at SP, mV pp", "4.8 or more, 20 or less at ss", "hold",
      lambda f: text([f["hold"]["band_mvpp"][0]])),
     ("dither period, us", "", "hold",
      lambda f: text([f["hold"]["dither_us"][0]])),
@@ -97,7 +97,7 @@ ROWS = (
      lambda f: span(min(decision_times(f["det"])), max(decision_times(f["det"])))),
     ("summing-node time constant, ns", "", "sum",
      lambda f: text(f["sum"]["tau_sp_ns"])),
-    ("2*a*S*t_dec, S from the push at 0.6 V, mV", "section 1", "out, det, sum",
+    ("2*a*S*t_dec, S from the push at 0.6 V, mV", "", "out, det, sum",
      lambda f: span(*pushes(f["out"], f["sum"]["a_p"][0], decision_times(f["det"]))["band"])),
     ("S*t_dec up, mV", "", "out, det",
      lambda f: span(*pushes(f["out"], f["sum"]["a_p"][0], decision_times(f["det"]))["up"])),

@@ -679,3 +679,20 @@ def test_extreme_window_takes_only_a_sign(tmp_path):
     data = measure.read_wrdata(extremes_run(tmp_path / "thd.txt"))
     with pytest.raises(measure.MeasureError, match="sign"):
         measure.extreme_window(data, "v(src)", 1e3, 0.2e-3, 0)
+
+
+# ---------------------------------------------------------------
+# SPICE numbers
+# ---------------------------------------------------------------
+
+@pytest.mark.parametrize("text, value", [("57.74u", 57.74e-6), ("1meg", 1e6), ("2.5", 2.5), ("5pF", 5e-12),
+                                         ("1e-6", 1e-6), ("3M", 3e-3), ("1.02m", 1.02e-3), ("490u", 490e-6),
+                                         ("10n", 1e-8), ("3ms", 3e-3)])
+def test_spice_numbers(text, value):
+    assert measure.spice_number(text) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["abc", "", "u5", "1..2u", "m1"])
+def test_garbled_spice_number_fails(text):
+    with pytest.raises(measure.MeasureError):
+        measure.spice_number(text)

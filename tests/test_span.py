@@ -56,17 +56,6 @@ def signoff_tree(root):
     return root
 
 
-@pytest.mark.parametrize("text, value", [("1.02m", 1.02e-3), ("490u", 490e-6), ("10n", 1e-8),
-                                         ("2meg", 2e6), ("1.5e-3", 1.5e-3), ("3ms", 3e-3)])
-def test_spice_numbers(text, value):
-    assert span.spice_number(text) == pytest.approx(value)
-
-
-def test_garbled_number_fails():
-    with pytest.raises(span.SpanError):
-        span.spice_number("m1")
-
-
 def test_every_transient_of_the_deck_counts():
     assert span.tran_spans(HOLD) == pytest.approx([1.5e-3, 600e-6])
     assert span.tran_spans(OFFSET) == pytest.approx([120e-6])
