@@ -433,7 +433,7 @@ Identical work has spread by about 10 % between runs, so the margin of
 3 to 7 CPU-minutes is smaller than that spread.
 
 
-The clean-clone CI run of commit 405a3a5 simulated 34.4 ms of the
+The clean-clone CI run of commit f1aa9a6 simulated 34.4 ms of the
 extracted core, counted as the sum of each deck's .tran span over
 corners and samples, and the model bench ran the thd deck a second time
 at every corner. The thd bench now runs the thd deck and the block
