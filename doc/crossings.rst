@@ -239,8 +239,8 @@ the four skewed processes, its passive extreme (ff_1p08V_70C_bcs, for
 example). The configuration ``crossings/kombuf_pvt_map.toml`` holds the
 vertices, the core and the four leaves with their layouts, and the thd
 row with its locked limit. Its bench map runs ``model/bench.py
---no-thd``, the model bench without its transistor thd run, with the
-four block decks run one after the other.
+--no-thd``, the model bench (now the thd bench) without its transistor
+thd run, with the four block decks run one after the other.
 
 Beside THD the model gives model_peak_shares. It is the share of time
 over source phase 0.2 to 0.3 of the period (0.2 to 0.3 ms of the thd

@@ -481,7 +481,12 @@ moved to the new end. No figure moved by more than 0.13 %.
 
 The start-up figure's fitted tail still reads a 1 ms tail, 10 mV off at
 500 us, as 10 mV in a 1.0 ms run (tests/test_measure.py). Simulator
-options were not changed.
+options were not changed. The clean-clone CI run of commit 3182719
+(``CI=true bash .ci/run``, empty HOME, nothing else running) then
+simulated 26.35 ms of the extracted core, by ``make span``, and took
+17.0 minutes of wall time and 111 CPU-minutes (6615 s user, 54 s
+system) on 8 cores, about 56 minutes on two. Its figures equal those of
+the clean-clone run of commit 9bf64b2 to the last digit.
 
 
 3. Budgets after the trip point change

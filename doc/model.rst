@@ -7,12 +7,15 @@ kombuf error model
 
 The error model (model/loop.py) steps the two loops of kombuf in
 discrete time, 2 ns a step, from figures that transistor runs of the
-four blocks give at the same corner. The model bench (model/bench.py,
-bench ``model`` of signoff/kombuf.toml) makes those block runs itself
-on the extracted cells, runs the thd deck on the extracted core beside
-them, and prints the distance between the two THD figures at
-300 mVpk, 1 kHz as thd_agree_db. The row model_thd holds it to 3 dB at
-every corner.
+four blocks give at the same corner. The thd bench (model/bench.py,
+bench ``thd`` of signoff/kombuf.toml) makes those block runs itself on
+the extracted cells, runs the thd deck on the extracted core beside
+them, and prints the transistors' THD for the thd row, the loop's
+shares about both extremes, the model's figures, and the distance
+between the two THD figures at 300 mVpk, 1 kHz as thd_agree_db. The
+row model_thd holds it to 3 dB at every corner. With ``signoff sim
+... thd --at amp=X`` the bench runs at amplitude X and compares the
+model there.
 
 1. Equations
 ------------

@@ -39,7 +39,7 @@ PERIOD_S = 1e-3
 def environment(name):
     value = os.environ.get(name)
     if not value:
-        raise ModelError(f"{name} is not set; the model bench runs under signoff")
+        raise ModelError(f"{name} is not set; the thd bench runs under signoff")
     return value
 
 

@@ -181,9 +181,30 @@ may be simulated in one run, counted as the sum of the .tran spans of
 every deck that instantiates kombuf, over corners and samples. `make
 span` counts it from the run folders of `signoff run` after each CI run
 and fails above 28 ms. The table below gives the count of the
-clean-clone run named in section 2.
+clean-clone run of commit 3182719 (`CI=true bash .ci/run` with an empty
+HOME, nothing else running on this 8-core machine), whose figures are
+those of section 2 to the last digit, and the wall time of each bench's
+runs, which are one ngspice thread each. The thd bench's block decks
+simulate the leaves, not the core, and are not counted.
 
-<!-- span: filled in from the final clean-clone run -->
+| Configuration | Bench  | Runs | Span (ms) | Run time (min) | Share of run time |
+|---------------|--------|------|-----------|----------------|-------------------|
+| kombuf        | hold   | 5    | 8.00      | 34.9           | 33 %              |
+| kombuf        | thd    | 5    | 5.50      | 24.9           | 24 %              |
+| kombuf        | step   | 5    | 5.10      | 17.7           | 17 %              |
+| kombuf        | offset | 30   | 3.60      | 11.0           | 11 %              |
+| kombuf        | follow | 5    | 2.45      | 10.8           | 10 %              |
+| kombuf        | psrr   | 1    | 1.10      | 3.4            | 3 %               |
+| kombuf_core   | offset | 5    | 0.60      | 1.5            | 1 %               |
+| total         |        | 56   | 26.35     | 104.2          |                   |
+
+The whole run took 17.0 minutes of wall time and 111 CPU-minutes
+(6615 s user, 54 s system), about 56 minutes on two cores of this
+machine. The same run of commit f1aa9a6 simulated 34.4 ms, with the
+thd deck run twice at every corner and a 1.5 ms hold bench
+(doc/design_review.rst, section 2). A machine twice as slow per
+CPU-second would take about 111 minutes on two cores, close to CI's
+120-minute limit.
 
 ## 6. Documents
 
@@ -192,7 +213,7 @@ clean-clone run named in section 2.
 | doc/datasheet.rst      | the datasheet: ports, conditions, every row and the main curves |
 | doc/model.rst          | the error model, its parameters and its known deviations |
 | doc/thd_sweep.csv      | THD against amplitude on the extracted core and from the model (`make thd-sweep`) |
-| doc/operation.rst      | the loop quantities measured at the typical corner |
+| doc/operation.rst      | the operating regime, the band budget from the limit-cycle onset, every budget at the locked corners, noise and supply rejection |
 | doc/layout.rst         | the drawn core, its matching, shields, area and coupling |
 | doc/crossings.rst      | the figures at the six crossings of the ranges |
 | doc/design_review.rst  | the review findings and the test covering each  |
