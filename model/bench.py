@@ -7,11 +7,10 @@ import argparse
 import json
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
-
-import re
 
 import numpy as np
 
