@@ -70,7 +70,7 @@ def plot_thd(corner, label, path):
 def plot_hold(corner, label, path):
     data = read_wrdata(SPEC / "hold" / corner / "hold.txt")
     time = data["time"]
-    keep = (time >= 1450e-6) & (time <= 1460e-6)
+    keep = (time >= 950e-6) & (time <= 960e-6)
 
     two_panels(1e6 * time[keep], "time (us)", (1e3 * data["v(xdut.SP)"][keep], "SP (mV)"),
                (1e3 * data["v(out)"][keep], "OUT (mV)"),
