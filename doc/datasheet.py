@@ -30,6 +30,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "doc"))
 
 from measure import MeasureError, printed_figures, read_wrdata, source_edges, window  # noqa: E402
+from measure import spice_number as measure_spice_number  # noqa: E402
 from results import limit_text, margin  # noqa: E402
 
 LOCKED = "kombuf"
@@ -158,11 +159,10 @@ def commit_text(commit, changes):
 
 
 def spice_number(text, where):
-    scales = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?[a-z]*", text.lower())
-    if not match:
-        raise SheetError(f"{rel(where)}: '{text}' is not a SPICE number")
-    return float(match.group(1)) * scales.get(match.group(2), 1.0)
+    try:
+        return measure_spice_number(text)
+    except MeasureError as error:
+        raise SheetError(f"{rel(where)}: {error}") from None
 
 
 def cells_view(path):
