@@ -21,7 +21,7 @@ from blocks import measure, read_blocks  # noqa: E402
 from loop import CASES, ModelError, constant, peak_shares, simulate, sine  # noqa: E402
 
 BLOCK_DECKS = ("sum", "det", "cmx", "out")
-AMP_LINE = re.compile(r"^\.param\s+amp\s*=", re.IGNORECASE)
+PARAM_LINE = re.compile(r"^\.param\s", re.IGNORECASE)
 THD_AMPLITUDE = 0.3
 CURVE_AMPLITUDES = (0.05, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5)
 FOLLOW_LEVELS = (0.35, 0.6, 0.85)
@@ -42,19 +42,26 @@ def environment(name):
     return value
 
 
-def write_deck(name, folder, header, netlist, amplitude=None):
+def write_deck(name, folder, header, netlist, amplitude=None, params=None):
     """The bench deck with signoff's header and netlist in place of its includes.
 
-    An amplitude replaces the deck's own .param amp.
+    An amplitude replaces the deck's own .param amp, and each entry of
+    params the value of its name on the deck's .param lines.
     """
     lines = (ROOT / "benches" / f"{name}.sp").read_text().splitlines()
     body = [line for line in lines[1:]
             if not line.lower().startswith(".include $root/spice/")]
+    values = dict(params or {})
     if amplitude is not None:
-        found = [index for index, line in enumerate(body) if AMP_LINE.match(line)]
+        values["amp"] = amplitude
+    for key, value in values.items():
+        pattern = re.compile(rf"(\b{re.escape(key)}\s*=\s*)[^\s{{}}]+", re.IGNORECASE)
+        found = [index for index, line in enumerate(body)
+                 if PARAM_LINE.match(line) and pattern.search(line)]
         if len(found) != 1:
-            raise ModelError(f"benches/{name}.sp: {len(found)} '.param amp' lines, expected 1")
-        body[found[0]] = f".param amp = {amplitude:.9g}"
+            raise ModelError(f"benches/{name}.sp: {len(found)} '.param {key}' lines, expected 1")
+        body[found[0]] = pattern.sub(lambda match: f"{match.group(1)}{value:.9g}",
+                                     body[found[0]], count=1)
     deck = [lines[0], f".include {header}", f".include {netlist}", *body]
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text("\n".join(deck) + "\n")
