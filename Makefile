@@ -39,6 +39,7 @@ include mk/thd_sweep.mk
 include mk/pvt_map.mk
 include mk/datasheet.mk
 include mk/band_onset.mk
+include mk/step_phase.mk
 
 # ---------------------------------------------------------------
 # Sizing

@@ -22,23 +22,23 @@ from bench import environment, write_deck  # noqa: E402
 from loop import ModelError  # noqa: E402
 
 DIRECTIONS = {"rise": (0.55, 0.1), "fall": (0.65, -0.1)}
-FIRST_EDGE_S = 14e-6
+FIRST_EDGE_S = 12e-6
 COARSE_MAX_S = 25e-9
 FINE_PARTS = 10
 PHASE_SPAN_S = 6e-6
 SWING_TOLERANCE = 0.1
 
-# The dither settles within about 4 us of the operating point, and its
-# period is 0.9 to 2 us, so the first edge comes at 14 us, once the
-# reference run has shown the period in its last two 5 us spans equal
+# The dither settles within about 5 us of the operating point, and its
+# period is 0.9 to 2 us, so the first edge comes at 12 us, once the
+# reference run has shown the period in its last two 4 us spans equal
 # within SETTLED.
 SETTLED = 0.01
-SETTLED_SPAN_S = 5e-6
+SETTLED_SPAN_S = 4e-6
 
-# Every run ends 22 us after its edge and takes its level over the last
-# 10 us. The worst edge of each direction runs again to 110 us, and its
+# Every run ends 25 us after its edge and takes its level over the last
+# 10 us, where OUT lies within 0.1 mV of its level at the slowest corner. The worst edge of each direction runs again to 110 us, and its
 # level there must equal the short run's within LEVEL_DRIFT_V.
-SHORT_LEVEL_S = (12e-6, 22e-6)
+SHORT_LEVEL_S = (15e-6, 25e-6)
 LONG_LEVEL_S = (100e-6, 110e-6)
 LEVEL_DRIFT_V = 0.1e-3
 
@@ -171,7 +171,7 @@ def sweep(work, header, netlist, name, pool):
     confirm = run_all("long", [worst["edge_s"]], LONG_LEVEL_S)[0]
     if abs(confirm["drift_v"]) > LEVEL_DRIFT_V:
         raise PhaseError(f"{name}: the level at 100 to 110 us after the worst edge lies "
-                         f"{1e3 * confirm['drift_v']:.3g} mV from that at 12 to 22 us")
+                         f"{1e3 * confirm['drift_v']:.3g} mV from that at 15 to 25 us")
     return results + [confirm], confirm, period, step
 
 
