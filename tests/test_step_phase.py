@@ -1,0 +1,236 @@
+# ---------------------------------------------------------------
+# test_step_phase.py  Known answers for the phase-swept step bench
+# ---------------------------------------------------------------
+
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
+
+import measure  # noqa: E402
+import step_phase  # noqa: E402
+from bench import write_deck  # noqa: E402
+from loop import ModelError  # noqa: E402
+
+PERIOD = 1.0e-6
+
+
+# ---------------------------------------------------------------
+# Waveforms
+# ---------------------------------------------------------------
+
+def square(time, period, start, high=1.2):
+    return np.where(np.mod(time - start, period) < period / 2, high, 0.0)
+
+
+def edge_run(edge=12.3e-6, size=0.1, overshoot=5e-3, dither_start=0.2e-6, stop=None):
+    """One source edge, OUT reaching the new level with a bump of overshoot."""
+    first = 0.55 if size > 0 else 0.65
+    stop = stop if stop is not None else edge + 25.5e-6
+    peak = edge + 5e-6
+    time = np.unique(np.concatenate((np.arange(0, stop, 5e-9), [edge, edge + 1e-6, peak, stop])))
+    after = np.clip((time - edge) / 1e-6, 0, 1)
+    source = first + size * after
+    rise = np.clip((time - edge) / 4e-6, 0, 1)
+    bump = np.exp(-((time - peak) / 1e-6) ** 2) * (time > edge)
+    out = first + size * rise + np.sign(size) * overshoot * bump
+    return {"time": time, "v(out)": out, "v(src)": source,
+            "v(xdut.DP)": square(time, PERIOD, dither_start),
+            "v(xdut.DN)": square(time, PERIOD, dither_start + 0.1e-6)}
+
+
+# ---------------------------------------------------------------
+# One edge
+# ---------------------------------------------------------------
+
+@pytest.mark.parametrize("size, overshoot", [(0.1, 5e-3), (-0.1, 5e-3), (0.1, 12e-3), (-0.1, 2e-3)])
+def test_edge_overshoot_and_level(size, overshoot):
+    figures = step_phase.measure_edge(edge_run(size=size, overshoot=overshoot), size,
+                                      step_phase.SHORT_LEVEL_S)
+    assert figures["overshoot_v"] == pytest.approx(overshoot, abs=2e-6)
+    assert figures["level_v"] == pytest.approx((0.55 if size > 0 else 0.65) + size, abs=1e-6)
+    assert figures["edge_s"] == pytest.approx(12.3e-6, abs=1e-12)
+
+
+@pytest.mark.parametrize("dither_start, phase", [(0.2e-6, 0.1), (0.55e-6, 0.75)])
+def test_edge_phase_from_dp(dither_start, phase):
+    figures = step_phase.measure_edge(edge_run(dither_start=dither_start), 0.1,
+                                      step_phase.SHORT_LEVEL_S)
+    assert figures["phase"] == pytest.approx(phase, abs=0.01)
+    assert figures["period_s"] == pytest.approx(PERIOD, rel=1e-3)
+
+
+def test_long_run_reports_drift():
+    run = edge_run(stop=12.3e-6 + 110.5e-6)
+    run["v(out)"] = run["v(out)"] + 0.3e-3 * (run["time"] > 12.3e-6 + 50e-6)
+    figures = step_phase.measure_edge(run, 0.1, step_phase.LONG_LEVEL_S)
+    assert figures["drift_v"] == pytest.approx(0.3e-3, abs=1e-6)
+
+
+def test_edge_that_never_arrives_fails():
+    run = edge_run()
+    run["v(out)"] = np.full_like(run["time"], 0.55)
+    with pytest.raises(step_phase.PhaseError, match="output moved"):
+        step_phase.measure_edge(run, 0.1, step_phase.SHORT_LEVEL_S)
+
+
+def test_source_of_another_size_fails():
+    with pytest.raises(step_phase.PhaseError, match="source moved"):
+        step_phase.measure_edge(edge_run(size=0.05), 0.1, step_phase.SHORT_LEVEL_S)
+
+
+def test_two_source_edges_fail():
+    run = edge_run()
+    run["v(src)"] = run["v(src)"] + 0.01 * (run["time"] > 30e-6)
+    with pytest.raises(step_phase.PhaseError, match="edges"):
+        step_phase.measure_edge(run, 0.1, step_phase.SHORT_LEVEL_S)
+
+
+def test_missing_column_fails():
+    run = edge_run()
+    del run["v(xdut.DN)"]
+    with pytest.raises(measure.MeasureError):
+        step_phase.measure_edge(run, 0.1, step_phase.SHORT_LEVEL_S)
+
+
+# ---------------------------------------------------------------
+# Edge placement
+# ---------------------------------------------------------------
+
+@pytest.mark.parametrize("period", [0.895e-6, 1.424e-6, 25e-9 * 40])
+def test_coarse_edges_cover_one_period_in_25_ns_or_less(period):
+    edges, step = step_phase.coarse_edges(period)
+    assert step <= step_phase.COARSE_MAX_S * (1 + 1e-12)
+    assert edges[0] == step_phase.FIRST_EDGE_S
+    assert edges[-1] - edges[0] >= period * (1 - 1e-12)
+    assert np.allclose(np.diff(edges), step)
+
+
+def test_fine_edges_surround_the_worst():
+    edges = step_phase.fine_edges(20e-6, 25e-9)
+    offsets = np.round((np.array(edges) - 20e-6) / 2.5e-9, 6)
+    assert sorted(offsets) == [k for k in range(-9, 10) if k]
+
+
+# ---------------------------------------------------------------
+# Sweep
+# ---------------------------------------------------------------
+
+def peaked(centre, width=15e-9, height=15e-3, floor=3e-3):
+    """Overshoot against phase: a narrow peak at centre, in periods."""
+    def overshoot(phase):
+        distance = min(abs(phase - centre), 1 - abs(phase - centre)) * PERIOD
+        return floor + max(0.0, height - floor) * max(0.0, 1 - distance / width)
+    return overshoot
+
+
+def fake_runs(monkeypatch, overshoot, drift=0.0):
+    calls = []
+
+    def run_edge(folder, header, netlist, first, size, edge, level):
+        phase = np.mod((edge - step_phase.FIRST_EDGE_S) / PERIOD + 0.3, 1.0)
+        calls.append((folder.name, edge, level))
+        result = {"edge_s": edge, "phase": phase, "period_s": PERIOD,
+                  "overshoot_v": overshoot(phase), "level_v": first + size}
+        if level == step_phase.LONG_LEVEL_S:
+            result["drift_v"] = drift
+        return result
+
+    monkeypatch.setattr(step_phase, "run_edge", run_edge)
+    monkeypatch.setattr(step_phase, "reference_period", lambda *args: PERIOD)
+    return calls
+
+
+@pytest.mark.parametrize("centre", [0.37, 0.3712, 0.3788, 0.96])
+def test_sweep_finds_a_narrow_peak_between_coarse_edges(tmp_path, monkeypatch, centre):
+    calls = fake_runs(monkeypatch, peaked(centre))
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        results, confirm, period, step = step_phase.sweep(tmp_path, "h", "n", "rise", pool)
+    best = max(peaked(centre)(np.mod(k / 4000, 1)) for k in range(4000))
+    assert confirm["overshoot_v"] == pytest.approx(best, rel=0.1)
+    assert confirm["overshoot_v"] == max(result["overshoot_v"] for result in results)
+    assert calls[-1][2] == step_phase.LONG_LEVEL_S and calls[-1][1] == confirm["edge_s"]
+    assert sum(1 for name, _, _ in calls if "_fine_" in name) == 18
+
+
+@pytest.mark.parametrize("first, second", [(0.2, 0.7), (0.7, 0.2)])
+def test_sweep_keeps_the_larger_of_two_peaks(tmp_path, monkeypatch, first, second):
+    small, large = peaked(first, height=9e-3), peaked(second, height=13e-3)
+    fake_runs(monkeypatch, lambda phase: max(small(phase), large(phase)))
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        _, confirm, _, _ = step_phase.sweep(tmp_path, "h", "n", "fall", pool)
+    assert confirm["phase"] == pytest.approx(second, abs=0.005)
+    assert confirm["overshoot_v"] == pytest.approx(13e-3, rel=0.05)
+
+
+def test_sweep_refuses_a_drifting_level(tmp_path, monkeypatch):
+    fake_runs(monkeypatch, peaked(0.5), drift=0.2e-3)
+    with ThreadPoolExecutor(max_workers=2) as pool, \
+            pytest.raises(step_phase.PhaseError, match="level"):
+        step_phase.sweep(tmp_path, "h", "n", "rise", pool)
+
+
+# ---------------------------------------------------------------
+# Reference run
+# ---------------------------------------------------------------
+
+def write_reference(path, periods):
+    time = np.linspace(0, step_phase.FIRST_EDGE_S, 2401)
+    half = step_phase.FIRST_EDGE_S / 2
+    period = np.where(time < half, periods[0], periods[1])
+    phase = np.cumsum(np.gradient(time) / period)
+    dp = np.where(np.mod(phase, 1.0) < 0.5, 1.2, 0.0)
+    names = ("time", "v(out)", "v(src)", "v(xdut.DP)", "v(xdut.DN)")
+    table = np.column_stack((time, np.full_like(time, 0.55), np.full_like(time, 0.55), dp, dp))
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        np.savetxt(handle, table, fmt="%.15e")
+
+
+@pytest.mark.parametrize("periods, settled", [((1.0e-6, 1.0e-6), True), ((0.9e-6, 1.0e-6), False)])
+def test_reference_run_requires_a_settled_dither(tmp_path, monkeypatch, periods, settled):
+    monkeypatch.setattr(step_phase, "run_deck",
+                        lambda folder, *args: write_reference(folder / "step.txt", periods))
+    if settled:
+        period = step_phase.reference_period(tmp_path, "h", "n", 0.55)
+        assert period == pytest.approx(periods[1], rel=0.01)
+    else:
+        with pytest.raises(step_phase.PhaseError, match="not settled"):
+            step_phase.reference_period(tmp_path, "h", "n", 0.55)
+
+
+def test_reference_run_without_its_file_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(step_phase, "run_deck", lambda *args: None)
+    with pytest.raises(measure.MeasureError):
+        step_phase.reference_period(tmp_path, "h", "n", 0.55)
+
+
+# ---------------------------------------------------------------
+# Deck and command line
+# ---------------------------------------------------------------
+
+def test_deck_takes_each_run_parameter(tmp_path):
+    write_deck("step_phase", tmp_path, "/h/header.spice", "/n/cells.spice",
+               params={"first": 0.65, "size": -0.1, "edge": 12.5e-6, "stop": 38e-6, "keep": 5e-6})
+    lines = (tmp_path / "run.sp").read_text().splitlines()
+    assert [line for line in lines if line.startswith(".param")] == [
+        ".param first = 0.65 size = -0.1 edge = 1.25e-05 stop = 3.8e-05 keep = 5e-06"]
+
+
+def test_deck_refuses_an_unknown_parameter(tmp_path):
+    with pytest.raises(ModelError, match="nothing"):
+        write_deck("step_phase", tmp_path, "/h/header.spice", "/n/cells.spice",
+                   params={"nothing": 1.0})
+
+
+def test_bench_outside_signoff_fails(monkeypatch, capsys):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    assert step_phase.main([]) == 1
+    assert "SIGNOFF_HEADER" in capsys.readouterr().err
