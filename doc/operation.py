@@ -153,14 +153,14 @@ def table(spec, corners, source):
     return lines
 
 
-def replace_block(document, lines):
-    """The document with the lines between BEGIN and END replaced."""
+def replace_block(document, lines, begin=BEGIN, end=END):
+    """The document with the lines between begin and end replaced."""
     text = document.read_text()
-    if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
-        raise SheetError(f"{rel(document)}: expected one '{BEGIN}' before one '{END}'")
-    head, rest = text.split(BEGIN, 1)
-    _, tail = rest.split(END, 1)
-    return head + BEGIN + "\n\n" + "\n".join(lines) + "\n\n" + END + tail
+    if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
+        raise SheetError(f"{rel(document)}: expected one '{begin}' before one '{end}'")
+    head, rest = text.split(begin, 1)
+    _, tail = rest.split(end, 1)
+    return head + begin + "\n\n" + "\n".join(lines) + "\n\n" + end + tail
 
 
 def main(argv=None):

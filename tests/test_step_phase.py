@@ -234,3 +234,76 @@ def test_bench_outside_signoff_fails(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert step_phase.main([]) == 1
     assert "SIGNOFF_HEADER" in capsys.readouterr().err
+
+
+# ---------------------------------------------------------------
+# Document table
+# ---------------------------------------------------------------
+
+sys.path.insert(0, str(ROOT / "doc"))
+import step_phase_table as table_script  # noqa: E402
+
+
+def write_corner(run, corner, rise=15.4, fall=12.1, up=1.0, rates=(1.8, 16.0, 5.4),
+                 times=(700.0, 500.0, 600.0)):
+    spec = run / "run" / "spec"
+    for bench in ("step_phase", "out", "det"):
+        (spec / bench / corner).mkdir(parents=True, exist_ok=True)
+    (spec / "step_phase" / corner / "command.log").write_text(
+        f"overshoot_mv = {rise}\novershoot_mv = {fall}\novershoot_rise_mv = {rise}\n"
+        f"phase_rise = 0.4136\ndither_rise_us = 0.8952\nruns_rise = 57\n"
+        f"overshoot_fall_mv = {fall}\nphase_fall = 0.7178\ndither_fall_us = 0.8950\nruns_fall = 57\n")
+    (spec / "out" / corner / "run.log").write_text(
+        f"iout_up_ua = 1.4\niout_up_ua = {up}\niout_up_ua = 0.8\n"
+        "iout_dn_ua = 0.7\niout_dn_ua = 0.5\niout_dn_ua = 0.4\n")
+    det = "".join(f"rate_n_up_mv_per_us = {rate}\nt_dec_n_up_ns = {time}\n"
+                  f"rate_n_down_mv_per_us = {rate}\nt_dec_n_down_ns = {time}\n"
+                  for rate, time in zip(rates, times))
+    (spec / "det" / corner / "run.log").write_text(det)
+
+
+def write_run(folder, commit, corners, **figures):
+    folder.mkdir(parents=True)
+    (folder / "commit.txt").write_text(commit + "\n")
+    for corner in corners:
+        write_corner(folder, corner, **figures)
+    return folder
+
+
+@pytest.mark.parametrize("rates, times", [((1.8, 16.0, 5.4), (700.0, 500.0, 600.0)),
+                                          ((16.0, 1.8, 5.4), (500.0, 700.0, 600.0))])
+def test_table_gives_s_times_t_dec_at_the_fastest_ramp(tmp_path, rates, times):
+    run = write_run(tmp_path / "a", "1234abc", ["ff_1p32V_0C"], rates=rates, times=times)
+    figures = table_script.corner_figures(run / "run" / "spec", "ff_1p32V_0C")
+    assert figures["t_up"] == 500.0
+    assert figures["st_up"] == pytest.approx(10.0)      # 1 uA into 50 pF for 500 ns
+    assert figures["st_down"] == pytest.approx(5.0)
+    assert (figures["rise"], figures["fall"]) == (15.4, 12.1)
+
+
+def test_table_marks_each_corner_against_15_mv(tmp_path):
+    first = write_run(tmp_path / "a", "1234abc", ["ff_1p32V_0C"], rise=15.4)
+    second = write_run(tmp_path / "b", "5678def", ["tt_1p08V_0C"], rise=9.0, fall=14.9)
+    lines = table_script.table([first, second], ["tt_1p08V_0C", "ff_1p32V_0C"])
+    text = "\n".join(lines)
+    assert "1234abc (ff_1p32V_0C)" in text and "5678def (tt_1p08V_0C)" in text
+    rows = text.split("   * - ")[2:]
+    assert rows[0].startswith("tt_1p08V_0C") and rows[0].rstrip().endswith("met")
+    assert rows[1].startswith("ff_1p32V_0C") and rows[1].rstrip().endswith("missed")
+
+
+def test_table_refuses_a_corner_in_two_runs_or_none(tmp_path):
+    first = write_run(tmp_path / "a", "1234abc", ["ff_1p32V_0C"])
+    second = write_run(tmp_path / "b", "5678def", ["ff_1p32V_0C"])
+    with pytest.raises(table_script.SheetError, match="2 of the runs"):
+        table_script.table([first, second], ["ff_1p32V_0C"])
+    with pytest.raises(table_script.SheetError, match="0 of the runs"):
+        table_script.table([first], ["tt_1p08V_0C"])
+
+
+def test_table_refuses_a_missing_figure(tmp_path):
+    run = write_run(tmp_path / "a", "1234abc", ["ff_1p32V_0C"])
+    log = run / "run" / "spec" / "step_phase" / "ff_1p32V_0C" / "command.log"
+    log.write_text(log.read_text().replace("phase_fall = 0.7178\n", ""))
+    with pytest.raises(table_script.SheetError, match="phase_fall"):
+        table_script.corner_figures(run / "run" / "spec", "ff_1p32V_0C")
