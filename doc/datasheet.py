@@ -810,8 +810,10 @@ def compose(run, staging, out):
         paragraph(f"The table below gives every row of the specification from {run_text}. The worst figure is"
                   " the one with the least margin to the limit over every corner and condition, and the margin"
                   " is in the row's unit. The offset figure is the worse of mean - 3 sigma and mean + 3 sigma"
-                  f" over {offset_spec.get('samples')} mismatch samples. A stretch row gates nothing. The view"
-                  " column gives the tag of each row."),
+                  f" over {offset_spec.get('samples')} mismatch samples. The overshoot figure is the worst of"
+                  " the step bench's four edges a direction, each at a fixed eighth of the dither period, and an"
+                  " edge at another phase can overshoot further, up to about S*t_dec (doc/operation.rst,"
+                  " section 2). A stretch row gates nothing. The view column gives the tag of each row."),
         rows_table(locked_rows),
         heading("5.2 Rows of the drawn cells", "~"),
         paragraph("Each drawn cell's own configuration holds block figures to sizing budgets. The table"
@@ -843,7 +845,9 @@ def compose(run, staging, out):
                   " own eighth of the dither period. The figure shows the rising edge"
                   f" {STEP_EDGES_SHOWN[0]} and the falling edge {STEP_EDGES_SHOWN[1]} at each corner, from the"
                   " times where the source moves. The rows table holds the worst transition time and overshoot"
-                  " over all eight edges."),
+                  " over all eight edges. The overshoot peaks within a few tens of nanoseconds of one phase of the"
+                  " dither, which four phases a direction do not reach, and doc/crossings.rst, section 7, gives"
+                  " the worst over the whole period at the crossings of the supply and temperature ranges."),
         figure_block(names["step"], f"Figure 2. Step response (tag extracted), from {run_text}. The dashed"
                      f" lines lie {overshoot_spec['max']:g} mV beyond the ideal levels of +-50 mV. The overshoot"
                      " row measures from the settled level, which the gain error puts a few millivolts inside."),

@@ -352,6 +352,13 @@ netlists of commit 923bf1c.
        simulated span, which CI counts and holds at 28 ms.
      - ``make span`` in CI (benches/span.py, tests/test_span.py), the
        README's section 5
+   * - 34
+     - One step edge swept over the dither period overshoots 15.66 mV at
+       ss_1p32V_70C and 15.43 mV at ff_1p32V_0C, where the step bench's
+       four phases saw 13.3 mV.
+     - serious
+     - None landed, one attempt recorded.
+     - ``make step-phase``, signoff/pending
 
 
 2. Measurements behind the findings

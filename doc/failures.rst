@@ -713,3 +713,48 @@ fs_1p08V_70C would fall under the extractor's 0.25 V.
 
 Fix: none landed. The noise row stays missed in signoff/pending with
 the three records.
+
+26. Overshoot at the worst dither phase at 1.32 V
+-------------------------------------------------
+
+Seen: one rising step edge a run, moved over the whole dither period in
+steps of 25 ns and then 2.5 ns about the largest figure (``make
+step-phase`` on commit da78ac9, extracted core), overshot 15.66 mV at
+ss_1p32V_70C and 15.43 mV at ff_1p32V_0C against 15 mV. The median
+of the coarse rising edges is 9.41 and 6.00 mV, and the peak is narrow:
+5 ns to one side of it the overshoot is 3.7 mV lower at ss_1p32V_70C
+and 1.0 mV lower at ff_1p32V_0C. The step bench's four edges a
+direction, each at its own eighth of the period, read 13.3 mV at
+ff_1p32V_0C (``make crossings`` on commit 5de7ad1) and did not meet
+the peak.
+
+Cause: after a rising step the push stays on until chain N decides,
+and while it is on CMC holds, so SP holds too. Where the edge lands so
+that the last push starts with SP just above VT, nothing but chain N's
+decision ends it, and OUT runs past its level by about S*t_dec, with
+t_dec taken at the ramp a*S that SN then sees. The out and det benches
+at the same corners give 14.9 mV at both (doc/crossings.rst,
+section 7). The push at OUT = 0.6 V is 1.08 uA at ss_1p32V_70C and
+1.54 uA at ff_1p32V_0C against 0.72 uA at ss_1p08V_0C, while t_dec
+shrinks less. The push cannot be weaker, because at fs_1p08V_70C it
+carries the positive peak's need at OUT = 0.9 V in half the time
+(336 nA against 332 nA in sizing/size.py), and a PMOS stack whose gates
+are at VSS gives the same ratio of its current at 1.32 V and 0.6 V to
+that at 1.08 V and 0.9 V at every size. t_dec is mostly the first
+stages' gate charge through R1 || R3: a copy of the extracted det leaf
+with the first-stage devices at 0.15/0.5 um read 249 to 261 ns at tt
+against 575 to 691 ns. The offset and noise budgets hold that gate
+area, and shorter arms raise the need at fs in the ratio that they
+shorten t_dec.
+
+Attempt 1 (signoff/attempts/overshoot_phase-1.md) drew the first-stage
+PMOS at 1.8/3.6 um instead of 2/4 um, the same W/L in 19 % less area.
+The sweep read 14.93 mV at ss_1p32V_70C and 14.72 mV at ff_1p32V_0C,
+0.5 % inside the row, and the det bench's fine sweeps of chain P left
+their grid three times at ff_1p08V_70C and fs_1p08V_70C, where the thd
+bench runs the det deck for the model.
+
+Fix: none landed. The row stands missed in signoff/pending
+(kombuf_step_phase:spec:overshoot_phase) with the attempt's record. A
+push whose current does not grow with the supply, or a detector that
+decides sooner, needs an architecture change and its review.

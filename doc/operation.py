@@ -103,7 +103,8 @@ ROWS = (
      lambda f: span(*pushes(f["out"], f["sum"]["a_p"][0], decision_times(f["det"]))["up"])),
     ("S*t_dec down, mV", "", "out, det",
      lambda f: span(*pushes(f["out"], f["sum"]["a_p"][0], decision_times(f["det"]))["down"])),
-    ("worst overshoot rising, falling, mV", "15 or less (row)", "step",
+    ("worst overshoot rising, falling, of four edges a direction at fixed eighths of the"
+     " dither period, mV", "15 or less (row)", "step",
      lambda f: text([f["step"]["overshoot_rise_mv"][0], f["step"]["overshoot_fall_mv"][0]])),
     ("skew of DPB against DN, rising, falling, ns", "5 or less", "det",
      lambda f: text(f["det"]["skew_ns"])),

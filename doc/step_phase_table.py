@@ -4,15 +4,20 @@
 # ---------------------------------------------------------------
 
 import argparse
+import math
 import sys
 import tomllib
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "doc"))
+sys.path.insert(0, str(ROOT / "sizing"))
 
 from datasheet import SheetError, commit_text, read_commit, read_log, rel  # noqa: E402
 from operation import replace_block  # noqa: E402
+from size import ARM_RATIO  # noqa: E402
 
 DOCUMENT = ROOT / "doc" / "crossings.rst"
 CONFIG = ROOT / "crossings" / "kombuf_step_phase.toml"
@@ -27,13 +32,15 @@ LIMIT_MV = 15.0
 # Figures of one corner
 # ---------------------------------------------------------------
 
-def fastest(det, case):
-    """t_dec of one case at the fastest of the det bench's ramps, in ns."""
+def at_rate(det, case, rate):
+    """t_dec of one case at a ramp of rate mV/us, interpolated in log(rate) between the det bench's ramps, in ns."""
     rates = det[f"rate_{case}_mv_per_us"]
     times = det[f"t_dec_{case}_ns"]
-    if len(rates) != len(times):
+    if len(rates) != len(times) or len(rates) < 2:
         raise SheetError(f"det: {len(rates)} rates for {len(times)} decision times of {case}")
-    return times[max(range(len(rates)), key=lambda index: rates[index])]
+    order = sorted(range(len(rates)), key=lambda index: rates[index])
+    logs = [math.log(rates[index]) for index in order]
+    return float(np.interp(math.log(rate), logs, [times[index] for index in order]))
 
 
 def corner_figures(spec, corner):
@@ -45,14 +52,15 @@ def corner_figures(spec, corner):
                    ("rate_n_up_mv_per_us", "t_dec_n_up_ns", "rate_n_down_mv_per_us",
                     "t_dec_n_down_ns"))
     up, down = out["iout_up_ua"][OUT_MIDDLE], out["iout_dn_ua"][OUT_MIDDLE]
-    t_up, t_down = fastest(det, "n_up"), fastest(det, "n_down")
+    slew_up, slew_down = up * 1e-6 / LOAD_F, down * 1e-6 / LOAD_F
+    t_up = at_rate(det, "n_up", 1e-3 * ARM_RATIO * slew_up)
+    t_down = at_rate(det, "n_down", 1e-3 * ARM_RATIO * slew_down)
     return {"rise": phase["overshoot_rise_mv"][0], "fall": phase["overshoot_fall_mv"][0],
             "phase_rise": phase["phase_rise"][0], "phase_fall": phase["phase_fall"][0],
             "dither": phase["dither_rise_us"][0],
             "runs": int(phase["runs_rise"][0] + phase["runs_fall"][0]),
             "up": up, "down": down, "t_up": t_up, "t_down": t_down,
-            "st_up": 1e3 * up * 1e-6 / LOAD_F * t_up * 1e-9,
-            "st_down": 1e3 * down * 1e-6 / LOAD_F * t_down * 1e-9}
+            "st_up": 1e3 * slew_up * t_up * 1e-9, "st_down": 1e3 * slew_down * t_down * 1e-9}
 
 
 def located(runs, corner):
@@ -84,11 +92,12 @@ def table(runs, corners):
                      "met" if worst <= LIMIT_MV else "missed"])
     lines = ["The table below gives the worst overshoot of each direction over the dither",
              "phase, with the phase of its edge after a rise of DP in periods, beside the",
-             "push and pull at OUT = 0.6 V from the out bench and chain N's t_dec at the",
-             "det bench's fastest ramp, from " + "; ".join(sources) + ".", "",
+             "push and pull at OUT = 0.6 V from the out bench and chain N's t_dec from the",
+             "det bench at the ramp a*S that SN sees while OUT slews (a = R1/(R1 + R3),",
+             f"{ARM_RATIO:.3f}), from " + "; ".join(sources) + ".", "",
              ".. list-table::", "   :header-rows: 1", ""]
     header = ["Corner", "Rising, mV (phase)", "Falling, mV (phase)", "Dither period, us",
-              "Push at 0.6 V, uA", "Pull at 0.6 V, uA", "t_dec N up, down, ns",
+              "Push at 0.6 V, uA", "Pull at 0.6 V, uA", "t_dec N up, down at a*S, ns",
               "S*t_dec up, down, mV", "Runs", "Row"]
     for cells in [header, *rows]:
         lines.append(f"   * - {cells[0]}")

@@ -272,13 +272,24 @@ def write_run(folder, commit, corners, **figures):
 
 @pytest.mark.parametrize("rates, times", [((1.8, 16.0, 5.4), (700.0, 500.0, 600.0)),
                                           ((16.0, 1.8, 5.4), (500.0, 700.0, 600.0))])
-def test_table_gives_s_times_t_dec_at_the_fastest_ramp(tmp_path, rates, times):
+def test_table_gives_s_times_t_dec_at_the_ramp_a_s(tmp_path, rates, times):
     run = write_run(tmp_path / "a", "1234abc", ["ff_1p32V_0C"], rates=rates, times=times)
     figures = table_script.corner_figures(run / "run" / "spec", "ff_1p32V_0C")
-    assert figures["t_up"] == 500.0
-    assert figures["st_up"] == pytest.approx(10.0)      # 1 uA into 50 pF for 500 ns
-    assert figures["st_down"] == pytest.approx(5.0)
+    # 1 uA into 50 pF is 20 mV/us, so SN ramps at a*20 = 7.14 mV/us
+    rate = table_script.ARM_RATIO * 20.0
+    expected = 600.0 - 100.0 * np.log(rate / 5.4) / np.log(16.0 / 5.4)
+    assert figures["t_up"] == pytest.approx(expected)
+    assert figures["st_up"] == pytest.approx(20.0 * expected * 1e-3)
     assert (figures["rise"], figures["fall"]) == (15.4, 12.1)
+
+
+def test_decision_time_holds_its_end_values_outside_the_ramps():
+    det = {"rate_n_up_mv_per_us": [1.8, 5.4, 16.0], "t_dec_n_up_ns": [700.0, 600.0, 500.0]}
+    assert table_script.at_rate(det, "n_up", 40.0) == 500.0
+    assert table_script.at_rate(det, "n_up", 1.0) == 700.0
+    with pytest.raises(table_script.SheetError):
+        table_script.at_rate({"rate_n_up_mv_per_us": [1.8], "t_dec_n_up_ns": [700.0, 600.0]},
+                             "n_up", 5.0)
 
 
 def test_table_marks_each_corner_against_15_mv(tmp_path):
