@@ -63,11 +63,16 @@ def corner_figures(spec, corner):
             "st_up": 1e3 * slew_up * t_up * 1e-9, "st_down": 1e3 * slew_down * t_down * 1e-9}
 
 
+def completed(run, corner):
+    log = run / "run" / "spec" / "step_phase" / corner / "command.log"
+    return log.is_file() and "overshoot_rise_mv" in log.read_text(errors="replace")
+
+
 def located(runs, corner):
-    """The run that holds the corner's figures, exactly one."""
-    holding = [run for run in runs if (run / "run" / "spec" / "step_phase" / corner).is_dir()]
+    """The run that completed the corner's sweep, exactly one."""
+    holding = [run for run in runs if completed(run, corner)]
     if len(holding) != 1:
-        raise SheetError(f"{corner}: {len(holding)} of the runs hold its figures, expected 1")
+        raise SheetError(f"{corner}: {len(holding)} of the runs completed its sweep, expected 1")
     return holding[0]
 
 

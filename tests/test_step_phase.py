@@ -312,6 +312,15 @@ def test_table_refuses_a_corner_in_two_runs_or_none(tmp_path):
         table_script.table([first], ["tt_1p08V_0C"])
 
 
+def test_table_takes_the_run_that_completed_a_corner(tmp_path):
+    stopped = write_run(tmp_path / "a", "1234abc", ["ff_1p32V_0C"], rise=99.0)
+    (stopped / "run" / "spec" / "step_phase" / "ff_1p32V_0C" / "command.log").write_text(
+        "step_phase bench: rise_coarse_004: exit status -15\n")
+    finished = write_run(tmp_path / "b", "5678def", ["ff_1p32V_0C"], rise=15.4)
+    assert table_script.located([stopped, finished], "ff_1p32V_0C") == finished
+    assert "15.40 (0.414)" in "\n".join(table_script.table([stopped, finished], ["ff_1p32V_0C"]))
+
+
 def test_table_refuses_a_missing_figure(tmp_path):
     run = write_run(tmp_path / "a", "1234abc", ["ff_1p32V_0C"])
     log = run / "run" / "spec" / "step_phase" / "ff_1p32V_0C" / "command.log"
