@@ -29,11 +29,15 @@ PHASE_SPAN_S = 6e-6
 SWING_TOLERANCE = 0.1
 
 # The dither settles within about 5 us of the operating point, and its
-# period is 0.9 to 2 us, so the first edge comes at 12 us, once the
-# reference run has shown the period in its last two 4 us spans equal
-# within SETTLED.
+# period is 0.9 to 2 us. The reference run lasts REFERENCE_S, and the
+# first edge comes at 12 us, or later where 3.5 periods do not fit in the
+# 4 us spans, once the period over the last two spans before it agrees
+# within SETTLED. The phase of each edge is read over 6 us or 3.5
+# periods before it.
 SETTLED = 0.01
 SETTLED_SPAN_S = 4e-6
+SPAN_PERIODS = 3.5
+REFERENCE_S = 24e-6
 
 # Every run ends 25 us after its edge and takes its level over the last
 # 10 us, where OUT lies within 0.1 mV of its level at the slowest corner. The worst edge of each direction runs again to 110 us, and its
@@ -62,15 +66,15 @@ def run_deck(folder, header, netlist, params):
         raise PhaseError(f"{folder.name}: {errors[0] if errors else f'exit status {status}'}")
 
 
-def run_edge(folder, header, netlist, first, size, edge, level):
+def run_edge(folder, header, netlist, first, size, edge, level, span=PHASE_SPAN_S):
     """Overshoot, level and dither phase of one edge at time edge."""
     params = {"first": first, "size": size, "edge": edge, "stop": edge + level[1] + 0.5e-6,
-              "keep": edge - PHASE_SPAN_S - 1e-6}
+              "keep": edge - span - 1e-6}
     run_deck(folder, header, netlist, params)
-    return measure_edge(measure.read_wrdata(folder / "step.txt"), size, level)
+    return measure_edge(measure.read_wrdata(folder / "step.txt"), size, level, span)
 
 
-def measure_edge(data, size, level):
+def measure_edge(data, size, level, span=PHASE_SPAN_S):
     time = data["time"]
     out = measure.column(data, "v(out)")
     edges = measure.source_edges(time, measure.column(data, "v(src)"))
@@ -80,7 +84,7 @@ def measure_edge(data, size, level):
     if abs(moved / size - 1) > 1e-3:
         raise PhaseError(f"the source moved {1e3 * moved:.4g} mV, not {1e3 * size:.4g} mV")
     where = f"edge at {1e6 * start:.6g} us"
-    before = measure.mean(*measure.window(time, out, start - PHASE_SPAN_S, start,
+    before = measure.mean(*measure.window(time, out, start - span, start,
                                           f"{where}, level before"))
     after = measure.mean(*measure.window(time, out, start + level[0], start + level[1],
                                          f"{where}, level after"))
@@ -92,7 +96,7 @@ def measure_edge(data, size, level):
     extreme = np.max(response) if direction > 0 else np.min(response)
     phase, _, period = measure.dither_phase(time, measure.column(data, "v(xdut.DP)"),
                                             measure.column(data, "v(xdut.DN)"),
-                                            start, PHASE_SPAN_S, where)
+                                            start, span, where)
     figures = {"edge_s": start, "phase": phase, "period_s": period,
                "overshoot_v": direction * (extreme - after), "level_v": after}
     if level == LONG_LEVEL_S:
@@ -107,34 +111,46 @@ def measure_edge(data, size, level):
 # Sweep
 # ---------------------------------------------------------------
 
+def rises_in(time, dp, start, stop):
+    part_time, part = measure.window(time, dp, start, stop, "reference run")
+    return measure.upward_crossings(part_time, part, np.min(part), np.max(part))
+
+
+def mean_period(rises, start, stop):
+    if len(rises) < 3:
+        raise PhaseError(f"reference run: {len(rises)} rises of DP from {1e6 * start:g} to "
+                         f"{1e6 * stop:g} us, at least 3 needed")
+    return (rises[-1] - rises[0]) / (len(rises) - 1)
+
+
 def reference_period(folder, header, netlist, first):
-    """Dither period at the source's first level, from a run with no edge."""
-    stop = FIRST_EDGE_S
-    params = {"first": first, "size": 0, "edge": 2 * stop, "stop": stop, "keep": 0}
+    """Dither period, first edge and phase span, from a run with no edge."""
+    params = {"first": first, "size": 0, "edge": 2 * REFERENCE_S, "stop": REFERENCE_S, "keep": 0}
     run_deck(folder, header, netlist, params)
     data = measure.read_wrdata(folder / "step.txt")
     time = data["time"]
     dp = measure.column(data, "v(xdut.DP)")
-    periods = []
-    for end in (stop - SETTLED_SPAN_S, stop):
-        part_time, part = measure.window(time, dp, end - SETTLED_SPAN_S, end, "reference run")
-        rises = measure.upward_crossings(part_time, part, np.min(part), np.max(part))
-        if len(rises) < 3:
-            raise PhaseError(f"reference run: {len(rises)} rises of DP in the "
-                             f"{1e6 * SETTLED_SPAN_S:g} us before {1e6 * end:g} us, "
-                             "at least 3 needed")
-        periods.append((rises[-1] - rises[0]) / (len(rises) - 1))
+
+    tail = REFERENCE_S - 2 * SETTLED_SPAN_S
+    estimate = mean_period(rises_in(time, dp, tail, REFERENCE_S), tail, REFERENCE_S)
+    window = max(SETTLED_SPAN_S, SPAN_PERIODS * estimate)
+    edge = max(FIRST_EDGE_S, 2 * window + SETTLED_SPAN_S)
+    if edge > REFERENCE_S:
+        raise PhaseError(f"reference run: a dither period of {1e9 * estimate:.4g} ns needs "
+                         f"the first edge at {1e6 * edge:.3g} us, after the run's end")
+    periods = [mean_period(rises_in(time, dp, end - window, end), end - window, end)
+               for end in (edge - window, edge)]
     if abs(periods[1] / periods[0] - 1) > SETTLED:
         raise PhaseError(f"reference run: the dither period moves from {1e9 * periods[0]:.4g} "
                          f"to {1e9 * periods[1]:.4g} ns, not settled by the first edge")
-    return periods[1]
+    return periods[1], edge, max(PHASE_SPAN_S, SPAN_PERIODS * periods[1])
 
 
-def coarse_edges(period):
+def coarse_edges(period, first_edge=FIRST_EDGE_S):
     """Edges 25 ns apart or closer, over one whole period and one step on."""
     count = math.ceil(period / COARSE_MAX_S)
     step = period / count
-    return [FIRST_EDGE_S + index * step for index in range(count + 1)], step
+    return [first_edge + index * step for index in range(count + 1)], step
 
 
 def fine_edges(worst, step):
@@ -151,13 +167,13 @@ def largest_gap_s(results):
 def sweep(work, header, netlist, name, pool):
     """Coarse edges over one period, fine ones about the worst, and the worst again long."""
     first, size = DIRECTIONS[name]
-    period = pool.submit(reference_period, work / f"{name}_reference", header, netlist,
-                         first).result()
-    coarse, step = coarse_edges(period)
+    period, first_edge, span = pool.submit(reference_period, work / f"{name}_reference",
+                                           header, netlist, first).result()
+    coarse, step = coarse_edges(period, first_edge)
 
     def run_all(label, edges, level):
         futures = [pool.submit(run_edge, work / f"{name}_{label}_{index:03d}", header, netlist,
-                               first, size, edge, level) for index, edge in enumerate(edges)]
+                               first, size, edge, level, span) for index, edge in enumerate(edges)]
         return [dict(future.result(), sweep=label) for future in futures]
 
     results = run_all("coarse", coarse, SHORT_LEVEL_S)

@@ -133,7 +133,7 @@ def peaked(centre, width=15e-9, height=15e-3, floor=3e-3):
 def fake_runs(monkeypatch, overshoot, drift=0.0):
     calls = []
 
-    def run_edge(folder, header, netlist, first, size, edge, level):
+    def run_edge(folder, header, netlist, first, size, edge, level, span):
         phase = np.mod((edge - step_phase.FIRST_EDGE_S) / PERIOD + 0.3, 1.0)
         calls.append((folder.name, edge, level))
         result = {"edge_s": edge, "phase": phase, "period_s": PERIOD,
@@ -143,7 +143,8 @@ def fake_runs(monkeypatch, overshoot, drift=0.0):
         return result
 
     monkeypatch.setattr(step_phase, "run_edge", run_edge)
-    monkeypatch.setattr(step_phase, "reference_period", lambda *args: PERIOD)
+    monkeypatch.setattr(step_phase, "reference_period",
+                        lambda *args: (PERIOD, step_phase.FIRST_EDGE_S, step_phase.PHASE_SPAN_S))
     return calls
 
 
@@ -180,10 +181,9 @@ def test_sweep_refuses_a_drifting_level(tmp_path, monkeypatch):
 # Reference run
 # ---------------------------------------------------------------
 
-def write_reference(path, periods):
-    time = np.linspace(0, step_phase.FIRST_EDGE_S, 2401)
-    half = step_phase.FIRST_EDGE_S / 2
-    period = np.where(time < half, periods[0], periods[1])
+def write_reference(path, periods, switch=8e-6):
+    time = np.linspace(0, step_phase.REFERENCE_S, 4801)
+    period = np.where(time < switch, periods[0], periods[1])
     phase = np.cumsum(np.gradient(time) / period)
     dp = np.where(np.mod(phase, 1.0) < 0.5, 1.2, 0.0)
     names = ("time", "v(out)", "v(src)", "v(xdut.DP)", "v(xdut.DN)")
@@ -198,11 +198,31 @@ def test_reference_run_requires_a_settled_dither(tmp_path, monkeypatch, periods,
     monkeypatch.setattr(step_phase, "run_deck",
                         lambda folder, *args: write_reference(folder / "step.txt", periods))
     if settled:
-        period = step_phase.reference_period(tmp_path, "h", "n", 0.55)
+        period, edge, span = step_phase.reference_period(tmp_path, "h", "n", 0.55)
         assert period == pytest.approx(periods[1], rel=0.01)
+        assert (edge, span) == (step_phase.FIRST_EDGE_S, step_phase.PHASE_SPAN_S)
     else:
         with pytest.raises(step_phase.PhaseError, match="not settled"):
             step_phase.reference_period(tmp_path, "h", "n", 0.55)
+
+
+@pytest.mark.parametrize("period", [1.5e-6, 1.9e-6])
+def test_long_dither_periods_move_the_first_edge(tmp_path, monkeypatch, period):
+    monkeypatch.setattr(step_phase, "run_deck",
+                        lambda folder, *args: write_reference(folder / "step.txt", (period, period)))
+    found, edge, span = step_phase.reference_period(tmp_path, "h", "n", 0.55)
+    assert found == pytest.approx(period, rel=0.01)
+    assert edge == pytest.approx(2 * 3.5 * found + 4e-6)
+    assert span == pytest.approx(max(6e-6, 3.5 * found))
+    edges, _ = step_phase.coarse_edges(found, edge)
+    assert edges[0] == edge
+
+
+def test_period_too_long_for_the_reference_run_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(step_phase, "run_deck",
+                        lambda folder, *args: write_reference(folder / "step.txt", (3.5e-6, 3.5e-6)))
+    with pytest.raises(step_phase.PhaseError, match="reference run"):
+        step_phase.reference_period(tmp_path, "h", "n", 0.55)
 
 
 def test_reference_run_without_its_file_fails(tmp_path, monkeypatch):
