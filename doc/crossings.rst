@@ -527,8 +527,10 @@ eighth of the period, rarely fall in that window. The step_phase bench
 (benches/step_phase.py) therefore starts each run at the operating point
 with the source at its first level, behind 100 kOhm with 50 pF on OUT,
 and makes one edge with the step bench's 1 us ramp. A reference run
-without an edge shows the dither period settled within 1 % over its
-last two 4 us spans, and the first edge comes at 12 us. The edges step
+of 24 us without an edge gives the dither period, and the first edge
+comes at 12 us, or later where two spans of 3.5 periods and the 4 us
+of settling do not fit before it, once the period over those two spans
+agrees within 1 %. The edges step
 over one whole period and one step more in steps of 25 ns or less, then
 in steps of a tenth of that, 2.5 ns or less, over one coarse step either
 side of the largest figure. The overshoot is the peak of OUT beyond its
