@@ -39,10 +39,11 @@ SETTLED_SPAN_S = 4e-6
 SPAN_PERIODS = 3.5
 REFERENCE_S = 24e-6
 
-# Every run ends 25 us after its edge and takes its level over the last
-# 10 us, where OUT lies within 0.1 mV of its level at the slowest corner. The worst edge of each direction runs again to 110 us, and its
-# level there must equal the short run's within LEVEL_DRIFT_V.
-SHORT_LEVEL_S = (15e-6, 25e-6)
+# Every run ends 30 us after its edge and takes its level over the last
+# 10 us. The worst edge of each direction runs again to 110 us, and its
+# level there must equal the short run's within LEVEL_DRIFT_V. At
+# ss_1p08V_70C OUT settles about 20 us after a rising edge.
+SHORT_LEVEL_S = (20e-6, 30e-6)
 LONG_LEVEL_S = (100e-6, 110e-6)
 LEVEL_DRIFT_V = 0.1e-3
 
@@ -187,7 +188,7 @@ def sweep(work, header, netlist, name, pool):
     confirm = run_all("long", [worst["edge_s"]], LONG_LEVEL_S)[0]
     if abs(confirm["drift_v"]) > LEVEL_DRIFT_V:
         raise PhaseError(f"{name}: the level at 100 to 110 us after the worst edge lies "
-                         f"{1e3 * confirm['drift_v']:.3g} mV from that at 15 to 25 us")
+                         f"{1e3 * confirm['drift_v']:.3g} mV from that at 20 to 30 us")
     return results + [confirm], confirm, period, step
 
 

@@ -640,8 +640,9 @@ Fix: none made. A weaker push would cut S at ss, but the push at 0.9 V
 at fs_1p08V_70C is the one that carries the positive peak there (item
 20), and every push stack of the tables gives 0.467 times its current at
 0.6 V at ss, so the two cannot be traded apart by sizing. The row is
-met at every locked corner and crossing (13.3 mV at ff_1p32V_0C, the
-least margin, doc/crossings.rst).
+met at every locked corner at the step bench's four phases a direction,
+and missed at the worst phase of the dither at crossings at 1.32 V
+(item 26).
 
 23. Overshoot at ss with longer arms
 ------------------------------------

@@ -32,7 +32,7 @@ def square(time, period, start, high=1.2):
 def edge_run(edge=12.3e-6, size=0.1, overshoot=5e-3, dither_start=0.2e-6, stop=None):
     """One source edge, OUT reaching the new level with a bump of overshoot."""
     first = 0.55 if size > 0 else 0.65
-    stop = stop if stop is not None else edge + 25.5e-6
+    stop = stop if stop is not None else edge + step_phase.SHORT_LEVEL_S[1] + 0.5e-6
     peak = edge + 5e-6
     time = np.unique(np.concatenate((np.arange(0, stop, 5e-9), [edge, edge + 1e-6, peak, stop])))
     after = np.clip((time - edge) / 1e-6, 0, 1)

@@ -216,7 +216,7 @@ CPU-second would take about 111 minutes on two cores, close to CI's
 | doc/thd_sweep.csv      | THD against amplitude on the extracted core and from the model (`make thd-sweep`) |
 | doc/operation.rst      | the operating regime, the band budget from the limit-cycle onset, every budget at the locked corners, noise and supply rejection |
 | doc/layout.rst         | the drawn core, its matching, shields, area and coupling |
-| doc/crossings.rst      | the figures at the six crossings of the ranges |
+| doc/crossings.rst      | the figures at the six crossings of the ranges, and the overshoot over the dither phase at the twelve crossings of supply and temperature |
 | doc/design_review.rst  | the review findings and the test covering each  |
 | doc/failures.rst       | the design failures met, with cause and fix     |
 | doc/*.png              | one thd period, the dither in hold, and I_out against OUT, made by `make plots`; the THD map of `make pvt-map` (doc/pvt_map.png); the core (doc/layout.png) |
