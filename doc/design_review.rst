@@ -353,9 +353,9 @@ netlists of commit 923bf1c.
      - ``make span`` in CI (benches/span.py, tests/test_span.py), the
        README's section 5
    * - 34
-     - One step edge swept over the dither period overshoots 15.66 mV at
-       ss_1p32V_70C and 15.43 mV at ff_1p32V_0C, where the step bench's
-       four phases saw 13.3 mV.
+     - One step edge swept over the dither period overshoots up to
+       20.34 mV at four crossings at 1.32 V, where the step bench's four
+       phases saw 13.3 mV at ff_1p32V_0C.
      - serious
      - None landed, one attempt recorded.
      - ``make step-phase``, signoff/pending

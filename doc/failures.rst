@@ -718,26 +718,28 @@ the three records.
 26. Overshoot at the worst dither phase at 1.32 V
 -------------------------------------------------
 
-Seen: one rising step edge a run, moved over the whole dither period in
-steps of 25 ns and then 2.5 ns about the largest figure (``make
-step-phase`` on commit da78ac9, extracted core), overshot 15.66 mV at
-ss_1p32V_70C and 15.43 mV at ff_1p32V_0C against 15 mV. The median
-of the coarse rising edges is 9.41 and 6.00 mV, and the peak is narrow:
-5 ns to one side of it the overshoot is 3.7 mV lower at ss_1p32V_70C
-and 1.0 mV lower at ff_1p32V_0C. The step bench's four edges a
-direction, each at its own eighth of the period, read 13.3 mV at
-ff_1p32V_0C (``make crossings`` on commit 5de7ad1) and did not meet
-the peak.
+Seen: one step edge a run, moved over the whole dither period in steps
+of 25 ns and then 2.5 ns about the largest figure (``make step-phase``,
+extracted core, doc/crossings.rst, section 7), overshot on rising steps
+20.34 mV at ss_1p32V_0C, 18.42 mV at tt_1p32V_0C, 15.66 mV at
+ss_1p32V_70C and 15.43 mV at ff_1p32V_0C against 15 mV, and 16.52 mV
+on falling steps at ss_1p32V_0C. The peak is narrow: 5 ns to one side
+of it the overshoot was 3.7 mV lower at ss_1p32V_70C and 1.0 mV lower
+at ff_1p32V_0C, where the median of the coarse rising edges was 9.41
+and 6.00 mV. The step bench's four edges a direction, each at its own
+eighth of the period, read 13.3 mV at ff_1p32V_0C (``make crossings``
+on commit 5de7ad1) and did not meet the peak.
 
 Cause: after a rising step the push stays on until chain N decides,
 and while it is on CMC holds, so SP holds too. Where the edge lands so
 that the last push starts with SP just above VT, nothing but chain N's
 decision ends it, and OUT runs past its level by about S*t_dec, with
-t_dec taken at the ramp a*S that SN then sees. The out and det benches
-at the same corners give 14.9 mV at both (doc/crossings.rst,
-section 7). The push at OUT = 0.6 V is 1.08 uA at ss_1p32V_70C and
-1.54 uA at ff_1p32V_0C against 0.72 uA at ss_1p08V_0C, while t_dec
-shrinks less. The push cannot be weaker, because at fs_1p08V_70C it
+t_dec taken at the ramp a*S that SN then sees. With S from the out
+bench and t_dec from the det bench at the same corner, the worst
+overshoot of each direction lies within 5 % above S*t_dec at every
+crossing (20.23 mV rising at ss_1p32V_0C). The push at OUT = 0.6 V is
+1.30 uA at ss_1p32V_0C and 1.54 uA at ff_1p32V_0C against 0.72 uA at
+ss_1p08V_0C, while t_dec shrinks less. The push cannot be weaker, because at fs_1p08V_70C it
 carries the positive peak's need at OUT = 0.9 V in half the time
 (336 nA against 332 nA in sizing/size.py), and a PMOS stack whose gates
 are at VSS gives the same ratio of its current at 1.32 V and 0.6 V to
@@ -750,10 +752,13 @@ shorten t_dec.
 
 Attempt 1 (signoff/attempts/overshoot_phase-1.md) drew the first-stage
 PMOS at 1.8/3.6 um instead of 2/4 um, the same W/L in 19 % less area.
-The sweep read 14.93 mV at ss_1p32V_70C and 14.72 mV at ff_1p32V_0C,
-0.5 % inside the row, and the det bench's fine sweeps of chain P left
-their grid three times at ff_1p08V_70C and fs_1p08V_70C, where the thd
-bench runs the det deck for the model.
+Run at ss_1p32V_70C and ff_1p32V_0C only, before the other crossings
+had run, the sweep read 14.93 and 14.72 mV, 0.5 and 1.9 % inside the
+row, 0.7 mV less than the landed design. The det bench's fine sweeps of
+chain P left their grid three times at ff_1p08V_70C and fs_1p08V_70C,
+where the thd bench runs the det deck for the model, and the noise row
+worsened by 9 %. At ss_1p32V_0C, which the attempt did not run, 0.7 mV
+less would still leave the row about 4.6 mV short.
 
 Fix: none landed. The row stands missed in signoff/pending
 (kombuf_step_phase:spec:overshoot_phase) with the attempt's record. A

@@ -90,10 +90,17 @@ peak_shares reads 0.950 at fs_1p08V_70C and 0.871 at ff_1p08V_70C
 against 0.7 (doc/failures.rst, item 21, with four recorded attempts in
 signoff/attempts/), and kombuf_det ends SIGNOFF OPEN, because its skew
 budget reads 8.03 ns at ss against 5 ns (item 16). Every binding row is
-met on the extracted core at the five locked corners. The overshoot row
-has the least margin, 11.8 mV against 15 mV at ss_1p08V_0C (21 %, item
-22), then model_thd with 2.33 dB against 3 dB at ff_1p08V_70C (22 %)
-and power with 6.84 uW against 10 uW (32 %). THD at fs_1p08V_70C, the
+met on the extracted core at the five locked corners. The overshoot
+figures are the worst of the step bench's four edges a direction, each
+at a fixed eighth of the dither period, and an edge at another phase
+overshoots further, up to about S*t_dec (doc/operation.rst, section 2).
+One edge a run swept over the whole period (`make step-phase`) reads
+12.69 mV rising at ss_1p08V_0C, where the step bench gives 11.82 mV,
+and misses the row at four crossings at 1.32 V, by up to 20.34 mV at
+ss_1p32V_0C (doc/crossings.rst, section 7; item 26; signoff/pending,
+kombuf_step_phase:spec:overshoot_phase). Of the other rows, model_thd
+has the least margin, 2.33 dB against 3 dB at ff_1p08V_70C (22 %), then
+power with 6.84 uW against 10 uW (32 %). THD at fs_1p08V_70C, the
 fifth locked corner, reads 0.43 % against 1 % (item 20), but 1.13 % at
 330 mVpk (`signoff sim signoff/kombuf.toml thd --at amp=0.33` on commit
 f1aa9a6, the same netlists), a margin in amplitude under 10 % that
