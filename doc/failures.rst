@@ -736,8 +736,9 @@ that the last push starts with SP just above VT, nothing but chain N's
 decision ends it, and OUT runs past its level by about S*t_dec, with
 t_dec taken at the ramp a*S that SN then sees. With S from the out
 bench and t_dec from the det bench at the same corner, the worst
-overshoot of each direction lies within 5 % above S*t_dec at every
-crossing (20.23 mV rising at ss_1p32V_0C). The push at OUT = 0.6 V is
+overshoot of each direction is 1.00 to 1.05 times S*t_dec at the four
+crossings that miss (20.23 mV rising at ss_1p32V_0C) and 0.85 to 1.05
+times at every crossing. The push at OUT = 0.6 V is
 1.30 uA at ss_1p32V_0C and 1.54 uA at ff_1p32V_0C against 0.72 uA at
 ss_1p08V_0C, while t_dec shrinks less. The push cannot be weaker, because at fs_1p08V_70C it
 carries the positive peak's need at OUT = 0.9 V in half the time

@@ -71,4 +71,8 @@ its grid three times (signoff/pending, det_dead_zone_ff).
 Not kept. The row is met at both crossings by 0.07 and 0.28 mV, 0.5 and
 1.9 %, and the det bench, and with it the thd bench and the model, fails at two
 locked corners. The noise row worsened by 8.8 to 9.7 %. With the noise
-budget spent, the first-stage area gives no more than this.
+budget spent, the first-stage area gives no more than this. The other
+crossings ran later on the landed design, and at ss_1p32V_0C it
+overshoots 20.34 mV rising and 16.52 mV falling (doc/crossings.rst,
+section 7), more than the 0.7 mV that the attempt gained could close.
+The attempt was not run there.
