@@ -1,6 +1,6 @@
 kombuf_sum bench
 * ---------------------------------------------------------------
-* sum.sp  Summing network arms, gains and SP time constants
+* sum.sp  Summing network arms, gains, SP lag and time constant
 * ---------------------------------------------------------------
 
 .include $ROOT/spice/kombuf_sum.spice
@@ -60,7 +60,7 @@ let a_match_pct = 100 * (a_n / {$arm_p}.a_p - 1)
 set a_match = "$&a_match_pct"
 
 * ---------------------------------------------------------------
-* SP time constant
+* SP lag from IN, and its time constant from CMC
 * ---------------------------------------------------------------
 
 * Park SP just below the trip point, as CMC does in hold, so the det
@@ -72,14 +72,22 @@ let cmc_bias = cmc_trip - 10m / (1 - $ap)
 alterparam cmc_level = $&cmc_bias
 reset
 
-* IN path
+* IN path. The lead capacitor C3 makes SP jump at the edge and come back
+* down while the arms' own load charges, so no single time constant
+* fits. The lag is the step response's first moment against IN's,
+* the integral of (IN - SP) over the step, each taken as the fraction
+* of its own step: a first-order lag tau gives tau, a lead a negative
+* figure. Both have settled by the end of the run.
+* The integrals start at tstep.
 tran 1n 6u 0 2n
 let last = length(v(sp)) - 1
-let sp_63 = v(sp)[0] + 0.632 * (v(sp)[last] - v(sp)[0])
-let in_50 = v(in)[0] + 0.5 * (v(in)[last] - v(in)[0])
-meas tran tau_sp trig v(in) val=$&in_50 rise=1 targ v(sp) val=$&sp_63 rise=1
-let tau_sp_ns = 1e9 * tau_sp
-set tau_sp_ns = "$&tau_sp_ns"
+let span = 6u - 1u
+meas tran sp_area integ v(sp) from=1u to=6u
+meas tran in_area integ v(in) from=1u to=6u
+let sp_done = (sp_area - v(sp)[0] * span) / (v(sp)[last] - v(sp)[0])
+let in_done = (in_area - v(in)[0] * span) / (v(in)[last] - v(in)[0])
+let lag_sp_ns = 1e9 * (in_done - sp_done)
+set lag_sp_ns = "$&lag_sp_ns"
 
 * CMC path, with the same 63 % point and a step that stays below the
 * trip point
@@ -104,7 +112,7 @@ echo "r4_mohm = $r4"
 echo "a_p = $ap"
 echo "a_n = $an"
 echo "a_match_pct = $a_match"
-echo "tau_sp_ns = $tau_sp_ns"
+echo "lag_sp_ns = $lag_sp_ns"
 echo "tau_cmc_ns = $&tau_cmc_ns"
 .endc
 .end

@@ -4,10 +4,11 @@
 
 import gdstk
 
-from draw import METAL1, METAL2, Devices, pin, rect, via, wire
+from draw import METAL1, METAL2, METAL4, METAL5, TOPMETAL1, Devices, pin, rect, top_via, via, wire
 
 UNIT = ("rhigh", {"w": "0.5u", "l": "61.67u", "b": "0"})
 PTAP = ("ptap1", {"w": "1u", "l": "1u"})
+LEAD = ("cmim", {"w": "11.6u", "l": "11.6u"})   # equals C3 and C4 in spice/kombuf_sum.spice
 LENGTH = float(UNIT[1]["l"].rstrip("u"))   # equals l in spice/kombuf_sum.spice
 
 # R3/R4 block in ABBA groups on the left, R1/R2 block on the right.
@@ -44,6 +45,24 @@ SHIELD     = 1.35            # shield offset from SP and SN
 
 LINE = 0.2
 PIN = 0.4
+
+# Lead capacitors left of the row, C3 above C4, each MIM's lower left
+# corner given. Top plates (TopMetal1) drop to Metal4 and run right
+# over the top VSS rail to SP and SN, with a VSS line between them and
+# a Metal2 VSS plate under both; the bottom plates (Metal5) take IN
+# from its port line and FB from the gutter.
+LEAD_SIDE  = float(LEAD[1]["w"].rstrip("u"))
+LEAD_X     = -14.0
+C3_Y       = 52.0
+C4_Y       = 37.0
+SP_TRACK   = 67.2            # Metal4
+MID_TRACK  = 67.75           # Metal4 VSS, between SP and SN
+SN_TRACK   = 68.3            # Metal4
+SP_DROP_X  = -5.0
+SN_DROP    = (-16.68, 66.0)  # TopMetal1 strip left of C3
+IN_DROP    = (-8.0, 65.6)
+TOP_WIDTH  = 1.64            # least TopMetal1 width
+PLATE_SPAN = (-1.5, 64.2, 67.35, 68.45)   # Metal2 VSS under the tracks
 
 
 def units(symbol):
@@ -88,7 +107,7 @@ def jumper(cell, first, second, side):
 def draw(library):
     assert centroid_residue() == 0.0
     cell = gdstk.Cell("kombuf_sum")
-    devices = Devices(library, [UNIT, PTAP])
+    devices = Devices(library, [UNIT, PTAP, LEAD])
     places = len(PATTERN.split())
 
     # resistor row
@@ -166,6 +185,8 @@ def draw(library):
     wire(cell, METAL2, [(cmc_x, head_y("top")), (cmc_x, PORT_TRACK), (WIDTH - PIN / 2, PORT_TRACK)], LINE)
     pin(cell, "CMC", WIDTH - PIN, PORT_TRACK - PIN / 2, WIDTH, PORT_TRACK + PIN / 2, metal=2)
 
+    lead_capacitors(cell, devices, sp_x, sn_x, (sp_x + sn_x) / 2)
+
     # dummies, both heads on VSS
     for place in (0, places - 1):
         stub(cell, place, "bottom", sum(RAIL_LOW) / 2)
@@ -183,3 +204,51 @@ def draw(library):
 
     library.add(cell)
     return cell
+
+
+def lead_capacitors(cell, devices, sp_x, sn_x, middle_x):
+    """C3 from IN to SP and C4 from FB to SN, with their shielded tracks."""
+    top_inset = 0.13          # TopMetal1 inside the MIM, as the kit's cell draws it
+    for y in (C3_Y, C4_Y):
+        devices.place(cell, *LEAD, LEAD_X, y)
+    x_in, x_out = LEAD_X + top_inset, LEAD_X + LEAD_SIDE - top_inset
+
+    # SP: C3's top plate up to its drop, then along SP_TRACK
+    half = TOP_WIDTH / 2
+    rect(cell, TOPMETAL1, SP_DROP_X - half, C3_Y + LEAD_SIDE - 1.0, SP_DROP_X + half, SP_TRACK)
+    top_via(cell, SP_DROP_X, SP_TRACK)
+    via(cell, SP_DROP_X, SP_TRACK, 4, 5)
+    wire(cell, METAL4, [(SP_DROP_X, SP_TRACK), (sp_x, SP_TRACK)], LINE)
+    via(cell, sp_x, SP_TRACK, 2, 4)
+
+    # SN: C4's top plate left and up beside C3, then along SN_TRACK
+    x, y = SN_DROP
+    rect(cell, TOPMETAL1, x - half, C4_Y + LEAD_SIDE - top_inset - TOP_WIDTH, x_in + 1.0,
+         C4_Y + LEAD_SIDE - top_inset)
+    rect(cell, TOPMETAL1, x - half, C4_Y + LEAD_SIDE - top_inset - TOP_WIDTH, x + half, y)
+    top_via(cell, x, y)
+    via(cell, x, y, 4, 5)
+    wire(cell, METAL4, [(x, y), (x, SN_TRACK), (sn_x, SN_TRACK)], LINE)
+    via(cell, sn_x, SN_TRACK, 2, 4)
+
+    # VSS between the tracks, tied to the middle shield, and under them
+    wire(cell, METAL4, [(x + 0.7, MID_TRACK), (middle_x, MID_TRACK)], LINE)
+    via(cell, middle_x, MID_TRACK, 2, 4)
+    left, right, low, high = PLATE_SPAN
+    rect(cell, METAL2, left, low, right, high)
+    for k in range(8):
+        via(cell, RAIL_LEFT + 0.3 + 8.0 * k, sum(RAIL_HIGH) / 2, 1, 2)
+
+    # IN onto C3's bottom plate
+    x, y = IN_DROP
+    wire(cell, METAL2, [(PIN / 2, PORT_TRACK), (x, PORT_TRACK), (x, y)], LINE)
+    via(cell, x, y, 2, 5)
+    rect(cell, METAL5, x - 0.5, C3_Y + LEAD_SIDE, x + 0.5, y + 0.19)
+
+    # FB from the gutter onto C4's bottom plate
+    y = C4_Y + LEAD_SIDE / 2
+    x = LEAD_X + LEAD_SIDE + 1.2
+    wire(cell, METAL2, [(FB_GUTTER, y), (x, y)], LINE)
+    via(cell, x, y, 2, 5)
+    rect(cell, METAL5, LEAD_X + LEAD_SIDE, y - 0.3, x + 0.19, y + 0.3)
+    assert x_out < x

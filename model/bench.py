@@ -184,7 +184,7 @@ def block_figures(blocks):
     cmc_v_down, cmx_down = curve_points(blocks.cmx_down)
     return {
         "r_mohm": [1e-6 * r for r in (blocks.r1, blocks.r2, blocks.r3, blocks.r4)],
-        "a": blocks.a, "tau_sp_ns": 1e9 * blocks.tau_sp,
+        "a": blocks.a, "lag_sp_ns": 1e9 * blocks.lag_sp,
         "vt_p_mv": 1e3 * blocks.vt_p, "vt_n_mv": 1e3 * blocks.vt_n,
         "dead_zone_uv": [1e6 * blocks.dead_zone_p, 1e6 * blocks.dead_zone_n],
         "decision": laws,

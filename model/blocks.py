@@ -2,6 +2,7 @@
 # blocks.py  Block-run figures into model parameters
 # ---------------------------------------------------------------
 
+import math
 import sys
 from pathlib import Path
 
@@ -67,7 +68,7 @@ def read_blocks(folder, vdd):
 
     total = figures["sum"]
     r1, r2, r3, r4 = (1e6 * one(total, f"r{k}_mohm", logs["sum"]) for k in (1, 2, 3, 4))
-    tau_sp = 1e-9 * one(total, "tau_sp_ns", logs["sum"])
+    lag_sp = 1e-9 * one(total, "lag_sp_ns", logs["sum"])
     tau_cmc = 1e-9 * one(total, "tau_cmc_ns", logs["sum"])
 
     det = figures["det"]
@@ -82,7 +83,7 @@ def read_blocks(folder, vdd):
     cmx = folder / "cmx"
     out = folder / "out"
     blocks = Blocks(
-        vdd=vdd, r1=r1, r2=r2, r3=r3, r4=r4, tau_sp=tau_sp, tau_cmc=tau_cmc,
+        vdd=vdd, r1=r1, r2=r2, r3=r3, r4=r4, lag_sp=lag_sp, tau_cmc=tau_cmc,
         vt_p=1e-3 * one(det, "vt_p_mv", logs["det"]),
         vt_n=1e-3 * one(det, "vt_n_mv", logs["det"]),
         dead_zone_p=1e-6 * one(det, "dead_zone_p_uv", logs["det"]),
@@ -96,9 +97,11 @@ def read_blocks(folder, vdd):
         out_down=held_curve(out / "out_dn.txt", "out_dn_ua", ("v(dpb)", "v(dn)"), (1, 1), vdd))
 
     # sanity of what the model relies on
-    for name in ("r1", "r2", "r3", "r4", "tau_sp", "tau_cmc", "ccm", "dead_zone_p", "dead_zone_n"):
+    for name in ("r1", "r2", "r3", "r4", "tau_cmc", "ccm", "dead_zone_p", "dead_zone_n"):
         if not getattr(blocks, name) > 0:
             raise ModelError(f"block figure {name} = {getattr(blocks, name)} is not positive")
+    if not math.isfinite(blocks.lag_sp):
+        raise ModelError(f"block figure lag_sp = {blocks.lag_sp} is not finite")
     if not 0 < blocks.vt_p < vdd or not 0 < blocks.vt_n < vdd:
         raise ModelError(f"trip points {blocks.vt_p} and {blocks.vt_n} V lie outside the supply")
     return blocks

@@ -68,7 +68,7 @@ class Blocks:
     r2: float
     r3: float
     r4: float
-    tau_sp: float                  # summing-node lag from IN (and FB)
+    lag_sp: float                  # summing-node lag from IN (and FB), negative for a lead
     tau_cmc: float                 # summing-node lag from CMC
     vt_p: float                    # trip points
     vt_n: float
@@ -206,7 +206,9 @@ def simulate(blocks, source, stop, keep_from=0.0, step=STEP_S, keep_every=5, sta
     The arms are distributed RC lines, so SP and SN follow each input
     through its own first-order lag, measured on its own path. Each lag
     takes its exact step for an input held over the step, so a lag
-    shorter than the step stays stable.
+    shorter than the step stays stable. Where the lead capacitors make
+    the path from IN (and FB) lead, the input is taken that far ahead
+    along its slope instead.
     """
     if stop <= keep_from or step <= 0:
         raise ModelError("the run must end after the kept window starts")
@@ -214,7 +216,8 @@ def simulate(blocks, source, stop, keep_from=0.0, step=STEP_S, keep_every=5, sta
     r_in = r3 + SOURCE_OHM
     weight_in = (1 / r_in) / (1 / r_in + 1 / r1)
     weight_out = (1 / r4) / (1 / r4 + 1 / r2)
-    decay_in = math.exp(-step / blocks.tau_sp)
+    decay_in = math.exp(-step / blocks.lag_sp) if blocks.lag_sp > 0 else 0.0
+    lead = max(-blocks.lag_sp, 0.0)
     decay_cmc = math.exp(-step / blocks.tau_cmc)
     ccm = blocks.ccm
     output = stage or gated_stage(blocks)
@@ -265,8 +268,10 @@ def simulate(blocks, source, stop, keep_from=0.0, step=STEP_S, keep_every=5, sta
         i_r2 = (cmc - sn) / r2
         i_r4 = (out - sn) / r4
         source_now = source(time)
-        lag_in = source_now + (lag_in - source_now) * decay_in
-        lag_out = out + (lag_out - out) * decay_in
+        slope_in = (source_now - source(time - step)) / step
+        slope_out = (i_out - i_r4) / LOAD_F
+        lag_in = source_now + (lag_in - source_now) * decay_in + lead * slope_in
+        lag_out = out + (lag_out - out) * decay_in + lead * slope_out
         lag_cmc = cmc + (lag_cmc - cmc) * decay_cmc
         sp_next = weight_in * lag_in + (1 - weight_in) * lag_cmc
         sn_next = weight_out * lag_out + (1 - weight_out) * lag_cmc

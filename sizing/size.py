@@ -46,6 +46,28 @@ ARM_RATIO = R1_UNITS / (R1_UNITS + R3_UNITS)
 ARM_SCALE = {TYPICAL: 1.0, SLOW: 1.33, FAST: 0.68, FAST_LOW: 0.68, SKEW_LOW: 0.68}
 
 
+# Lead capacitors across the signal arms, C3 from IN to SP and C4 from
+# FB to SN. The summing node's own capacitance C_S (the first stage's
+# gate with its Miller charge, and the arms' distributed load) lags SN
+# behind OUT, and after a step the push runs on until chain N decides.
+# R3*C3 = R1*C_S makes the divider flat, so SN follows OUT's ramp
+# without that lag. C_S is the lag from IN over R1 || R3: 474 ns at tt on the
+# network without the capacitors (sum bench, commit 13f7abe). Each
+# capacitor is a square cap_cmim with its top plate on the summing node.
+SUM_NODE_F = 474e-9 / (R1_UNITS * R3_UNITS / (R1_UNITS + R3_UNITS) * UNIT_OHM)
+CMIM_AREA_F = 1.5e-15         # F/um2, typical
+CMIM_EDGE_F = 0.04e-15        # F/um
+LEAD_F = SUM_NODE_F * R1_UNITS / R3_UNITS
+
+
+def lead_side_um():
+    """Side of the square cap_cmim that gives LEAD_F, to 0.1 um."""
+    side = (LEAD_F / CMIM_AREA_F) ** 0.5
+    for _ in range(4):
+        side = ((LEAD_F - 4 * side * CMIM_EDGE_F) / CMIM_AREA_F) ** 0.5
+    return round(side, 1)
+
+
 def unit_length_um():
     return (UNIT_OHM - 2 * RHIGH_HEAD) * (RHIGH_W - RHIGH_DW) / RHIGH_SHEET
 
@@ -67,6 +89,14 @@ def size_sum():
         for k in range(units):
             cell.rhigh(f"{arm}_{k}", nodes[k], nodes[k + 1], "VSS", RHIGH_W, length,
                        why if k == 0 else "unit segment")
+
+    side = lead_side_um()
+    lead = side * side * CMIM_AREA_F + 4 * side * CMIM_EDGE_F
+    why = (f"{lead * 1e15:.0f} fF, R3*C = R1*C_S with C_S = {SUM_NODE_F * 1e15:.0f} fF "
+           f"at the summing node")
+    cell.section("lead capacitors, top plate on the summing node")
+    cell.cmim("C3", "SP", "IN", side, side, why)
+    cell.cmim("C4", "SN", "FB", side, side, why)
     return cell
 
 

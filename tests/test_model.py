@@ -32,7 +32,7 @@ def same_law(rates, times):
 
 def relay_blocks(delay, dead_zone=0.0, current=1e-6, ccm=20e-12, **changes):
     """A bare relay loop: megohm-free network, no pole, one fixed delay."""
-    blocks = Blocks(vdd=1.2, r1=1e15, r2=1e15, r3=1e15, r4=1e15, tau_sp=1e-15, tau_cmc=1e-15,
+    blocks = Blocks(vdd=1.2, r1=1e15, r2=1e15, r3=1e15, r4=1e15, lag_sp=1e-15, tau_cmc=1e-15,
                     vt_p=0.6, vt_n=0.6, dead_zone_p=dead_zone, dead_zone_n=dead_zone,
                     decisions=same_law((1e3, 1e5), (delay, delay)),
                     skew_rise=0.0, skew_fall=0.0, ccm=ccm,
@@ -46,7 +46,7 @@ def relay_blocks(delay, dead_zone=0.0, current=1e-6, ccm=20e-12, **changes):
 def buffer_blocks():
     """Round figures near the typical corner's block runs."""
     volts = np.linspace(0.05, 1.15, 111)
-    return Blocks(vdd=1.2, r1=2.0e6, r2=2.0e6, r3=3.6e6, r4=3.6e6, tau_sp=450e-9, tau_cmc=400e-9,
+    return Blocks(vdd=1.2, r1=2.0e6, r2=2.0e6, r3=3.6e6, r4=3.6e6, lag_sp=450e-9, tau_cmc=400e-9,
                   vt_p=0.508, vt_n=0.508, dead_zone_p=0.6e-6, dead_zone_n=0.7e-6,
                   decisions=same_law((1.8e3, 5.1e3, 18e3), (152e-9, 136e-9, 117e-9)),
                   skew_rise=1e-9, skew_fall=-1e-9, ccm=20e-12,
@@ -159,6 +159,22 @@ def test_source_against_r3_sets_the_gain():
     assert (outs[1] - outs[0]) / 0.4 == pytest.approx(expected, abs=2e-3)
 
 
+@pytest.mark.parametrize("lag", [300e-9, 120e-9, -120e-9, -300e-9])
+def test_summing_node_lags_or_leads_a_ramp(lag):
+    # CMC held by a huge Ccm and no extractor current: SP is the source's
+    # share, late by a positive lag and early by a negative one
+    blocks = buffer_blocks()
+    blocks.lag_sp, blocks.ccm = lag, 1.0
+    blocks.cmx_up = blocks.cmx_down = flat(0.0)
+    rate = 1e3
+    trace = simulate(blocks, lambda time: 0.5 + rate * time, 8e-6, keep_from=4e-6, keep_every=1)
+    r_in = blocks.r3 + 100e3
+    weight = (1 / r_in) / (1 / r_in + 1 / blocks.r1)
+    share = (trace.sp - (1 - weight) * trace.cmc) / weight
+    late = np.median(trace.time - (share - 0.5) / rate)
+    assert late == pytest.approx(lag, abs=5e-9)
+
+
 def test_curve_holds_its_ends_and_counts_them():
     curve = Curve([0.0, 0.5, 1.0], [1.0, 2.0, 4.0])
     assert curve(0.25) == pytest.approx(1.5)
@@ -262,7 +278,7 @@ def test_simulation_records_its_gates():
 def write_runs(folder):
     logs = {
         "sum": ["r1_mohm = 2.0", "r2_mohm = 2.0", "r3_mohm = 3.6", "r4_mohm = 3.6",
-                "a_p = 0.357", "a_n = 0.357", "tau_sp_ns = 450", "tau_cmc_ns = 400"],
+                "a_p = 0.357", "a_n = 0.357", "lag_sp_ns = 450", "tau_cmc_ns = 400"],
         "det": ["vt_p_mv = 508", "vt_n_mv = 509", "dead_zone_p_uv = 0.6", "dead_zone_n_uv = 0.7",
                 *[line for case, scale in zip(CASES, (1.0, 1.1, 1.2, 1.3))
                   for line in (f"rate_{case}_mv_per_us = 1.8", f"t_det_{case}_ns = {152 * scale:g}",

@@ -18,7 +18,7 @@ LOGS = {
     ("hold", "post.log"): "startup_mv = 0.15\nband_mvpp = 8.47\ndither_us = 1.26\n",
     ("step", "post.log"): "overshoot_rise_mv = 1.7\novershoot_fall_mv = 10.6\n",
     ("thd", "command.log"): "peak_shares = 0.65\ntrough_shares = 0.69\ncmc_peak_v = 0.42\ncmc_trough_v = 0.73\n",
-    ("sum", "run.log"): "a_p = 0.36\ntau_sp_ns = 474\n",
+    ("sum", "run.log"): "a_p = 0.36\nlag_sp_ns = 474\n",
     ("det", "run.log"): "vt_p_mv = 582.05\nvt_n_mv = 582.1\nicrowbar_ua = 4.25\nskew_ns = 5.6\nskew_ns = -2.1\n"
                         + "".join(f"t_dec_{case}_ns = {low}\nt_dec_{case}_ns = 600\nt_dec_{case}_ns = 550\n"
                                   for case, low in zip(operation.CASES, (500, 520, 540, 560))),
