@@ -47,10 +47,11 @@ LINE = 0.2
 PIN = 0.4
 
 # Lead capacitors left of the row, C3 above C4, each MIM's lower left
-# corner given. Top plates (TopMetal1) drop to Metal4 and run right
-# over the top VSS rail to SP and SN, with a VSS line between them and
-# a Metal2 VSS plate under both; the bottom plates (Metal5) take IN
-# from its port line and FB from the gutter.
+# corner given. The bottom plates (Metal5) are SP and SN: each drops to
+# Metal4 and runs right over the top VSS rail to its riser, with a VSS
+# line between the two tracks and a Metal2 VSS plate under both. The
+# top plates (TopMetal1) take IN from its port line and FB from the
+# gutter.
 LEAD_SIDE  = float(LEAD[1]["w"].rstrip("u"))
 LEAD_X     = -14.0
 C3_Y       = 52.0
@@ -59,9 +60,11 @@ SP_TRACK   = 67.2            # Metal4
 MID_TRACK  = 67.75           # Metal4 VSS, between SP and SN
 SN_TRACK   = 68.3            # Metal4
 SP_DROP_X  = -5.0
-SN_DROP    = (-16.68, 66.0)  # TopMetal1 strip left of C3
+SN_DROP    = (-16.68, 66.0)  # Metal5 strip left of C3
 IN_DROP    = (-8.0, 65.6)
+FB_DROP_X  = -0.9
 TOP_WIDTH  = 1.64            # least TopMetal1 width
+STRIP      = 1.0             # Metal5 strips from the bottom plates
 PLATE_SPAN = (-1.5, 64.2, 67.35, 68.45)   # Metal2 VSS under the tracks
 
 
@@ -208,25 +211,23 @@ def draw(library):
 
 def lead_capacitors(cell, devices, sp_x, sn_x, middle_x):
     """C3 from IN to SP and C4 from FB to SN, with their shielded tracks."""
-    top_inset = 0.13          # TopMetal1 inside the MIM, as the kit's cell draws it
+    plate = 0.6               # Metal5 beyond the MIM, as the kit's cell draws it
     for y in (C3_Y, C4_Y):
         devices.place(cell, *LEAD, LEAD_X, y)
-    x_in, x_out = LEAD_X + top_inset, LEAD_X + LEAD_SIDE - top_inset
+    half, strip = TOP_WIDTH / 2, STRIP / 2
 
-    # SP: C3's top plate up to its drop, then along SP_TRACK
-    half = TOP_WIDTH / 2
-    rect(cell, TOPMETAL1, SP_DROP_X - half, C3_Y + LEAD_SIDE - 1.0, SP_DROP_X + half, SP_TRACK)
-    top_via(cell, SP_DROP_X, SP_TRACK)
+    # SP: up from C3's bottom plate, then along SP_TRACK
+    rect(cell, METAL5, SP_DROP_X - strip, C3_Y + LEAD_SIDE, SP_DROP_X + strip, SP_TRACK + 0.19)
     via(cell, SP_DROP_X, SP_TRACK, 4, 5)
     wire(cell, METAL4, [(SP_DROP_X, SP_TRACK), (sp_x, SP_TRACK)], LINE)
     via(cell, sp_x, SP_TRACK, 2, 4)
 
-    # SN: C4's top plate left and up beside C3, then along SN_TRACK
+    # SN: left from C4's bottom plate and up beside C3, then along SN_TRACK
     x, y = SN_DROP
-    rect(cell, TOPMETAL1, x - half, C4_Y + LEAD_SIDE - top_inset - TOP_WIDTH, x_in + 1.0,
-         C4_Y + LEAD_SIDE - top_inset)
-    rect(cell, TOPMETAL1, x - half, C4_Y + LEAD_SIDE - top_inset - TOP_WIDTH, x + half, y)
-    top_via(cell, x, y)
+    joint = C4_Y + LEAD_SIDE - 1.0
+    rect(cell, METAL5, x - strip, joint - strip, LEAD_X, joint + strip)
+    rect(cell, METAL5, x - strip, joint - strip, x + strip, y + 0.19)
+    assert x + strip + 0.21 < LEAD_X - plate
     via(cell, x, y, 4, 5)
     wire(cell, METAL4, [(x, y), (x, SN_TRACK), (sn_x, SN_TRACK)], LINE)
     via(cell, sn_x, SN_TRACK, 2, 4)
@@ -239,16 +240,18 @@ def lead_capacitors(cell, devices, sp_x, sn_x, middle_x):
     for k in range(8):
         via(cell, RAIL_LEFT + 0.3 + 8.0 * k, sum(RAIL_HIGH) / 2, 1, 2)
 
-    # IN onto C3's bottom plate
+    # IN onto C3's top plate
     x, y = IN_DROP
     wire(cell, METAL2, [(PIN / 2, PORT_TRACK), (x, PORT_TRACK), (x, y)], LINE)
     via(cell, x, y, 2, 5)
-    rect(cell, METAL5, x - 0.5, C3_Y + LEAD_SIDE, x + 0.5, y + 0.19)
+    top_via(cell, x, y)
+    rect(cell, TOPMETAL1, x - half, C3_Y + LEAD_SIDE - 1.0, x + half, y)
+    assert y - 0.31 - 0.21 > C3_Y + LEAD_SIDE + plate
 
-    # FB from the gutter onto C4's bottom plate
+    # FB from the gutter onto C4's top plate
     y = C4_Y + LEAD_SIDE / 2
-    x = LEAD_X + LEAD_SIDE + 1.2
-    wire(cell, METAL2, [(FB_GUTTER, y), (x, y)], LINE)
-    via(cell, x, y, 2, 5)
-    rect(cell, METAL5, LEAD_X + LEAD_SIDE, y - 0.3, x + 0.19, y + 0.3)
-    assert x_out < x
+    wire(cell, METAL2, [(FB_GUTTER, y), (FB_DROP_X, y)], LINE)
+    via(cell, FB_DROP_X, y, 2, 5)
+    top_via(cell, FB_DROP_X, y)
+    rect(cell, TOPMETAL1, LEAD_X + LEAD_SIDE - 1.0, y - half, FB_DROP_X, y + half)
+    assert FB_DROP_X - 0.31 - 0.21 > LEAD_X + LEAD_SIDE + plate

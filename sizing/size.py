@@ -53,7 +53,9 @@ ARM_SCALE = {TYPICAL: 1.0, SLOW: 1.33, FAST: 0.68, FAST_LOW: 0.68, SKEW_LOW: 0.6
 # R3*C3 = R1*C_S makes the divider flat, so SN follows OUT's ramp
 # without that lag. C_S is the lag from IN over R1 || R3: 474 ns at tt on the
 # network without the capacitors (sum bench, commit 13f7abe). Each
-# capacitor is a square cap_cmim with its top plate on the summing node.
+# capacitor is a square cap_cmim with its top plate on IN or FB: the
+# kit's cell puts 55 mOhm in series with the top plate, and on the
+# megohm summing node that resistor stalled the det bench's DC sweeps.
 SUM_NODE_F = 474e-9 / (R1_UNITS * R3_UNITS / (R1_UNITS + R3_UNITS) * UNIT_OHM)
 CMIM_AREA_F = 1.5e-15         # F/um2, typical
 CMIM_EDGE_F = 0.04e-15        # F/um
@@ -94,9 +96,9 @@ def size_sum():
     lead = side * side * CMIM_AREA_F + 4 * side * CMIM_EDGE_F
     why = (f"{lead * 1e15:.0f} fF, R3*C = R1*C_S with C_S = {SUM_NODE_F * 1e15:.0f} fF "
            f"at the summing node")
-    cell.section("lead capacitors, top plate on the summing node")
-    cell.cmim("C3", "SP", "IN", side, side, why)
-    cell.cmim("C4", "SN", "FB", side, side, why)
+    cell.section("lead capacitors, bottom plate on the summing node")
+    cell.cmim("C3", "IN", "SP", side, side, why)
+    cell.cmim("C4", "FB", "SN", side, side, why)
     return cell
 
 
