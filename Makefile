@@ -152,12 +152,14 @@ plots:
 # the schematic ones of every row, from this run outside CI.
 ROWS := follow hold offset step thd psrr noise
 
-# signoff sim exits non-zero when a row is missed, as the stretch rows
-# are, so the commit is written first.
+# signoff sim refuses an --out folder holding files that it did not
+# write, and exits non-zero when a row is missed, as the stretch rows
+# are, so the commit is written after it, and its status kept.
 schematic-rows:
-	@mkdir -p build/sim/schematic
-	git rev-parse --short HEAD > build/sim/schematic/commit.txt
-	signoff sim $(CONFIG) $(ROWS) --schematic --out build/sim/schematic
+	@rm -rf build/sim/schematic
+	@commit=$$(git rev-parse --short HEAD); \
+	signoff sim $(CONFIG) $(ROWS) --schematic --out build/sim/schematic; status=$$?; \
+	echo $$commit > build/sim/schematic/commit.txt; exit $$status
 
 results:
 	$(PYTHON) doc/results.py

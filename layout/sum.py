@@ -60,7 +60,13 @@ SP_TRACK   = 67.2            # Metal4
 MID_TRACK  = 67.75           # Metal4 VSS, between SP and SN
 SN_TRACK   = 68.3            # Metal4
 SP_DROP_X  = -5.0
-SN_DROP    = (-16.68, 66.0)  # Metal5 strip left of C3
+# SP_TRACK runs 11 um left of its drop, so that SP carries 1.5 fF more
+# than SN in this cell: DN is one stage later than DPB, and the
+# detector's skew moves by about 1.5 ns a femtofarad of difference at
+# ss (det bench on a copy of the extracted leaves). Without the stub SN
+# carries 0.4 fF more, with its strip on the left of C3 2.9 fF more.
+SP_START_X = -16.0           # SP_TRACK's left end
+SN_DROP_X  = -0.5            # Metal5 strip right of C3
 IN_DROP    = (-8.0, 65.6)
 FB_DROP_X  = -0.9
 TOP_WIDTH  = 1.64            # least TopMetal1 width
@@ -219,21 +225,24 @@ def lead_capacitors(cell, devices, sp_x, sn_x, middle_x):
     # SP: up from C3's bottom plate, then along SP_TRACK
     rect(cell, METAL5, SP_DROP_X - strip, C3_Y + LEAD_SIDE, SP_DROP_X + strip, SP_TRACK + 0.19)
     via(cell, SP_DROP_X, SP_TRACK, 4, 5)
-    wire(cell, METAL4, [(SP_DROP_X, SP_TRACK), (sp_x, SP_TRACK)], LINE)
+    wire(cell, METAL4, [(SP_START_X, SP_TRACK), (sp_x, SP_TRACK)], LINE)
     via(cell, sp_x, SP_TRACK, 2, 4)
 
-    # SN: left from C4's bottom plate and up beside C3, then along SN_TRACK
-    x, y = SN_DROP
+    # SN: from C4's bottom plate up right of C3 and over SP_TRACK on
+    # Metal5, then along SN_TRACK
+    x = SN_DROP_X
     joint = C4_Y + LEAD_SIDE - 1.0
-    rect(cell, METAL5, x - strip, joint - strip, LEAD_X, joint + strip)
-    rect(cell, METAL5, x - strip, joint - strip, x + strip, y + 0.19)
-    assert x + strip + 0.21 < LEAD_X - plate
-    via(cell, x, y, 4, 5)
-    wire(cell, METAL4, [(x, y), (x, SN_TRACK), (sn_x, SN_TRACK)], LINE)
+    right = LEAD_X + LEAD_SIDE + plate
+    rect(cell, METAL5, right - 1.0, joint - strip, x + strip, joint + strip)
+    rect(cell, METAL5, x - strip, joint - strip, x + strip, SN_TRACK + 0.19)
+    assert x - strip - 0.21 > right
+    via(cell, x, SN_TRACK, 4, 5)
+    wire(cell, METAL4, [(x, SN_TRACK), (sn_x, SN_TRACK)], LINE)
     via(cell, sn_x, SN_TRACK, 2, 4)
 
     # VSS between the tracks, tied to the middle shield, and under them
-    wire(cell, METAL4, [(x + 0.7, MID_TRACK), (middle_x, MID_TRACK)], LINE)
+    shield_x = min(SP_START_X, SP_DROP_X) - 0.7
+    wire(cell, METAL4, [(shield_x, MID_TRACK), (middle_x, MID_TRACK)], LINE)
     via(cell, middle_x, MID_TRACK, 2, 4)
     left, right, low, high = PLATE_SPAN
     rect(cell, METAL2, left, low, right, high)
