@@ -16,7 +16,9 @@ facing the network's SP and SN outputs across a 2.5 um gap. The output
 stage and the extractor stacks lie above the detector. Ccm covers the
 network and the detector as four MIM units with their Metal5 bottom
 plates at VSS, so the plates shield what lies under them from CMC on
-TopMetal1. The leaves use Metal1 and Metal2 only. The routing between
+TopMetal1. The leaves use Metal1 and Metal2, but for the summing
+network's lead capacitors C3 and C4, two 11.6 um MIM squares left of
+the plates, whose SP and SN tracks run on Metal4. The routing between
 leaves uses Metal3 and Metal4 under the plates.
 
 The MIM array starts at core x = 8.61 um, so that the vertical gap
@@ -46,9 +48,9 @@ The leaves are listed in the table below.
      - Size
      - Contents
    * - kombuf_sum
-     - 108 x 68.5 um
+     - 125.5 x 68.5 um
      - 56 rhigh units of 0.5 x 61.67 um at a 1.8 um pitch in one row,
-       with a dummy at each end
+       with a dummy at each end, and C3 above C4 left of the row
    * - kombuf_det
      - 108 x 27 um
      - first stages in common centroid, stages 2 to 4 of the two chains
@@ -87,6 +89,20 @@ and both are 50.6 um long, so the chains see the same Miller load.
 
 SP and SN run side by side on Metal2 from the network to the detector,
 with VSS lines on both sides and between them over their whole length.
+From the lead capacitors, whose bottom plates (Metal5) are SP and SN
+and whose top plates IN and FB, each summing node reaches Metal4 and
+runs right over the network's top VSS rail to its Metal2 riser, SP for
+82 um from 11 um left of its drop and SN for 69 um, with a Metal4 VSS
+line between the two tracks and a Metal2 VSS plate under both; the Ccm
+bottom plates cover them from x = 8 um on. C4's plate reaches its track
+through a Metal5 strip right of C3's, which crosses over the SP track
+once, as the SN track crosses SP's riser. The kit's cap_cmim puts
+55 mOhm in series with its top plate, which on a megohm node stalled
+the det bench's DC sweeps, so the top plates sit on the driven side.
+SP's track reaches past its drop so that SP carries more capacitance
+than SN, as DN, one stage later than DPB, needs: the detector's skew
+moves by about 1.5 ns a femtofarad of difference at ss (layout/sum.py).
+The two capacitors are the same cell one above the other.
 No full-swing net (DP, DPB, DN, DNB) crosses the network or the gap.
 They leave the detector at its top edge and reach the output stage and
 the extractor on Metal3 and Metal4 tracks above the detector.
@@ -113,40 +129,46 @@ project's own stands in for them.
 
 The table below gives the core's area and the capacitance of SP and SN
 from the core's extraction, printed by ``python3 doc/coupling.py``
-after ``make pex`` and ``signoff run signoff/kombuf_core.toml --only
-drc,lvs`` on the layout of commit 89fbd9e. A figure of 0.000 fF is
+after ``make pex`` and ``signoff run signoff/kombuf_core.toml`` on the layout of commit
+449c918. A figure of 0.000 fF is
 below 1 aF.
 
 =============  =========  =========
 Quantity       SP side    SN side
 =============  =========  =========
-core area      15534 um2
+core area      17433 um2
 DP to SP, SN   0.000 fF   0.000 fF
 DPB to SP, SN  0.000 fF   0.000 fF
 DN to SP, SN   0.000 fF   0.000 fF
 DNB to SP, SN  0.000 fF   0.000 fF
-p1 to SP, SN   0.436 fF   0.000 fF
-n1 to SP, SN   0.016 fF   0.472 fF
-CMC to SP, SN  0.002 fF   0.004 fF
-VSS to SP, SN  15.040 fF  12.765 fF
-VDD to SP, SN  4.341 fF   4.410 fF
-CMC to p1, n1  0.005 fF   0.005 fF
-SP to SN       0.947 fF
+p1 to SP, SN   0.463 fF   0.000 fF
+n1 to SP, SN   0.015 fF   0.497 fF
+CMC to SP, SN  0.008 fF   0.013 fF
+VSS to SP, SN  35.245 fF  32.412 fF
+VDD to SP, SN  4.217 fF   4.289 fF
+CMC to p1, n1  0.004 fF   0.004 fF
+SP to SN       2.237 fF
 =============  =========  =========
 
 With the gap on the axis, CMC reaches the two first-stage outputs
-through the same 5 aF. On the layout of commit 3737416, whose gap lay
+through the same 4 aF. On the layout of commit 3737416, whose gap lay
 8.6 um left of the axis, the same command on its extraction gave 5 aF to p1 against
 14 aF to n1, and 1 aF to SP against 9 aF to SN. VSS to SP and SN was
 5 aF higher on each side, the other coupling rows were the same, and
-the core area was 15013 um2. The core is 4.4 um wider now, because the
-CMC drop moved right with the array.
+the core area was 15013 um2. The core grew 4.4 um wider when the CMC
+drop moved right with the array, and 17.5 um more with the lead
+capacitors left of the network. On the layout of commit 89fbd9e,
+before them, VSS reached SP through 15.0 fF and SN through 12.8 fF,
+and SP reached SN through 0.95 fF. With the Metal4 tracks over their
+VSS plate and the capacitors' plates these rose to the figures above;
+which part of the layout gives the rise of SP to SN was not separated.
 
 The full-swing nets reach SP and SN through less than 1 aF, against the
 1 fF that would move SN by 8.6 mV. The largest terms are each first
 stage's own gate-to-drain wiring, about 0.44 fF on each side, which
-the first stage's gain multiplies onto SP and SN. SP carries 2.3 fF
-more to VSS than SN, most of it the longer gate feed of the A halves.
+the first stage's gain multiplies onto SP and SN. SP carries 2.8 fF
+more to VSS than SN, against 204 fF of C3 and about 370 fF of the
+node's own load.
 
 The extraction holds 58 nodes that reach no device terminal, and
 signoff ties each to ground through 1e15 Ohm (its Rfloat lines). They
