@@ -765,7 +765,9 @@ def compose(run, staging, out):
             " compensation voltage (CMC) to both inputs, two long-channel inverter chains read the signs of the"
             " summed inputs against their trip point, and AND and NOR gates turn the two signs into pushes of"
             " current on the output or on CMC. The buffer has no bias current, no reference and no"
-            " compensation capacitor. The load integrates the output pushes and the 20 pF MIM capacitor Ccm"
+            " amplifier. A 204 fF lead capacitor across each signal arm cancels the summing node's own lag,"
+            " so that chain N decides about as OUT reaches its level and a step's push ends there. The load"
+            " integrates the output pushes and the 20 pF MIM capacitor Ccm"
             " integrates the CMC pushes, so the common-mode loop dithers about the trip point and the output"
             " is pushed only for the share of each dither cycle in which the two signs differ."),
         heading("2. Ports"),
@@ -784,7 +786,7 @@ def compose(run, staging, out):
         corner_table(run.locked),
         heading("3.1 Simulation in a system bench", "~"),
         paragraph("kombuf switches its detector chains within a few nanoseconds twice in every period of its"
-                  " common-mode dither (0.9 to 1.9 us over the locked corners), however slowly its input moves,"
+                  " common-mode dither (1.0 to 2.5 us over the locked corners), however slowly its input moves,"
                   " so a transient of kombuf must take short steps throughout. With a 200 ns print step"
                   " ngspice stopped with \"Timestep too small\" after 89.8 us of a 100 Hz sine at"
                   " tt_1p20V_27C. The settings in the table below completed a 300 mVpk, 100 Hz sine from a"
@@ -811,9 +813,10 @@ def compose(run, staging, out):
                   " the one with the least margin to the limit over every corner and condition, and the margin"
                   " is in the row's unit. The offset figure is the worse of mean - 3 sigma and mean + 3 sigma"
                   f" over {offset_spec.get('samples')} mismatch samples. The overshoot figure is the worst of"
-                  " the step bench's four edges a direction, each at a fixed eighth of the dither period, and an"
-                  " edge at another phase can overshoot further, up to about S*t_dec (doc/operation.rst,"
-                  " section 2). A stretch row gates nothing. The view column gives the tag of each row."),
+                  " the step bench's four edges a direction, each at a fixed eighth of the dither period; an"
+                  " edge at another phase can overshoot further, and doc/crossings.rst, section 7, gives the"
+                  " worst over the whole period. A stretch row gates nothing. The view column gives the tag of"
+                  " each row."),
         rows_table(locked_rows),
         heading("5.2 Rows of the drawn cells", "~"),
         paragraph("Each drawn cell's own configuration holds block figures to sizing budgets. The table"
@@ -845,9 +848,9 @@ def compose(run, staging, out):
                   " own eighth of the dither period. The figure shows the rising edge"
                   f" {STEP_EDGES_SHOWN[0]} and the falling edge {STEP_EDGES_SHOWN[1]} at each corner, from the"
                   " times where the source moves. The rows table holds the worst transition time and overshoot"
-                  " over all eight edges. The overshoot peaks within a few tens of nanoseconds of one phase of the"
-                  " dither, which four phases a direction do not reach, and doc/crossings.rst, section 7, gives"
-                  " the worst over the whole period at the crossings of the supply and temperature ranges."),
+                  " over all eight edges. The overshoot depends on the phase of the dither that an edge meets,"
+                  " and doc/crossings.rst, section 7, gives the worst over the whole period at crossings of the"
+                  " supply and temperature ranges."),
         figure_block(names["step"], f"Figure 2. Step response (tag extracted), from {run_text}. The dashed"
                      f" lines lie {overshoot_spec['max']:g} mV beyond the ideal levels of +-50 mV. The overshoot"
                      " row measures from the settled level, which the gain error puts a few millivolts inside."),

@@ -353,12 +353,13 @@ netlists of commit 923bf1c.
      - ``make span`` in CI (benches/span.py, tests/test_span.py), the
        README's section 5
    * - 34
-     - One step edge swept over the dither period overshoots up to
-       20.34 mV at four crossings at 1.32 V, where the step bench's four
-       phases saw 13.3 mV at ff_1p32V_0C.
+     - A step edge swept over the dither period overshot up to
+       20.34 mV at four 1.32 V crossings, between the step bench's
+       phases.
      - serious
-     - None landed, one attempt recorded.
-     - ``make step-phase``, signoff/pending
+     - Lead capacitors across R3 and R4 cancel the summing node's lag
+       (section 4).
+     - ``make step-phase``
 
 
 2. Measurements behind the findings
@@ -598,3 +599,105 @@ noise offset --corner tt_1p20V_27C --samples 30``, and hold).
      - 8.03 ns
      - DN drives the larger pull-down gate (1.8 against 0.9 um2)
        through stage 4; not separated from the first stage's change
+
+
+4. Review of the lead capacitors
+--------------------------------
+
+Finding 34 added two capacitors to the summing network, which is an
+architecture change, so the rows, the listed misses and the budgets
+that it could move were read again on the clean-clone CI run of commit
+449c918 (``CI=true bash .ci/run``, empty HOME), against the CI run of
+commit 9bf64b2 on the network before them, whose design files are
+those of commit 13f7abe. C3 runs from IN to SP and C4 from FB to SN,
+204 fF each, with R3*C = R1*C_S, C_S = 369 fF being the summing node's
+own load (sizing/size.py). The arms, the detector, the extractor and
+the output stage are unchanged. The IN ripple comes from 20 us runs at
+DC input 0.6 V at tt on the two extracted cores, outside CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Before (CI of 9bf64b2 unless named)
+     - After (CI of 449c918)
+     - Reason
+   * - Lag of SP from IN, tt (the thd bench's sum run)
+     - 474 ns
+     - 24 ns
+     - the divider is about flat; -75 ns at ss and +36 to +59 ns at
+       the fast corners, as rhigh and cap_cmim move apart
+   * - Lag of SP from CMC, tt
+     - 394 ns
+     - 655 ns
+     - C3 loads SP from CMC's side (both from a copy of the sum bench
+       on the schematic, outside CI)
+   * - t_dec at ss, both chains, three rates
+     - 714 to 973 ns (det bench, commit 2dcbb66)
+     - 31 to 288 ns
+     - the summing node's lag was most of it (budget_tdec is met)
+   * - Overshoot, step bench, worst corner
+     - 11.82 mV at ss_1p08V_0C
+     - 4.50 mV at fs_1p08V_70C
+     - the push ends about as OUT reaches its level
+   * - Skew of DPB against DN at ss
+     - 8.03 ns (det bench, commit 2dcbb66)
+     - 6.23 ns
+     - SP carries 1.5 fF more than SN in the sum cell
+       (doc/failures.rst, item 28)
+   * - Offset, 30 samples
+     - -18.93 mV
+     - 21.57 mV
+     - mean 0.44 mV, sigma 7.04 mV against 5.87 mV at commit 2dcbb66
+       (section 3); not split by source
+   * - THD, worst corner
+     - 0.43 % at fs_1p08V_70C
+     - 0.62 % at fs_1p08V_70C
+     - the model of the run reads the same (0.06 dB apart) and
+       1.23 % at 330 mVpk (review_thd_amplitude)
+   * - Model against transistors, THD
+     - 1.05 to 2.33 dB
+     - 0.02 to 1.08 dB
+     - the lag from IN is now small and the model's lead term follows it
+   * - peak_shares at fs_1p08V_70C
+     - 0.950
+     - 0.950
+     - unchanged
+   * - trough shares at ff_1p32V_70C
+     - 0.782 (thd bench, commit 21b675c)
+     - 0.782
+     - unchanged
+   * - Ripple, worst corner
+     - 0.55 mV pp
+     - 0.71 mV pp
+     - band A is wider, 6.92 to 10.60 mV against 6.14 to 8.57 mV
+   * - Dither period over the locked corners
+     - 0.9 to 1.9 us (datasheet, section 3.1)
+     - 1.0 to 2.5 us
+     - CMC reaches SP and SN more slowly
+   * - PSRR at tt (stretch)
+     - 32.81 dB
+     - 32.31 dB
+     - not split by mechanism here
+   * - Input noise at tt (stretch, estimate)
+     - 67.61 uVrms
+     - 67.60 uVrms
+     - the capacitors add no noise source
+   * - Supply power at tt
+     - 6.84 uW
+     - 6.63 uW
+     - not split by mechanism here
+   * - Ripple at IN, tt
+     - 0.22 mV pp (core of 13f7abe)
+     - 0.96 mV pp (core of 449c918)
+     - SP's dither reaches the source through C3 and 100 kOhm
+   * - Core area
+     - 15534 um2 (layout of commit 89fbd9e)
+     - 17433 um2
+     - the capacitors lie left of the network
+
+No listed miss grew by more than a tenth; PSRR fell by 0.50 dB, which is
+6 % in amplitude. Every row held where it held before. The crossings
+and the vertices of the ranges have not run on the core with the
+capacitors (signoff/pending, crossings_lead), except the phase-swept
+overshoot of doc/crossings.rst, section 7.

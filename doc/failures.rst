@@ -761,7 +761,67 @@ where the thd bench runs the det deck for the model, and the noise row
 worsened by 9 %. At ss_1p32V_0C, which the attempt did not run, 0.7 mV
 less would still leave the row about 4.6 mV short.
 
-Fix: none landed. The row stands missed in signoff/pending
-(kombuf_step_phase:spec:overshoot_phase) with the attempt's record. A
-push whose current does not grow with the supply, or a detector that
-decides sooner, needs an architecture change and its review.
+Fix: lead capacitors C3 = C4 = 204 fF (cap_cmim, 11.6 um square)
+across the signal arms R3 and R4, one on each side so that SP and SN
+see the same network. R3*C3 = R1*C_S, with C_S = 369 fF the summing
+node's own load (474 ns over R1 || R3 at tt), makes the divider flat,
+so SN follows OUT's ramp without the node's lag and chain N decides
+about as OUT reaches its level. The push, the pull, the arms and the
+detector are unchanged; the capacitors' bottom plates are the summing
+nodes (item 27), and their tracks are balanced for the skew (item 28). A first cut with ideal capacitors on a copy of the
+extracted core of commit 13f7abe at ss_1p32V_0C read 3.97 mV rising and
+6.07 mV falling with 150 fF on the FB side alone, but it moved the
+follower's mean by +1.0 mV and raised the ripple on OUT from 0.47 to
+1.22 mV pp; with 150 and 200 fF on both sides the mean moved by
+0.03 mV and the ripple by 0.1 mV pp at most, and the sweeps, stopped
+after 16 to 20 rising and 76 to 80 falling coarse edges, read up to
+4.45 and 8.15 mV (150 fF) and 4.84 and 5.11 mV (200 fF). The drawn figures are
+in doc/crossings.rst, section 7. Through C3 and the 100 kOhm source the
+dither reaches IN: 0.96 mV pp at tt against 0.22 mV pp without the
+capacitors, while OUT carries 0.26 against 0.21 mV pp (20 us at DC
+input 0.6 V on the extracted cores of commits 449c918 and 13f7abe,
+ngspice outside CI).
+
+
+27. Series resistor of the lead capacitors on the summing nodes
+---------------------------------------------------------------
+
+Seen: with the lead capacitors' top plates on SP and SN (commit
+2352b3c), the thd bench's det runs failed at four of the five locked
+corners ("Transient op failed, timestep too small" in a DC sweep of
+IN near the trip point), so thd, peak_shares and model_thd had no
+figure there. In the same run the hold run at ff_1p32V_70C reached
+its 30-minute time-out while step-phase runs shared the machine; that
+time-out's cause was not separated.
+
+Cause: the kit's cap_cmim puts 55 mOhm in series with its top plate
+(PLUS). On a megohm node the resistor's 18 S sits beside conductances
+of 0.3 to 0.5 uS, and the DC sweeps through the first stage's
+high-gain region lost convergence. The same det deck on a copy of the
+tt cells with plain 204 fF capacitors, or with the cap_cmim plates
+turned, completed with the same decision times to 0.01 ns.
+
+Fix: the bottom plates (MINUS, Metal5) are SP and SN and the top
+plates take IN and FB (commit 2b46bb8), where the resistor meets the
+source, the load or a bench's ideal source.
+
+
+28. Detector skew after the lead capacitors' routing
+----------------------------------------------------
+
+Seen: with C4's Metal5 strip left of C3 and SN's Metal4 track 85 um
+long against SP's 71 um (commit 2b46bb8), the det bench's skew of DPB
+against DN read 13.42 ns at ss_1p08V_0C against the 8.03 ns of the
+design before the lead capacitors, and 9.87 ns at tt against 5.56 ns.
+
+Cause: SN carried 2.9 fF more than SP in the extracted sum cell, where
+the network before had carried about the same on both. DN comes one
+stage after DPB, and a heavier SN delays chain N's decision further: on
+a copy of the det bench's leaf cells at ss, 4 fF more on SP read
+7.31 ns and 4 fF more on SN 19.87 ns.
+
+Fix: SN's strip rises right of C3 and its track runs 69 um, and SP's
+track reaches 11 um past its drop, so that SP carries 1.5 fF more than
+SN in the cell (commit 449c918). The skew reads 6.23 ns at ss,
+4.25 ns at tt, 4.40 ns at ff_1p32V_70C, 4.36 ns at ff_1p08V_70C and
+5.33 ns at fs_1p08V_70C (``signoff run signoff/kombuf_det.toml``).

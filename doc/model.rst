@@ -27,10 +27,20 @@ The summing network gives, for a source src behind Rs = 100 kOhm,
    SP = w_in * L_in(src) + (1 - w_in) * L_cm(CMC),   w_in = (1/(R3+Rs)) / (1/(R3+Rs) + 1/R1)
    SN = w_fb * L_in(OUT) + (1 - w_fb) * L_cm(CMC),   w_fb = (1/R4) / (1/R4 + 1/R2)
 
-where L_in and L_cm are first-order lags with the time constants that
-the sum bench measures on each path (tau_sp from IN, tau_cmc from
-CMC). The arms are distributed RC lines, so the two differ by about
-12 %. Each chain is a relay on SP (or SN) with its trip point VT, its
+where L_cm is a first-order lag with the time constant tau_cmc that the
+sum bench measures from CMC. L_in is the path from IN (and from FB),
+which the lead capacitors C3 and C4 make almost flat: SP jumps at an
+edge and comes back down while the arms' own load charges, so the sum
+bench gives its first moment, lag_sp, the integral of IN - SP over a
+step, each as the fraction of its own step. A positive lag_sp is taken
+as a first-order lag of that time constant, and a negative one as a
+lead along the input's slope, L_in(x) = x + |lag_sp| dx/dt, with dOUT/dt
+from the load's own equation below. In the thd bench's block runs on
+the extracted leaves, lag_sp is +24 ns at tt, -75 ns at ss and +36 to
++59 ns at the fast corners (clean-clone CI run of commit 449c918),
+against a 474 ns lag at tt without the capacitors. The sum
+configuration, whose detector is the schematic one, reads +0.8, -105
+and +21 to +42 ns. Each chain is a relay on SP (or SN) with its trip point VT, its
 own dead zone (the span of SP over which DP moves from 10 to 90 % of the
 supply) and a decision time
 
@@ -67,8 +77,8 @@ The table below lists what each block run gives to the model.
      - Figures
      - Model quantity
    * - sum
-     - r1_mohm to r4_mohm, tau_sp_ns, tau_cmc_ns
-     - arm weights, resistor mismatch, the two lags
+     - r1_mohm to r4_mohm, lag_sp_ns, tau_cmc_ns
+     - arm weights, resistor mismatch, the lag (or lead) from IN and FB, the lag from CMC
    * - det
      - vt_p_mv, vt_n_mv, dead_zone_p_uv, dead_zone_n_uv,
        rate_{p,n}_{up,down}_mv_per_us, t_det_{p,n}_{up,down}_ns, skew_ns
@@ -108,10 +118,17 @@ ranges (doc/crossings.rst, section 6).
 4. Known deviations
 -------------------
 
-The model's band at SP in hold is 30 to 34 % above the transistors' and
-its dither period 9 to 13 % longer (``make budget`` on the sign-off run
-named in the README). The transistor waveform of SP turns about 150 ns
-after each crossing more sharply than two first-order lags allow. A
+On the core with the lead capacitors the model's band at SP in hold
+lies within -6.4 to +1.1 % of the transistors', its dither period is
+4.5 to 6.5 % shorter, and its THD at 300 mVpk lies -0.21 to +1.08 dB
+from theirs (``make budget`` on the clean-clone CI run of commit
+449c918, which the README names). The rest of this section is of the
+network before the lead capacitors (up to commit 13f7abe), whose lag
+from IN was a first-order 474 ns at tt; it was not rerun. There the
+model's band read 30 to 34 % above the transistors' and its dither
+period 9 to 13 % longer. The transistor waveform of SP turned about
+150 ns after each crossing more sharply than two first-order lags
+allow. A
 charge kick of about 0.6 mV from the first stage onto SP shows in a det
 run that wrote SP's waveform at tt, and explains only part of it. Two
 trial models, outside the committed code, made the band at tt larger
@@ -141,7 +158,9 @@ and ff, and with 1 mV or 3 mV it moves by -0.7 to +4.4 dB from corner to
 corner. A step at the edge is too coarse for the timing of the pushes,
 so the kick is left out until its charge and timing can be taken from a
 det run (trial runs on the block runs of the CI run of 13620eb). Because the error of the proportional loop grows with the
-band, the model reads THD high at 300 mVpk, by 1.2 to 2.7 dB.
+band, the model read THD high at 300 mVpk on that network, by 1.2 to
+2.7 dB.
 Below 100 mVpk the transistors' THD stops falling, because the
 harmonics of the dither and ripple no longer shrink with the signal,
-and the model reads low there (doc/thd_sweep.csv).
+and the model reads low there (doc/thd_sweep.csv, made on the network
+before the lead capacitors).

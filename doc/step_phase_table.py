@@ -114,9 +114,17 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the phase-swept overshoot table of doc/crossings.rst")
     parser.add_argument("runs", nargs="+", help="make step-phase folders, each with commit.txt and run/")
     parser.add_argument("--document", default=str(DOCUMENT))
+    parser.add_argument("--corners", help="comma-separated corners of the configuration that the runs"
+                        " hold, in the configuration's order in the table (default: every corner)")
     args = parser.parse_args(argv)
 
     corners = [corner["name"] for corner in tomllib.loads(CONFIG.read_text())["corner"]]
+    if args.corners:
+        chosen = args.corners.split(",")
+        unknown = sorted(set(chosen) - set(corners))
+        if unknown:
+            sys.exit(f"step_phase_table.py: {', '.join(unknown)} not a corner of {rel(CONFIG)}")
+        corners = [corner for corner in corners if corner in chosen]
     document = Path(args.document)
     try:
         lines = table([Path(run) for run in args.runs], corners)

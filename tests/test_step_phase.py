@@ -347,3 +347,17 @@ def test_table_refuses_a_missing_figure(tmp_path):
     log.write_text(log.read_text().replace("phase_fall = 0.7178\n", ""))
     with pytest.raises(table_script.SheetError, match="phase_fall"):
         table_script.corner_figures(run / "run" / "spec", "ff_1p32V_0C")
+
+
+def test_table_takes_only_the_corners_named(tmp_path):
+    first = write_run(tmp_path / "a", "1234abc", ["ff_1p32V_0C"], rise=15.4)
+    document = tmp_path / "crossings.rst"
+    document.write_text(f"head\n{table_script.BEGIN}\nold\n{table_script.END}\ntail\n")
+    table_script.main([str(first), "--document", str(document), "--corners", "ff_1p32V_0C"])
+    text = document.read_text()
+    assert "ff_1p32V_0C" in text and "tt_1p08V_0C" not in text and "old" not in text
+    with pytest.raises(SystemExit):
+        table_script.main([str(first), "--document", str(document), "--corners", "nokit_corner"])
+    with pytest.raises(SystemExit):
+        table_script.main([str(first), "--document", str(document), "--corners", "ff_1p32V_0C,tt_1p08V_0C"])
+
