@@ -5,6 +5,13 @@
 kombuf crossings
 ================
 
+Sections 1 to 6 record ``make crossings`` and ``make pvt-map`` on the
+core before the lead capacitors C3 and C4 (commits 5de7ad1 and
+1bff867). Neither has run on the core with them, so their figures are
+of that earlier network, and signoff/pending lists the runs
+(crossings_lead). Section 7 holds the phase-swept overshoot on the
+core with the lead capacitors.
+
 1. Crossings
 ------------
 
@@ -84,8 +91,8 @@ on three cores, beside other jobs, in 2476 s of wall time. The hold
 bench starts twice, from OUT and CMC at 0 V and from both clamped at the
 supply until the ramp ends. The step bench places each of its eight
 edges at its own eighth of the dither period, four phases a direction,
-and the overshoot peaks within a few tens of nanoseconds of one phase,
-which those four miss (section 7). Every hold, step, thd,
+and on that core the overshoot peaked within a few tens of nanoseconds
+of one phase, which those four missed (doc/failures.rst, item 26). Every hold, step, thd,
 sum, cmx and out run completed. The det run failed at ff_1p32V_70C_wcs,
 where the upward fine sweep of chain P left its grid three times
 (signoff/pending, pvt_map_det), so that crossing has no det figures.
@@ -99,9 +106,9 @@ each direction of the step bench. Power is recorded, because the power
 row binds at the typical corner alone, and peak_shares is the project's
 row of the thd bench. Every row of the specification is met at every
 crossing at those four phases a direction. At the worst phase of the
-dither the overshoot row fails at ff_1p32V_0C and at three crossings
-that this run does not hold, tt_1p32V_0C, ss_1p32V_0C and ss_1p32V_70C
-(section 7).
+dither the overshoot row failed on that core at ff_1p32V_0C and at
+three crossings that this run does not hold, tt_1p32V_0C, ss_1p32V_0C
+and ss_1p32V_70C (doc/failures.rst, item 26).
 
 .. list-table::
    :header-rows: 1
@@ -200,12 +207,12 @@ bound at ss or ff is judged at those crossings only.
 5. Misses
 ---------
 
-The overshoot row fails at the worst phase of the dither at
-tt_1p32V_0C, ss_1p32V_0C, ss_1p32V_70C and ff_1p32V_0C (section 7).
-Every other row of the specification is met at every crossing. The project's peak_shares
-row and the sizing budgets below are missed, and signoff/pending lists
-them with the overshoot (kombuf_step_phase:spec:overshoot_phase,
-kombuf:spec:peak_shares, budget_crossings, budget_band, budget_tdec,
+On that core the overshoot row failed at the worst phase of the
+dither at tt_1p32V_0C, ss_1p32V_0C, ss_1p32V_70C and ff_1p32V_0C
+(doc/failures.rst, item 26), and every other row of the specification
+was met at every crossing. The project's peak_shares row and the
+sizing budgets below were missed, and signoff/pending lists them
+(kombuf:spec:peak_shares, budget_crossings, budget_band,
 kombuf_det:spec:skew, det_dead_zone_ff, pvt_map_det).
 
 1. peak_shares is 0.78 at ss_1p08V_70C and 0.80 at ss_1p08V_0C_bcs
@@ -223,7 +230,9 @@ kombuf_det:spec:skew, det_dead_zone_ff, pvt_map_det).
    ff_1p32V_70C_wcs against 20 %, with the pull held under the push at
    ss (doc/failures.rst, item 13).
 5. t_dec reaches 841 ns at ss_1p08V_70C and 671 ns at ss_1p08V_0C_bcs
-   against 650 ns, as at the locked slow corner (budget_tdec).
+   against 650 ns, as it then did at the locked slow corner (the
+   budget is met with the lead capacitors, doc/design_review.rst,
+   section 4).
 6. The skew of DPB against DN is 5.05 to 7.24 ns at four crossings
    against 5 ns, as at the locked corners (kombuf_det:spec:skew).
 7. Band A is 0.77 to 1.29 times 2*a*S*t_dec against twice. The ripple
@@ -552,7 +561,7 @@ The table below gives the worst overshoot of each direction over the dither
 phase, with the phase of its edge after a rise of DP in periods, beside the
 push and pull at OUT = 0.6 V from the out bench and chain N's t_dec from the
 det bench at the ramp a*S that SN sees while OUT slews (a = R1/(R1 + R3),
-0.357), from ``make step-phase`` in build/step_phase_base2 at commit da78ac9 with uncommitted changes (?? tests/test_step_phase.py) (ss_1p32V_70C, ff_1p32V_0C); ``make step-phase`` in build/step_phase_base10 at commit e4a3cdb (tt_1p08V_0C, tt_1p08V_70C, tt_1p32V_0C, tt_1p32V_70C, ff_1p08V_0C, ff_1p08V_70C, ff_1p32V_70C); ``make step-phase`` in build/step_phase_ss at commit 3660f0f (ss_1p08V_0C, ss_1p32V_0C); ``make step-phase`` in build/step_phase_ss70 at commit 0e67f30 (ss_1p08V_70C).
+0.357), from ``make step-phase`` in build/step_phase_final at commit 449c918 with uncommitted changes (M README.md; M doc/failures.rst; M doc/hold_tt.png; M doc/layout.png; M doc/layout.rst; M doc/model.rst; M doc/operation.rst; M doc/thd_tt.png) (ss_1p32V_0C, ss_1p32V_70C, ff_1p32V_0C).
 
 .. list-table::
    :header-rows: 1
@@ -567,151 +576,55 @@ det bench at the ramp a*S that SN sees while OUT slews (a = R1/(R1 + R3),
      - S*t_dec up, down, mV
      - Runs
      - Row
-   * - tt_1p08V_0C
-     - 10.96 (0.281)
-     - 11.13 (0.784)
-     - 1.400
-     - 0.819
-     - 0.838
-     - 678, 657
-     - 11.1, 11.0
-     - 153
-     - met
-   * - tt_1p08V_70C
-     - 7.74 (0.307)
-     - 6.70 (0.717)
-     - 1.309
-     - 0.688
-     - 0.630
-     - 605, 572
-     - 8.3, 7.2
-     - 146
-     - met
-   * - tt_1p32V_0C
-     - 18.42 (0.079)
-     - 14.87 (0.685)
-     - 1.189
-     - 1.426
-     - 1.133
-     - 632, 624
-     - 18.0, 14.1
-     - 137
-     - missed
-   * - tt_1p32V_70C
-     - 13.43 (0.186)
-     - 7.87 (0.730)
-     - 1.109
-     - 1.188
-     - 0.835
-     - 558, 543
-     - 13.3, 9.1
-     - 130
-     - met
-   * - ss_1p08V_0C
-     - 12.69 (0.383)
-     - 11.82 (0.825)
-     - 1.823
-     - 0.719
-     - 0.708
-     - 843, 824
-     - 12.1, 11.7
-     - 186
-     - met
-   * - ss_1p08V_70C
-     - 9.22 (0.377)
-     - 7.21 (0.712)
-     - 1.712
-     - 0.602
-     - 0.542
-     - 757, 735
-     - 9.1, 8.0
-     - 178
-     - met
    * - ss_1p32V_0C
-     - 20.34 (0.143)
-     - 16.52 (0.751)
-     - 1.508
+     - 3.88 (0.810)
+     - 4.64 (0.335)
+     - 2.041
      - 1.304
      - 1.012
-     - 776, 777
-     - 20.2, 15.7
-     - 162
-     - missed
+     - 89, 95
+     - 2.3, 1.9
+     - 205
+     - met
    * - ss_1p32V_70C
-     - 15.66 (0.256)
-     - 10.61 (0.786)
-     - 1.424
+     - 2.99 (0.736)
+     - 4.40 (0.142)
+     - 1.933
      - 1.076
      - 0.752
-     - 695, 686
-     - 14.9, 10.3
-     - 155
-     - missed
-   * - ff_1p08V_0C
-     - 7.97 (0.210)
-     - 9.25 (0.726)
-     - 1.040
-     - 0.919
-     - 0.967
-     - 512, 496
-     - 9.4, 9.6
-     - 124
-     - met
-   * - ff_1p08V_70C
-     - 6.26 (0.285)
-     - 5.53 (0.778)
-     - 0.944
-     - 0.774
-     - 0.718
-     - 446, 418
-     - 6.9, 6.0
-     - 116
+     - 110, 109
+     - 2.4, 1.6
+     - 196
      - met
    * - ff_1p32V_0C
-     - 15.43 (0.411)
-     - 12.24 (0.718)
-     - 0.895
+     - 5.21 (0.788)
+     - 5.61 (0.132)
+     - 1.145
      - 1.543
      - 1.245
-     - 482, 470
-     - 14.9, 11.7
-     - 113
-     - missed
-   * - ff_1p32V_70C
-     - 10.31 (0.082)
-     - 7.44 (0.943)
-     - 0.806
-     - 1.297
-     - 0.913
-     - 417, 395
-     - 10.8, 7.2
-     - 106
+     - 147, 138
+     - 4.6, 3.4
+     - 133
      - met
 
 .. step phase end
 
-The four runs took 3595, 8747, 2450 and 2125 s of wall time and 138,
-471, 207 and 76 CPU-minutes, user and system, on the 8-core machine,
-beside other jobs.
+The run took 4819 s of wall time and 312 CPU-minutes, user and system,
+on the 8-core machine, which the clean-clone CI run of the same commit
+(42 minutes) and other runs shared at a higher priority; the
+uncommitted changes it names are documents only. It was started at the four
+crossings that missed the row on the network before the lead
+capacitors. tt_1p32V_0C was stopped after 45 falling coarse edges, at
+3.41 mV at most, so that the other three could finish, and the other
+eight crossings have not run on the core with the lead capacitors
+(signoff/pending, overshoot_phase_crossings).
 
-The runs came from three revisions of the bench, which differ only in
-when the first edge comes and where the level is taken. At commits
-da78ac9 and e4a3cdb the reference run lasted 12 us, its two spans 4 us,
-the first edge came at 12 us at every corner and the level was taken
-over 15 to 25 us. Those runs stopped with an error at ss_1p08V_0C,
-ss_1p08V_70C and ss_1p32V_0C, where three dither periods of 1.5 to
-1.8 us did not fit in 4 us. Commit 3660f0f added the longer reference
-run and the later first edge, and at ss_1p08V_70C its check refused
-the level over 15 to 25 us, 0.181 mV from that over 100 to 110 us, so
-commit 0e67f30 took the level over 20 to 30 us. Every figure in the
-table passed its bench's own checks.
-
-The row is missed at tt_1p32V_0C, ss_1p32V_0C, ss_1p32V_70C and
-ff_1p32V_0C, every crossing at 1.32 V but two hot ones, on rising steps
-and at ss_1p32V_0C on falling steps as well. The worst overshoot of
-each direction is 0.85 to 1.05 times S*t_dec at every crossing, with S
-from the push or pull at OUT = 0.6 V and t_dec at the ramp a*S, and
-1.00 to 1.05 times at the four that miss. The overshoot there is the
-push still on after chain N decides, at the phase where nothing else
-ends it (doc/failures.rst, item 26), and
-signoff/pending lists the row (kombuf_step_phase:spec:overshoot_phase).
+The row is met at the three crossings run, by 9.4 mV at ff_1p32V_0C,
+the closest. On the network before the lead capacitors the same bench
+read 20.34 and 16.52 mV at ss_1p32V_0C, 15.66 and 10.61 mV at
+ss_1p32V_70C and 15.43 and 12.24 mV at ff_1p32V_0C, 1.00 to 1.05 times
+S*t_dec at the ramp a*S, where t_dec held the summing node's lag (make
+step-phase on commits da78ac9 and 3660f0f; doc/failures.rst, item 26).
+With the lag cancelled, t_dec at a*S is 89 to 147 ns, and the worst
+overshoot is 1.1 to 2.8 times S*t_dec, so S*t_dec no longer bounds it;
+the rest was not split by mechanism here.

@@ -301,7 +301,8 @@ the dither phases that the edges meet, so it stays listed in
 signoff/pending (budget_overshoot_sides). The stronger pull of 0.15/10 um
 gave 13.2 mV falling at ss on the former bench, and a weaker push
 returns THD at ff_1p08V_70C toward 1 %. The lever
-beyond the output stage is t_dec (budget_tdec).
+beyond the output stage is t_dec, which the lead capacitors of item 26
+shortened.
 
 14. Benches whose figures could not fail
 ----------------------------------------
@@ -768,15 +769,20 @@ node's own load (474 ns over R1 || R3 at tt), makes the divider flat,
 so SN follows OUT's ramp without the node's lag and chain N decides
 about as OUT reaches its level. The push, the pull, the arms and the
 detector are unchanged; the capacitors' bottom plates are the summing
-nodes (item 27), and their tracks are balanced for the skew (item 28). A first cut with ideal capacitors on a copy of the
+nodes (item 27), and their tracks are balanced for the skew (item 28).
+A first cut with ideal capacitors on a copy of the
 extracted core of commit 13f7abe at ss_1p32V_0C read 3.97 mV rising and
 6.07 mV falling with 150 fF on the FB side alone, but it moved the
 follower's mean by +1.0 mV and raised the ripple on OUT from 0.47 to
 1.22 mV pp; with 150 and 200 fF on both sides the mean moved by
 0.03 mV and the ripple by 0.1 mV pp at most, and the sweeps, stopped
 after 16 to 20 rising and 76 to 80 falling coarse edges, read up to
-4.45 and 8.15 mV (150 fF) and 4.84 and 5.11 mV (200 fF). The drawn figures are
-in doc/crossings.rst, section 7. Through C3 and the 100 kOhm source the
+4.45 and 8.15 mV (150 fF) and 4.84 and 5.11 mV (200 fF). On the drawn
+core of commit 449c918 the sweep reads 3.88 and 4.64 mV at
+ss_1p32V_0C, 2.99 and 4.40 mV at ss_1p32V_70C and 5.21 and 5.61 mV at
+ff_1p32V_0C, rising and falling (doc/crossings.rst, section 7); the
+other crossings have not run on it (signoff/pending,
+overshoot_phase_crossings). Through C3 and the 100 kOhm source the
 dither reaches IN: 0.96 mV pp at tt against 0.22 mV pp without the
 capacitors, while OUT carries 0.26 against 0.21 mV pp (20 us at DC
 input 0.6 V on the extracted cores of commits 449c918 and 13f7abe,
