@@ -48,6 +48,18 @@ LONG_LEVEL_S = (100e-6, 110e-6)
 LEVEL_DRIFT_V = 0.1e-3
 
 
+# With the lead capacitors, whose top plates are IN and FB, ngspice can
+# stop a 10 ns run with "Timestep too small" at node IN; a 5 ns largest
+# step completed such a deck. A run that stops is run once more at
+# RERUN_TMAX_S, a marker file in its folder says so, and the bench
+# prints how many runs of each direction it ran again. A second stop
+# fails the bench.
+BENCH_TMAX_S = 10e-9
+RERUN_TMAX_S = 5e-9
+STOP_TEXT = "timestep too small"
+RERUN_MARK = "rerun.txt"
+
+
 class PhaseError(Exception):
     pass
 
@@ -56,12 +68,27 @@ class PhaseError(Exception):
 # One run
 # ---------------------------------------------------------------
 
-def run_deck(folder, header, netlist, params):
+def ngspice(folder, header, netlist, params):
+    """One ngspice run: its exit status and its log."""
     write_deck("step_phase", folder, header, netlist, params=params)
     with open(folder / "run.log", "w") as log:
         status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder,
                                 stdout=log, stderr=subprocess.STDOUT).returncode
-    text = (folder / "run.log").read_text(errors="replace")
+    return status, (folder / "run.log").read_text(errors="replace")
+
+
+def run_deck(folder, header, netlist, params):
+    status, text = ngspice(folder, header, netlist, dict(params, tmax=BENCH_TMAX_S))
+    stops = [line.strip() for line in text.splitlines() if STOP_TEXT in line.lower()]
+    if stops:
+        (folder / "run.log").rename(folder / "stopped.log")
+        (folder / RERUN_MARK).write_text(f"{stops[0]}\nrun again with a largest step of "
+                                         f"{1e9 * RERUN_TMAX_S:g} ns\n")
+        status, text = ngspice(folder, header, netlist, dict(params, tmax=RERUN_TMAX_S))
+        again = [line.strip() for line in text.splitlines() if STOP_TEXT in line.lower()]
+        if again:
+            raise PhaseError(f"{folder.name}: {again[0]}, with a largest step of "
+                             f"{1e9 * RERUN_TMAX_S:g} ns too")
     errors = [line for line in text.splitlines() if "error" in line.lower()]
     if status != 0 or errors:
         raise PhaseError(f"{folder.name}: {errors[0] if errors else f'exit status {status}'}")
@@ -228,7 +255,8 @@ def main(argv=None):
                 figures[name] = {"overshoot_mv": 1e3 * confirm["overshoot_v"],
                                  "phase": confirm["phase"], "dither_us": 1e6 * period,
                                  "step_ns": 1e9 * step, "drift_uv": 1e6 * confirm["drift_v"],
-                                 "runs": len(results)}
+                                 "runs": len(results),
+                                 "reruns": len(list(work.glob(f"{name}_*/{RERUN_MARK}")))}
         write_table(work / "step_phase.csv", rows)
     except (PhaseError, ModelError, measure.MeasureError, OSError, ValueError) as error:
         print(f"step_phase bench: {error}", file=sys.stderr)
@@ -243,6 +271,7 @@ def main(argv=None):
         print(f"step_{name}_ns = {item['step_ns']:.4g}")
         print(f"drift_{name}_uv = {item['drift_uv']:.4g}")
         print(f"runs_{name} = {item['runs']}")
+        print(f"reruns_{name} = {item['reruns']}")
     return 0
 
 

@@ -14,10 +14,13 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "doc"))
 sys.path.insert(0, str(ROOT / "sizing"))
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
 
 from datasheet import SheetError, commit_text, read_commit, read_log, rel  # noqa: E402
 from operation import replace_block  # noqa: E402
 from size import ARM_RATIO  # noqa: E402
+from step_phase import RERUN_MARK, RERUN_TMAX_S  # noqa: E402
 
 DOCUMENT = ROOT / "doc" / "crossings.rst"
 CONFIG = ROOT / "crossings" / "kombuf_step_phase.toml"
@@ -59,6 +62,7 @@ def corner_figures(spec, corner):
             "phase_rise": phase["phase_rise"][0], "phase_fall": phase["phase_fall"][0],
             "dither": phase["dither_rise_us"][0],
             "runs": int(phase["runs_rise"][0] + phase["runs_fall"][0]),
+            "reruns": len(list((spec / "step_phase" / corner).glob(f"*/{RERUN_MARK}"))),
             "up": up, "down": down, "t_up": t_up, "t_down": t_down,
             "st_up": 1e3 * slew_up * t_up * 1e-9, "st_down": 1e3 * slew_down * t_down * 1e-9}
 
@@ -80,6 +84,13 @@ def located(runs, corner):
 # Table
 # ---------------------------------------------------------------
 
+def runs_text(figures):
+    """The count of edge runs, with those that ngspice stopped and that ran again."""
+    if not figures["reruns"]:
+        return str(figures["runs"])
+    return f"{figures['runs']} ({figures['reruns']} again at {1e9 * RERUN_TMAX_S:g} ns)"
+
+
 def table(runs, corners):
     rows, sources = [], []
     for run in runs:
@@ -93,7 +104,7 @@ def table(runs, corners):
                      f"{figures['fall']:.2f} ({figures['phase_fall']:.3f})",
                      f"{figures['dither']:.3f}", f"{figures['up']:.3f}", f"{figures['down']:.3f}",
                      f"{figures['t_up']:.0f}, {figures['t_down']:.0f}",
-                     f"{figures['st_up']:.1f}, {figures['st_down']:.1f}", str(figures["runs"]),
+                     f"{figures['st_up']:.1f}, {figures['st_down']:.1f}", runs_text(figures),
                      "met" if worst <= LIMIT_MV else "missed"])
     lines = ["The table below gives the worst overshoot of each direction over the dither",
              "phase, with the phase of its edge after a rise of DP in periods, beside the",

@@ -42,6 +42,10 @@ METAL1_WIDTH = 0.16
 METAL_WIDTH = 0.2            # Metal2 to Metal5
 VIA_SIZE = 0.19
 VIA_PAD = 0.38               # square landing, meets the least metal areas
+METAL_SPACE = 0.21           # least space, Metal2 to Metal5
+TOP_VIA_SIZE = 0.42
+TOP_VIA_PAD = 0.62           # Metal5 landing under TopVia1
+TOPMETAL1_PAD = 1.64         # least TopMetal1 width around TopVia1
 GRID = 0.005
 
 
@@ -76,9 +80,8 @@ def via(cell, x, y, bottom, top):
 
 def top_via(cell, x, y):
     """TopVia1 from Metal5 to TopMetal1, with the least TopMetal1 width around it."""
-    rect(cell, TOPVIA1, x - 0.21, y - 0.21, x + 0.21, y + 0.21)
-    rect(cell, METAL5, x - 0.31, y - 0.31, x + 0.31, y + 0.31)
-    rect(cell, TOPMETAL1, x - 0.82, y - 0.82, x + 0.82, y + 0.82)
+    for layer, side in ((TOPVIA1, TOP_VIA_SIZE), (METAL5, TOP_VIA_PAD), (TOPMETAL1, TOPMETAL1_PAD)):
+        rect(cell, layer, x - side / 2, y - side / 2, x + side / 2, y + side / 2)
 
 
 def poly_contact(cell, x, y):

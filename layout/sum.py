@@ -4,7 +4,8 @@
 
 import gdstk
 
-from draw import METAL1, METAL2, METAL4, METAL5, TOPMETAL1, Devices, pin, rect, top_via, via, wire
+from draw import (METAL1, METAL2, METAL4, METAL5, METAL_SPACE, TOP_VIA_PAD, TOPMETAL1, VIA_PAD, Devices, pin,
+                  rect, top_via, via, wire)
 
 UNIT = ("rhigh", {"w": "0.5u", "l": "61.67u", "b": "0"})
 PTAP = ("ptap1", {"w": "1u", "l": "1u"})
@@ -223,7 +224,7 @@ def lead_capacitors(cell, devices, sp_x, sn_x, middle_x):
     half, strip = TOP_WIDTH / 2, STRIP / 2
 
     # SP: up from C3's bottom plate, then along SP_TRACK
-    rect(cell, METAL5, SP_DROP_X - strip, C3_Y + LEAD_SIDE, SP_DROP_X + strip, SP_TRACK + 0.19)
+    rect(cell, METAL5, SP_DROP_X - strip, C3_Y + LEAD_SIDE, SP_DROP_X + strip, SP_TRACK + VIA_PAD / 2)
     via(cell, SP_DROP_X, SP_TRACK, 4, 5)
     wire(cell, METAL4, [(SP_START_X, SP_TRACK), (sp_x, SP_TRACK)], LINE)
     via(cell, sp_x, SP_TRACK, 2, 4)
@@ -232,10 +233,10 @@ def lead_capacitors(cell, devices, sp_x, sn_x, middle_x):
     # Metal5, then along SN_TRACK
     x = SN_DROP_X
     joint = C4_Y + LEAD_SIDE - 1.0
-    right = LEAD_X + LEAD_SIDE + plate
-    rect(cell, METAL5, right - 1.0, joint - strip, x + strip, joint + strip)
-    rect(cell, METAL5, x - strip, joint - strip, x + strip, SN_TRACK + 0.19)
-    assert x - strip - 0.21 > right
+    edge = LEAD_X + LEAD_SIDE + plate
+    rect(cell, METAL5, edge - 1.0, joint - strip, x + strip, joint + strip)
+    rect(cell, METAL5, x - strip, joint - strip, x + strip, SN_TRACK + VIA_PAD / 2)
+    assert x - strip - METAL_SPACE > edge
     via(cell, x, SN_TRACK, 4, 5)
     wire(cell, METAL4, [(x, SN_TRACK), (sn_x, SN_TRACK)], LINE)
     via(cell, sn_x, SN_TRACK, 2, 4)
@@ -255,7 +256,7 @@ def lead_capacitors(cell, devices, sp_x, sn_x, middle_x):
     via(cell, x, y, 2, 5)
     top_via(cell, x, y)
     rect(cell, TOPMETAL1, x - half, C3_Y + LEAD_SIDE - 1.0, x + half, y)
-    assert y - 0.31 - 0.21 > C3_Y + LEAD_SIDE + plate
+    assert y - TOP_VIA_PAD / 2 - METAL_SPACE > C3_Y + LEAD_SIDE + plate
 
     # FB from the gutter onto C4's top plate
     y = C4_Y + LEAD_SIDE / 2
@@ -263,4 +264,4 @@ def lead_capacitors(cell, devices, sp_x, sn_x, middle_x):
     via(cell, FB_DROP_X, y, 2, 5)
     top_via(cell, FB_DROP_X, y)
     rect(cell, TOPMETAL1, LEAD_X + LEAD_SIDE - 1.0, y - half, FB_DROP_X, y + half)
-    assert FB_DROP_X - 0.31 - 0.21 > LEAD_X + LEAD_SIDE + plate
+    assert FB_DROP_X - TOP_VIA_PAD / 2 - METAL_SPACE > LEAD_X + LEAD_SIDE + plate

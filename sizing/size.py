@@ -52,7 +52,8 @@ ARM_SCALE = {TYPICAL: 1.0, SLOW: 1.33, FAST: 0.68, FAST_LOW: 0.68, SKEW_LOW: 0.6
 # behind OUT, and after a step the push runs on until chain N decides.
 # R3*C3 = R1*C_S makes the divider flat, so SN follows OUT's ramp
 # without that lag. C_S is the lag from IN over R1 || R3: 474 ns at tt on the
-# network without the capacitors (sum bench, commit 13f7abe). Each
+# network without the capacitors (the thd bench's sum run in the clean-clone
+# CI run of commit 9bf64b2, whose design files are those of 13f7abe). Each
 # capacitor is a square cap_cmim with its top plate on IN or FB: the
 # kit's cell puts 55 mOhm in series with the top plate, and on the
 # megohm summing node that resistor stalled the det bench's DC sweeps.

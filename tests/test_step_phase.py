@@ -240,7 +240,49 @@ def test_deck_takes_each_run_parameter(tmp_path):
                params={"first": 0.65, "size": -0.1, "edge": 12.5e-6, "stop": 38e-6, "keep": 5e-6})
     lines = (tmp_path / "run.sp").read_text().splitlines()
     assert [line for line in lines if line.startswith(".param")] == [
-        ".param first = 0.65 size = -0.1 edge = 1.25e-05 stop = 3.8e-05 keep = 5e-06"]
+        ".param first = 0.65 size = -0.1 edge = 1.25e-05 stop = 3.8e-05 keep = 5e-06 tmax = 10e-9"]
+
+
+def fake_ngspice(tmp_path, monkeypatch, stops):
+    """ngspice stand-in: the first `stops` runs stop with a too small timestep."""
+    calls = []
+
+    def run(command, cwd, stdout, stderr):
+        deck = (Path(cwd) / "run.sp").read_text()
+        calls.append(next(line for line in deck.splitlines() if line.startswith(".param")))
+        if len(calls) <= stops:
+            stdout.write("doAnalyses: TRAN:  Timestep too small; time = 2.09527e-05, "
+                         "timestep = 1.25e-20: trouble with node \"in\"\n"
+                         "Error: incomplete or empty netlist\n")
+        else:
+            stdout.write("Total analysis time (seconds) = 1\n")
+
+        class Done:
+            returncode = 0
+        return Done()
+    monkeypatch.setattr(step_phase.subprocess, "run", run)
+    return calls
+
+
+def test_run_that_stops_runs_again_at_5_ns(tmp_path, monkeypatch):
+    calls = fake_ngspice(tmp_path, monkeypatch, stops=1)
+    step_phase.run_deck(tmp_path, "/h/header.spice", "/n/cells.spice", {"edge": 12.5e-6})
+    assert [call.split()[-1] for call in calls] == ["1e-08", "5e-09"]
+    assert "Timestep too small" in (tmp_path / step_phase.RERUN_MARK).read_text()
+    assert "Timestep too small" in (tmp_path / "stopped.log").read_text()
+    assert "Timestep too small" not in (tmp_path / "run.log").read_text()
+
+
+def test_run_that_completes_is_run_once(tmp_path, monkeypatch):
+    calls = fake_ngspice(tmp_path, monkeypatch, stops=0)
+    step_phase.run_deck(tmp_path, "/h/header.spice", "/n/cells.spice", {"edge": 12.5e-6})
+    assert len(calls) == 1 and not (tmp_path / step_phase.RERUN_MARK).exists()
+
+
+def test_run_that_stops_twice_fails(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, stops=2)
+    with pytest.raises(step_phase.PhaseError, match="5 ns too"):
+        step_phase.run_deck(tmp_path, "/h/header.spice", "/n/cells.spice", {"edge": 12.5e-6})
 
 
 def test_deck_refuses_an_unknown_parameter(tmp_path):
@@ -339,6 +381,16 @@ def test_table_takes_the_run_that_completed_a_corner(tmp_path):
     finished = write_run(tmp_path / "b", "5678def", ["ff_1p32V_0C"], rise=15.4)
     assert table_script.located([stopped, finished], "ff_1p32V_0C") == finished
     assert "15.40 (0.414)" in "\n".join(table_script.table([stopped, finished], ["ff_1p32V_0C"]))
+
+
+def test_table_counts_the_runs_made_again(tmp_path):
+    run = write_run(tmp_path / "a", "1234abc", ["tt_1p32V_0C"], rise=5.0)
+    for folder in ("rise_coarse_006", "rise_coarse_025"):
+        marked = run / "run" / "spec" / "step_phase" / "tt_1p32V_0C" / folder
+        marked.mkdir()
+        (marked / step_phase.RERUN_MARK).write_text("Timestep too small\n")
+    text = "\n".join(table_script.table([run], ["tt_1p32V_0C"]))
+    assert "     - 114 (2 again at 5 ns)" in text
 
 
 def test_table_refuses_a_missing_figure(tmp_path):
