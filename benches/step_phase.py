@@ -48,14 +48,17 @@ LONG_LEVEL_S = (100e-6, 110e-6)
 LEVEL_DRIFT_V = 0.1e-3
 
 
-# With the lead capacitors, whose top plates are IN and FB, ngspice can
-# stop a 10 ns run with "Timestep too small" at node IN; a 5 ns largest
-# step completed such a deck. A run that stops is run once more at
-# RERUN_TMAX_S, a marker file in its folder says so, and the bench
-# prints how many runs of each direction it ran again. A second stop
-# fails the bench.
-BENCH_TMAX_S = 10e-9
-RERUN_TMAX_S = 5e-9
+# With the lead capacitors, whose top plates are IN and FB, ngspice
+# can stop a run with "Timestep too small" at node IN some
+# microseconds after the edge. A run with a shorter largest step
+# integrates the dither before the edge apart from the others and
+# meets another phase, so an edge that stops is run once more NUDGE_S
+# later, with the same step: the dither before it is that of its
+# neighbours, and its phase moves by 1 ns, under half the fine step. A
+# marker file in its folder says so, and the bench prints how many
+# edges of each direction moved. A second stop, or a stop of the
+# reference run, fails the bench.
+NUDGE_S = 1e-9
 STOP_TEXT = "timestep too small"
 RERUN_MARK = "rerun.txt"
 
@@ -64,41 +67,44 @@ class PhaseError(Exception):
     pass
 
 
+class StopError(Exception):
+    pass
+
+
 # ---------------------------------------------------------------
 # One run
 # ---------------------------------------------------------------
 
-def ngspice(folder, header, netlist, params):
-    """One ngspice run: its exit status and its log."""
+def run_deck(folder, header, netlist, params):
     write_deck("step_phase", folder, header, netlist, params=params)
     with open(folder / "run.log", "w") as log:
         status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder,
                                 stdout=log, stderr=subprocess.STDOUT).returncode
-    return status, (folder / "run.log").read_text(errors="replace")
-
-
-def run_deck(folder, header, netlist, params):
-    status, text = ngspice(folder, header, netlist, dict(params, tmax=BENCH_TMAX_S))
+    text = (folder / "run.log").read_text(errors="replace")
     stops = [line.strip() for line in text.splitlines() if STOP_TEXT in line.lower()]
     if stops:
-        (folder / "run.log").rename(folder / "stopped.log")
-        (folder / RERUN_MARK).write_text(f"{stops[0]}\nrun again with a largest step of "
-                                         f"{1e9 * RERUN_TMAX_S:g} ns\n")
-        status, text = ngspice(folder, header, netlist, dict(params, tmax=RERUN_TMAX_S))
-        again = [line.strip() for line in text.splitlines() if STOP_TEXT in line.lower()]
-        if again:
-            raise PhaseError(f"{folder.name}: {again[0]}, with a largest step of "
-                             f"{1e9 * RERUN_TMAX_S:g} ns too")
+        raise StopError(stops[0])
     errors = [line for line in text.splitlines() if "error" in line.lower()]
     if status != 0 or errors:
         raise PhaseError(f"{folder.name}: {errors[0] if errors else f'exit status {status}'}")
 
 
 def run_edge(folder, header, netlist, first, size, edge, level, span=PHASE_SPAN_S):
-    """Overshoot, level and dither phase of one edge at time edge."""
-    params = {"first": first, "size": size, "edge": edge, "stop": edge + level[1] + 0.5e-6,
-              "keep": edge - span - 1e-6}
-    run_deck(folder, header, netlist, params)
+    """Overshoot, level and dither phase of one edge at time edge, or NUDGE_S later."""
+    def params(at):
+        return {"first": first, "size": size, "edge": at, "stop": at + level[1] + 0.5e-6,
+                "keep": at - span - 1e-6}
+    try:
+        run_deck(folder, header, netlist, params(edge))
+    except StopError as stop:
+        (folder / "run.log").rename(folder / "stopped.log")
+        (folder / RERUN_MARK).write_text(f"{stop}\nedge at {1e6 * edge:.9g} us, run again "
+                                         f"{1e9 * NUDGE_S:g} ns later\n")
+        try:
+            run_deck(folder, header, netlist, params(edge + NUDGE_S))
+        except StopError as again:
+            raise PhaseError(f"{folder.name}: {again}, with the edge {1e9 * NUDGE_S:g} ns "
+                             "later too") from None
     return measure_edge(measure.read_wrdata(folder / "step.txt"), size, level, span)
 
 
@@ -154,7 +160,10 @@ def mean_period(rises, start, stop):
 def reference_period(folder, header, netlist, first):
     """Dither period, first edge and phase span, from a run with no edge."""
     params = {"first": first, "size": 0, "edge": 2 * REFERENCE_S, "stop": REFERENCE_S, "keep": 0}
-    run_deck(folder, header, netlist, params)
+    try:
+        run_deck(folder, header, netlist, params)
+    except StopError as stop:
+        raise PhaseError(f"{folder.name}: {stop}") from None
     data = measure.read_wrdata(folder / "step.txt")
     time = data["time"]
     dp = measure.column(data, "v(xdut.DP)")
@@ -258,7 +267,7 @@ def main(argv=None):
                                  "runs": len(results),
                                  "reruns": len(list(work.glob(f"{name}_*/{RERUN_MARK}")))}
         write_table(work / "step_phase.csv", rows)
-    except (PhaseError, ModelError, measure.MeasureError, OSError, ValueError) as error:
+    except (PhaseError, StopError, ModelError, measure.MeasureError, OSError, ValueError) as error:
         print(f"step_phase bench: {error}", file=sys.stderr)
         return 1
 

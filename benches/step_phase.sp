@@ -10,9 +10,8 @@ kombuf step_phase: one 100 mV step about 0.6 V from the operating point
 * The run starts at the operating point with the source at its first
 * level, and the dither it starts from is the same in every run, so
 * the edge time alone sets the phase that the edge meets. The bench
-* writes edge, size, stop and keep for each run, and tmax, the largest
-* step, where it runs an edge again after ngspice stopped.
-.param first = 0.55 size = 0.1 edge = 30e-6 stop = 70e-6 keep = 20e-6 tmax = 10e-9
+* writes edge, size, stop and keep for each run.
+.param first = 0.55 size = 0.1 edge = 30e-6 stop = 70e-6 keep = 20e-6
 
 vdd   vdd 0   {vdd}
 vsrc  src 0   pwl(0 {first} {edge} {first} {edge + 1e-6} {first + size})
@@ -21,7 +20,7 @@ xdut  in  out vdd 0 kombuf
 cload out 0   50p
 
 .save v(out) v(src) v(xdut.DP) v(xdut.DN)
-.tran 10n {stop} {keep} {tmax}
+.tran 10n {stop} {keep}
 
 .control
 run

@@ -20,7 +20,7 @@ sys.path.insert(0, str(ROOT / "model"))
 from datasheet import SheetError, commit_text, read_commit, read_log, rel  # noqa: E402
 from operation import replace_block  # noqa: E402
 from size import ARM_RATIO  # noqa: E402
-from step_phase import RERUN_MARK, RERUN_TMAX_S  # noqa: E402
+from step_phase import NUDGE_S, RERUN_MARK  # noqa: E402
 
 DOCUMENT = ROOT / "doc" / "crossings.rst"
 CONFIG = ROOT / "crossings" / "kombuf_step_phase.toml"
@@ -85,10 +85,10 @@ def located(runs, corner):
 # ---------------------------------------------------------------
 
 def runs_text(figures):
-    """The count of edge runs, with those that ngspice stopped and that ran again."""
+    """The count of edge runs, with those that ngspice stopped and that ran again later."""
     if not figures["reruns"]:
         return str(figures["runs"])
-    return f"{figures['runs']} ({figures['reruns']} again at {1e9 * RERUN_TMAX_S:g} ns)"
+    return f"{figures['runs']} ({figures['reruns']} edges {1e9 * NUDGE_S:g} ns later)"
 
 
 def table(runs, corners):

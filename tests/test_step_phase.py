@@ -240,10 +240,10 @@ def test_deck_takes_each_run_parameter(tmp_path):
                params={"first": 0.65, "size": -0.1, "edge": 12.5e-6, "stop": 38e-6, "keep": 5e-6})
     lines = (tmp_path / "run.sp").read_text().splitlines()
     assert [line for line in lines if line.startswith(".param")] == [
-        ".param first = 0.65 size = -0.1 edge = 1.25e-05 stop = 3.8e-05 keep = 5e-06 tmax = 10e-9"]
+        ".param first = 0.65 size = -0.1 edge = 1.25e-05 stop = 3.8e-05 keep = 5e-06"]
 
 
-def fake_ngspice(tmp_path, monkeypatch, stops):
+def fake_ngspice(monkeypatch, stops):
     """ngspice stand-in: the first `stops` runs stop with a too small timestep."""
     calls = []
 
@@ -261,28 +261,43 @@ def fake_ngspice(tmp_path, monkeypatch, stops):
             returncode = 0
         return Done()
     monkeypatch.setattr(step_phase.subprocess, "run", run)
+    monkeypatch.setattr(step_phase.measure, "read_wrdata", lambda path: {})
+    monkeypatch.setattr(step_phase, "measure_edge", lambda *args: {"overshoot_v": 1e-3})
     return calls
 
 
-def test_run_that_stops_runs_again_at_5_ns(tmp_path, monkeypatch):
-    calls = fake_ngspice(tmp_path, monkeypatch, stops=1)
-    step_phase.run_deck(tmp_path, "/h/header.spice", "/n/cells.spice", {"edge": 12.5e-6})
-    assert [call.split()[-1] for call in calls] == ["1e-08", "5e-09"]
+def edges_run(calls):
+    return [float(call.split("edge = ")[1].split()[0]) for call in calls]
+
+
+def test_edge_that_stops_runs_again_1_ns_later(tmp_path, monkeypatch):
+    calls = fake_ngspice(monkeypatch, stops=1)
+    step_phase.run_edge(tmp_path, "/h/header.spice", "/n/cells.spice", 0.55, 0.1, 15.1e-6,
+                        step_phase.SHORT_LEVEL_S)
+    assert edges_run(calls) == pytest.approx([15.1e-6, 15.101e-6], abs=1e-15)
     assert "Timestep too small" in (tmp_path / step_phase.RERUN_MARK).read_text()
     assert "Timestep too small" in (tmp_path / "stopped.log").read_text()
     assert "Timestep too small" not in (tmp_path / "run.log").read_text()
 
 
-def test_run_that_completes_is_run_once(tmp_path, monkeypatch):
-    calls = fake_ngspice(tmp_path, monkeypatch, stops=0)
-    step_phase.run_deck(tmp_path, "/h/header.spice", "/n/cells.spice", {"edge": 12.5e-6})
+def test_edge_that_completes_is_run_once(tmp_path, monkeypatch):
+    calls = fake_ngspice(monkeypatch, stops=0)
+    step_phase.run_edge(tmp_path, "/h/header.spice", "/n/cells.spice", 0.55, 0.1, 15.1e-6,
+                        step_phase.SHORT_LEVEL_S)
     assert len(calls) == 1 and not (tmp_path / step_phase.RERUN_MARK).exists()
 
 
-def test_run_that_stops_twice_fails(tmp_path, monkeypatch):
-    fake_ngspice(tmp_path, monkeypatch, stops=2)
-    with pytest.raises(step_phase.PhaseError, match="5 ns too"):
-        step_phase.run_deck(tmp_path, "/h/header.spice", "/n/cells.spice", {"edge": 12.5e-6})
+def test_edge_that_stops_twice_fails(tmp_path, monkeypatch):
+    fake_ngspice(monkeypatch, stops=2)
+    with pytest.raises(step_phase.PhaseError, match="1 ns later too"):
+        step_phase.run_edge(tmp_path, "/h/header.spice", "/n/cells.spice", 0.55, 0.1, 15.1e-6,
+                            step_phase.SHORT_LEVEL_S)
+
+
+def test_reference_run_that_stops_fails(tmp_path, monkeypatch):
+    fake_ngspice(monkeypatch, stops=1)
+    with pytest.raises(step_phase.PhaseError, match="Timestep too small"):
+        step_phase.reference_period(tmp_path, "/h/header.spice", "/n/cells.spice", 0.55)
 
 
 def test_deck_refuses_an_unknown_parameter(tmp_path):
@@ -390,7 +405,7 @@ def test_table_counts_the_runs_made_again(tmp_path):
         marked.mkdir()
         (marked / step_phase.RERUN_MARK).write_text("Timestep too small\n")
     text = "\n".join(table_script.table([run], ["tt_1p32V_0C"]))
-    assert "     - 114 (2 again at 5 ns)" in text
+    assert "     - 114 (2 edges 1 ns later)" in text
 
 
 def test_table_refuses_a_missing_figure(tmp_path):
