@@ -547,7 +547,9 @@ side of the largest figure. The overshoot is the peak of OUT beyond its
 mean over 20 to 30 us after the edge. The worst edge of each direction
 runs again to 110 us, and its level over 100 to 110 us must lie within
 0.1 mV of that over 20 to 30 us. The figure of that long run is the
-one printed.
+one printed. An edge whose run ngspice stops with "Timestep too small"
+runs once more 1 ns later with the same step, and the table gives how
+many edges moved so (doc/failures.rst, item 29).
 
 ``make step-phase`` runs the bench, with the out and det block benches,
 at the twelve crossings of 1.08 or 1.32 V and 0 or 70 C with tt, ss and
@@ -561,7 +563,7 @@ The table below gives the worst overshoot of each direction over the dither
 phase, with the phase of its edge after a rise of DP in periods, beside the
 push and pull at OUT = 0.6 V from the out bench and chain N's t_dec from the
 det bench at the ramp a*S that SN sees while OUT slews (a = R1/(R1 + R3),
-0.357), from ``make step-phase`` in build/step_phase_final at commit 449c918 with uncommitted changes (M README.md; M doc/failures.rst; M doc/hold_tt.png; M doc/layout.png; M doc/layout.rst; M doc/model.rst; M doc/operation.rst; M doc/thd_tt.png) (ss_1p32V_0C, ss_1p32V_70C, ff_1p32V_0C).
+0.357), from ``make step-phase`` in build/step_phase_nine at commit e18c5f3 (tt_1p08V_0C, tt_1p08V_70C, tt_1p32V_70C, ss_1p08V_0C, ss_1p08V_70C, ff_1p08V_0C, ff_1p08V_70C, ff_1p32V_70C); ``make step-phase`` in build/step_phase_two at commit 93af42e (ss_1p32V_0C, ff_1p32V_0C); ``make step-phase`` in build/step_phase_ss70 at commit 93af42e (ss_1p32V_70C); ``make step-phase`` in build/step_phase_tt at commit 21d75fc with uncommitted changes (M doc/failures.rst) (tt_1p32V_0C).
 
 .. list-table::
    :header-rows: 1
@@ -576,6 +578,66 @@ det bench at the ramp a*S that SN sees while OUT slews (a = R1/(R1 + R3),
      - S*t_dec up, down, mV
      - Runs
      - Row
+   * - tt_1p08V_0C
+     - 5.44 (0.752)
+     - 3.30 (0.273)
+     - 1.866
+     - 0.819
+     - 0.838
+     - 178, 162
+     - 2.9, 2.7
+     - 190
+     - met
+   * - tt_1p08V_70C
+     - 4.35 (0.481)
+     - 2.45 (0.178)
+     - 1.745
+     - 0.688
+     - 0.630
+     - 181, 155
+     - 2.5, 2.0
+     - 180
+     - met
+   * - tt_1p32V_0C
+     - 4.83 (0.772)
+     - 5.38 (0.331)
+     - 1.565
+     - 1.426
+     - 1.133
+     - 133, 129
+     - 3.8, 2.9
+     - 167 (2 edges 1 ns later)
+     - met
+   * - tt_1p32V_70C
+     - 3.46 (0.686)
+     - 4.64 (0.180)
+     - 1.466
+     - 1.188
+     - 0.835
+     - 135, 126
+     - 3.2, 2.1
+     - 159
+     - met
+   * - ss_1p08V_0C
+     - 5.05 (0.450)
+     - 2.88 (0.304)
+     - 2.502
+     - 0.719
+     - 0.708
+     - 153, 143
+     - 2.2, 2.0
+     - 241
+     - met
+   * - ss_1p08V_70C
+     - 4.57 (0.032)
+     - 2.34 (0.072)
+     - 2.344
+     - 0.602
+     - 0.542
+     - 172, 159
+     - 2.1, 1.7
+     - 228
+     - met
    * - ss_1p32V_0C
      - 3.88 (0.810)
      - 4.64 (0.335)
@@ -596,6 +658,26 @@ det bench at the ramp a*S that SN sees while OUT slews (a = R1/(R1 + R3),
      - 2.4, 1.6
      - 196
      - met
+   * - ff_1p08V_0C
+     - 2.93 (0.387)
+     - 3.49 (0.237)
+     - 1.344
+     - 0.919
+     - 0.967
+     - 178, 164
+     - 3.3, 3.2
+     - 148
+     - met
+   * - ff_1p08V_70C
+     - 4.34 (0.479)
+     - 2.24 (0.285)
+     - 1.222
+     - 0.774
+     - 0.718
+     - 163, 138
+     - 2.5, 2.0
+     - 138
+     - met
    * - ff_1p32V_0C
      - 5.21 (0.788)
      - 5.61 (0.132)
@@ -606,25 +688,40 @@ det bench at the ramp a*S that SN sees while OUT slews (a = R1/(R1 + R3),
      - 4.6, 3.4
      - 133
      - met
+   * - ff_1p32V_70C
+     - 3.34 (0.752)
+     - 4.37 (0.977)
+     - 1.034
+     - 1.297
+     - 0.913
+     - 134, 115
+     - 3.5, 2.1
+     - 124
+     - met
 
 .. step phase end
 
-The run took 4819 s of wall time and 312 CPU-minutes, user and system,
-on the 8-core machine, which the clean-clone CI run of the same commit
-(42 minutes) and other runs shared at a higher priority; the
-uncommitted changes it names are documents only. It was started at the four
-crossings that missed the row on the network before the lead
-capacitors. tt_1p32V_0C was stopped after 45 falling coarse edges, at
-3.41 mV at most, so that the other three could finish, and the other
-eight crossings have not run on the core with the lead capacitors
-(signoff/pending, overshoot_phase_crossings).
+The runs shared the 8-core machine with other runs. build/step_phase_nine
+took 3434 s of wall time and 372 CPU-minutes, user and system, for its
+eight crossings; build/step_phase_two took 1608 s and 95 CPU-minutes,
+build/step_phase_ss70 1582 s and 50 CPU-minutes, and build/step_phase_tt
+1330 s and 57 CPU-minutes. The three commits have the same netlists and
+extraction; 93af42e and 21d75fc change only what the bench does with a
+run that ngspice stops, none of the 93af42e runs named here stopped,
+and the change that 21d75fc names is a document. In
+build/step_phase_nine two rising edges at tt_1p32V_0C stopped with
+"Timestep too small" at IN and the bench failed the corner there
+(doc/failures.rst, item 29); in build/step_phase_tt they ran 1 ns
+later and landed at the phases that their neighbours leave.
 
-The row is met at the three crossings run, by 9.4 mV at ff_1p32V_0C,
-the closest. On the network before the lead capacitors the same bench
-read 20.34 and 16.52 mV at ss_1p32V_0C, 15.66 and 10.61 mV at
-ss_1p32V_70C and 15.43 and 12.24 mV at ff_1p32V_0C, 1.00 to 1.05 times
-S*t_dec at the ramp a*S, where t_dec held the summing node's lag (make
-step-phase on commits da78ac9 and 3660f0f; doc/failures.rst, item 26).
-With the lag cancelled, t_dec at a*S is 89 to 147 ns, and the worst
-overshoot is 1.1 to 2.8 times S*t_dec, so S*t_dec no longer bounds it;
-the rest was not split by mechanism here.
+The row is met at all twelve crossings, by 9.39 mV at ff_1p32V_0C on
+falling steps, the closest; ss_1p32V_0C, ss_1p32V_70C and ff_1p32V_0C
+read the same to 0.01 mV as in the run of commit 449c918. On the
+network before the lead capacitors the same bench read 20.34 and
+16.52 mV at ss_1p32V_0C, 15.66 and 10.61 mV at ss_1p32V_70C and 15.43
+and 12.24 mV at ff_1p32V_0C, 1.00 to 1.05 times S*t_dec at the ramp
+a*S, where t_dec held the summing node's lag (make step-phase on
+commits da78ac9 and 3660f0f; doc/failures.rst, item 26). With the lag
+cancelled, t_dec at a*S is 89 to 181 ns over the twelve crossings, and
+the worst overshoot is 0.90 to 2.68 times S*t_dec, so S*t_dec no longer
+bounds it; the rest was not split by mechanism here.

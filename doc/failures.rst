@@ -770,23 +770,22 @@ so SN follows OUT's ramp without the node's lag and chain N decides
 about as OUT reaches its level. The push, the pull, the arms and the
 detector are unchanged; the capacitors' bottom plates are the summing
 nodes (item 27), and their tracks are balanced for the skew (item 28).
-A first cut with ideal capacitors on a copy of the
-extracted core of commit 13f7abe at ss_1p32V_0C read 3.97 mV rising and
-6.07 mV falling with 150 fF on the FB side alone, but it moved the
-follower's mean by +1.0 mV and raised the ripple on OUT from 0.47 to
-1.22 mV pp; with 150 and 200 fF on both sides the mean moved by
-0.03 mV and the ripple by 0.1 mV pp at most, and the sweeps, stopped
-after 16 to 20 rising and 76 to 80 falling coarse edges, read up to
-4.45 and 8.15 mV (150 fF) and 4.84 and 5.11 mV (200 fF). On the drawn
-core of commit 449c918 the sweep reads 3.88 and 4.64 mV at
-ss_1p32V_0C, 2.99 and 4.40 mV at ss_1p32V_70C and 5.21 and 5.61 mV at
-ff_1p32V_0C, rising and falling (doc/crossings.rst, section 7); the
-other crossings have not run on it (signoff/pending,
-overshoot_phase_crossings). Through C3 and the 100 kOhm source the
-dither reaches IN: 0.96 mV pp at tt against 0.22 mV pp without the
-capacitors, while OUT carries 0.26 against 0.21 mV pp (20 us at DC
-input 0.6 V on the extracted cores of commits 449c918 and 13f7abe,
-ngspice outside CI).
+A first cut with ideal capacitors on a copy of the extracted core of
+commit 13f7abe at ss_1p32V_0C read 3.97 mV rising and 6.07 mV falling
+with 150 fF on the FB side alone, but it moved the follower's mean by
++1.0 mV and raised the ripple on OUT from 0.47 to 1.22 mV pp; with 150
+and 200 fF on both sides the mean moved by 0.03 mV and the ripple by
+0.1 mV pp at most, and the sweeps, stopped after 16 to 20 rising and 76
+to 80 falling coarse edges, read up to 4.45 and 8.15 mV (150 fF) and
+4.84 and 5.11 mV (200 fF). On the drawn core the sweep reads 3.88 and
+4.64 mV at ss_1p32V_0C, 2.99 and 4.40 mV at ss_1p32V_70C, 5.21 and
+5.61 mV at ff_1p32V_0C and 4.83 and 5.38 mV at tt_1p32V_0C, rising and
+falling, and 5.61 mV at worst over the twelve crossings (make
+step-phase on commits e18c5f3, 93af42e and 21d75fc, doc/crossings.rst,
+section 7). Through C3 and the 100 kOhm source the dither reaches IN:
+0.96 mV pp at tt against 0.22 mV pp without the capacitors, while OUT
+carries 0.26 against 0.21 mV pp (20 us at DC input 0.6 V on the
+extracted cores of commits 449c918 and 13f7abe, ngspice outside CI).
 
 
 27. Series resistor of the lead capacitors on the summing nodes
@@ -831,3 +830,39 @@ track reaches 11 um past its drop, so that SP carries 1.5 fF more than
 SN in the cell (commit 449c918). The skew reads 6.23 ns at ss,
 4.25 ns at tt, 4.40 ns at ff_1p32V_70C, 4.36 ns at ff_1p08V_70C and
 5.33 ns at fs_1p08V_70C (``signoff run signoff/kombuf_det.toml``).
+
+
+29. Simulator stop at IN with the benches' 10 ns step
+-----------------------------------------------------
+
+Seen: in ``make step-phase`` on commit e18c5f3, two of the 64 rising
+coarse edges at tt_1p32V_0C (rise_coarse_006 and rise_coarse_025)
+stopped with "Timestep too small; time = 2.09527e-05, timestep =
+1.25e-20: trouble with node "in"" (and at 20.4786 us), 5.9 and 4.9 us
+after the source's edge, with OUT settling and both chains low, so the
+bench failed the corner. The other 1572 runs of that make step-phase,
+at tt_1p32V_0C and eight other crossings, completed with the same 10 ns
+step.
+
+Cause: not found in full. The stop of rise_coarse_006 repeats exactly
+on a copy of its deck. The same deck completed with a 5 ns largest
+step, with method=trap, and with C3 and C4 as the kit's cmim_core
+alone, without the 55 mOhm that cap_cmim puts in series with the top
+plate, here on IN and on FB, which is OUT in the core (ngspice of
+copies on the extracted core of e18c5f3, outside CI). IN carries about
+6 fF besides that resistor, so its time constant through it is about
+0.3 fs. The stop is of the kind of item 19, which came on the network
+before the lead capacitors with a 200 ns step.
+
+Fix: the step_phase bench runs an edge that stops once more 1 ns
+later with the same 10 ns step, marks its folder with rerun.txt and
+prints the count; a second stop, or a stop of the reference run, fails
+the bench (commit 21d75fc). A first cut ran the edge again with a 5 ns
+largest step (commit 93af42e): that run integrates the dither before
+the edge apart from its neighbours, the two edges met the phases 0.344
+and 0.645 in place of about 0.451 and 0.753, and the bench failed the
+corner on a 49.7 ns gap in the rising phases. Moved 1 ns, both edges
+completed at 0.452 and 0.754, and the corner reads 4.83 mV rising
+(doc/crossings.rst, section 7). The cause in the circuit is not
+mended. The benches of CI run at 10 ns and a stop there fails the run;
+none stopped in the clean-clone CI runs of commits 449c918 and e18c5f3.

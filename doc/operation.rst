@@ -399,9 +399,9 @@ period. ``make step-phase`` moves one edge over the whole period. On
 the network before the lead capacitors its worst overshoot was 0.85 to
 1.05 times S*t_dec at the ramp a*S at the twelve crossings, and it
 missed the row at four at 1.32 V, by up to 20.34 mV at ss_1p32V_0C; on
-the core with them it reads 3.88 to 5.61 mV at ss_1p32V_0C,
-ss_1p32V_70C and ff_1p32V_0C, the three of those four that have run
-(doc/crossings.rst, section 7).
+the core with them it reads 2.24 to 5.61 mV at the twelve crossings,
+5.61 mV on falling steps at ff_1p32V_0C at worst (doc/crossings.rst,
+section 7).
 
 The dead zone is measured on fine sweeps of 100 nV, up and down,
 150 uV about the trip. At the typical corner on the extracted detector,

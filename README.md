@@ -106,10 +106,10 @@ extracted core at the five locked corners. The worst overshoot of the
 step bench is 4.50 mV at fs_1p08V_70C against 15 mV; these are the
 worst of four edges a direction, each at a fixed eighth of the dither
 period. One edge a run swept over the whole period (`make step-phase`)
-reads 3.88 to 5.61 mV at three crossings at 1.32 V, where the network
-before the lead capacitors overshot up to 20.34 mV, and has not run at
-the other nine (doc/crossings.rst, section 7; item 26; signoff/pending,
-overshoot_phase_crossings). THD has the least margin, 0.62 %
+reads 5.61 mV at worst over the twelve crossings of 1.08 or 1.32 V and
+0 or 70 C with tt, ss and ff MOS, where the network before the lead
+capacitors overshot up to 20.34 mV at 1.32 V (doc/crossings.rst,
+section 7; item 26). THD has the least margin, 0.62 %
 against 1 % at fs_1p08V_70C (38 %), and the model of the same run gives
 1.23 % at 330 mVpk there, an amplitude margin under 10 % that
 signoff/pending lists (review_thd_amplitude); model_thd reads 1.08 dB
