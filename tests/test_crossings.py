@@ -40,3 +40,20 @@ def test_crossings_simulate_the_extraction():
         cells = {cell["name"]: cell for cell in tomllib.load(handle)["cell"]}
     for name in ("kombuf", "kombuf_sum", "kombuf_det", "kombuf_cmx", "kombuf_out"):
         assert cells[name].get("layout") == f"build/gds/{name}.gds", f"{name} has no layout key"
+
+
+def benches(path):
+    with open(path, "rb") as handle:
+        return {bench["name"]: bench for bench in tomllib.load(handle).get("bench", [])}
+
+
+def test_crossing_benches_measure_as_the_locked_ones():
+    """A bench that runs the same deck as in signoff/kombuf.toml reads it the same way."""
+    locked = benches(ROOT / "signoff" / "kombuf.toml")
+    crossing = benches(ROOT / "crossings" / "kombuf_crossings.toml")
+    shared = [name for name, bench in crossing.items()
+              if "deck" in bench and locked.get(name, {}).get("deck") == bench["deck"]]
+    assert {"hold", "step"} <= set(shared)
+    for name in shared:
+        for key in ("post", "as_printed"):
+            assert crossing[name].get(key) == locked[name].get(key), f"{name}: {key} differs"
