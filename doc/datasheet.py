@@ -667,7 +667,7 @@ def plot_noise(run, budget, path):
 # ---------------------------------------------------------------
 
 def paragraph(text):
-    return textwrap.fill(" ".join(text.split()), 72) + "\n"
+    return textwrap.fill(" ".join(text.split()), 72, break_on_hyphens=False) + "\n"
 
 
 def heading(title, mark="-"):
@@ -787,15 +787,17 @@ def compose(run, staging, out):
         heading("3.1 Simulation in a system bench", "~"),
         paragraph("kombuf switches its detector chains within a few nanoseconds twice in every period of its"
                   " common-mode dither (1.0 to 2.5 us over the locked corners), however slowly its input moves,"
-                  " so a transient of kombuf must take short steps throughout. With a 200 ns print step"
-                  " ngspice stopped with \"Timestep too small\" after 89.8 us of a 100 Hz sine at"
-                  " tt_1p20V_27C. The settings in the table below completed a 300 mVpk, 100 Hz sine from a"
-                  " 100 kOhm source into 50 pF over 1 ms at each of the five locked corners on the extracted"
-                  " core (tag extracted, signoff sim of the deck of doc/failures.rst, item 19, at commit"
-                  " d5eee34). Such a run takes 3 to 6 CPU-minutes per simulated millisecond on one core."),
+                  " so a transient of kombuf must take short steps throughout. The settings in the table below"
+                  " are those of the project's benches: the hold, step and thd benches completed with them at"
+                  f" each of the five locked corners on the extracted core ({run_text}). ngspice can still stop"
+                  " a run with \"Timestep too small\" at node IN, the top plate of the lead capacitor C3: with a"
+                  " largest step of 20 ns, and in rare runs with 10 ns. Two of the 1574 runs of ``make"
+                  " step-phase`` on commit e18c5f3 stopped so, both at tt_1p32V_0C, and both completed with a"
+                  " 5 ns largest step (``make step-phase`` on commit 93af42e; doc/failures.rst, item 29). A run"
+                  " that stops there can be run again with 5 ns."),
         table(["Setting", "Value"],
               [["options", "method=gear reltol=1e-4 klu rshunt=1e12"],
-               ["largest time step", "20 ns, as the print step (.tran 20n TSTOP) or as TMAX"],
+               ["largest time step", "10 ns, as the print step (.tran 10n TSTOP) or as TMAX"],
                ["saved nets", "only those that the bench reads, because every accepted step is stored"]]),
         heading("4. Sign-off run"),
         paragraph(f"Every figure of this datasheet but the noise budget (section 6.6) comes from one run of"

@@ -287,9 +287,9 @@ netlists of commit 923bf1c.
      - A 100 Hz sine run with a 200 ns print step stops with "Timestep
        too small" at IN on the extracted core.
      - minor
-     - No option removes it; the datasheet gives the options and the
-       20 ns step with which a slow sine completed at every locked
-       corner (doc/failures.rst, item 19).
+     - No option removes it; the datasheet gives the options, the
+       10 ns largest step of the project's benches, and 5 ns for a run
+       that stops (doc/failures.rst, items 19 and 29).
      - the datasheet's section 3.1
    * - 28
      - THD at fs_1p08V_70C is 0.43 % at 300 mVpk, 1.13 % at 330 mVpk

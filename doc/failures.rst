@@ -541,9 +541,17 @@ simulated millisecond, and ``.tran 200n 300u 0 20n`` completed at
 tt_1p20V_27C. The stop is a chance event at one sweep, so a longer
 limit is not safe even where it completes: a 50 ns limit stopped at
 47.2 us at tt_1p20V_27C, while a 100 ns limit ran the 300 us there.
-The benches of this project take 10 ns steps. A bench of kombuf must
-therefore limit the step to 20 ns or less, either with the print step
-or with the fourth field of .tran.
+The benches of this project take 10 ns steps. On the core with the lead
+capacitors C3 and C4, whose top plates are IN and FB, a 20 ns largest
+step can stop ngspice with "Timestep too small" at node IN, and in rare
+runs a 10 ns step too (item 29). It is a chance event there as well:
+one 100 mV step from the operating point over 70 us with ``.tran 20n``
+completed at tt_1p20V_27C, tt_1p32V_0C, ss_1p32V_70C and ff_1p32V_0C
+(ngspice of a copy of benches/step_phase.sp on the extracted core of
+commit e18c5f3, outside CI). A bench of kombuf therefore limits the
+step to 10 ns, with the print step or with the fourth field of .tran,
+and runs a deck that stops again with 5 ns, as the datasheet's section
+3.1 gives.
 
 20. THD at fs, 1.08 V and 70 C
 ------------------------------
