@@ -791,10 +791,12 @@ def compose(run, staging, out):
                   " are those of the project's benches: the hold, step and thd benches completed with them at"
                   f" each of the five locked corners on the extracted core ({run_text}). ngspice can still stop"
                   " a run with \"Timestep too small\" at node IN, the top plate of the lead capacitor C3: with a"
-                  " largest step of 20 ns, and in rare runs with 10 ns. Two of the 1574 runs of ``make"
-                  " step-phase`` on commit e18c5f3 stopped so, both at tt_1p32V_0C, and both completed with a"
-                  " 5 ns largest step (``make step-phase`` on commit 93af42e; doc/failures.rst, item 29). A run"
-                  " that stops there can be run again with 5 ns."),
+                  " largest step of 20 ns, and with 10 ns too. On the extracted core two of the 1574 runs of"
+                  " ``make step-phase`` on commit e18c5f3 stopped so, both at tt_1p32V_0C, and both completed"
+                  " with a 5 ns largest step (``make step-phase`` on commit 93af42e). On the schematic netlists"
+                  " of spice/, where IN carries no wiring capacitance, 5 of the 15 follow, hold and thd runs of"
+                  " ``make schematic-rows`` on commit afce02c stopped so (doc/failures.rst, item 29). A run that"
+                  " stops there can be run again with 5 ns; on the schematic that was not tried."),
         table(["Setting", "Value"],
               [["options", "method=gear reltol=1e-4 klu rshunt=1e12"],
                ["largest time step", "10 ns, as the print step (.tran 10n TSTOP) or as TMAX"],
