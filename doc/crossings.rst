@@ -7,10 +7,9 @@ kombuf crossings
 
 Sections 1 to 6 record ``make crossings`` and ``make pvt-map`` on the
 core before the lead capacitors C3 and C4 (commits 5de7ad1 and
-1bff867). Neither has run on the core with them, so their figures are
-of that earlier network, and signoff/pending lists the runs
-(crossings_lead). Section 7 holds the phase-swept overshoot on the
-core with the lead capacitors.
+1bff867), so their figures are of that earlier network. Section 7
+holds the phase-swept overshoot and section 8 the crossings and the
+vertices on the core with the lead capacitors.
 
 1. Crossings
 ------------
@@ -114,15 +113,6 @@ and ss_1p32V_70C (doc/failures.rst, item 26).
    :header-rows: 1
    :widths: 30 14 9 9 9 9 9 9
 
-4. Sizing budgets
------------------
-
-The table below holds the figures of the sizing budgets on the
-extracted leaves. S is taken from I_out up at OUT = 0.6 V over 50 pF,
-t_dec from the slowest of the twelve decision times of the det bench
-(both chains, both directions, three ramps), and a is 0.357. A budget
-bound at ss or ff is judged at those crossings only.
-
    * - Figure
      - Limit
      - ss_1p08V_70C
@@ -203,6 +193,13 @@ bound at ss or ff is judged at those crossings only.
      - 7.24
      - 2.52
      - 17.4
+
+4. Sizing budgets
+-----------------
+
+This document does not hold this run's table of the sizing budgets.
+Section 5 lists the budgets that the run missed, and section 8.1 gives
+the budgets on the core with the lead capacitors.
 
 5. Misses
 ---------
@@ -346,11 +343,7 @@ in parentheses.
      - no figure
      - no figure
 
-.. figure:: pvt_map.png
-   :width: 60 %
-
-   Model THD at 300 mVpk, 1 kHz at every vertex (``make pvt-map``,
-   commit 1bff867).
+The map's picture, doc/pvt_map.png, is now that of section 8.2.
 
 Model THD is 0.625 % or less at every vertex with a figure. The highest
 figures lie at 1.08 V and 70 C with bcs passives, ss_1p08V_70C_bcs
@@ -725,3 +718,369 @@ commits da78ac9 and 3660f0f; doc/failures.rst, item 26). With the lag
 cancelled, t_dec at a*S is 89 to 181 ns over the twelve crossings, and
 the worst overshoot is 0.90 to 2.68 times S*t_dec, so S*t_dec no longer
 bounds it; the rest was not split by mechanism here.
+
+
+8. Crossings and vertices on the core with the lead capacitors
+--------------------------------------------------------------
+
+Sections 1 to 6 ran on the core before C3 and C4. This section holds
+``make crossings`` and ``make pvt-map`` on the core with them, at commit
+21d75fc (netlists and extraction those of commit e18c5f3), run outside
+CI on the 8-core machine beside other runs.
+
+8.1 Rows and budgets at the six crossings
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make crossings`` ran the benches of section 2 at the six crossings in
+5057 s of wall time. Its hold runs gave no figure, because the
+crossings configuration still read the band over 1.4 to 1.5 ms of a
+hold run that has lasted 1.0 ms since commit 68cfb18; commit 291089d
+reads it over 0.9 to 1.0 ms, as the locked hold bench does, and
+tests/test_crossings.py now holds the two alike. Its step run at
+ff_1p32V_0C reached signoff's 30-minute time-out while the machine
+carried about three times its cores in runs. The det run at
+ff_1p32V_70C_wcs failed in a DC sweep (signoff/pending, pvt_map_det),
+so its decision times and skew are not given.
+
+The hold bench then ran again at the six crossings on commit 291089d,
+and the step bench at ff_1p32V_0C, each as a run of its own beside
+other runs::
+
+   signoff sim crossings/kombuf_crossings.toml hold
+     --corner ss_1p08V_70C,ff_1p32V_0C,sf_1p20V_27C,fs_1p20V_27C,ss_1p08V_0C_bcs,ff_1p32V_70C_wcs
+     -j 2 --out build/crossings_rerun/hold
+   signoff sim crossings/kombuf_crossings.toml step --corner ff_1p32V_0C
+     -j 1 --out build/crossings_rerun/step
+
+and the table takes its hold figures and that step figure from them. The
+step run took 1158 s of wall time. The hold run took 2743 s and 42.5
+CPU-minutes, user and system.
+
+The table below gives the figures, every one on the extracted core or
+leaf. Rise and overshoot are the worst of the step bench's four edges
+a direction, t_dec the slowest of the det bench's twelve decision
+times, and I_cmx the largest of the cmx bench's six currents.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 10 10 10 10 10 10
+
+   * - Figure
+     - Limit
+     - ss_1p08V_70C
+     - ff_1p32V_0C
+     - sf_1p20V_27C
+     - fs_1p20V_27C
+     - ss_1p08V_0C_bcs
+     - ff_1p32V_70C_wcs
+   * - ripple, mV pp (hold)
+     - 10 or less
+     - 0.567
+     - 0.400
+     - 0.224
+     - 0.452
+     - 0.586
+     - 0.480
+   * - startup, mV (hold)
+     - 10 or less
+     - 0.290
+     - 0.227
+     - 0.128
+     - 0.230
+     - 0.305
+     - 0.264
+   * - supply power, uW (hold)
+     - recorded
+     - 2.62
+     - 15.83
+     - 6.35
+     - 7.03
+     - 2.45
+     - 16.75
+   * - THD at 300 mVpk, % (thd)
+     - 1 or less
+     - 0.295
+     - 0.183
+     - 0.169
+     - 0.203
+     - 0.308
+     - 0.145
+   * - peak_shares (thd)
+     - 0.7 or less
+     - 0.782
+     - 0.593
+     - 0.639
+     - 0.665
+     - 0.797
+     - 0.597
+   * - rise, worst edge, us (step)
+     - 35 or less
+     - 8.45
+     - 3.44
+     - 5.30
+     - 4.88
+     - 6.57
+     - 5.06
+   * - overshoot rising, mV (step)
+     - 15 or less
+     - 4.51
+     - 3.61
+     - 1.99
+     - 2.39
+     - 1.66
+     - 1.35
+   * - overshoot falling, mV (step)
+     - 15 or less
+     - 1.43
+     - 3.70
+     - 2.36
+     - 1.75
+     - 3.04
+     - 2.53
+   * - pull-down at CMC = 0.25 V, uA (cmx)
+     - 0.6 or more
+     - 0.553
+     - 1.096
+     - 0.796
+     - 0.864
+     - 0.760
+     - 0.792
+   * - I_cmx, largest, uA (cmx)
+     - 2 or less
+     - 0.99
+     - 2.34
+     - 1.54
+     - 1.73
+     - 1.29
+     - 1.83
+   * - push and pull at 0.6 V apart, % (out)
+     - 20 or less
+     - 10.0
+     - 19.4
+     - 23.5
+     - 4.0
+     - 1.5
+     - 29.6
+   * - t_dec, slowest, ns (det)
+     - recorded
+     - 263
+     - 202
+     - 248
+     - 225
+     - 341
+     - det run failed
+   * - skew of DPB against DN, ns (det)
+     - 5 or less
+     - 5.70
+     - 3.75
+     - 3.56
+     - 4.98
+     - 5.65
+     - det run failed
+
+Every row of the specification is met at every crossing: THD is 0.308 %
+at most (ss_1p08V_0C_bcs), the step bench's overshoot 4.51 mV at most
+(ss_1p08V_70C, rising) and the ripple 0.586 mV pp at most
+(ss_1p08V_0C_bcs). At ff_1p32V_0C the step bench's overshoot is 3.70 mV,
+where the earlier core read 13.3 mV. The project's peak_shares row is
+missed at ss_1p08V_70C (0.782) and ss_1p08V_0C_bcs (0.797) against 0.7,
+as on the earlier core (0.78 and 0.80; signoff/pending,
+kombuf:spec:peak_shares). The extractor and the output stage are
+unchanged, and their budgets read as in section 5: the pull-down at CMC
+= 0.25 V is 0.553 uA at ss_1p08V_70C against 0.6 uA, I_cmx reaches 2.34
+uA at ff_1p32V_0C against 2 uA, and push and pull at 0.6 V lie 23.5 %
+apart at sf_1p20V_27C and 29.6 % at ff_1p32V_70C_wcs against 20 %
+(signoff/pending, budget_crossings). The slowest decision time is 341
+ns, at ss_1p08V_0C_bcs, where the earlier core read 841 ns at
+ss_1p08V_70C, and the skew reads 5.70 ns at ss_1p08V_70C and 5.65 ns at
+ss_1p08V_0C_bcs against 5 ns (signoff/pending, kombuf_det:spec:skew).
+
+8.2 THD over the vertices
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make pvt-map`` mapped model THD at the 36 vertices of section 6 in 825
+s of wall time and 35.7 CPU-minutes, user and system (first step), and
+ran the thd bench at the five vertices of highest model THD and 10
+mismatch samples at the worst in 3992 s and 113.9 CPU-minutes (second
+step). The table below gives model THD in % at each vertex, with the
+peak shares in parentheses; doc/pvt_map.png shows the same map.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 19 19 19 19
+
+   * - MOS
+     - Passives
+     - 1.08 V, 0 C
+     - 1.08 V, 70 C
+     - 1.32 V, 0 C
+     - 1.32 V, 70 C
+   * - tt
+     - typ
+     - no figure
+     - 0.250 (0.82)
+     - 0.229 (0.58)
+     - 0.219 (0.61)
+   * - ss
+     - bcs
+     - 0.294 (0.79)
+     - 0.703 (0.92)
+     - 0.313 (0.59)
+     - 0.256 (0.64)
+   * - ss
+     - wcs
+     - 0.242 (0.69)
+     - 0.290 (0.78)
+     - no figure
+     - 0.252 (0.59)
+   * - ff
+     - bcs
+     - 0.167 (0.77)
+     - 0.251 (0.87)
+     - 0.200 (0.60)
+     - 0.143 (0.63)
+   * - ff
+     - wcs
+     - no figure
+     - 0.183 (0.77)
+     - no figure
+     - no figure
+   * - sf
+     - bcs
+     - 0.230 (0.75)
+     - 0.285 (0.85)
+     - 0.232 (0.59)
+     - 0.247 (0.64)
+   * - sf
+     - wcs
+     - 0.207 (0.68)
+     - 0.212 (0.74)
+     - 0.190 (0.57)
+     - 0.185 (0.59)
+   * - fs
+     - bcs
+     - 0.251 (0.82)
+     - 0.613 (0.95)
+     - 0.261 (0.60)
+     - 0.235 (0.65)
+   * - fs
+     - wcs
+     - no figure
+     - 0.244 (0.80)
+     - no figure
+     - no figure
+
+.. figure:: pvt_map.png
+   :width: 60 %
+
+   Model THD at 300 mVpk, 1 kHz at every vertex (``make pvt-map``,
+   commit 21d75fc).
+
+Model THD is 0.703 % or less at every vertex with a figure, highest at
+ss_1p08V_70C_bcs (0.703 %) and fs_1p08V_70C_bcs (0.613 %), where the
+peak shares reach 0.92 and 0.95; on the core before the lead capacitors
+those two read 0.625 and 0.538 % (section 6.1). Eight vertices have no
+model figure, because the det deck failed there: a negative dead zone at
+tt_1p08V_0C (chain N, -1.35 uV) and ss_1p32V_0C_wcs (chain P, -5.34 uV),
+which the model refuses, and "Transient op failed, timestep too small"
+in a DC sweep at ff_1p08V_0C_wcs, ff_1p32V_0C_wcs, ff_1p32V_70C_wcs,
+fs_1p08V_0C_wcs, fs_1p32V_0C_wcs and fs_1p32V_70C_wcs (signoff/pending,
+pvt_map_det).
+
+The table below sets the transistors' THD against the model's at the
+five worst vertices (build/pvt_map/worst.csv). The model error is
+20 log10 of the model's THD over the transistors'.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 14 14 14 16 16
+
+   * - Vertex
+     - Model THD, %
+     - Transistor THD, %
+     - Model error, dB
+     - Model peak shares
+     - Transistor peak shares
+   * - ss_1p08V_70C_bcs
+     - 0.703
+     - 0.645
+     - +0.74
+     - 0.924
+     - 0.930
+   * - fs_1p08V_70C_bcs
+     - 0.613
+     - 0.617
+     - -0.06
+     - 0.949
+     - 0.950
+   * - ss_1p32V_0C_bcs
+     - 0.313
+     - 0.251
+     - +1.93
+     - 0.592
+     - 0.593
+   * - ss_1p08V_0C_bcs
+     - 0.294
+     - 0.308
+     - -0.41
+     - 0.792
+     - 0.797
+   * - ss_1p08V_70C_wcs
+     - 0.290
+     - 0.295
+     - -0.17
+     - 0.779
+     - 0.782
+
+Every transistor figure is met, 0.645 % at most at ss_1p08V_70C_bcs, and
+the model lies within -0.41 to +1.93 dB of the transistors, inside the 3
+dB of the model_thd row at all five; before the lead capacitors it read
+2.0 to 4.1 dB high there (section 6.2). The 10 mismatch samples at
+ss_1p08V_70C_bcs read 0.618 to 0.742 %, mean 0.653 % and sigma 0.038 %,
+every one under 1 % (build/pvt_map/samples.csv).
+
+The thd bench ran on the extracted core at the eight vertices without a
+model figure::
+
+   signoff sim crossings/kombuf_pvt_map.toml thd
+     --corner tt_1p08V_0C,ss_1p32V_0C_wcs,ff_1p08V_0C_wcs,ff_1p32V_0C_wcs,ff_1p32V_70C_wcs,fs_1p08V_0C_wcs,fs_1p32V_0C_wcs,fs_1p32V_70C_wcs
+     -j 2 --out build/pvt_map/unmapped
+
+At the lowest priority beside other runs, ff_1p32V_70C_wcs and
+fs_1p08V_0C_wcs reached signoff's 30-minute time-out there and ran
+again at normal priority (the same command with those two corners and
+--out build/pvt_map/unmapped2, on commit 1d06342, whose netlists and
+extraction are those of 21d75fc). The table below gives the figures.
+Every one is met, 0.237 % at most, so every vertex has a THD figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20
+
+   * - Vertex
+     - THD, %
+     - peak_shares
+   * - tt_1p08V_0C
+     - 0.209
+     - 0.724
+   * - ss_1p32V_0C_wcs
+     - 0.237
+     - 0.563
+   * - ff_1p08V_0C_wcs
+     - 0.174
+     - 0.692
+   * - ff_1p32V_0C_wcs
+     - 0.170
+     - 0.566
+   * - ff_1p32V_70C_wcs
+     - 0.145
+     - 0.597
+   * - fs_1p08V_0C_wcs
+     - 0.210
+     - 0.717
+   * - fs_1p32V_0C_wcs
+     - 0.215
+     - 0.568
+   * - fs_1p32V_70C_wcs
+     - 0.203
+     - 0.604

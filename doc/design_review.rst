@@ -697,7 +697,9 @@ DC input 0.6 V at tt on the two extracted cores, outside CI.
      - the capacitors lie left of the network
 
 No listed miss grew by more than a tenth; PSRR fell by 0.50 dB, which is
-6 % in amplitude. Every row held where it held before. The crossings
-and the vertices of the ranges have not run on the core with the
-capacitors (signoff/pending, crossings_lead), except the phase-swept
-overshoot of doc/crossings.rst, section 7.
+6 % in amplitude. Every row held where it held before. At the crossings
+and the vertices of the ranges (doc/crossings.rst, sections 7 and 8)
+every row of the specification is met on the core with the capacitors;
+THD at the worst vertex, ss_1p08V_70C_bcs, rose from 0.448 to 0.645 %,
+and the sweep of one step edge over the dither phase reads 5.61 mV at
+worst.

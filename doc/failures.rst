@@ -862,6 +862,12 @@ copies on the extracted core of e18c5f3, outside CI). IN carries about
 0.3 fs. The stop is of the kind of item 19, which came on the network
 before the lead capacitors with a 200 ns step.
 
+On the schematic, where IN carries no wiring capacitance, the stop is
+common: ``make schematic-rows`` on commit afce02c stopped at IN in 5 of
+its 15 follow, hold and thd runs (follow at ff_1p08V_70C, hold at
+ff_1p08V_70C and ff_1p32V_70C, thd at tt_1p20V_27C and ff_1p32V_70C,
+at 0.15 to 0.40 ms), while its step and offset runs completed.
+
 Fix: the step_phase bench runs an edge that stops once more 1 ns
 later with the same 10 ns step, marks its folder with rerun.txt and
 prints the count; a second stop, or a stop of the reference run, fails

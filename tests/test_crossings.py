@@ -8,9 +8,14 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def rows(path):
+def named(path, table):
+    """The entries of one array of tables of a configuration, by name."""
     with open(path, "rb") as handle:
-        return {row["name"]: row for row in tomllib.load(handle).get("spec", [])}
+        return {entry["name"]: entry for entry in tomllib.load(handle).get(table, [])}
+
+
+def rows(path):
+    return named(path, "spec")
 
 
 def test_crossing_rows_are_the_locked_rows():
@@ -43,8 +48,7 @@ def test_crossings_simulate_the_extraction():
 
 
 def benches(path):
-    with open(path, "rb") as handle:
-        return {bench["name"]: bench for bench in tomllib.load(handle).get("bench", [])}
+    return named(path, "bench")
 
 
 def test_crossing_benches_measure_as_the_locked_ones():
