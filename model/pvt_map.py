@@ -282,6 +282,22 @@ def command_corners(args):
     print(",".join(corner["corner"] for corner in read_corners(args.config)))
 
 
+def command_row_corners(args):
+    """The corners of a row, which make pvt-map-agree runs its bench at."""
+    try:
+        with open(args.config, "rb") as stream:
+            rows = tomllib.load(stream).get("spec", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise MapError(f"{rel(args.config)}: {error}") from None
+    row = next((row for row in rows if row.get("name") == args.row), None)
+    if row is None or not row.get("corners"):
+        raise MapError(f"{rel(args.config)}: no row {args.row} with corners")
+    names = {corner["corner"] for corner in read_corners(args.config)}
+    if unknown := [name for name in row["corners"] if name not in names]:
+        raise MapError(f"{rel(args.config)}: row {args.row} names {', '.join(unknown)}, not a vertex")
+    print(",".join(row["corners"]))
+
+
 def command_table(args):
     corners = read_corners(args.config)
     commit = read_commit(args.commit)
@@ -347,6 +363,11 @@ def main(argv=None):
     corners = commands.add_parser("corners", help="print the vertices of the configuration")
     corners.add_argument("config")
     corners.set_defaults(handler=command_corners)
+
+    row_corners = commands.add_parser("row-corners", help="print the corners of a row")
+    row_corners.add_argument("config")
+    row_corners.add_argument("row")
+    row_corners.set_defaults(handler=command_row_corners)
 
     table = commands.add_parser("table", help="write the map table and picture from a map run")
     table.add_argument("run", help="--out folder of signoff sim of the map bench")

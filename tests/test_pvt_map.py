@@ -47,10 +47,14 @@ def test_vertices_are_every_corner_of_the_ranges():
 def test_map_rows_and_options_are_the_projects():
     config = load(CONFIG)
     locked = {row["name"]: row for row in load(ROOT / "signoff" / "kombuf.limits.toml")["spec"]}
-    rows = config["spec"]
-    assert [row["name"] for row in rows] == ["thd"]
-    for key in ("figure", "min", "max", "unit"):
-        assert rows[0].get(key) == locked["thd"].get(key)
+    rows = {row["name"]: row for row in config["spec"]}
+    assert list(rows) == ["thd", "model_thd"]
+    for name in rows:
+        bench, figure = rows[name]["figure"].split(".")
+        assert figure == locked[name]["figure"].split(".")[1]
+        for key in ("min", "max", "unit"):
+            assert rows[name].get(key) == locked[name].get(key)
+    assert rows["thd"]["figure"] == locked["thd"]["figure"]
     assert config["spice"] == load(ROOT / "signoff" / "kombuf.toml")["spice"]
 
 
@@ -64,6 +68,30 @@ def test_map_simulates_the_extraction_without_the_thd_run():
     thd = next(bench for bench in load(ROOT / "signoff" / "kombuf.toml")["bench"] if bench["name"] == "thd")
     assert thd["command"].split() == ["python3", "model/bench.py"]
     assert benches["map"]["cell"] == thd["cell"]
+    assert {key: benches["agree"][key] for key in ("command", "cell")} == {
+        key: thd[key] for key in ("command", "cell")}
+
+
+def test_agreement_row_takes_each_process_with_its_paired_passives():
+    config = load(CONFIG)
+    row = next(row for row in config["spec"] if row["name"] == "model_thd")
+    corners = {corner["name"]: corner for corner in config["corner"]}
+    paired = {"tt": "typ", "ss": "wcs", "ff": "bcs"}
+    expected = {name for name, corner in corners.items()
+                if paired.get(corner["process"]) == corner.get("res", "typ")}
+    assert len(expected) == 12
+    assert set(row["corners"]) == expected
+    assert row.get("reason")
+
+
+def test_row_corners_prints_the_agreement_crossings(capsys):
+    assert pvt_map.main(["row-corners", str(CONFIG), "model_thd"]) == 0
+    printed = capsys.readouterr().out.strip().split(",")
+    assert printed[:2] == ["tt_1p08V_0C", "tt_1p08V_70C"] and len(printed) == 12
+
+
+def test_row_corners_of_a_missing_row_fails(capsys):
+    assert pvt_map.main(["row-corners", str(CONFIG), "nokit_row"]) != 0
 
 
 # ---------------------------------------------------------------
