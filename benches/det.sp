@@ -49,8 +49,11 @@ xout  dpb dn dnb dp fb vdd 0 kombuf_out
 
 .control
 
-* IN or FB step of the fine sweeps for the dead zones
-set zone_step = 100n
+* The dead zones are taken on two grids of IN or FB, 100 and 90 nV.
+* Where the DC solver, not the circuit, sets the last microvolt of a
+* zone, the two grids disagree, so the deck prints their mean and half
+* their difference, the spread, and the model reads both.
+set zone_grids = ( 100n 90n )
 
 * ---------------------------------------------------------------
 * Trip points
@@ -98,7 +101,7 @@ let i_p1 = 0.5 * (i_p_up + i_p_down)
 set i_p1 = "$&i_p1"
 
 * Dead zone of chain P. The chain passes from 10 to 90 % within one
-* step of the trip sweep, so it is swept again in 100 nV steps, up and
+* step of the trip sweep, so it is swept again on the two grids, up and
 * down, 150 uV about the trip. At the ff crossings at 1.32 V a window of
 * 60 uV missed chain N's edge. The zone is taken on IN, from 10 % on the way down to
 * 90 % on the way up, so that a hysteresis would count, and referred to
@@ -115,63 +118,66 @@ let a_p = (v(sp)[last] - v(sp)[0]) / (v(in)[last] - v(in)[0])
 set a_p = "$&a_p"
 set glitches = 0
 
-set attempt = 0
-set glitch = 1
-while $glitch > 0
-  if $attempt > 2
-    echo "Error: the upward fine sweep of chain P left its grid three times"
-    quit 1
+set zones_p = ( )
+foreach zone_step $zone_grids
+  set attempt = 0
+  set glitch = 1
+  while $glitch > 0
+    if $attempt > 2
+      echo "Error: the upward fine sweep of chain P left its grid three times"
+      quit 1
+    end
+    let from = $in_trip - 150u
+    let step = $zone_step * (1 - 0.1 * $attempt)
+    set step = "$&step"
+    let to = from + 300u
+    set from = "$&from"
+    set to = "$&to"
+    dc vin $from $to $step
+    meas dc dn_top max v(dn)
+    let high = 0.9 * v(vdd)[0] + 10 * (dn_top gt $half)
+    let in_rise = v(in) - $from
+    meas dc in_up find in_rise when v(dp)=$&high cross=1
+    let grid = vector(length(in_rise)) * $step
+    let glitch = vecmax(abs(in_rise - grid)) gt 0.5 * $step
+    let count = $glitches + glitch
+    set glitches = "$&count"
+    set glitch = "$&glitch"
+    let next = $attempt + 1
+    set attempt = "$&next"
   end
-  let from = $in_trip - 150u
-  let step = $zone_step * (1 - 0.1 * $attempt)
-  set step = "$&step"
-  let to = from + 300u
-  set from = "$&from"
-  set to = "$&to"
-  dc vin $from $to $step
-  meas dc dn_top max v(dn)
-  let high = 0.9 * v(vdd)[0] + 10 * (dn_top gt $half)
-  let in_rise = v(in) - $from
-  meas dc in_up find in_rise when v(dp)=$&high cross=1
-  let grid = vector(length(in_rise)) * $step
-  let glitch = vecmax(abs(in_rise - grid)) gt 0.5 * $step
-  let count = $glitches + glitch
-  set glitches = "$&count"
-  set glitch = "$&glitch"
-  let next = $attempt + 1
-  set attempt = "$&next"
-end
-set up_from = $from
-set up_at = "$&in_up"
+  set up_from = $from
+  set up_at = "$&in_up"
 
-set attempt = 0
-set glitch = 1
-while $glitch > 0
-  if $attempt > 2
-    echo "Error: the downward fine sweep of chain P left its grid three times"
-    quit 1
+  set attempt = 0
+  set glitch = 1
+  while $glitch > 0
+    if $attempt > 2
+      echo "Error: the downward fine sweep of chain P left its grid three times"
+      quit 1
+    end
+    let from = $in_trip - 150u
+    let step = $zone_step * (1 - 0.1 * $attempt)
+    set step = "$&step"
+    let to = from + 300u
+    set from = "$&from"
+    set to = "$&to"
+    dc vin $to $from -$step
+    meas dc dn_top max v(dn)
+    let low = 0.1 * v(vdd)[0] + 10 * (dn_top gt $half)
+    let in_drop = $to - v(in)
+    meas dc in_down find in_drop when v(dp)=$&low cross=1
+    let grid = vector(length(in_drop)) * $step
+    let glitch = vecmax(abs(in_drop - grid)) gt 0.5 * $step
+    let count = $glitches + glitch
+    set glitches = "$&count"
+    set glitch = "$&glitch"
+    let next = $attempt + 1
+    set attempt = "$&next"
   end
-  let from = $in_trip - 150u
-  let step = $zone_step * (1 - 0.1 * $attempt)
-  set step = "$&step"
-  let to = from + 300u
-  set from = "$&from"
-  set to = "$&to"
-  dc vin $to $from -$step
-  meas dc dn_top max v(dn)
-  let low = 0.1 * v(vdd)[0] + 10 * (dn_top gt $half)
-  let in_drop = $to - v(in)
-  meas dc in_down find in_drop when v(dp)=$&low cross=1
-  let grid = vector(length(in_drop)) * $step
-  let glitch = vecmax(abs(in_drop - grid)) gt 0.5 * $step
-  let count = $glitches + glitch
-  set glitches = "$&count"
-  set glitch = "$&glitch"
-  let next = $attempt + 1
-  set attempt = "$&next"
+  let zone_uv = 1e6 * $a_p * ($up_at + in_down + $up_from - $to)
+  set zones_p = ( $zones_p "$&zone_uv" )
 end
-let zone_p_uv = 1e6 * $a_p * ($up_at + in_down + $up_from - $to)
-set zone_p_uv = "$&zone_p_uv"
 
 dc vfb 0.55 0.65 50u
 meas dc dp_top max v(dp)
@@ -194,63 +200,76 @@ let last = length(v(sn)) - 1
 let a_n = (v(sn)[last] - v(sn)[0]) / (v(fb)[last] - v(fb)[0])
 set a_n = "$&a_n"
 
-set attempt = 0
-set glitch = 1
-while $glitch > 0
-  if $attempt > 2
-    echo "Error: the upward fine sweep of chain N left its grid three times"
-    quit 1
+set zones_n = ( )
+foreach zone_step $zone_grids
+  set attempt = 0
+  set glitch = 1
+  while $glitch > 0
+    if $attempt > 2
+      echo "Error: the upward fine sweep of chain N left its grid three times"
+      quit 1
+    end
+    let from = $fb_trip - 150u
+    let step = $zone_step * (1 - 0.1 * $attempt)
+    set step = "$&step"
+    let to = from + 300u
+    set from = "$&from"
+    set to = "$&to"
+    dc vfb $from $to $step
+    meas dc dp_top max v(dp)
+    let high = 0.9 * v(vdd)[0] + 10 * (dp_top gt $half)
+    let fb_rise = v(fb) - $from
+    meas dc fb_up find fb_rise when v(dn)=$&high cross=1
+    let grid = vector(length(fb_rise)) * $step
+    let glitch = vecmax(abs(fb_rise - grid)) gt 0.5 * $step
+    let count = $glitches + glitch
+    set glitches = "$&count"
+    set glitch = "$&glitch"
+    let next = $attempt + 1
+    set attempt = "$&next"
   end
-  let from = $fb_trip - 150u
-  let step = $zone_step * (1 - 0.1 * $attempt)
-  set step = "$&step"
-  let to = from + 300u
-  set from = "$&from"
-  set to = "$&to"
-  dc vfb $from $to $step
-  meas dc dp_top max v(dp)
-  let high = 0.9 * v(vdd)[0] + 10 * (dp_top gt $half)
-  let fb_rise = v(fb) - $from
-  meas dc fb_up find fb_rise when v(dn)=$&high cross=1
-  let grid = vector(length(fb_rise)) * $step
-  let glitch = vecmax(abs(fb_rise - grid)) gt 0.5 * $step
-  let count = $glitches + glitch
-  set glitches = "$&count"
-  set glitch = "$&glitch"
-  let next = $attempt + 1
-  set attempt = "$&next"
-end
-set up_from = $from
-set up_at = "$&fb_up"
+  set up_from = $from
+  set up_at = "$&fb_up"
 
-set attempt = 0
-set glitch = 1
-while $glitch > 0
-  if $attempt > 2
-    echo "Error: the downward fine sweep of chain N left its grid three times"
-    quit 1
+  set attempt = 0
+  set glitch = 1
+  while $glitch > 0
+    if $attempt > 2
+      echo "Error: the downward fine sweep of chain N left its grid three times"
+      quit 1
+    end
+    let from = $fb_trip - 150u
+    let step = $zone_step * (1 - 0.1 * $attempt)
+    set step = "$&step"
+    let to = from + 300u
+    set from = "$&from"
+    set to = "$&to"
+    dc vfb $to $from -$step
+    meas dc dp_top max v(dp)
+    let low = 0.1 * v(vdd)[0] + 10 * (dp_top gt $half)
+    let fb_drop = $to - v(fb)
+    meas dc fb_down find fb_drop when v(dn)=$&low cross=1
+    let grid = vector(length(fb_drop)) * $step
+    let glitch = vecmax(abs(fb_drop - grid)) gt 0.5 * $step
+    let count = $glitches + glitch
+    set glitches = "$&count"
+    set glitch = "$&glitch"
+    let next = $attempt + 1
+    set attempt = "$&next"
   end
-  let from = $fb_trip - 150u
-  let step = $zone_step * (1 - 0.1 * $attempt)
-  set step = "$&step"
-  let to = from + 300u
-  set from = "$&from"
-  set to = "$&to"
-  dc vfb $to $from -$step
-  meas dc dp_top max v(dp)
-  let low = 0.1 * v(vdd)[0] + 10 * (dp_top gt $half)
-  let fb_drop = $to - v(fb)
-  meas dc fb_down find fb_drop when v(dn)=$&low cross=1
-  let grid = vector(length(fb_drop)) * $step
-  let glitch = vecmax(abs(fb_drop - grid)) gt 0.5 * $step
-  let count = $glitches + glitch
-  set glitches = "$&count"
-  set glitch = "$&glitch"
-  let next = $attempt + 1
-  set attempt = "$&next"
+  let zone_uv = 1e6 * $a_n * ($up_at + fb_down + $up_from - $to)
+  set zones_n = ( $zones_n "$&zone_uv" )
 end
-let zone_n_uv = 1e6 * $a_n * ($up_at + fb_down + $up_from - $to)
+
+* Mean and spread of each zone over the two grids
+let zone_p_uv = 0.5 * (($zones_p[1]) + ($zones_p[2]))
+let spread_p_uv = 0.5 * abs(($zones_p[1]) - ($zones_p[2]))
+let zone_n_uv = 0.5 * (($zones_n[1]) + ($zones_n[2]))
+let spread_n_uv = 0.5 * abs(($zones_n[1]) - ($zones_n[2]))
+set zone_p_uv = "$&zone_p_uv"
+set spread_p_uv = "$&spread_p_uv"
 set zone_n_uv = "$&zone_n_uv"
+set spread_n_uv = "$&spread_n_uv"
 
 alterparam in_trip = $in_trip
 alterparam fb_trip = $fb_trip
@@ -342,6 +361,8 @@ echo "vt_n_mv = $vt_n_mv"
 echo "icrowbar_ua = $icrowbar_ua"
 echo "dead_zone_p_uv = $zone_p_uv"
 echo "dead_zone_n_uv = $zone_n_uv"
+echo "dead_zone_p_spread_uv = $spread_p_uv"
+echo "dead_zone_n_spread_uv = $spread_n_uv"
 echo "zone_glitches = $glitches"
 foreach k $skew
   echo "skew_ns = $k"

@@ -42,7 +42,7 @@ against a 474 ns lag at tt without the capacitors. The sum
 configuration, whose detector is the schematic one, reads +0.8, -105
 and +21 to +42 ns. Each chain is a relay on SP (or SN) with its trip point VT, its
 own dead zone (the span of SP over which DP moves from 10 to 90 % of the
-supply) and a decision time
+supply, taken on IN or FB grids of 100 and 90 nV) and a decision time
 
 .. code-block:: text
 
@@ -80,10 +80,12 @@ The table below lists what each block run gives to the model.
      - r1_mohm to r4_mohm, lag_sp_ns, tau_cmc_ns
      - arm weights, resistor mismatch, the lag (or lead) from IN and FB, the lag from CMC
    * - det
-     - vt_p_mv, vt_n_mv, dead_zone_p_uv, dead_zone_n_uv,
+     - vt_p_mv, vt_n_mv, dead_zone_{p,n}_uv, dead_zone_{p,n}_spread_uv,
        rate_{p,n}_{up,down}_mv_per_us, t_det_{p,n}_{up,down}_ns, skew_ns
-     - trip-point offset, each chain's dead zone, each chain's decision
-       law in each direction, skew
+     - trip-point offset, each chain's dead zone (the mean of the two
+       grids; zero where it lies below zero by less than the spread, half
+       the grids' difference), each chain's decision law in each
+       direction, skew
    * - cmx
      - cmx_up.txt, cmx_dn.txt, ccm_pf
      - extractor current against CMC, Ccm (extractor time constant Ccm/I_cmx)
@@ -92,7 +94,9 @@ The table below lists what each block run gives to the model.
      - output drive against OUT in each direction
 
 A missing or unreadable figure or curve stops the bench, which then
-fails its run. The tests in tests/test_model.py check the relay limit
+fails its run, as does a dead zone below zero on both grids. A zone
+whose sign the two grids do not agree on is set by the DC solver, not
+by the circuit, and the model reads it as a relay without a dead zone. The tests in tests/test_model.py check the relay limit
 cycle against its closed form (band h + 2*s*t_d, period 4*t_d + 2*h/s),
 a linear output stage whose harmonics vanish, the gain that the source
 against R3 sets, and garbled or missing block figures.

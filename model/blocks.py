@@ -33,6 +33,24 @@ def one(figures, name, log, count=1):
     return values[0] if count == 1 else values
 
 
+def dead_zone(figures, chain, log):
+    """A chain's dead zone from the mean and spread of its two grids.
+
+    The det deck takes each zone on two grids of its input. A mean below
+    zero that the spread reaches past zero is a zone whose sign the DC
+    solver does not resolve, and it is read as zero: a relay with no dead
+    zone. A zone below zero on both grids is a fault of the run.
+    """
+    mean = one(figures, f"dead_zone_{chain}_uv", log)
+    spread = one(figures, f"dead_zone_{chain}_spread_uv", log)
+    if not spread >= 0:
+        raise ModelError(f"{log}: dead zone spread of chain {chain.upper()} = {spread} uV is negative")
+    if mean + spread < 0:
+        raise ModelError(f"{log}: dead zone of chain {chain.upper()} = {mean} +- {spread} uV"
+                         " is below zero on both grids")
+    return 1e-6 * max(mean, 0.0)
+
+
 def held_curve(path, current, gates, levels, vdd):
     """The part of a swept curve where the gates hold the given levels."""
     try:
@@ -86,8 +104,8 @@ def read_blocks(folder, vdd):
         vdd=vdd, r1=r1, r2=r2, r3=r3, r4=r4, lag_sp=lag_sp, tau_cmc=tau_cmc,
         vt_p=1e-3 * one(det, "vt_p_mv", logs["det"]),
         vt_n=1e-3 * one(det, "vt_n_mv", logs["det"]),
-        dead_zone_p=1e-6 * one(det, "dead_zone_p_uv", logs["det"]),
-        dead_zone_n=1e-6 * one(det, "dead_zone_n_uv", logs["det"]),
+        dead_zone_p=dead_zone(det, "p", logs["det"]),
+        dead_zone_n=dead_zone(det, "n", logs["det"]),
         decisions=decisions,
         skew_rise=1e-9 * skew[0], skew_fall=1e-9 * skew[1],
         ccm=ccm,
@@ -97,9 +115,12 @@ def read_blocks(folder, vdd):
         out_down=held_curve(out / "out_dn.txt", "out_dn_ua", ("v(dpb)", "v(dn)"), (1, 1), vdd))
 
     # sanity of what the model relies on
-    for name in ("r1", "r2", "r3", "r4", "tau_cmc", "ccm", "dead_zone_p", "dead_zone_n"):
+    for name in ("r1", "r2", "r3", "r4", "tau_cmc", "ccm"):
         if not getattr(blocks, name) > 0:
             raise ModelError(f"block figure {name} = {getattr(blocks, name)} is not positive")
+    for name in ("dead_zone_p", "dead_zone_n"):
+        if not getattr(blocks, name) >= 0:
+            raise ModelError(f"block figure {name} = {getattr(blocks, name)} is negative")
     if not math.isfinite(blocks.lag_sp):
         raise ModelError(f"block figure lag_sp = {blocks.lag_sp} is not finite")
     if not 0 < blocks.vt_p < vdd or not 0 < blocks.vt_n < vdd:

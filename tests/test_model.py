@@ -280,6 +280,7 @@ def write_runs(folder):
         "sum": ["r1_mohm = 2.0", "r2_mohm = 2.0", "r3_mohm = 3.6", "r4_mohm = 3.6",
                 "a_p = 0.357", "a_n = 0.357", "lag_sp_ns = 450", "tau_cmc_ns = 400"],
         "det": ["vt_p_mv = 508", "vt_n_mv = 509", "dead_zone_p_uv = 0.6", "dead_zone_n_uv = 0.7",
+                "dead_zone_p_spread_uv = 0.01", "dead_zone_n_spread_uv = 0.02",
                 *[line for case, scale in zip(CASES, (1.0, 1.1, 1.2, 1.3))
                   for line in (f"rate_{case}_mv_per_us = 1.8", f"t_det_{case}_ns = {152 * scale:g}",
                                f"rate_{case}_mv_per_us = 5.1", f"t_det_{case}_ns = {136 * scale:g}",
@@ -319,24 +320,28 @@ def test_block_runs_give_the_parameters(tmp_path):
         assert t_d == pytest.approx(scale * laws[0][0]) and k == pytest.approx(scale * laws[0][1])
 
 
-@pytest.mark.parametrize("garble", ["missing log", "word for number", "one skew", "missing curve",
-                                    "no held state", "no chain N law", "no dead zone"])
+# a garbled log: the block, the line as written and the line as garbled
+GARBLED_LINES = {
+    "word for number": ("sum", "r3_mohm = 3.6", "r3_mohm = three"),
+    "one skew": ("det", "skew_ns = -1.2\n", ""),
+    "no chain N law": ("det", "t_det_n_down_ns", "t_det_ns"),
+    "no dead zone": ("det", "dead_zone_n_uv = 0.7\n", ""),
+    "no zone spread": ("det", "dead_zone_p_spread_uv = 0.01\n", ""),
+    "zone below zero on both grids": ("det", "dead_zone_n_uv = 0.7", "dead_zone_n_uv = -0.5"),
+    "negative spread": ("det", "dead_zone_p_spread_uv = 0.01", "dead_zone_p_spread_uv = -0.01"),
+}
+
+
+@pytest.mark.parametrize("garble", ["missing log", "missing curve", "no held state", *GARBLED_LINES])
 def test_garbled_or_missing_block_figure_fails(tmp_path, garble):
     write_runs(tmp_path)
     if garble == "missing log":
         (tmp_path / "det" / "run.log").unlink()
-    elif garble == "word for number":
-        log = tmp_path / "sum" / "run.log"
-        log.write_text(log.read_text().replace("r3_mohm = 3.6", "r3_mohm = three"))
-    elif garble == "one skew":
-        log = tmp_path / "det" / "run.log"
-        log.write_text(log.read_text().replace("skew_ns = -1.2\n", ""))
-    elif garble == "no chain N law":
-        log = tmp_path / "det" / "run.log"
-        log.write_text(log.read_text().replace("t_det_n_down_ns", "t_det_ns"))
-    elif garble == "no dead zone":
-        log = tmp_path / "det" / "run.log"
-        log.write_text(log.read_text().replace("dead_zone_n_uv = 0.7", "dead_zone_n_uv = 0"))
+    elif garble in GARBLED_LINES:
+        block, written, garbled = GARBLED_LINES[garble]
+        log = tmp_path / block / "run.log"
+        assert written in log.read_text()
+        log.write_text(log.read_text().replace(written, garbled))
     elif garble == "missing curve":
         (tmp_path / "out" / "out_dn.txt").unlink()
     else:
@@ -344,6 +349,18 @@ def test_garbled_or_missing_block_figure_fails(tmp_path, garble):
         curve.write_text(curve.read_text().replace(" 0.000000e+00 0.000000e+00", " 6.000000e-01 6.000000e-01"))
     with pytest.raises(ModelError):
         read_blocks(tmp_path, 1.2)
+
+
+@pytest.mark.parametrize("zone, spread, read", [(-0.513, 0.835, 0.0), (-2.49, 2.85, 0.0), (0.0, 0.0, 0.0),
+                                                (0.654, 0.001, 0.654)])
+def test_dead_zone_that_the_grids_do_not_resolve_reads_zero(tmp_path, zone, spread, read):
+    write_runs(tmp_path)
+    log = tmp_path / "det" / "run.log"
+    log.write_text(log.read_text().replace("dead_zone_n_uv = 0.7", f"dead_zone_n_uv = {zone}")
+                   .replace("dead_zone_n_spread_uv = 0.02", f"dead_zone_n_spread_uv = {spread}"))
+    blocks = read_blocks(tmp_path, 1.2)
+    assert blocks.dead_zone_n == pytest.approx(1e-6 * read, abs=1e-15)
+    assert blocks.dead_zone_p == pytest.approx(0.6e-6)
 
 
 def test_decision_times_that_grow_with_rate_fail():
