@@ -49,10 +49,11 @@ xout  dpb dn dnb dp fb vdd 0 kombuf_out
 
 .control
 
-* The dead zones are taken on two grids of IN or FB, 100 and 90 nV.
-* Where the DC solver, not the circuit, sets the last microvolt of a
-* zone, the two grids disagree, so the deck prints their mean and half
-* their difference, the spread, and the model reads both.
+* The dead zones are taken on a 100 nV grid of IN or FB. A zone below
+* zero there is set by the DC solver, not by the circuit, and is taken
+* again on a 90 nV grid. The deck prints the mean of the grids taken and
+* half their difference, the spread (zero for one grid), and the model
+* reads both.
 set zone_grids = ( 100n 90n )
 
 * ---------------------------------------------------------------
@@ -101,7 +102,7 @@ let i_p1 = 0.5 * (i_p_up + i_p_down)
 set i_p1 = "$&i_p1"
 
 * Dead zone of chain P. The chain passes from 10 to 90 % within one
-* step of the trip sweep, so it is swept again on the two grids, up and
+* step of the trip sweep, so it is swept again in 100 nV steps, up and
 * down, 150 uV about the trip. At the ff crossings at 1.32 V a window of
 * 60 uV missed chain N's edge. The zone is taken on IN, from 10 % on the way down to
 * 90 % on the way up, so that a hysteresis would count, and referred to
@@ -119,64 +120,69 @@ set a_p = "$&a_p"
 set glitches = 0
 
 set zones_p = ( )
+set zone_more = 1
 foreach zone_step $zone_grids
-  set attempt = 0
-  set glitch = 1
-  while $glitch > 0
-    if $attempt > 2
-      echo "Error: the upward fine sweep of chain P left its grid three times"
-      quit 1
+  if $zone_more > 0
+    set attempt = 0
+    set glitch = 1
+    while $glitch > 0
+      if $attempt > 2
+        echo "Error: the upward fine sweep of chain P left its grid three times"
+        quit 1
+      end
+      let from = $in_trip - 150u
+      let step = $zone_step * (1 - 0.1 * $attempt)
+      set step = "$&step"
+      let to = from + 300u
+      set from = "$&from"
+      set to = "$&to"
+      dc vin $from $to $step
+      meas dc dn_top max v(dn)
+      let high = 0.9 * v(vdd)[0] + 10 * (dn_top gt $half)
+      let in_rise = v(in) - $from
+      meas dc in_up find in_rise when v(dp)=$&high cross=1
+      let grid = vector(length(in_rise)) * $step
+      let glitch = vecmax(abs(in_rise - grid)) gt 0.5 * $step
+      let count = $glitches + glitch
+      set glitches = "$&count"
+      set glitch = "$&glitch"
+      let next = $attempt + 1
+      set attempt = "$&next"
     end
-    let from = $in_trip - 150u
-    let step = $zone_step * (1 - 0.1 * $attempt)
-    set step = "$&step"
-    let to = from + 300u
-    set from = "$&from"
-    set to = "$&to"
-    dc vin $from $to $step
-    meas dc dn_top max v(dn)
-    let high = 0.9 * v(vdd)[0] + 10 * (dn_top gt $half)
-    let in_rise = v(in) - $from
-    meas dc in_up find in_rise when v(dp)=$&high cross=1
-    let grid = vector(length(in_rise)) * $step
-    let glitch = vecmax(abs(in_rise - grid)) gt 0.5 * $step
-    let count = $glitches + glitch
-    set glitches = "$&count"
-    set glitch = "$&glitch"
-    let next = $attempt + 1
-    set attempt = "$&next"
-  end
-  set up_from = $from
-  set up_at = "$&in_up"
+    set up_from = $from
+    set up_at = "$&in_up"
 
-  set attempt = 0
-  set glitch = 1
-  while $glitch > 0
-    if $attempt > 2
-      echo "Error: the downward fine sweep of chain P left its grid three times"
-      quit 1
+    set attempt = 0
+    set glitch = 1
+    while $glitch > 0
+      if $attempt > 2
+        echo "Error: the downward fine sweep of chain P left its grid three times"
+        quit 1
+      end
+      let from = $in_trip - 150u
+      let step = $zone_step * (1 - 0.1 * $attempt)
+      set step = "$&step"
+      let to = from + 300u
+      set from = "$&from"
+      set to = "$&to"
+      dc vin $to $from -$step
+      meas dc dn_top max v(dn)
+      let low = 0.1 * v(vdd)[0] + 10 * (dn_top gt $half)
+      let in_drop = $to - v(in)
+      meas dc in_down find in_drop when v(dp)=$&low cross=1
+      let grid = vector(length(in_drop)) * $step
+      let glitch = vecmax(abs(in_drop - grid)) gt 0.5 * $step
+      let count = $glitches + glitch
+      set glitches = "$&count"
+      set glitch = "$&glitch"
+      let next = $attempt + 1
+      set attempt = "$&next"
     end
-    let from = $in_trip - 150u
-    let step = $zone_step * (1 - 0.1 * $attempt)
-    set step = "$&step"
-    let to = from + 300u
-    set from = "$&from"
-    set to = "$&to"
-    dc vin $to $from -$step
-    meas dc dn_top max v(dn)
-    let low = 0.1 * v(vdd)[0] + 10 * (dn_top gt $half)
-    let in_drop = $to - v(in)
-    meas dc in_down find in_drop when v(dp)=$&low cross=1
-    let grid = vector(length(in_drop)) * $step
-    let glitch = vecmax(abs(in_drop - grid)) gt 0.5 * $step
-    let count = $glitches + glitch
-    set glitches = "$&count"
-    set glitch = "$&glitch"
-    let next = $attempt + 1
-    set attempt = "$&next"
+    let zone_uv = 1e6 * $a_p * ($up_at + in_down + $up_from - $to)
+    set zones_p = ( $zones_p "$&zone_uv" )
+    let more = zone_uv lt 0
+    set zone_more = "$&more"
   end
-  let zone_uv = 1e6 * $a_p * ($up_at + in_down + $up_from - $to)
-  set zones_p = ( $zones_p "$&zone_uv" )
 end
 
 dc vfb 0.55 0.65 50u
@@ -201,75 +207,93 @@ let a_n = (v(sn)[last] - v(sn)[0]) / (v(fb)[last] - v(fb)[0])
 set a_n = "$&a_n"
 
 set zones_n = ( )
+set zone_more = 1
 foreach zone_step $zone_grids
-  set attempt = 0
-  set glitch = 1
-  while $glitch > 0
-    if $attempt > 2
-      echo "Error: the upward fine sweep of chain N left its grid three times"
-      quit 1
+  if $zone_more > 0
+    set attempt = 0
+    set glitch = 1
+    while $glitch > 0
+      if $attempt > 2
+        echo "Error: the upward fine sweep of chain N left its grid three times"
+        quit 1
+      end
+      let from = $fb_trip - 150u
+      let step = $zone_step * (1 - 0.1 * $attempt)
+      set step = "$&step"
+      let to = from + 300u
+      set from = "$&from"
+      set to = "$&to"
+      dc vfb $from $to $step
+      meas dc dp_top max v(dp)
+      let high = 0.9 * v(vdd)[0] + 10 * (dp_top gt $half)
+      let fb_rise = v(fb) - $from
+      meas dc fb_up find fb_rise when v(dn)=$&high cross=1
+      let grid = vector(length(fb_rise)) * $step
+      let glitch = vecmax(abs(fb_rise - grid)) gt 0.5 * $step
+      let count = $glitches + glitch
+      set glitches = "$&count"
+      set glitch = "$&glitch"
+      let next = $attempt + 1
+      set attempt = "$&next"
     end
-    let from = $fb_trip - 150u
-    let step = $zone_step * (1 - 0.1 * $attempt)
-    set step = "$&step"
-    let to = from + 300u
-    set from = "$&from"
-    set to = "$&to"
-    dc vfb $from $to $step
-    meas dc dp_top max v(dp)
-    let high = 0.9 * v(vdd)[0] + 10 * (dp_top gt $half)
-    let fb_rise = v(fb) - $from
-    meas dc fb_up find fb_rise when v(dn)=$&high cross=1
-    let grid = vector(length(fb_rise)) * $step
-    let glitch = vecmax(abs(fb_rise - grid)) gt 0.5 * $step
-    let count = $glitches + glitch
-    set glitches = "$&count"
-    set glitch = "$&glitch"
-    let next = $attempt + 1
-    set attempt = "$&next"
-  end
-  set up_from = $from
-  set up_at = "$&fb_up"
+    set up_from = $from
+    set up_at = "$&fb_up"
 
-  set attempt = 0
-  set glitch = 1
-  while $glitch > 0
-    if $attempt > 2
-      echo "Error: the downward fine sweep of chain N left its grid three times"
-      quit 1
+    set attempt = 0
+    set glitch = 1
+    while $glitch > 0
+      if $attempt > 2
+        echo "Error: the downward fine sweep of chain N left its grid three times"
+        quit 1
+      end
+      let from = $fb_trip - 150u
+      let step = $zone_step * (1 - 0.1 * $attempt)
+      set step = "$&step"
+      let to = from + 300u
+      set from = "$&from"
+      set to = "$&to"
+      dc vfb $to $from -$step
+      meas dc dp_top max v(dp)
+      let low = 0.1 * v(vdd)[0] + 10 * (dp_top gt $half)
+      let fb_drop = $to - v(fb)
+      meas dc fb_down find fb_drop when v(dn)=$&low cross=1
+      let grid = vector(length(fb_drop)) * $step
+      let glitch = vecmax(abs(fb_drop - grid)) gt 0.5 * $step
+      let count = $glitches + glitch
+      set glitches = "$&count"
+      set glitch = "$&glitch"
+      let next = $attempt + 1
+      set attempt = "$&next"
     end
-    let from = $fb_trip - 150u
-    let step = $zone_step * (1 - 0.1 * $attempt)
-    set step = "$&step"
-    let to = from + 300u
-    set from = "$&from"
-    set to = "$&to"
-    dc vfb $to $from -$step
-    meas dc dp_top max v(dp)
-    let low = 0.1 * v(vdd)[0] + 10 * (dp_top gt $half)
-    let fb_drop = $to - v(fb)
-    meas dc fb_down find fb_drop when v(dn)=$&low cross=1
-    let grid = vector(length(fb_drop)) * $step
-    let glitch = vecmax(abs(fb_drop - grid)) gt 0.5 * $step
-    let count = $glitches + glitch
-    set glitches = "$&count"
-    set glitch = "$&glitch"
-    let next = $attempt + 1
-    set attempt = "$&next"
+    let zone_uv = 1e6 * $a_n * ($up_at + fb_down + $up_from - $to)
+    set zones_n = ( $zones_n "$&zone_uv" )
+    let more = zone_uv lt 0
+    set zone_more = "$&more"
   end
-  let zone_uv = 1e6 * $a_n * ($up_at + fb_down + $up_from - $to)
-  set zones_n = ( $zones_n "$&zone_uv" )
 end
 
-* Mean and spread of each zone over the two grids
-let zone_p_uv = 0.5 * (($zones_p[1]) + ($zones_p[2]))
-let spread_p_uv = 0.5 * abs(($zones_p[1]) - ($zones_p[2]))
-let zone_n_uv = 0.5 * (($zones_n[1]) + ($zones_n[2]))
-let spread_n_uv = 0.5 * abs(($zones_n[1]) - ($zones_n[2]))
-set zone_p_uv = "$&zone_p_uv"
-set spread_p_uv = "$&spread_p_uv"
-set zone_n_uv = "$&zone_n_uv"
-set spread_n_uv = "$&spread_n_uv"
+* Mean and spread of each zone over the grids taken
+foreach k 0 1
+  if $k eq 0
+    set zones = ( $zones_p )
+  else
+    set zones = ( $zones_n )
+  end
+  if $#zones > 1
+    let zone_uv = 0.5 * (($zones[1]) + ($zones[2]))
+    let spread_uv = 0.5 * abs(($zones[1]) - ($zones[2]))
+  else
+    let zone_uv = $zones[1]
+    let spread_uv = 0
+  end
+  if $k eq 0
+    set zone_p_uv = "$&zone_uv"
+    set spread_p_uv = "$&spread_uv"
+  else
+    set zone_n_uv = "$&zone_uv"
+    set spread_n_uv = "$&spread_uv"
+  end
+end
 
 alterparam in_trip = $in_trip
 alterparam fb_trip = $fb_trip

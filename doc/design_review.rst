@@ -360,6 +360,12 @@ netlists of commit 923bf1c.
      - Lead capacitors across R3 and R4 cancel the summing node's lag
        (section 4).
      - ``make step-phase``
+   * - 35
+     - No model THD at tt_1p08V_0C and ss_1p32V_0C_wcs: the det deck
+       read dead zones of -1.35 and -5.34 uV, a sign the DC solver sets.
+     - minor
+     - Each zone on two grids; an unresolved sign reads zero.
+     - model_thd row, ``make pvt-map-agree``
 
 
 2. Measurements behind the findings

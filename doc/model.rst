@@ -42,7 +42,8 @@ against a 474 ns lag at tt without the capacitors. The sum
 configuration, whose detector is the schematic one, reads +0.8, -105
 and +21 to +42 ns. Each chain is a relay on SP (or SN) with its trip point VT, its
 own dead zone (the span of SP over which DP moves from 10 to 90 % of the
-supply, taken on IN or FB grids of 100 and 90 nV) and a decision time
+supply, taken on a 100 nV grid of IN or FB, and again on a 90 nV grid
+where that reads below zero) and a decision time
 
 .. code-block:: text
 
@@ -82,8 +83,8 @@ The table below lists what each block run gives to the model.
    * - det
      - vt_p_mv, vt_n_mv, dead_zone_{p,n}_uv, dead_zone_{p,n}_spread_uv,
        rate_{p,n}_{up,down}_mv_per_us, t_det_{p,n}_{up,down}_ns, skew_ns
-     - trip-point offset, each chain's dead zone (the mean of the two
-       grids; zero where it lies below zero by less than the spread, half
+     - trip-point offset, each chain's dead zone (the mean of the grids
+       taken; zero where it lies below zero by less than the spread, half
        the grids' difference), each chain's decision law in each
        direction, skew
    * - cmx
