@@ -898,12 +898,16 @@ ss_1p08V_0C_bcs against 5 ns (signoff/pending, kombuf_det:spec:skew).
 8.2 THD over the vertices
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make pvt-map`` mapped model THD at the 36 vertices of section 6 in 825
-s of wall time and 35.7 CPU-minutes, user and system (first step), and
-ran the thd bench at the five vertices of highest model THD and 10
-mismatch samples at the worst in 3992 s and 113.9 CPU-minutes (second
-step). The table below gives model THD in % at each vertex, with the
-peak shares in parentheses; doc/pvt_map.png shows the same map.
+The three steps of ``make pvt-map`` ran on commit 072ad23 beside one
+another, as ``make pvt-map-model PVT_MAP_CORES=4``, ``make
+pvt-map-spice PVT_MAP_CORES=3`` and ``make pvt-map-agree
+PVT_MAP_CORES=2``. The first mapped model THD at the 36 vertices of
+section 6 in 870 s of wall time and 55.7 CPU-minutes, user and system;
+the second ran the thd bench at the five vertices of highest model THD
+and 10 mismatch samples at the worst in 3244 s and 146.9 CPU-minutes;
+the third ran the model_thd row at its twelve crossings in 3821 s and
+140.2 CPU-minutes. The table below gives model THD in % at each vertex,
+with the peak shares in parentheses; doc/pvt_map.png shows the same map.
 
 .. list-table::
    :header-rows: 1
@@ -917,7 +921,7 @@ peak shares in parentheses; doc/pvt_map.png shows the same map.
      - 1.32 V, 70 C
    * - tt
      - typ
-     - no figure
+     - 0.200 (0.73)
      - 0.250 (0.82)
      - 0.229 (0.58)
      - 0.219 (0.61)
@@ -931,7 +935,7 @@ peak shares in parentheses; doc/pvt_map.png shows the same map.
      - wcs
      - 0.242 (0.69)
      - 0.290 (0.78)
-     - no figure
+     - 0.253 (0.56)
      - 0.252 (0.59)
    * - ff
      - bcs
@@ -974,18 +978,85 @@ peak shares in parentheses; doc/pvt_map.png shows the same map.
    :width: 60 %
 
    Model THD at 300 mVpk, 1 kHz at every vertex (``make pvt-map``,
-   commit 21d75fc).
+   commit 072ad23).
 
 Model THD is 0.703 % or less at every vertex with a figure, highest at
 ss_1p08V_70C_bcs (0.703 %) and fs_1p08V_70C_bcs (0.613 %), where the
 peak shares reach 0.92 and 0.95; on the core before the lead capacitors
-those two read 0.625 and 0.538 % (section 6.1). Eight vertices have no
-model figure, because the det deck failed there: a negative dead zone at
-tt_1p08V_0C (chain N, -1.35 uV) and ss_1p32V_0C_wcs (chain P, -5.34 uV),
-which the model refuses, and "Transient op failed, timestep too small"
-in a DC sweep at ff_1p08V_0C_wcs, ff_1p32V_0C_wcs, ff_1p32V_70C_wcs,
+those two read 0.625 and 0.538 % (section 6.1). At tt_1p08V_0C (chain N)
+and ss_1p32V_0C_wcs (chain P) the det deck reads a dead zone below zero
+on its 100 nV grid and takes it again on a 90 nV grid: -0.513 +- 0.835
+and -2.491 +- 2.846 uV, mean and half difference, signs that the DC
+solver sets, which the model reads as no dead zone (doc/model.rst,
+section 2). Six vertices have no model figure, because the det deck
+stops there with "Transient op failed, timestep too small" in a DC
+sweep: ff_1p08V_0C_wcs, ff_1p32V_0C_wcs, ff_1p32V_70C_wcs,
 fs_1p08V_0C_wcs, fs_1p32V_0C_wcs and fs_1p32V_70C_wcs (signoff/pending,
-pvt_map_det).
+pvt_map_det). None of them is a crossing of the model_thd row.
+
+The model_thd row holds the model against the transistors at the
+twelve crossings of tt with typical passives, ss with wcs and ff with
+bcs (build/pvt_map/agree, the thd bench's own transistor runs). It is
+met at all twelve, 1.076 dB at most at ff_1p32V_70C_bcs; signoff reads
+"row model_thd, met: 1.076 dB (at most 3) at ff_1p32V_70C_bcs; 12
+values from 0.02304 to 1.076".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Crossing
+     - Transistor THD, %
+     - Model THD, %
+     - Agreement, dB
+   * - tt_1p08V_0C
+     - 0.209
+     - 0.200
+     - 0.38
+   * - tt_1p08V_70C
+     - 0.256
+     - 0.250
+     - 0.21
+   * - tt_1p32V_0C
+     - 0.214
+     - 0.229
+     - 0.58
+   * - tt_1p32V_70C
+     - 0.195
+     - 0.219
+     - 1.00
+   * - ss_1p08V_0C_wcs
+     - 0.248
+     - 0.242
+     - 0.21
+   * - ss_1p08V_70C_wcs
+     - 0.295
+     - 0.290
+     - 0.17
+   * - ss_1p32V_0C_wcs
+     - 0.237
+     - 0.253
+     - 0.55
+   * - ss_1p32V_70C_wcs
+     - 0.231
+     - 0.252
+     - 0.76
+   * - ff_1p08V_0C_bcs
+     - 0.169
+     - 0.167
+     - 0.13
+   * - ff_1p08V_70C_bcs
+     - 0.252
+     - 0.251
+     - 0.02
+   * - ff_1p32V_0C_bcs
+     - 0.183
+     - 0.200
+     - 0.75
+   * - ff_1p32V_70C_bcs
+     - 0.126
+     - 0.143
+     - 1.08
 
 The table below sets the transistors' THD against the model's at the
 five worst vertices (build/pvt_map/worst.csv). The model error is
@@ -1039,8 +1110,10 @@ dB of the model_thd row at all five; before the lead capacitors it read
 ss_1p08V_70C_bcs read 0.618 to 0.742 %, mean 0.653 % and sigma 0.038 %,
 every one under 1 % (build/pvt_map/samples.csv).
 
-The thd bench ran on the extracted core at the eight vertices without a
-model figure::
+The thd bench ran on the extracted core of commit 21d75fc, whose
+netlists and extraction are those of 072ad23, at the six vertices
+without a model figure, and at tt_1p08V_0C and ss_1p32V_0C_wcs, which
+the model_thd row now covers::
 
    signoff sim crossings/kombuf_pvt_map.toml thd
      --corner tt_1p08V_0C,ss_1p32V_0C_wcs,ff_1p08V_0C_wcs,ff_1p32V_0C_wcs,ff_1p32V_70C_wcs,fs_1p08V_0C_wcs,fs_1p32V_0C_wcs,fs_1p32V_70C_wcs
@@ -1050,8 +1123,8 @@ At the lowest priority beside other runs, ff_1p32V_70C_wcs and
 fs_1p08V_0C_wcs reached signoff's 30-minute time-out there and ran
 again at normal priority (the same command with those two corners and
 --out build/pvt_map/unmapped2, on commit 1d06342, whose netlists and
-extraction are those of 21d75fc). The table below gives the figures.
-Every one is met, 0.237 % at most, so every vertex has a THD figure.
+extraction are also those of 21d75fc). The table below gives the six.
+Every one is met, 0.215 % at most, so every vertex has a THD figure.
 
 .. list-table::
    :header-rows: 1
@@ -1060,12 +1133,6 @@ Every one is met, 0.237 % at most, so every vertex has a THD figure.
    * - Vertex
      - THD, %
      - peak_shares
-   * - tt_1p08V_0C
-     - 0.209
-     - 0.724
-   * - ss_1p32V_0C_wcs
-     - 0.237
-     - 0.563
    * - ff_1p08V_0C_wcs
      - 0.174
      - 0.692

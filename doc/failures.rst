@@ -880,3 +880,36 @@ completed at 0.452 and 0.754, and the corner reads 4.83 mV rising
 (doc/crossings.rst, section 7). The cause in the circuit is not
 mended. The benches of CI run at 10 ns and a stop there fails the run;
 none stopped in the clean-clone CI runs of commits 449c918 and e18c5f3.
+
+30. Negative dead zone at two paired crossings
+----------------------------------------------
+
+Seen: ``make pvt-map`` on commit 21d75fc gave no model THD at
+tt_1p08V_0C and ss_1p32V_0C_wcs, where the det deck read dead zones of
+-1.348 uV (chain N) and -5.337 uV (chain P) and the model refused any
+zone that is not positive. The model_thd row at the twelve crossings of
+tt, ss and ff with their paired passives (crossings/kombuf_pvt_map.toml,
+commit 3cbffc8) was not measured at both: ``signoff sim
+crossings/kombuf_pvt_map.toml agree --corner
+tt_1p08V_0C,ss_1p32V_0C_wcs -j 2``.
+
+Cause: the DC solver, not the circuit, sets the last microvolts of the
+zone. A static transfer curve cannot pass 10 % on the way down above
+the input where it passes 90 % on the way up, and on a 90 nV grid both
+chains read about +0.3 uV at both vertices. Tightening the solver did
+not settle it: vntol=1e-9 on the fine sweeps read -39.4 uV for chain P
+at ss_1p32V_0C_wcs, and reltol=1e-6 with it stopped the sweeps
+(ngspice of copies of those runs, outside CI).
+
+Fix: the deck takes a zone below zero on the 100 nV grid again on a
+90 nV grid and prints the mean and half the difference; the model reads
+a mean below zero that the spread reaches past zero as no dead zone,
+and fails a zone below zero on both grids (commit 072ad23). A first cut
+took every zone on both grids (commit 420851a): its 90 nV sweeps
+stopped at five vertices that had a figure and moved the model where
+the zone was positive, so it was left out
+(signoff/attempts/model_thd-1.md). The model is insensitive to such a
+zone: on the block runs of the agree run at tt_1p08V_0C (``make
+pvt-map-agree``, commit 072ad23) it gives 0.1990 to 0.2014 % THD for
+zones of 0 to 10 uV on both chains (model/loop.py on those runs,
+outside CI).

@@ -158,7 +158,7 @@ The other targets are listed below.
 | `make schematic-rows`         | every row bench on the schematic, which `make results` sets beside the extracted figures |
 | `make span`                   | the simulated span of the extracted core in the last `signoff run`, by bench, held at 28 ms |
 | `make crossings`              | the benches once at the six crossings of the ranges that are not locked corners, on the extracted core, outside CI (doc/crossings.rst) |
-| `make pvt-map`                | the model's THD at 300 mVpk at the 36 vertices of the ranges from block runs at each, then the thd bench at the model's five worst and 10 mismatch samples at the worst, outside CI (doc/crossings.rst, section 6) |
+| `make pvt-map`                | the model's THD at 300 mVpk at the 36 vertices of the ranges from block runs at each, then the thd bench at the model's five worst and 10 mismatch samples at the worst, then the model_thd row at the twelve crossings of tt, ss and ff with their paired passives (`make pvt-map-agree`), outside CI (doc/crossings.rst, sections 6 and 8.2) |
 | `make band-onset`             | hold runs at tt and ss with Ccm scaled from 1/32 to 32 times, for the onset of the limit cycle, outside CI (doc/operation.rst, section 1) |
 | `make step-phase`             | one 100 mV step edge a run, swept over the dither period in steps of 25 ns or less and of 2.5 ns about the worst, both directions, at the twelve crossings of 1.08 or 1.32 V and 0 or 70 C with tt, ss and ff MOS, on the extracted core, outside CI (doc/crossings.rst, section 7) |
 | `make budget`                 | the error and noise budget by source at every corner, from the thd bench's model and the rows of the last `make test` |
