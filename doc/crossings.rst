@@ -996,7 +996,8 @@ pvt_map_det). None of them is a crossing of the model_thd row.
 
 The model_thd row holds the model against the transistors at the
 twelve crossings of tt with typical passives, ss with wcs and ff with
-bcs (build/pvt_map/agree, the thd bench's own transistor runs). It is
+bcs, on the extracted leaves and core (build/pvt_map/agree, the thd
+bench's own transistor runs, commit 072ad23). It is
 met at all twelve, 1.076 dB at most at ff_1p32V_70C_bcs; signoff reads
 "row model_thd, met: 1.076 dB (at most 3) at ff_1p32V_70C_bcs; 12
 values from 0.02304 to 1.076".

@@ -34,12 +34,14 @@ def one(figures, name, log, count=1):
 
 
 def dead_zone(figures, chain, log):
-    """A chain's dead zone from the mean and spread of its two grids.
+    """A chain's dead zone from the mean and spread of the det deck's grids.
 
-    The det deck takes each zone on two grids of its input. A mean below
-    zero that the spread reaches past zero is a zone whose sign the DC
-    solver does not resolve, and it is read as zero: a relay with no dead
-    zone. A zone below zero on both grids is a fault of the run.
+    The det deck takes a zone on a 100 nV grid of its input, and again on
+    a 90 nV grid where the first reads below zero (spread zero for one
+    grid). A mean below zero that the spread reaches past zero is a zone
+    whose sign the DC solver does not resolve, and it is read as zero: a
+    relay with no dead zone. A zone below zero on both grids is a fault
+    of the run. The zone returned is never negative.
     """
     mean = one(figures, f"dead_zone_{chain}_uv", log)
     spread = one(figures, f"dead_zone_{chain}_spread_uv", log)
@@ -118,9 +120,6 @@ def read_blocks(folder, vdd):
     for name in ("r1", "r2", "r3", "r4", "tau_cmc", "ccm"):
         if not getattr(blocks, name) > 0:
             raise ModelError(f"block figure {name} = {getattr(blocks, name)} is not positive")
-    for name in ("dead_zone_p", "dead_zone_n"):
-        if not getattr(blocks, name) >= 0:
-            raise ModelError(f"block figure {name} = {getattr(blocks, name)} is negative")
     if not math.isfinite(blocks.lag_sp):
         raise ModelError(f"block figure lag_sp = {blocks.lag_sp} is not finite")
     if not 0 < blocks.vt_p < vdd or not 0 < blocks.vt_n < vdd:

@@ -44,13 +44,17 @@ def rel(path):
 # Inputs
 # ---------------------------------------------------------------
 
-def read_corners(config):
-    """The vertices of the configuration, in its order, with their conditions."""
+def load_config(config):
     try:
         with open(config, "rb") as stream:
-            entries = tomllib.load(stream).get("corner", [])
+            return tomllib.load(stream)
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise MapError(f"{rel(config)}: {error}") from None
+
+
+def read_corners(config):
+    """The vertices of the configuration, in its order, with their conditions."""
+    entries = load_config(config).get("corner", [])
     corners = []
     for entry in entries:
         try:
@@ -284,11 +288,7 @@ def command_corners(args):
 
 def command_row_corners(args):
     """The corners of a row, which make pvt-map-agree runs its bench at."""
-    try:
-        with open(args.config, "rb") as stream:
-            rows = tomllib.load(stream).get("spec", [])
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise MapError(f"{rel(args.config)}: {error}") from None
+    rows = load_config(args.config).get("spec", [])
     row = next((row for row in rows if row.get("name") == args.row), None)
     if row is None or not row.get("corners"):
         raise MapError(f"{rel(args.config)}: no row {args.row} with corners")

@@ -239,7 +239,13 @@ lowest priority; its longest ngspice analysis, the hold bench at
 ff_1p32V_70C, took 451 s by ngspice's count against signoff's 30-minute time-out. An
 earlier clean-clone run of the same commit, while runs at normal
 priority kept about three times the machine's cores busy, failed there:
-that hold run reached the time-out.
+that hold run reached the time-out. The clean-clone run of commit aa929c1, whose det deck takes a
+second grid for a dead zone below zero, simulated the same 26.35 ms by
+`make span` with nothing else running, and took 36.3 minutes of wall
+time and 231 CPU-minutes (13773 s user, 118 s system); each bench's
+run time was 2.0 to 2.2 times that of the table above, the hold bench
+(71.3 against 34.9 minutes) as much as the thd bench that runs the det
+deck (52.1 against 24.9), so the host, not the change, set the time.
 
 ## 6. Documents
 
